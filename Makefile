@@ -1,0 +1,51 @@
+# ==================================================================
+# Makefile  MELCOR column: main job, tests, one bench
+# ==================================================================
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+BENCH   ?= column
+CORNER  ?= tt
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+COSIM   := build/cosim/seq_cosim.vvp
+ROW_RUN := build/signoff/melcor.sim.column/spec/column/tt
+
+.PHONY: all cosim test pytest signoff sim plot clean
+
+# ---- main job: the whole column at tt, its figures and a row plot ----
+all: cosim
+	$(SIGNOFF) sim signoff/melcor.toml column --corner tt
+	$(MAKE) plot
+
+plot:
+	mkdir -p docs/plots
+	$(PYTHON) -m melcor.plot_row $(ROW_RUN)/rows.txt docs/plots/column_row.png \
+	  --title "column bench, tt, schematic (make): 30 mV row, gain 8"
+
+# ---- sequencer in d_cosim ----
+cosim: $(COSIM)
+
+$(COSIM): rtl/seq.sv rtl/seq_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+# ---- what CI runs ----
+test: cosim pytest signoff
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: cosim
+	@for config in $(CONFIGS); do \
+	  echo "---- signoff run $$config ----"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+# ---- one bench at one corner ----
+sim: cosim
+	$(SIGNOFF) sim signoff/melcor.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,34 @@
+* ==================================================================
+* inject.sp  gain ratio by test injection against forced gain
+* ==================================================================
+* Figures come from the schematic; melcor.rows reads the rows. Tester mode with injection: rows 1..5
+* at forced gain 1 and rows 6..10 at forced gain 8, each group at the same five VINJ levels, with no
+* pixel charge. The injection procedure (melcor.gain_ratio) sees only VINJ, the gain and the strobe
+* sample; the direct ratio uses the measured column steps of the same rows.
+
+.param trow=6.4u nclk=1e6 vboost={vdd + 1.3} qgain=3.8f
+.param vinj1=0.03 vinj2=0.06 vinj3=0.09 vinj4=0.12 vinj5=0.15
+.include circuits/column.spice
+.include benches/lib/drivers.spice
+.include benches/lib/testbed.spice
+
+VVINJ   VINJ_SET 0 pwl(0 0  {trow} 0  {trow+10n} {vinj1}  {2*trow} {vinj1}  {2*trow+10n} {vinj2}
++   {3*trow} {vinj2}  {3*trow+10n} {vinj3}  {4*trow} {vinj3}  {4*trow+10n} {vinj4}  {5*trow} {vinj4}  {5*trow+10n} {vinj5}
++   {6*trow} {vinj5}  {6*trow+10n} {vinj1}  {7*trow} {vinj1}  {7*trow+10n} {vinj2}  {8*trow} {vinj2}  {8*trow+10n} {vinj3}
++   {9*trow} {vinj3}  {9*trow+10n} {vinj4}  {10*trow} {vinj4}  {10*trow+10n} {vinj5})
+VTM     TM    0 pwl(0 0  {trow} 0  {trow+10n} {vddd})
+VINJEN  INJEN 0 pwl(0 0  {trow} 0  {trow+10n} {vddd})
+VFG1    FG1   0 pwl(0 0  {trow} 0  {trow+10n} {vddd}  {6*trow} {vddd}  {6*trow+10n} 0)
+VFG8    FG8   0 pwl(0 0  {6*trow} 0  {6*trow+10n} {vddd})
+VQSET   QSET  0 0
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(col) v(fd) v(out) v(exp) v(vref) v(qset) v(tm) v(fg1) v(fg8) v(vinj) v(injen)
+tran 2n 70.4u 0 5n
+wrdata rows.txt v(col) v(fd) v(out) v(exp) v(vref) v(qset) v(tm) v(fg1) v(fg8) v(vinj) v(injen)
+.endc
+.end

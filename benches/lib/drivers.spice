@@ -1,0 +1,32 @@
+* ==================================================================
+* drivers.spice  bench models: logic drivers, row driver, photodiode
+* ==================================================================
+
+* ---- sequencer output driver ----
+* Two sg13_lv inverters on the logic supply, standing for the sequencer's output cells.
+.subckt lv_buffer A Y VDDL VSS
+XMN1  AB   A   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u
+XMP1  AB   A   VDDL VDDL sg13_lv_pmos w=1.0u l=0.13u
+XMN2  Y    AB  VSS  VSS  sg13_lv_nmos w=1.0u l=0.13u
+XMP2  Y    AB  VDDL VDDL sg13_lv_pmos w=2.0u l=0.13u
+.ends lv_buffer
+
+* ---- boosted row driver for the pixel reset gate ----
+* A bench model of the array's row driver: RST = vboost while the sequencer's pix_rst_n is low.
+* It has an output resistance and the row line's capacitance, so the edges are real.
+.subckt row_driver CTL OUT VSS vboost=4.5 vlogic=1.2
+BRST  DRV  VSS  v = {vboost} * (1 - min(max(v(CTL, VSS) / {vlogic}, 0), 1))
+RRST  DRV  OUT  2k
+CRST  OUT  VSS  100f
+.ends row_driver
+
+* ---- pinned photodiode ----
+* The charge set by QSET (V, times qgain in C/V) leaves PD only while TX is high, so it all passes
+* through the transfer gate onto FD. The current follows TX smoothly to keep the timestep large.
+* An empty pinned diode has no charge left to give: PD keeps only a trace of capacitance, so TX
+* cannot draw a lag charge from it (a 2 fF PD gave 150 mV of lag in the first rows).
+.subckt photodiode PD TX QSET VSS vhigh=3.3 qgain=4f ton=0.45u
+BPD   PD   VSS  i = {qgain / ton} * max(v(QSET, VSS), 0) * 0.5 * (1 + tanh((v(TX, VSS) - 0.8 * {vhigh}) / (0.03 * {vhigh})))
+CPD   PD   VSS  0.01f
+RPD   PD   VSS  1e15
+.ends photodiode

@@ -1,0 +1,111 @@
+* ==================================================================
+* loop.sp  CDS amplifier loop gain at unity, gain 1 and gain 8
+* ==================================================================
+* Figures come from the schematic. The amplifier keeps its real neighbours: the capacitor array, the
+* ADC's 1 pF, the comparator's input, the pixel and load on COL and the wire loads. The loop is broken
+* between VG and the OTA's inverting input; Middlebrook's voltage and current injections give
+* T = (Tv Ti - 1) / (Tv + Ti + 2). With the CDS reset open, bench-only holds (1e12 H: a short at DC,
+* open in band) keep VG and FD at their operating points, which are printed and bounded.
+
+.param vboost={vdd + 1.3}
+.include circuits/column.spice
+
+* ---- supplies and references ----
+VVDDA   VDDA 0 {vdd}
+VVDDD   VDDD 0 {vddd}
+VVREF   VREF_SRC 0 1.2
+RVREF   VREF_SRC VREF 50
+CVREF   VREF 0 100p
+VVTH    VTH_SRC 0 1.27
+RVTH    VTH_SRC VTH 10k
+CVTH    VTH 0 1p
+IIREF   VDDA IREF 1u
+RIREF   VDDA IREF 100meg
+
+* ---- static switch lines ----
+VRSTH   RST_H 0 {vdd}
+VG1H    G1_H  0 {vdd}
+VG1HB   G1_HB 0 0
+VG8H    G8_H  0 0
+VCLKH   CLK_H 0 0
+VRS     RS    0 {vdd}
+VTX     TX    0 0
+VRST    RST   0 0
+VINJH   INJ_H 0 0
+VINJHB  INJ_HB 0 {vdd}
+VVINJ   VINJ  0 0
+
+* ---- the amplifier and its neighbours ----
+XBIAS      IREF VBN VBNC VBP VBPC VDDA 0               bias
+XCOLLOAD   COL VBN VBNC 0                              colload
+XPIXEL     VDDA 0 RST TX RS PD FD COL                  pixel
+XINJECT    FD VINJ INJ_H INJ_HB VDDA 0                 inject
+XCAPARRAY  COL VG OUT VREF RST_H G1_H G1_HB G8_H VDDA 0 caparray
+XOTA       VREF VGO OUT VBN VBNC VBP VBPC VDDA 0       ota
+XCOMPARATOR OUT VTH CLK_H CMPP CMPN VDDA 0             comparator
+XWCOL      COL 0 cparasitic c=2p
+XWVG       VG  0 cparasitic c=15f
+XWOUT      OUT 0 cparasitic c=40f
+XWFD       FD  0 cparasitic c=0.5f
+XCADC      OUT 0 cap_cmim w=25.75u l=25.75u
+CPD        PD  0 0.01f
+RPD        PD  0 1e15
+
+* ---- loop break and bench-only holds ----
+VBREAK     VGO VG dc 0 ac 0
+IBREAK     0 VGO dc 0 ac 0
+LHOLDVG    VG  OUT  1e12
+LHOLDFD    FD  VDDA 1e12
+
+.csparam vdda_v={vdd}
+.control
+set num_threads=1
+let worst = 180
+let config = 0
+while config < 3
+  if config = 0
+    alter vrsth dc = vdda_v
+  end
+  if config = 1
+    alter vrsth dc = 0
+  end
+  if config = 2
+    alter vg1h dc = 0
+    alter vg1hb dc = vdda_v
+    alter vg8h dc = vdda_v
+  end
+  op
+  let vg_off = (v(vg) - v(vref)) * 1000
+  let fd_level = v(fd)
+  echo "config $&config: VG - VREF $&vg_off mV, FD $&fd_level V"
+  if abs(vg_off) > 10
+    echo "config $&config: VG is off its operating point"
+    let worst = -1
+  end
+
+  alter vbreak acmag = 1
+  alter ibreak acmag = 0
+  ac dec 40 1k 2g
+  let tv = -v(vg) / v(vgo)
+  set vplot = $curplot
+  alter vbreak acmag = 0
+  alter ibreak acmag = 1
+  ac dec 40 1k 2g
+  let ti = i(vbreak) / (1 - i(vbreak))
+  let tv = {$vplot}.tv
+  let t = (tv * ti - 1) / (tv + ti + 2)
+  let tmag = mag(t)
+  let tphase = 180 / pi * cph(t)
+  meas ac f_unity when tmag = 1 fall = 1
+  meas ac phase_unity find tphase at = f_unity
+  let pm = 180 + phase_unity
+  let a0 = db(tmag[0])
+  echo "config $&config: loop gain $&a0 dB at 1 kHz, unity at $&f_unity Hz, margin $&pm deg"
+  if pm < worst
+    let worst = pm
+  end
+  let config = config + 1
+end
+echo "pm_deg = $&worst"
+.endc
+.end

@@ -1,0 +1,31 @@
+* ==================================================================
+* ratio.sp  high-to-low gain ratio from two forced-gain-8 rows
+* ==================================================================
+* Figures come from the schematic; melcor.rows reads the rows. Rows 1 and 2 run in tester mode at
+* forced gain 8, at two levels. Each gives OUT just before G1 opens (gain 1) and at the clock-60 strobe
+* (gain 8): the ratio is the slope of the strobe samples over that of the gain-1 samples. In a gain-1
+* row nothing moves OUT between clock 39 and the strobe, so the clock-39 sample stands for it.
+* range_step_mV is the pixel-referred difference of the two gains' intercepts against VREF.
+
+.param trow=6.4u nclk=1e6 vboost={vdd + 1.3} qgain=3.8f
+.include circuits/column.spice
+.include benches/lib/drivers.spice
+.include benches/lib/testbed.spice
+
+VQSET   QSET  0 pwl(0 0  {trow} 0  {trow+10n} 0.020  {2*trow} 0.020  {2*trow+10n} 0.080)
+VTM     TM    0 pwl(0 0  {trow} 0  {trow+10n} {vddd})
+VFG8    FG8   0 pwl(0 0  {trow} 0  {trow+10n} {vddd})
+VFG1    FG1   0 0
+VINJEN  INJEN 0 0
+VVINJ   VINJ_SET 0 0
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(col) v(fd) v(out) v(exp) v(vref) v(qset) v(tm) v(fg1) v(fg8) v(vinj) v(injen)
+tran 2n 19.2u 0 5n
+wrdata rows.txt v(col) v(fd) v(out) v(exp) v(vref) v(qset) v(tm) v(fg1) v(fg8) v(vinj) v(injen)
+.endc
+.end

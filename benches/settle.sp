@@ -1,0 +1,42 @@
+* ==================================================================
+* settle.sp  high-gain settling with the clock held after the strobe
+* ==================================================================
+* Figures come from the schematic. Row 1 runs at forced gain 8 near the top of its range; the bench
+* clock stops after the clock-60 edge and holds for 8 us with RS on and G8 closed. The settling error
+* compares OUT at the clock-40 edge + 2 us with OUT at the end, as a share of the high-gain output.
+
+.param trow=6.4u nclk=124 vboost={vdd + 1.3} qgain=3.8f
+.param level=0.090
+.include circuits/column.spice
+.include benches/lib/drivers.spice
+.include benches/lib/testbed.spice
+
+VQSET   QSET  0 pwl(0 0  {trow+0.1u} 0  {trow+0.11u} {level})
+VTM     TM    0 pwl(0 0  {trow+0.1u} 0  {trow+0.11u} {vddd})
+VFG8    FG8   0 pwl(0 0  {trow+0.1u} 0  {trow+0.11u} {vddd})
+VFG1    FG1   0 0
+VINJEN  INJEN 0 0
+VVINJ   VINJ_SET 0 0
+
+.option method=gear reltol=1e-4
+.csparam vddd_v={vddd}
+.control
+set num_threads=1
+save v(out) v(vref) v(exp)
+tran 2n 20.4u 0 5n
+
+let t2 = 6.4u + 4.0u + 2.0u
+meas tran out_2us find v(out) at=$&t2
+meas tran out_end find v(out) at=20.4u
+meas tran vref find v(vref) at=20.4u
+meas tran flag find v(exp) at=20.4u
+let swing = out_end - vref
+let err_pct = abs(out_2us - out_end) / swing * 100
+if flag < vddd_v / 2
+  echo "the row came out at gain 1"
+  let err_pct = 100
+end
+echo "swing_V = $&swing"
+echo "err_pct = $&err_pct"
+.endc
+.end

@@ -1,0 +1,183 @@
+# ==================================================================
+# test_noise.py  CDS noise weighting: known answers, bad spectra
+# ==================================================================
+import math
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+from melcor.noise import (SpectrumError, cds_weight, charge_weight, estimate, read_raw, sampled_variance,
+                          source_totals)
+
+ROOT = pathlib.Path(__file__).parent.parent
+PERIOD = 4.4e-6
+
+
+def flat(frequencies, value):
+    return [value] * len(frequencies)
+
+
+def log_grid(start, stop, per_decade=50):
+    count = int(round(math.log10(stop / start) * per_decade))
+    return [start * 10 ** (index / per_decade) for index in range(count + 1)]
+
+
+def test_weights_at_dc_and_at_half_the_sample_rate():
+    assert charge_weight(0.0, PERIOD) == pytest.approx(1.0)
+    assert cds_weight(0.0, PERIOD) == pytest.approx(0.0, abs=1e-12)
+    half = 0.5 / PERIOD
+    assert charge_weight(half, PERIOD) == pytest.approx(3.4 ** 2)
+    assert cds_weight(half, PERIOD) == pytest.approx(4.0)
+
+
+def test_white_source_at_the_charge_weights():
+    # a = 2.2 e, b = 1.2 e over 10 MHz: (2.2^2 + 1.2^2) e^2 B, the cosine averaging out
+    frequencies = log_grid(10.0, 1e7)
+    density = 10e-9
+    variance = sampled_variance(frequencies, flat(frequencies, 2.2 * density), flat(frequencies, 1.2 * density),
+                                PERIOD, 10.0)
+    assert variance == pytest.approx((2.2 ** 2 + 1.2 ** 2) * density ** 2 * (1e7 - 10.0), rel=0.02)
+
+
+def test_white_pixel_source_is_doubled_by_the_cds():
+    frequencies = log_grid(10.0, 1e7)
+    density = 10e-9
+    variance = sampled_variance(frequencies, flat(frequencies, density), flat(frequencies, density), PERIOD, 10.0)
+    assert variance == pytest.approx(2.0 * density ** 2 * (1e7 - 10.0), rel=0.02)
+
+
+def test_offset_like_source_has_weight_one_and_pixel_side_cancels():
+    # a source confined below 1 kHz (f T < 0.005): weight |2.2 - 1.2|^2 = 1 for the OTA, ~0 for the pixel
+    frequencies = log_grid(1.0, 1e9)
+    density = [1e-6 if f <= 1e3 else 0.0 for f in frequencies]
+    ota = sampled_variance(frequencies, [2.2 * d for d in density], [1.2 * d for d in density], PERIOD, 1.0)
+    assert ota == pytest.approx(1e-12 * 1e3, rel=0.05)
+    pixel = sampled_variance(frequencies, density, density, PERIOD, 1.0)
+    assert pixel < 1e-3 * ota
+
+
+def test_band_start_and_swapped_samples():
+    frequencies = log_grid(1.0, 1e7)
+    a = flat(frequencies, 2e-8)
+    b = flat(frequencies, 1e-8)
+    assert sampled_variance(frequencies, a, b, PERIOD, 1.0) == pytest.approx(
+        sampled_variance(frequencies, b, a, PERIOD, 1.0))
+    assert sampled_variance(frequencies, a, b, PERIOD, 1e3) < sampled_variance(frequencies, a, b, PERIOD, 1.0)
+
+
+@pytest.mark.parametrize("a, b, start, message", [
+    ([1.0, -1.0], [1.0, 1.0], 1.0, "negative or not finite"),
+    ([1.0, float("nan")], [1.0, 1.0], 1.0, "negative or not finite"),
+    ([1.0, 1.0], [1.0], 1.0, "two points at least"),
+    ([1.0, 1.0], [1.0, 1.0], 1e9, "outside the spectra"),
+])
+def test_bad_spectra_fail(a, b, start, message):
+    with pytest.raises(SpectrumError, match=message):
+        sampled_variance([1.0, 10.0], a, b, PERIOD, start)
+
+
+def test_source_totals_keep_device_sums_only():
+    vectors = {
+        "onoise_spectrum": [1.0],
+        "onoise_r1": [2.0], "onoise_r1_thermal": [1.0], "onoise_r1_1overf": [1.0],
+        "onoise_r10": [3.0],
+        "onoise_n.xm1.nsg13_hv_nmos": [4.0], "onoise_n.xm1.nsg13_hv_nmos_flicker": [1.0],
+    }
+    assert source_totals(vectors) == {"r1": [2.0], "r10": [3.0], "n.xm1.nsg13_hv_nmos": [4.0]}
+
+
+GRID = [10 ** (index / 10) for index in range(71)]
+RESET = [("onoise_spectrum", 1.56e-8), ("onoise_r1", 1e-8), ("onoise_r1_thermal", 1e-8),
+         ("onoise_n.xota.xm1.nsg13_hv_pmos", 1.2e-8), ("onoise_n.xota.xm1.nsg13_hv_pmos_flicker", 1e-9)]
+GAIN8 = [("onoise_spectrum", 1.9e-7), ("onoise_r1", 8e-8), ("onoise_r1_thermal", 8e-8),
+         ("onoise_n.xota.xm1.nsg13_hv_pmos", 17.6e-8), ("onoise_n.xota.xm1.nsg13_hv_pmos_flicker", 1e-9)]
+
+
+def raw_text(columns, grid=GRID):
+    """An ngspice ASCII raw file of flat densities on the grid, as `write` gives it."""
+    lines = ["Title: test spectra", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(columns) + 1}", f"No. Points: {len(grid)}", "Variables:",
+             "\t0\tfrequency\tfrequency grid=3"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, (name, _) in enumerate(columns, start=1)]
+    lines.append("Values:")
+    for point, frequency in enumerate(grid):
+        lines.append(f" {point}\t{frequency:.15e}")
+        lines += [f"\t{value:.15e}" for _, value in columns]
+        lines.append("")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture
+def spectra(tmp_path):
+    reset = tmp_path / "reset.raw"
+    reset.write_text(raw_text(RESET))
+    gain8 = tmp_path / "gain8.raw"
+    gain8.write_text(raw_text(GAIN8))
+    lines = reset.read_text().splitlines()
+    garbled = tmp_path / "garbled.raw"
+    values = lines.index("Values:")
+    garbled.write_text("\n".join(lines[:values + 2] + ["\t1.0e-08x"] + lines[values + 3:]) + "\n")
+    short = tmp_path / "short.raw"
+    short.write_text("\n".join(lines[:-3]) + "\n")
+    complex_data = tmp_path / "complex.raw"
+    complex_data.write_text(reset.read_text().replace("Flags: real", "Flags: complex"))
+    no_scale = tmp_path / "no_scale.raw"
+    no_scale.write_text(reset.read_text().replace("\t0\tfrequency\tfrequency grid=3", "\t0\ttime\ttime"))
+    return {"reset": reset, "gain8": gain8, "garbled": garbled, "short": short, "complex": complex_data,
+            "no_scale": no_scale, "missing": tmp_path / "missing.raw", "header": gain8}
+
+
+def test_raw_reader_keeps_names_with_spaces(tmp_path):
+    path = tmp_path / "spaces.raw"
+    path.write_text(raw_text([("onoise_n.xr.nr1", 2e-9), ("onoise_n.xr.nr1_body 1/f noise", 1e-9)], grid=[1.0, 10.0]))
+    frequencies, vectors = read_raw(path)
+    assert frequencies == [1.0, 10.0]
+    assert vectors["onoise_n.xr.nr1_body 1/f noise"] == [1e-9, 1e-9]
+    assert source_totals(vectors) == {"n.xr.nr1": [2e-9, 2e-9]}
+
+
+def test_estimate_from_files(spectra):
+    # two sources on a flat 1 Hz .. 10 MHz grid; gain 8
+    total, parts = estimate(spectra["reset"], spectra["gain8"], 8.0, PERIOD, 1.0, 27.0, 1e-12)
+    assert set(parts) == {"r1", "n.xota.xm1.nsg13_hv_pmos", "adc_ktc"}
+    ktc = 1.380649e-23 * 300.15 / 1e-12 / 64
+    assert parts["adc_ktc"] == pytest.approx(ktc)
+    # r1: a = 8e-8/8 = 1e-8, b = 1e-8 (pixel side); OTA: a = 17.6e-8/8 = 2.2e-8, b = 1.2e-8
+    band = 1e7 - 1.0
+    assert parts["r1"] == pytest.approx(2 * 1e-16 * band, rel=0.02)
+    assert parts["n.xota.xm1.nsg13_hv_pmos"] == pytest.approx((2.2 ** 2 + 1.2 ** 2) * 1e-16 * band, rel=0.02)
+    assert total == pytest.approx(math.sqrt(sum(parts.values())))
+
+
+@pytest.mark.parametrize("reset, message", [
+    ("missing", "cannot read spectra"),
+    ("garbled", "not a number"),
+    ("short", "values where"),
+    ("complex", "complex data"),
+    ("no_scale", "not frequency"),
+])
+def test_bad_files_fail(spectra, reset, message):
+    with pytest.raises(SpectrumError, match=message):
+        estimate(spectra[reset], spectra["gain8"], 8.0, PERIOD, 1.0, 27.0, 1e-12)
+
+
+def test_bad_gain_fails(spectra):
+    with pytest.raises(SpectrumError, match="is not a gain"):
+        estimate(spectra["reset"], spectra["gain8"], float("nan"), PERIOD, 1.0, 27.0, 1e-12)
+
+
+def test_command_prints_figures(spectra):
+    run = subprocess.run([sys.executable, "-m", "melcor.noise", str(spectra["reset"]),
+                          str(spectra["gain8"]), "--gain", "8", "--period", str(PERIOD),
+                          "--start", "1", "--temp", "27"], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    figures = dict(line.split(" = ") for line in run.stdout.strip().splitlines())
+    assert float(figures["hg_uV"]) == pytest.approx(
+        1e6 * math.sqrt((2 + 6.28) * 1e-16 * (1e7 - 1) + 1.380649e-23 * 300.15 / 1e-12 / 64), rel=0.02)
+    assert "part_ota_uV" in figures
+    bad = subprocess.run([sys.executable, "-m", "melcor.noise", str(spectra["garbled"]),
+                          str(spectra["gain8"]), "--gain", "8", "--period", str(PERIOD),
+                          "--start", "1", "--temp", "27"], cwd=ROOT, capture_output=True, text=True)
+    assert bad.returncode != 0 and "hg_uV" not in bad.stdout
