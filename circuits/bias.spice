@@ -15,9 +15,10 @@
 * reference diode
 XMref   IREF  IREF  VSS   VSS   sg13_hv_nmos w=2.5u  l=10u  ng=1  ; NMOS unit, 1 uA
 
-* VBN low-pass, 40 kHz
-* Outside the diode loop, so that loop keeps a single pole.
-XRvbn   IREF  VBN   VSS         rhigh        w=0.5u  l=600u       ; 2 MOhm, gates only: no drop
+* VBN low-pass, 800 kHz
+* Outside the diode loop, so that loop keeps a single pole. The column load's gates kick VBN when
+* the row select opens; the 0.2 us time constant lets it recover well inside one row.
+XRvbn   IREF  VBN   VSS         rhigh        w=0.5u  l=30u        ; 100 kOhm, gates only: no drop
 XCvbn   VBN   VSS               cap_cmim     w=36.5u l=36.5u      ; 2 pF
 
 * VBP

@@ -21,12 +21,13 @@ CRST  OUT  VSS  100f
 .ends row_driver
 
 * ---- pinned photodiode ----
-* The charge set by QSET (V, times qgain in C/V) leaves PD only while TX is high, so it all passes
-* through the transfer gate onto FD. The current follows TX smoothly to keep the timestep large.
-* An empty pinned diode has no charge left to give: PD keeps only a trace of capacitance, so TX
-* cannot draw a lag charge from it (a 2 fF PD gave 150 mV of lag in the first rows).
+* The charge set by QSET (V, times qgain in C/V) leaves PD only while TX is fully high (above
+* 0.95 vhigh), so it all passes through the transfer gate onto FD. Below 0.9 vhigh PD is held at its
+* pinning level through 10 kOhm, as an emptied pinned diode is, so neither TX's edges nor the last row
+* leave charge on it; the level sits just under the transfer gate's channel (vhigh - 1.1 V). The
+* gates follow TX smoothly to keep the timestep large.
 .subckt photodiode PD TX QSET VSS vhigh=3.3 qgain=4f ton=0.45u
-BPD   PD   VSS  i = {qgain / ton} * max(v(QSET, VSS), 0) * 0.5 * (1 + tanh((v(TX, VSS) - 0.8 * {vhigh}) / (0.03 * {vhigh})))
+BPD   PD   VSS  i = {qgain / ton} * max(v(QSET, VSS), 0) * 0.5 * (1 + tanh((v(TX, VSS) - 0.95 * {vhigh}) / (0.01 * {vhigh})))
++               + (v(PD, VSS) - {vhigh} + 1.1) / 10k * 0.5 * (1 - tanh((v(TX, VSS) - 0.9 * {vhigh}) / (0.01 * {vhigh})))
 CPD   PD   VSS  0.01f
-RPD   PD   VSS  1e15
 .ends photodiode

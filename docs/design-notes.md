@@ -1,0 +1,63 @@
+# MELCOR design notes
+
+Each design failure met while building the column, with its cause and its fix. Block figures quoted
+here come from the block check decks named in each entry, which were run outside CI on the
+schematic; column figures name their bench and corner.
+
+## 1 Blocks
+
+### 1.1 Pixel
+
+| failure | cause | fix |
+|---|---|---|
+| FD pumped above VDDA after reset at sf_cold | a 1.16 V boost of RST leaves a soft reset that cannot pull FD back after the RST edge couples it up | boost of at least 1.24 V, checked with FD starting above and below VDDA; the benches use VDDA + 1.3 V |
+| Column dark level VDDA - 1.53 V in the first cut | a 0.4 um reset device fed 0.2 V of feedthrough to FD, and a 0.6/1.0 follower | reset device 0.3 um, follower 0.6/0.6: dark level VDDA - 1.37 to 1.44 V |
+| 0.38 % FS follower nonlinearity at ss_hot with a 1.2/2.0 follower | body effect over a longer, wider device at lower overdrive | short follower (0.6/0.6): 0.19 % |
+| Row select took 0.11 % FS of nonlinearity at ss_cold | less reset feedthrough lowered the dark level and with it the row select's overdrive at a gate of VDDA | row select widened from 20 to 30 um |
+| Incomplete transfer at the top of the range with a floating-capacitor photodiode stand-in | a 3 fF PD with no pinning recovers slowly through the transfer gate's subthreshold tail | bench photodiode modelled as pinned: the charge leaves only through TX and the PD keeps a trace of capacitance (see 2.2) |
+
+### 1.2 Bias, OTA and column load
+
+| failure | cause | fix |
+|---|---|---|
+| .op fell into a false state (OUT at 3.6 V, bias at 2.5 uA) at ss_cold and ff_cold with a 1 TOhm DC hold in the OTA check decks | gmin stepping cannot resolve the loop through a 1 TOhm hold | the column's small-signal benches hold VG and FD through 1e12 H inductors, a short at DC (see 2.3) |
+| A low-pass in the reference diode's loop rang with a high-impedance IREF source | an RC inside the diode loop makes it a two-pole loop | the 2 MOhm / 2 pF low-pass sits outside the loop, on VBN only |
+| Column load saturated only from 0.51 V at ss_cold | cascode too narrow for 5 uA at -40 C | cascode 20u/1u, NMOS unit 2.5u/10u, VBNC diode 1u/13u: saturated from 0.47 V |
+| OTA thermal noise at gain 8, referred to the pixel, 55 uV at tt and 65 uV at ss_hot against a 50 uV line of the budget | at beta = 0.057 the sinks' noise (gm/Id about 5, fixed by the column load's 0.5 V headroom through the shared VBN) is not reduced by more OTA current | not fixed: the high-gain noise row has margin (see the noise bench); a larger OUT load or a separate VBN for the OTA would lower it |
+
+### 1.3 Comparator and level shifters
+
+| failure | cause | fix |
+|---|---|---|
+| -27 mV offset against a stiff INP | a strong tail (4u/0.6u) drove the pair into strong inversion at the clock edge and kicked both inputs by about -40 mV | weak tail (0.5u/8u): decides in 15 to 25 ns, at most -6 mV against a stiff INP |
+| Offset exaggerated in the first check deck | the run started from an operating point in which the floating tail had leaked up to 2 V | the check measures the second decision of a two-row sequence |
+| ls_down low node floating with both inputs at 0, 50 nA at ff_hot | a PMOS-only cross-coupled pair leaves the low side undriven; lv PMOS leakage lifts it | full lv inverter-pair latch with minimum NMOS keepers |
+| Both ls_down pull-downs on in comparator reset | latch outputs reset to VDDA | output inverters after the latch: outputs reset to 0 |
+
+## 2 Column and benches
+
+### 2.1 Sequencer in d_cosim
+
+| failure | cause | fix |
+|---|---|---|
+| No sequencer output moved in the first cosimulation | d_cosim lists a vector's bits MSB first, so the clock reached the cmp input | rtl/seq_cosim.sv maps din[6] to clk and dout[9] to pix_rst_n, in the order of the instance line |
+| Every phase one clock early | the input bridge's band between in_low and in_high gives an unknown; Verilog takes 0 to x to 1 as two rising edges | one threshold (in_low = in_high = VDDD/2) in benches/lib/testbed.spice |
+
+### 2.2 Photodiode model
+
+| failure | cause | fix |
+|---|---|---|
+| 154 mV column step in the first dark row at tt, decaying over the next rows | the 2 fF PD stand-in started at 0 V and kept drawing charge from FD through TX (lag) | PD keeps 0.01 fF |
+| No transfer at a 30 mV level with the 0.01 fF PD | the transfer gate's channel couples its 3.3 V edge onto the nearly bare PD node, which rose above FD and kept the charge | PD held at a pinning level just under the gate's channel (vhigh - 1.1 V) through 10 kOhm while TX is below 0.9 vhigh; the charge flows only while TX is above 0.95 vhigh (a 1 MOhm hold was too slow for the 1 ns edge) |
+
+### 2.3 Small-signal holds
+
+| failure | cause | fix |
+|---|---|---|
+| FD 14 mV below VDDA in the noise bench at tt with a 1 TOhm hold | junction and gate-induced leakage of the reset device (pA) flows through the hold | holds are 1e12 H inductors: noiseless, a short at DC, open above 1 Hz |
+
+### 2.4 Bias recovery
+
+| failure | cause | fix |
+|---|---|---|
+| Settle bench at tt: OUT drifted 9 mV in the 8 us after the flip (1.3 % of the high-gain output) | the column load's sink gates kick VBN when the row select opens at the row end, and VBN's 2 MOhm / 2 pF low-pass took 4 us to recover, so COL crept by 1.2 mV through the next row | VBN low-pass resistor cut to 100 kOhm (0.2 us): 0.0008 % at tt, settle bench rerun by hand |
