@@ -1,0 +1,57 @@
+# ==================================================================
+# results_table.py  README results table from signoff's spec table
+# ==================================================================
+"""Copies signoff's spec/table.md into README.md between two marker lines, under a line naming the run."""
+
+import argparse
+import pathlib
+import sys
+
+BEGIN = "<!-- results: written by python3 -m melcor.results_table; do not edit by hand -->"
+END = "<!-- results: end -->"
+
+
+class TableError(ValueError):
+    """A table or README that cannot be used."""
+
+
+def read_table(path):
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise TableError(f"{path}: cannot read the table ({error.strerror})") from error
+    lines = [line for line in text.splitlines() if line.strip()]
+    if len(lines) < 3 or not lines[0].startswith("| Row") or not set(lines[1]) <= set("|-: "):
+        raise TableError(f"{path}: not a signoff spec table")
+    if any(not line.startswith("|") for line in lines):
+        raise TableError(f"{path}: a line is not a table row")
+    return lines
+
+
+def fill(readme, table, run):
+    if BEGIN not in readme or END not in readme:
+        raise TableError("README.md has no results markers")
+    head, rest = readme.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    body = [BEGIN, "", f"Figures of {run}.", ""] + table + ["", END]
+    return head + "\n".join(body) + tail
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write signoff's spec table into README.md.")
+    parser.add_argument("table", help="spec/table.md of a signoff run")
+    parser.add_argument("--run", required=True, help="the run that made the table, in words")
+    parser.add_argument("--readme", default="README.md")
+    args = parser.parse_args(argv)
+    try:
+        table = read_table(args.table)
+        readme = pathlib.Path(args.readme).read_text()
+        pathlib.Path(args.readme).write_text(fill(readme, table, args.run))
+    except (TableError, OSError) as error:
+        print(f"results_table: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -61,3 +61,9 @@ schematic; column figures name their bench and corner.
 | failure | cause | fix |
 |---|---|---|
 | Settle bench at tt: OUT drifted 9 mV in the 8 us after the flip (1.3 % of the high-gain output) | the column load's sink gates kick VBN when the row select opens at the row end, and VBN's 2 MOhm / 2 pF low-pass took 4 us to recover, so COL crept by 1.2 mV through the next row | VBN low-pass resistor cut to 100 kOhm (0.2 us): 0.0008 % at tt, settle bench rerun by hand |
+
+### 2.5 Decision bench
+
+| failure | cause | fix |
+|---|---|---|
+| The first decide bench (alterparam, reset, a new tran a step) lost the sequencer after the first step | d_cosim cannot restart its Icarus simulation after `reset` (input counts 7/0) | the bisection runs inside one transient: a bench integrator moves the pixel level after each row's strobe by a halving step whose sign is the exponent flag (warm-up and six rows in place of twelve rows) |
