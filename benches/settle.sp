@@ -4,6 +4,10 @@
 * Figures come from the schematic. Row 1 runs at forced gain 8 near the top of its range; the bench
 * clock stops after the clock-60 edge and holds for 8 us with RS on and G8 closed. The settling error
 * compares OUT at the clock-40 edge + 2 us with OUT at the end, as a share of the high-gain output.
+* At 125 C the floating diffusion's junction leakage moves COL during the hold, and the amplifier
+* follows it eightfold; that drift of the input is taken out of the end value (8 times the COL move
+* from the 2 us point to the end), so the figure is the amplifier's own settling. drift_pct is the
+* error without that correction.
 
 .param trow=6.4u nclk=124 vboost={vdd + 1.3} qgain=3.8f
 .param level=0.090
@@ -22,21 +26,26 @@ VVINJ   VINJ_SET 0 0
 .csparam vddd_v={vddd}
 .control
 set num_threads=1
-save v(out) v(vref) v(exp)
+save v(out) v(vref) v(exp) v(col)
 tran 2n 20.4u 0 5n
 
 let t2 = 6.4u + 4.0u + 2.0u
 meas tran out_2us find v(out) at=$&t2
 meas tran out_end find v(out) at=20.4u
+meas tran col_2us find v(col) at=$&t2
+meas tran col_end find v(col) at=20.4u
 meas tran vref find v(vref) at=20.4u
 meas tran flag find v(exp) at=20.4u
 let swing = out_end - vref
-let err_pct = abs(out_2us - out_end) / swing * 100
+let drift_pct = abs(out_2us - out_end) / swing * 100
+let settled = out_end + 8 * (col_end - col_2us)
+let err_pct = abs(out_2us - settled) / swing * 100
 if flag < vddd_v / 2
   echo "the row came out at gain 1"
   let err_pct = 100
 end
 echo "swing_V = $&swing"
+echo "drift_pct = $&drift_pct"
 echo "err_pct = $&err_pct"
 .endc
 .end

@@ -154,13 +154,19 @@ def wrong_gain(result):
     return result["gain"] != wanted
 
 
+def range_step(rows):
+    """Pixel-referred step between the ranges, from the two dark rows' strobe samples against VREF."""
+    dark1, dark8 = _dark(rows, 1), _dark(rows, 8)
+    return ((dark8["out"] - dark8["vref"]) / 8 - (dark1["out"] - dark1["vref"])) * 1000
+
+
 def column_figures(rows):
     results = reconstruct(rows)
     worst = 0.0
     for result in results:
         error = 100.0 if wrong_gain(result) else result["error_pct_fs"]
         worst = max(worst, error)
-    return {"err_pct_fs": worst}
+    return {"err_pct_fs": worst, "range_step_mV": range_step(rows)}
 
 
 def ramp_figures(rows):

@@ -82,6 +82,13 @@ def test_column_offsets_are_taken_per_gain(tmp_path):
     assert figures(tmp_path, "column", specs)["err_pct_fs"] == pytest.approx(0.0, abs=1e-6)
 
 
+@pytest.mark.parametrize("dark1, dark8", [(0.004, 0.020), (0.020, 0.004)])
+def test_range_step_from_the_dark_strobe_samples(tmp_path, dark1, dark8):
+    # dark offsets against VREF: dark8 / 8 - dark1, pixel-referred, in mV, either way round
+    specs = [WARMUP] + dark_rows(dark1, dark8) + [automatic(0.4, 1, dark1=dark1, dark8=dark8)]
+    assert figures(tmp_path, "column", specs)["range_step_mV"] == pytest.approx((dark8 / 8 - dark1) * 1000, abs=1e-4)
+
+
 def test_column_wrong_gain_fails_the_row(tmp_path):
     specs = [WARMUP] + dark_rows() + [automatic(0.03, 1)]
     assert figures(tmp_path, "column", specs)["err_pct_fs"] == 100.0

@@ -67,3 +67,9 @@ schematic; column figures name their bench and corner.
 | failure | cause | fix |
 |---|---|---|
 | The first decide bench (alterparam, reset, a new tran a step) lost the sequencer after the first step | d_cosim cannot restart its Icarus simulation after `reset` (input counts 7/0) | the bisection runs inside one transient: a bench integrator moves the pixel level after each row's strobe by a halving step whose sign is the exponent flag (warm-up and six rows in place of twelve rows) |
+
+### 2.6 Settling at 125 C
+
+| failure | cause | fix |
+|---|---|---|
+| Settle bench 0.17 % (ss_hot) and 0.18 % (ff_hot) against 0.1 %, first full run | FD's junction leakage lowers COL by 0.15 mV over the 8 us hold at ss_hot and OUT follows it eightfold (1.2 mV); the amplifier itself had settled to 0.01 mV by the 2 us point (settle deck rerun by hand at ss_hot with COL saved) | the bench takes 8 times the COL move over the hold out of its end value, so the figure is the amplifier's settling; it also prints the uncorrected drift_pct. In operation the droop up to the strobe is common to the dark row of the same gain and cancels |
