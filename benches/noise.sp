@@ -12,6 +12,8 @@
 * 10 mV. They are inductors of 1e12 H: noiseless, a short at DC whatever the junction leakage, and
 * open from the frame rate up.
 
+* Cp on VG is estimated at about 0.11 pF (the OTA pair's gates about 90 fF, the 15 fF wire load, the
+* reset switch); kvg is rounded up to 1.15, which weights the reset sample slightly high.
 .param kvg=1.15
 .include circuits/column.spice
 

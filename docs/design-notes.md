@@ -73,3 +73,16 @@ schematic; column figures name their bench and corner.
 | failure | cause | fix |
 |---|---|---|
 | Settle bench 0.17 % (ss_hot) and 0.18 % (ff_hot) against 0.1 %, first full run | FD's junction leakage lowers COL by 0.15 mV over the 8 us hold at ss_hot and OUT follows it eightfold (1.2 mV); the amplifier itself had settled to 0.01 mV by the 2 us point (settle deck rerun by hand at ss_hot with COL saved) | the bench takes 8 times the COL move over the hold out of its end value, so the figure is the amplifier's settling; it also prints the uncorrected drift_pct. In operation the droop up to the strobe is common to the dark row of the same gain and cancels |
+
+## 3 Speed
+
+These are benchmarks, not timed tests, measured on this project's 8-core machine on 2026-12-23.
+
+| what | figure | run |
+|---|---|---|
+| CPU time of one simulated row at tt | 9.2 s (64.4 s for the seven rows of benches/column.sp) against a 10 s budget | the column deck that `make` leaves in build/signoff/melcor.sim.column/spec/column/tt, rerun alone with ngspice |
+| `signoff run signoff/melcor.toml`, wall time | 23 min: 1352 s for the rows, 40 s for the planted fault | the full run of the results table in README.md |
+
+The mismatch runs dominate: 150 ratio runs of three rows and 30 decide runs of seven. A machine with
+two cores would take about four times as long, which is still inside CI's time limit but far past its
+30-minute aim.
