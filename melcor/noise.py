@@ -18,6 +18,7 @@ ADC's own kT/C on its 1 pF, referred by the high gain, is added.
 """
 
 import argparse
+import bisect
 import math
 import re
 import sys
@@ -51,14 +52,8 @@ def _interpolate(frequencies, values, frequency):
         return values[0]
     if frequency >= frequencies[-1]:
         return values[-1]
-    low = 0
-    high = len(frequencies) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if frequencies[middle] <= frequency:
-            low = middle
-        else:
-            high = middle
+    high = bisect.bisect_right(frequencies, frequency)
+    low = high - 1
     f0, f1 = frequencies[low], frequencies[high]
     v0, v1 = values[low], values[high]
     if v0 > 0 and v1 > 0:

@@ -11,6 +11,7 @@ and this reader share no row plan. Row 0 is the warm-up row and is never judged.
 """
 
 import argparse
+import bisect
 import math
 import os
 import sys
@@ -78,13 +79,8 @@ def value_at(columns, name, time):
     values = columns[name]
     if time < times[0] or time > times[-1]:
         raise WaveformError(f"{name} at {time:.4g} s lies outside the run (ends {times[-1]:.4g} s)")
-    low, high = 0, len(times) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if times[middle] <= time:
-            low = middle
-        else:
-            high = middle
+    high = min(bisect.bisect_right(times, time), len(times) - 1)
+    low = max(high - 1, 0)
     if times[high] == times[low]:
         return values[high]
     share = (time - times[low]) / (times[high] - times[low])
