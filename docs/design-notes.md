@@ -1,8 +1,8 @@
 # MELCOR design notes
 
-Each design failure met while building the column, with its cause and its fix. Block figures quoted
-here come from the block check decks named in each entry, which were run outside CI on the
-schematic; column figures name their bench and corner.
+Each design failure met while building the column, with its cause and its fix. Figures in section 1
+come from block check decks (one block, its loads as bench models) that were run on the schematic
+during design and are not part of the project; figures in section 2 name their bench and corner.
 
 ## 1 Blocks
 
@@ -60,7 +60,7 @@ schematic; column figures name their bench and corner.
 
 | failure | cause | fix |
 |---|---|---|
-| Settle bench at tt: OUT drifted 9 mV in the 8 us after the flip (1.3 % of the high-gain output) | the column load's sink gates kick VBN when the row select opens at the row end, and VBN's 2 MOhm / 2 pF low-pass took 4 us to recover, so COL crept by 1.2 mV through the next row | VBN low-pass resistor cut to 100 kOhm (0.2 us): 0.0008 % at tt, settle bench rerun by hand |
+| Settle bench at tt: OUT drifted 9 mV in the 8 us after the flip (1.3 % of the high-gain output) | the column load's sink gates kick VBN when the row select opens at the row end, and VBN's 2 MOhm / 2 pF low-pass took 4 us to recover, so COL crept by 1.2 mV through the next row | VBN low-pass resistor cut to 100 kOhm (0.2 us): 0.0008 % at tt (settle bench, tt) |
 
 ### 2.5 Decision bench
 
@@ -72,7 +72,7 @@ schematic; column figures name their bench and corner.
 
 | failure | cause | fix |
 |---|---|---|
-| Settle bench 0.17 % (ss_hot) and 0.18 % (ff_hot) against 0.1 %, first full run | FD's junction leakage lowers COL by 0.15 mV over the 8 us hold at ss_hot and OUT follows it eightfold (1.2 mV); the amplifier itself had settled to 0.01 mV by the 2 us point (settle deck rerun by hand at ss_hot with COL saved) | the bench takes 8 times the COL move over the hold out of its end value, so the figure is the amplifier's settling; it also prints the uncorrected drift_pct. In operation the droop up to the strobe is common to the dark row of the same gain and cancels |
+| Settle bench 0.17 % (ss_hot) and 0.18 % (ff_hot) against 0.1 %, first full run | FD's junction leakage lowers COL by 0.15 mV over the 8 us hold at ss_hot and OUT follows it eightfold (1.2 mV); the amplifier itself had settled to 0.01 mV by the 2 us point (the settle deck of that run, rerun outside CI at ss_hot with COL saved) | the bench takes 8 times the COL move over the hold out of its end value, so the figure is the amplifier's settling; it also prints the uncorrected drift_pct. In operation the droop up to the strobe is common to the dark row of the same gain and cancels |
 
 ## 3 Speed
 
