@@ -1,12 +1,13 @@
 * ==================================================================
 * decide.sp  trip point of the range decision by bisection
 * ==================================================================
-* Figures come from the schematic. One run: the warm-up row, then six automatic rows whose pixel
-* level is set by a bench bisection. After each row's strobe the level moves up (the row chose gain 8:
-* the level lies below the trip) or down by 17.5, 8.75 ... 0.55 mV from 70 mV, so the bracket starts
-* at 35..105 mV and ends 1.1 mV wide. The final level, scaled by the column step measured per volt of
-* level, less the 70 mV threshold, is the trip error referred to the pixel output. A trip outside the
-* first bracket reads as its nearer end, which lies beyond the +-25 mV limit.
+* Figures come from the schematic. One run: the warm-up row, a dark automatic row, then six automatic
+* rows whose pixel level is set by a bench bisection. After each of those rows' strobe the level moves
+* up (the row chose gain 8: the level lies below the trip) or down by 17.5, 8.75 ... 0.55 mV from
+* 70 mV, so the bracket starts at 35..105 mV and ends 1.1 mV wide. The column steps are read less the
+* dark row's step, as the ADC reads a signal; the final level, scaled by that step per volt of level,
+* less the 70 mV threshold, is the trip error referred to the pixel output. A trip outside the first
+* bracket reads as its nearer end, which lies beyond the +-25 mV limit.
 
 .param trow=6.4u nclk=1e6 vboost={vdd + 1.3} qgain=3.8f
 .include circuits/column.spice
@@ -19,44 +20,50 @@ VFG8    FG8   0 0
 VINJEN  INJEN 0 0
 VVINJ   VINJ_SET 0 0
 
-* ---- bench bisection of the level (held on CLEVEL) ----
-* 10 ns update windows at clock 62 of rows 1..6, while the exponent flag still holds the decision
-VWIN    WIN   0 pwl(0 0  {trow+6.2u} 0  {trow+6.201u} 1  {trow+6.21u} 1  {trow+6.211u} 0
-+   {2*trow+6.2u} 0  {2*trow+6.201u} 1  {2*trow+6.21u} 1  {2*trow+6.211u} 0
+* ---- bench bisection of the level (held on CLEVEL), dark in row 1 ----
+* 10 ns update windows at clock 62 of rows 2..7, while the exponent flag still holds the decision
+VWIN    WIN   0 pwl(0 0  {2*trow+6.2u} 0  {2*trow+6.201u} 1  {2*trow+6.21u} 1  {2*trow+6.211u} 0
 +   {3*trow+6.2u} 0  {3*trow+6.201u} 1  {3*trow+6.21u} 1  {3*trow+6.211u} 0
 +   {4*trow+6.2u} 0  {4*trow+6.201u} 1  {4*trow+6.21u} 1  {4*trow+6.211u} 0
 +   {5*trow+6.2u} 0  {5*trow+6.201u} 1  {5*trow+6.21u} 1  {5*trow+6.211u} 0
-+   {6*trow+6.2u} 0  {6*trow+6.201u} 1  {6*trow+6.21u} 1  {6*trow+6.211u} 0)
-VSTEP   STEP  0 pwl(0 0.0175  {trow+6.5u} 0.0175  {trow+6.6u} 0.00875  {2*trow+6.5u} 0.00875
-+   {2*trow+6.6u} 0.004375  {3*trow+6.5u} 0.004375  {3*trow+6.6u} 0.0021875  {4*trow+6.5u} 0.0021875
-+   {4*trow+6.6u} 0.00109375  {5*trow+6.5u} 0.00109375  {5*trow+6.6u} 0.000546875)
++   {6*trow+6.2u} 0  {6*trow+6.201u} 1  {6*trow+6.21u} 1  {6*trow+6.211u} 0
++   {7*trow+6.2u} 0  {7*trow+6.201u} 1  {7*trow+6.21u} 1  {7*trow+6.211u} 0)
+VSTEP   STEP  0 pwl(0 0.0175  {2*trow+6.5u} 0.0175  {2*trow+6.6u} 0.00875  {3*trow+6.5u} 0.00875
++   {3*trow+6.6u} 0.004375  {4*trow+6.5u} 0.004375  {4*trow+6.6u} 0.0021875  {5*trow+6.5u} 0.0021875
++   {5*trow+6.6u} 0.00109375  {6*trow+6.5u} 0.00109375  {6*trow+6.6u} 0.000546875)
 VSTART  START 0 0.070
-RSTART  START QSET 1e15
-CLEVEL  QSET  0 1p
-BLEVEL  0 QSET i = 1p * v(STEP) / 10n * v(WIN) * tanh((v(EXP) - {vddd} / 2) / 0.05)
+RSTART  START LEVEL 1e15
+CLEVEL  LEVEL 0 1p
+BLEVEL  0 LEVEL i = 1p * v(STEP) / 10n * v(WIN) * tanh((v(EXP) - {vddd} / 2) / 0.05)
+VLIT    LIT   0 pwl(0 1  {trow} 1  {trow+10n} 0  {2*trow} 0  {2*trow+10n} 1)
+BQSET   QSET  0 v = v(LEVEL) * v(LIT)
 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(col) v(exp) v(qset)
-tran 2n 44.8u 0 5n
+tran 2n 51.2u 0 5n
 
 let trow = 6.4u
-let row = 1
+meas tran dark_reset find v(col) at=7.99u
+meas tran dark_signal find v(col) at=9.99u
+let dark = dark_reset - dark_signal
+let row = 2
 let scale = 0
-while row < 7
+while row < 8
   let tcr = row * trow + 1.59u
   let tcs = row * trow + 3.59u
-  let tlv = row * trow + 3.59u
   meas tran col_reset find v(col) at=$&tcr
   meas tran col_signal find v(col) at=$&tcs
-  meas tran level find v(qset) at=$&tlv
-  let scale = scale + (col_reset - col_signal) / level
+  meas tran level find v(qset) at=$&tcs
+  let scale = scale + (col_reset - col_signal - dark) / level
   let row = row + 1
 end
-meas tran final find v(qset) at=44.7u
+meas tran final find v(qset) at=51.1u
+let dark_mv = dark * 1000
 let trip_mv = scale / 6 * final * 1000
 let trip_err = trip_mv - 70
+echo "dark_mV = $&dark_mv"
 echo "trip_mV = $&trip_mv"
 echo "trip_err_mV = $&trip_err"
 .endc

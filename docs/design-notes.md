@@ -87,3 +87,9 @@ These are benchmarks, not timed tests, measured on this project's 8-core machine
 The mismatch runs dominate: 150 ratio runs of three rows and 30 decide runs of seven. A machine with
 two cores would take about four times as long, which is still inside CI's time limit but far past its
 30-minute aim.
+
+### 2.7 Trip point against the dark level
+
+| failure | cause | fix |
+|---|---|---|
+| The decide bench read the trip against the raw column step, while the ramp bench judges decisions against the step less the dark row's, as the ADC reads a signal: the two disagreed by the dark step (5.4 mV at tt) | the dark row's own column step (the transfer gate's charge into the bench photodiode at its pinning level, and TX feedthrough) adds to every row's step and reaches the comparator, but not the ADC's dark-subtracted reading | a dark automatic row before the bisection; the trip is read from steps less the dark step. At tt the trip error moves from -1.9 to -7.7 mV (decide bench, tt): the dark step lowers the trip, which keeps gain 8 further from clipping |
