@@ -48,7 +48,7 @@ which CI prints.
 
 <!-- results: written by python3 -m melcor.results_table; do not edit by hand -->
 
-Figures of signoff run signoff/melcor.toml on 2026-12-23 (verdict SIGNOFF OPEN: every transistor row met, the model, logic and flow rows not built), on the schematic at the corners tt, ss_cold, ss_hot, sf_cold and ff_hot.
+Figures of bash .ci/run on a clean clone on 2026-12-23 (signoff run signoff/melcor.toml, verdict SIGNOFF OPEN: every transistor row met, the model, logic and flow rows not built), on the schematic at the corners tt, ss_cold, ss_hot, sf_cold and ff_hot.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -61,7 +61,7 @@ Figures of signoff run signoff/melcor.toml on 2026-12-23 (verdict SIGNOFF OPEN: 
 | stretch: low-gain nonlinearity | at most 0.5 | 0.13214 | % FS | ss_hot | 0.043915 | 0.13214 | met on the schematic (stretch) |
 | ramp points clipped at either gain across the full input ramp, whole column | at most 0 | 0 | points | tt | 0 | 0 | met on the schematic |
 | ramp points outside +-25 mV of the threshold whose gain is wrong, whole column | at most 0 | 0 | points | tt | 0 | 0 | met on the schematic |
-| trip point of the range decision less the threshold, pixel-referred: mean and 3 sigma over mismatch within +-25 mV | at least -25, at most 25 | -10.043 | mV | tt, 3sigma of 30 samples | -10.043 | 7.4494 | met on the schematic |
+| trip point of the range decision less the threshold, pixel-referred: mean and 3 sigma over mismatch within +-25 mV | at least -25, at most 25 | -16.16 | mV | tt, 3sigma of 30 samples | -16.16 | 2.5062 | met on the schematic |
 | gain ratio from the injection procedure against the ratio measured directly with forced gain | at most 0.5 | 0.12636 | % | sf_cold | 0.035483 | 0.12636 | met on the schematic |
 | mean power of the column's transistors from VDDA and VDDD over one 6.4 us row; the sequencer's standard cells are reported by the flow | at most 250 | 145.72 | uW | tt | 145.72 | 145.72 | met on the schematic |
 | worst error of the reconstructed column step (output over chosen gain) on four rows, with the right exponent flag | at most 1 | 0.019409 | % FS | tt | 0.019409 | 0.019409 | met on the schematic |

@@ -82,7 +82,8 @@ These are benchmarks, not timed tests, measured on this project's 8-core machine
 |---|---|---|
 | CPU time of one simulated row at tt | 9.2 s (64.4 s for the seven rows of benches/column.sp) against a 10 s budget | the column deck that `make` leaves in build/signoff/melcor.sim.column/spec/column/tt, rerun alone with ngspice |
 | `signoff run signoff/melcor.toml`, wall time | 23 min: 1352 s for the rows, 40 s for the planted fault | the full run of the results table in README.md |
-| `bash .ci/run` on a clean clone with an empty HOME, wall time | 29.6 min (225 min of CPU): 1722 s for the rows, 53 s for the planted fault, the same table | run on 2026-12-23 before submission |
+| `bash .ci/run` on a clean clone with an empty HOME, wall time | 29.6 min (225 min of CPU): 1722 s for the rows, 53 s for the planted fault | the first clean-clone run, 2026-12-23 |
+| the same, after the decide bench gained its dark row | 32.4 min: 1886 s for the rows, 52 s for the planted fault | the clean-clone run of the results table in README.md |
 
 The mismatch runs dominate: 150 ratio runs of three rows and 30 decide runs of seven. A machine with
 two cores would take about four times as long, which is still inside CI's time limit but far past its
