@@ -2,18 +2,20 @@
 # Makefile  MELCOR column: main job, tests, one bench
 # ==================================================================
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 BENCH   ?= column
 CORNER  ?= tt
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM   := build/cosim/seq_cosim.vvp
+CORE_GDS := build/gds/core.gds
 ROW_RUN := build/signoff/melcor.sim.column/spec/column/tt
 
-.PHONY: all cosim test pytest signoff sim plot clean
+.PHONY: all cosim layout layout-plot test pytest signoff sim plot clean
 
 # ---- main job: the whole column at tt, its figures and a row plot ----
-all: cosim
+all: cosim layout
 	$(SIGNOFF) sim signoff/melcor.toml column --corner tt
 	$(MAKE) plot
 
@@ -29,6 +31,15 @@ $(COSIM): rtl/seq.sv rtl/seq_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
+# ---- drawn core: GDS from the klayout.db script, and its picture ----
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/core.py
+	$(KLAYOUT_PYTHON) layout/core.py $@
+
+layout-plot: $(CORE_GDS)
+	$(KLAYOUT_PYTHON) layout/core.py $(CORE_GDS) --png docs/plots/core_layout.png
+
 # ---- what CI runs ----
 test: cosim pytest signoff
 	@echo "---- signoff/pending ----"
@@ -37,14 +48,14 @@ test: cosim pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	@for config in $(CONFIGS); do \
 	  echo "---- signoff run $$config ----"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
 # ---- one bench at one corner ----
-sim: cosim
+sim: cosim layout
 	$(SIGNOFF) sim signoff/melcor.toml $(BENCH) --corner $(CORNER)
 
 clean:

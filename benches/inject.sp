@@ -22,13 +22,13 @@ VFG1    FG1   0 pwl(0 0  {trow} 0  {trow+10n} {vddd}  {6*trow} {vddd}  {6*trow+1
 VFG8    FG8   0 pwl(0 0  {6*trow} 0  {6*trow+10n} {vddd})
 VQSET   QSET  0 0
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(col) v(fd) v(out) v(exp) v(vref) v(qset) v(tm) v(fg1) v(fg8) v(vinj) v(injen)
-tran 2n 70.4u 0 5n
+tran 10n 70.4u 0 20n
 wrdata rows.txt v(col) v(fd) v(out) v(exp) v(vref) v(qset) v(tm) v(fg1) v(fg8) v(vinj) v(injen)
 .endc
 .end

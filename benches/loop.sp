@@ -40,11 +40,10 @@ XBIAS      IREF VBN VBNC VBP VBPC VDDA 0               bias
 XCOLLOAD   COL VBN VBNC 0                              colload
 XPIXEL     VDDA 0 RST TX RS PD FD COL                  pixel
 XINJECT    FD VINJ INJ_H INJ_HB VDDA 0                 inject
-XCAPARRAY  COL VG OUT VREF RST_H G1_H G1_HB G8_H VDDA 0 caparray
+XCAPARRAY  COL VG F7 OUT VREF RST_H G1_H G1_HB G8_H VDDA 0 caparray
 XOTA       VREF VGO OUT VBN VBNC VBP VBPC VDDA 0       ota
 XCOMPARATOR OUT VTH CLK_H CMPP CMPN VDDA 0             comparator
 XWCOL      COL 0 cparasitic c=2p
-XWVG       VG  0 cparasitic c=15f
 XWOUT      OUT 0 cparasitic c=40f
 XWFD       FD  0 cparasitic c=0.5f
 XCADC      OUT 0 cap_cmim w=25.75u l=25.75u

@@ -3,18 +3,19 @@
 * ==================================================================
 * An estimate, from the schematic: ngspice has no periodic noise analysis and its devices are silent
 * in transient. Two .noise runs, each in a static switch state, give every source's density:
-*   reset phase (CDS reset and G1 closed, pixel out of reset, RS on): the charge frozen on VG, read
-*   pixel-referred as kvg v(VG) - v(COL) with kvg = (Cin + Cp) / Cin;
-*   gain-8 phase (G1 open, G8 closed): OUT.
-* melcor.noise weights them over the 4.4 us from the reset sample to the strobe, from the 30 Hz frame
-* rate up, adds the ADC's kT/C, and refers the sum by the high gain measured here (.ac, COL to OUT).
+*   gain-8 phase (G1 open, G8 closed): OUT;
+*   reset phase (CDS reset and G1 closed, pixel out of reset, RS on): the charge frozen on VG when
+*   the CDS reset opens, over Cin, which is the reset sample's error referred to the pixel:
+*   (VG - COL) + (VG - OUT) / 8 + 7 (VG - F7) / 8 + (Cp / Cin) VG, with Cf1 = Cin / 8, Cf7 = 7 Cin / 8.
+* Cp / Cin is 0.093, the tt figure of an independent estimate from the operating point. A charge
+* balance on VG in .ac does not give it: 0.15 fF of stray coupling across Cf1 outweighs Cp there,
+* and driving VREF bootstraps the input pair's gates. Cp per corner stays open (signoff/pending).
+* melcor.noise weights the two over the 4.4 us from the reset sample to the strobe, from the 30 Hz
+* frame rate up, adds the ADC's kT/C, and refers the sum by the high gain measured here (COL to OUT).
 * Bench-only holds keep VG and FD at their operating points, which are printed and must lie within
 * 10 mV. They are inductors of 1e12 H: noiseless, a short at DC whatever the junction leakage, and
 * open from the frame rate up.
 
-* Cp on VG is estimated at about 0.11 pF (the OTA pair's gates about 90 fF, the 15 fF wire load, the
-* reset switch); kvg is rounded up to 1.15, which weights the reset sample slightly high.
-.param kvg=1.15
 .include circuits/column.spice
 
 * ---- supplies and references ----
@@ -48,41 +49,25 @@ CPD     PD 0 0.01f
 RPD     PD 0 1e15
 
 * ---- bench-only holds and the reset-sample probe ----
-LHOLDVG xcol.vg OUT  1e12
+LHOLDVG xcol.xcore.vg OUT  1e12
 LHOLDFD FD      VDDA 1e12
-BPROBE  YR 0 v = {kvg} * v(xcol.vg) - v(COL)
+.param cp_over_cin=0.093
+BPROBE  YR 0 v = (2 + {cp_over_cin}) * v(xcol.xcore.vg) - v(OUT) / 8 - 7 * v(xcol.xcore.f7) / 8 - v(COL)
 
 .csparam vddd_v={vddd}
 .control
 set num_threads=1
 set filetype=ascii
 
-* ---- reset phase ----
-op
-let vg_off = (v(xcol.vg) - v(vref)) * 1000
-let fd_off = (v(fd) - v(vdda)) * 1000
-echo "reset phase: VG - VREF $&vg_off mV, FD - VDDA $&fd_off mV"
-set held
-if abs(vg_off) > 10
-  unset held
-end
-if abs(fd_off) > 10
-  unset held
-end
-noise v(yr) vvinj dec 20 1 1g 1
-setplot noise1
-if $?held
-  write noise_reset.raw
-end
-
-* ---- gain-8 phase ----
+* ---- gain-8 phase: high gain, Cp and the strobe's spectra ----
 alter vcdsl dc = vddd_v
 alter vg1nl dc = vddd_v
 alter vg8l dc = vddd_v
 op
-let vg_off = (v(xcol.vg) - v(vref)) * 1000
+let vg_off = (v(xcol.xcore.vg) - v(vref)) * 1000
 let fd_off = (v(fd) - v(vdda)) * 1000
 echo "gain-8 phase: VG - VREF $&vg_off mV, FD - VDDA $&fd_off mV"
+set held
 if abs(vg_off) > 10
   unset held
 end
@@ -92,14 +77,35 @@ end
 ac dec 10 100 1k
 let gain = mag(v(out) / v(col))
 let high_gain = gain[0]
+
 echo "high_gain = $&high_gain"
 if $?held
   echo "$&high_gain" > high_gain.txt
 end
 noise v(out) vvinj dec 20 1 1g 1
-setplot noise3
+setplot noise1
 if $?held
   write noise_gain8.raw
+end
+
+* ---- reset phase ----
+alter vcdsl dc = 0
+alter vg1nl dc = 0
+alter vg8l dc = 0
+op
+let vg_off = (v(xcol.xcore.vg) - v(vref)) * 1000
+let fd_off = (v(fd) - v(vdda)) * 1000
+echo "reset phase: VG - VREF $&vg_off mV, FD - VDDA $&fd_off mV"
+if abs(vg_off) > 10
+  unset held
+end
+if abs(fd_off) > 10
+  unset held
+end
+noise v(yr) vvinj dec 20 1 1g 1
+setplot noise3
+if $?held
+  write noise_reset.raw
 else
   echo "an operating point lies off its hold: no spectra written"
 end

@@ -22,12 +22,12 @@ VFG1    FG1   0 0
 VINJEN  INJEN 0 0
 VVINJ   VINJ_SET 0 0
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 .csparam vddd_v={vddd}
 .control
 set num_threads=1
 save v(out) v(vref) v(exp) v(col)
-tran 2n 20.4u 0 5n
+tran 10n 20.4u 0 20n
 
 let t2 = 6.4u + 4.0u + 2.0u
 meas tran out_2us find v(out) at=$&t2

@@ -4,7 +4,7 @@
 * Cin 8 units COL-VG, Cf1 1 unit VG-OUT, Cf7 7 units VG-F7; 125 fF each,
 * top plates (PLUS) on VG. Gain 1: G1 closed (F7 on OUT). Gain 8: G1
 * opens, then G8 closes (F7 on VREF). Gates swing 0 / VDDA.
-.subckt caparray COL VG OUT VREF RST_H G1_H G1_HB G8_H VDDA VSS
+.subckt caparray COL VG F7 OUT VREF RST_H G1_H G1_HB G8_H VDDA VSS
 * input, 8 units
 XCIN1   VG  COL  cap_cmim  w=9.08u  l=9.08u
 XCIN2   VG  COL  cap_cmim  w=9.08u  l=9.08u
@@ -32,6 +32,4 @@ XPASSN  F7   G1_H   OUT   VSS   sg13_hv_nmos  w=4u    l=0.6u  ng=1
 XPASSP  F7   G1_HB  OUT   VDDA  sg13_hv_pmos  w=8u    l=0.6u  ng=2
 * F7 to VREF at gain 8: 1.7 kOhm, tau 1.5 ns with Cf7
 XHOLD   F7   G8_H   VREF  VSS   sg13_hv_nmos  w=4u    l=0.6u  ng=1
-* F7 wire to the seven bottom plates, estimated
-XWF7    F7   VSS    cparasitic  c=10f
 .ends caparray

@@ -2,6 +2,8 @@
 * column.spice  MELCOR column: pixel to ADC sample node
 * ==================================================================
 * Logic inputs (_L) are 0 / VDDD from the sequencer's cells; RST is the boosted row line.
+* A configuration that lists core simulates its extracted layout in place of this schematic.
+.include core.spice
 
 .subckt column VDDA VDDD VSS IREF VREF VTH VINJ PD RST TX_L RS_L CDSRSTN_L G1N_L G8_L CCLK_L INJ_L
 +              OUT CMP COL FD TX
@@ -14,12 +16,9 @@ XCOLLOAD   COL VBN VBNC VSS                               colload
 XPIXEL     VDDA VSS RST TX RS PD FD COL                   pixel
 XINJECT    FD VINJ INJ_H INJ_HB VDDA VSS                  inject
 
-* ---- CDS amplifier ----
-XCAPARRAY  COL VG OUT VREF RST_H G1_H G1_HB G8_H VDDA VSS caparray
-XOTA       VREF VG OUT VBN VBNC VBP VBPC VDDA VSS         ota
-
-* ---- range comparator ----
-XCOMPARATOR OUT VTH CLK_H CMPP CMPN VDDA VSS              comparator
+* ---- CDS amplifier and range comparator (drawn core) ----
+XCORE      COL OUT VREF VTH RST_H G1_H G1_HB G8_H CLK_H CMPP CMPN
++          VBN VBNC VBP VBPC VDDA VSS                     core
 XLSDOWN    CMPP CMPN CMP VDDD VSS                         ls_down
 
 * ---- level shifters, one a switch line ----
@@ -35,7 +34,6 @@ XLSINJ     INJ_L     INJ_H     INJ_HB    VDDD VDDA VSS    ls_up
 * ---- estimated wire loads ----
 * The column line itself is the 2 pF lumped load of a tall array.
 XWCOL      COL VSS cparasitic c=2p
-XWVG       VG  VSS cparasitic c=15f
 XWOUT      OUT VSS cparasitic c=40f
 XWFD       FD  VSS cparasitic c=0.5f
 

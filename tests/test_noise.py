@@ -8,7 +8,7 @@ import sys
 
 import pytest
 
-from melcor.noise import (SpectrumError, cds_weight, charge_weight, estimate, read_raw, sampled_variance,
+from melcor.noise import (BOLTZMANN, SpectrumError, cds_weight, charge_weight, estimate, read_raw, sampled_variance,
                           source_totals)
 
 ROOT = pathlib.Path(__file__).parent.parent
@@ -181,3 +181,18 @@ def test_command_prints_figures(spectra):
                           str(spectra["gain8"]), "--gain", "8", "--period", str(PERIOD),
                           "--start", "1", "--temp", "27"], cwd=ROOT, capture_output=True, text=True)
     assert bad.returncode != 0 and "hg_uV" not in bad.stdout
+
+
+def test_reset_ktc_known_answer():
+    # switch noise 4kTR through R and Cf, seen only in the reset sample as charge over Cin
+    kelvin = 300.15
+    resistance, feedback, cin = 22e3, 1e-12, 1e-12
+    frequencies = [10 ** (1 + index / 50) for index in range(0, 451)]
+    pole = 1 / (2 * math.pi * resistance * feedback)
+    b = [math.sqrt(4 * BOLTZMANN * kelvin * resistance) / math.hypot(1, f / pole) * feedback / cin
+         for f in frequencies]
+    a = [0.0] * len(frequencies)
+    variance = sampled_variance(frequencies, a, b, 4.4e-6, 30.0)
+    expected = math.sqrt(BOLTZMANN * kelvin * feedback) / cin
+    assert abs(math.sqrt(variance) / expected - 1) < 0.02
+    assert abs(expected - 64.4e-6) < 0.5e-6

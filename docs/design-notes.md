@@ -34,6 +34,31 @@ during design and are not part of the project; figures in section 2 name their b
 | ls_down low node floating with both inputs at 0, 50 nA at ff_hot | a PMOS-only cross-coupled pair leaves the low side undriven; lv PMOS leakage lifts it | full lv inverter-pair latch with minimum NMOS keepers |
 | Both ls_down pull-downs on in comparator reset | latch outputs reset to VDDA | output inverters after the latch: outputs reset to 0 |
 
+### 1.4 Core layout
+
+layout/core.py draws ota, caparray and comparator as one cell, core: the 4 x 4 capacitor array
+in a ring of 20 dummies (Cf1 on the exact centroid of Cf7), a channel of Metal3 tracks, and a stack
+of device rows (input pair A B B A, sinks as a 9 + 8 cross quad, comparator pair A B B A).
+
+| failure | cause | fix |
+|---|---|---|
+| First DRC run: NW.e1, M1.d, M2.c1, V1.c1, V1.b, M3.d, M4.d, LU.a | well edges 0.5 um from the tie strips; a 0.084 um2 drain pad on the 0.3 um reset switch; source bars ending 0.08 um past their end vias; two gate vias 0.01 um apart on one-finger gates; lone via pads and one-point tracks under the least area; PMOS rows more than 20 um from a well tie | wells 1.0 um past the ties, taller drain pads, source bars 0.15 um past the end strips, gate vias at least 0.45 um apart, 0.39 um pads on Metal3 to Metal5, tracks at least 0.6 um long, a third tie strip in the VDDA well |
+| Extracted core: 13.8 mV step on OUT when the CDS reset opened (0.8 mV on the schematic) | the VG bars of the reset switch and the input pair ran 30 um across the channel beside the RST_H and OUT bars: 4.0 fF RST_H-VG, 4.1 fF OUT-VG | VG's track beside the stack (its bars 2 um long); VG crosses the channel on its own wire |
+| OUT-VG 1.66 fF against 1.12 fF a Cf7 unit: 0.4 fF across Cf1 that no other unit has (budget 0.3 fF) | top-plate bridges cover a unit's rim on every side that faces another unit, so the central Cf1 had more plate edge over its own bottom plate than edge units; and the reset switch's VG and OUT bars ran 0.41 um apart | a TopMetal1 stub on every side that faces the ring, so each unit has four; a VSS bar between the reset switch's VG and OUT bars: OUT-VG 1.36 fF against 1.23 fF a Cf7 unit |
+| VG coupled 0.07 fF to each comparator track (0.4 fF in all, a 1.3 fC kick at 3.3 V) | VG crossed the channel on Metal4, straight over the Metal3 tracks | VG crosses on Metal5 over a Metal4 VSS plate; under the dummy ring it runs on Metal4 between VSS lines under the dummies' plates: 0.012 fF a comparator net |
+
+Figures of the run `signoff run signoff/core.toml` of 2026-12-23 (layout as committed): area
+38,632 um2 (194.5 x 198.6 um); extracted wiring capacitance 790 fF in all, of which VG 61 fF
+(21 fF to VSS, 10.3 fF to COL and 8.6 fF to F7, both across their own units' plate edges, 1.4 fF to
+OUT), each folding node 40 fF (14 fF of it to VBN along the sinks' 94 um rows), OUT 65 fF, F7 74 fF;
+core_settle err_pct 0.00081 % (tt), 0.00068 % (ss_cold), 0.0011 % (ss_hot), 0.0019 % (ff_hot)
+against 0.1 %, 9.1 CPU-s a corner (the tt deck of that run, rerun alone with ngspice). The layout is
+a first cut: the stack is one device a row, so most of its 95 um width is empty beside the short rows.
+
+| failure | cause | fix |
+|---|---|---|
+| Column ratio bench with the extracted core at tt: gain ratio 7.906 against 7.988 on the schematic core (limit 7.88); the gain-1 slope is 1.0097 against 1.0000, the gain-8 slope 7.983 against 7.989 (both runs from the same sources, a scratch configuration that lists core) | not found: on the core alone (core_settle at two levels, 20 and 90 mV, with and without a 190 mV transfer bump on COL) the extracted and schematic ratios agree, 7.994 and 7.990 | open |
+
 ## 2 Column and benches
 
 ### 2.1 Sequencer in d_cosim
@@ -94,3 +119,55 @@ two cores would take about four times as long, which is still inside CI's time l
 | failure | cause | fix |
 |---|---|---|
 | The decide bench read the trip against the raw column step, while the ramp bench judges decisions against the step less the dark row's, as the ADC reads a signal: the two disagreed by the dark step (5.4 mV at tt) | the dark row's own column step (the transfer gate's charge into the bench photodiode at its pinning level, and TX feedthrough) adds to every row's step and reaches the comparator, but not the ADC's dark-subtracted reading | a dark automatic row before the bisection; the trip is read from steps less the dark step. At tt the trip error moves from -1.9 to -7.7 mV (decide bench, tt): the dark step lowers the trip, which keeps gain 8 further from clipping |
+
+### 2.8 A buildable pixel, a pinned photodiode and the full scale
+
+| failure | cause | fix |
+|---|---|---|
+| The row select, 30 um wide, could not be drawn in any pixel of 3 to 6 um | it was widened only to hide its drop at a gate of VDDA | a 6.0 um pitch stated in circuits/pixel.spice, every device inside it: reset 0.3/0.6, transfer 1.0/0.6, follower 0.5/1.2, row select 2.0/0.6 um (the strip's full width) |
+| With a 2.0/0.6 row select and the 1.0/0.6 follower, the pixel alone bent 1.03 % FS at ss_hot (a pixel check deck outside the project: ideal row pulses, the real load; 0.90 % with the load cut from 5 to 3 uA) | the column's dark level, VDDA - 1.35 V, leaves the row select near its threshold at a gate of VDDA: it acts as a second follower whose drop falls as COL falls, and a lower current barely moves a device near threshold | a narrow, long follower (0.5/1.2 um, the same 0.6 um2 of gate for its 1/f noise) whose Vgs sets COL 0.25 V lower: the pixel alone bends 0.08 to 0.14 % at the five corners, and the inl bench reads 0.085 to 0.115 % FS (below); COL at full scale stays 0.6 V or more, above the load's 0.47 V. The column current stays 5 uA |
+| The photodiode sank charge whenever TX was high, whatever FD's level, so incomplete transfer could not show | the model was a current source gated by TX, with its pinning level at VDDA - 1.1 V | benches/lib/drivers.spice: a charge store with its own pinning level (1.2 V), 5 fF below it, its storage capacitance vanishing at it; the row's charge arrives while RST is high, and leaves only through the pixel's transfer transistor; what it keeps shows as lag in the next row (inl.lag_mV) |
+| No transfer at all for small charges after dark rows (a 50 mV level read 0) | an empty diode's bare node rode TX's rising edge above FD (overlap and channel charge into 10 aF), so the transistor never conducted | 0.3 fF of depleted silicon to the pinning layer stays at the node, and the operating point leaves 1.5 fC in the diode, which the warm-up row reads out |
+| The inl, ramp and column benches never reached the full scale (0.71 to 0.83 V of column step) | their charge per level was fixed for typical FD capacitance | qgain 5.8 fF gives about 1 V of step a volt of level at ss_hot, 1.16 at ff_hot; every bench runs past 0.8 V and judges up to the first row at or past it; the inl endpoint fit spans exactly 0..0.8 V (upper end interpolated); each bench prints swing_V and fails if it falls short |
+| No-clip never reached the top of the gain-8 range | the ramp's gain-8 points stopped near 55 mV | six forced-gain-8 rows in 5 % steps reach the threshold + 25 mV + the worst trip error (111.2 mV) at every corner; every gain-8 point is judged against the gain-8 line fitted over the points up to 50 mV, within 1 mV pixel-referred (8 mV at OUT) |
+| Ramp at tt: one clipped point, the first ramp deck with top rows at 0.6 and 0.87 V of level: the 0.87 V row, 0.94 V of step, left the VREF + 0.9 V window (its reading was 0.02 % off) | the one row past the full scale lay 18 % past it at tt (1.16 V of step a volt at ff_hot) | the top rows step by 6.5 % from 0.74 V of level, so the first row at or past 0.8 V lies within 0.85 V at every corner |
+| A second transient at VDDA 3.0 V in the ramp deck lost the sequencer | d_cosim cannot restart Icarus for a second `tran` (input counts 7/0), and `stop`/`resume` in batch mode ended the run at the stop | not fixed in the deck: the ss corners run the ramp at 3.0 V; tt, sf_cold and ff_hot at 3.0 V are run once outside CI with `--at vdd=3.0` (below) |
+
+Lag: the dark row after a row of 0.87 V level (0.86 to 0.95 V of column step, past the full scale)
+reads 5 mV (ss_cold, sf_cold) to 25 mV (tt, ss_hot) and 49 mV (ff_hot, after 1.02 V) of column step. Cause: at the top of the range FD falls
+below TX's channel level (about VDDA - 1.1 V), TX runs in triode, and at its fall the transistor's
+charge partition returns part of the channel charge to the diode. It is printed, not judged.
+
+Figures (schematic, `signoff sim signoff/melcor.toml inl --corner tt,ss_cold,ss_hot -j 3 --samples 0`):
+
+| corner | inl_pct_fs | swing_V | lag_mV |
+|---|---|---|---|
+| tt | 0.115 | 0.951 | 24.7 |
+| ss_cold | 0.085 | 0.894 | 5.5 |
+| ss_hot | 0.102 | 0.862 | 25.5 |
+| ff_hot | 0.145 | 1.021 | 49.4 |
+| sf_cold | 0.110 | 0.977 | 5.1 |
+
+(ff_hot and sf_cold: the same command with `--corner ff_hot,sf_cold`.)
+
+Ramp figures, first ramp deck (top automatic rows 0.2, 0.4, 0.6, 0.87 V of level; otherwise as
+committed), `signoff sim signoff/melcor.toml ramp --corner tt,ss_cold,ss_hot -j 3 --samples 0`:
+
+| corner | clipped | wrong_decisions | swing_V | g8_top_mV | g8_dev_mV |
+|---|---|---|---|---|---|
+| tt | 1 (the 0.94 V row, see above) | 0 | 0.940 | 112.1 | 0.04 |
+| ss_cold | 0 | 0 | 0.893 | 115.4 | 0.05 |
+| ss_hot | 0 | 0 | 0.847 | 111.2 | 0.05 |
+
+The gain-8 points lie within 0.05 mV (pixel-referred) of the gain-8 line up to the 111.2 mV top at
+VDDA 3.0 V (ss corners), against the 1 mV limit: OUT reached VREF + 0.92 V at tt without bending.
+
+Ramp as committed (top rows 0.74, 0.79, 0.84 V of level), `signoff sim signoff/melcor.toml ramp
+--corner tt --samples 0`: clipped 0, wrong_decisions 0, swing_V 0.920, g8_top_mV 112.1, g8_dev_mV
+0.04; 384 s of CPU for its 22 rows. Not yet run as committed: ss_cold, ss_hot, sf_cold, ff_hot, and
+VDDA 3.0 V at tt, sf_cold and ff_hot (`--at vdd=3.0`); the column bench at its new levels.
+
+Open: with this photodiode the decide bench reads a 72 mV dark step at tt and a trip error of
+-77.6 mV (`signoff sim signoff/melcor.toml decide ratio --corner tt --samples 0`; the ratio bench
+reads 7.988 in the same run). Its warm-up row is lit, unlike the inl and ramp benches', whose dark
+rows read 4 to 5 mV; the cause is not yet found.
