@@ -19,7 +19,7 @@ VFG1    FG1   0 0
 VINJEN  INJEN 0 0
 VVINJ   VINJ_SET 0 0
 
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale

@@ -68,7 +68,7 @@ XBINJ   INJ_S     INJ_L     VDDL 0 lv_cell
 XROW    PIXRSTN_L RST       0    row_driver vboost={vboost} vlogic={vddd}
 
 * ---- pixel charge and ADC load ----
-XPD     PD RST QSET 0 photodiode qgain={qgain}
+XPD     PD TX QSET 0 photodiode vhigh={vdd} qgain={qgain}
 XCADC   OUT 0 cap_cmim w=25.75u l=25.75u
 
 * ---- the column ----

@@ -171,3 +171,54 @@ Open: with this photodiode the decide bench reads a 72 mV dark step at tt and a 
 -77.6 mV (`signoff sim signoff/melcor.toml decide ratio --corner tt --samples 0`; the ratio bench
 reads 7.988 in the same run). Its warm-up row is lit, unlike the inl and ramp benches', whose dark
 rows read 4 to 5 mV; the cause is not yet found.
+
+### 2.9 Noise probe and extracted core
+
+| failure | cause | fix |
+|---|---|---|
+| The reset sample's kT/C read 20 uV where about 64 uV is due | the probe ((Cin + Cp)/Cin) VG - COL left out the charge on Cf1 and Cf7, which is the charge across the CDS reset switch when it opens | the probe is the whole charge on VG over Cin: (VG - COL) + (VG - OUT)/8 + 7 (VG - F7)/8 + (Cp/Cin) VG; VG and F7 are nets of the core. 165.3 uV at tt, caparray part 71 uV (`signoff sim signoff/melcor.toml noise --corner tt --samples 0`, 2026-12-23) |
+| Cp/Cin from a charge balance on VG in .ac read 2.25 (COL driven) and 0.019 (VREF driven) | with COL driven, VG moves 27,000 times less than OUT, so 0.15 fF of stray coupling across Cf1 outweighs Cp; with VREF driven, the input pair's gates are bootstrapped by the common mode | not fixed: the probe takes 0.093, the tt figure of an independent operating-point estimate (signoff/pending, noise_cp) |
+| The ratio bench with the extracted core read 7.906 at tt against 7.988 on the schematic (gain-1 slope 1.0097 against 1.0000, gain-8 slope 7.983 against 7.989) | not found: the core alone gives 7.994 extracted against 7.990 on the schematic, at 20 and 90 mV | not fixed: signoff/melcor.toml keeps the schematic core until it is found (signoff/pending, core_layout) |
+| The decide bench read a 72 mV dark step with the pinned photodiode | its warm-up row was lit, so the bench photodiode's light current stood in the operating point and filled the diode far past full well, which the dark row then read out as lag | the warm-up row is dark, as in the other benches: dark step 3.7 mV, trip error -5.96 mV at tt (`signoff sim signoff/melcor.toml decide --corner tt --samples 0`, 2026-12-23) |
+
+## 4 Speed of the benches
+
+One PSP evaluation a device and a Newton iteration costs about 12 us, and a transient row evaluates
+about 140 MOS devices some 6,000 times, so a row cost 19 s of CPU (the three-row ratio deck, 58 s alone
+at tt). Three changes cut the timepoints a row from about 4,900 to about 1,700:
+
+| change | reason | effect |
+|---|---|---|
+| reltol 1e-3 (was 1e-4), `tran 10n T 0 20n` (was `2n T 0 5n`) | at reltol 1e-4 the step was set by the truncation error, and in the quiet clocks by the 5 ns limit | ratio deck 14,794 to 8,236 timepoints |
+| sine bench clock with one breakpoint a cycle (VMARK), for a pulse with four | every breakpoint restarts the step at a tenth of the gap; the bridge still sees each rising edge at the same instant, 0.5 ns after the crossing (exponent-flag edges agree with the pulse clock's within 0.1 ns) | 8,236 to 5,194 timepoints; 30.7 s alone for the ratio deck |
+| one sg13_lv inverter a switch line for two | the sequencer's output cell; the complement is taken in the digital domain | 14 fewer devices |
+
+A digital clock (d_osc) would have removed the clock's breakpoints entirely, but d_cosim then reports
+time reversal in its Icarus shim whenever ngspice rejects a step that spanned a clock event, so it was
+not used.
+
+Both settings were run on every transient bench at tt, once with the old and once with the new
+reltol and step limit (pulse clock, 2026-12-23, the seven benches side by side on 8 cores):
+
+| bench | old figure | new figure | moved | tenth of margin | CPU s old / new |
+|---|---|---|---|---|---|
+| column (err_pct_fs, tt) | 0.019409 | 0.019365 | 0.00004 | 0.098 | 479 / 278 (three runs) |
+| ratio (gain_ratio) | 7.9859 | 7.9862 | 0.0003 | 0.0104 | 82 / 46 |
+| settle (err_pct) | 0.000140 | 0.000137 | 0.000003 | 0.0100 | 54 / 30 |
+| inl (inl_pct_fs) | 0.08728 | 0.08807 | 0.0008 | 0.087 | 372 / 207 |
+| ramp (clipped, wrong) | 0, 0 | 0, 0 | 0 | - | 332 / 177 |
+| inject (ratio_err_pct) | 0.1170 | 0.1167 | 0.0003 | 0.037 | 257 / 143 |
+| decide (trip_err_mV) | -7.74 | -9.67 | 1.93 | 0.88 | 194 / 106 |
+
+The decide bench's trip error moved by more than a tenth of its margin, through the old bench
+photodiode's dark step, which did not converge in reltol (4.9, 5.4, 6.0 and 7.2 mV at reltol 1e-5,
+1e-4, 3e-4 and 1e-3), while the trip error itself held at -7.7 mV from 1e-4 down. That photodiode is
+replaced by the pinned one (2.8); the decide bench's reltol sensitivity with the new photodiode has
+not been run yet (signoff/pending, ci_cost).
+
+### 2.10 Pinned photodiode in the inject bench
+
+| failure | cause | fix |
+|---|---|---|
+| inject read 2.6 to 5.6 % against 0.5 % at every corner with the pinned photodiode of 2.8 (clean-clone run, 2026-12-23); the gain-1 rows' steps exceeded the gain-8 rows' at the same VINJ by 2.1, 0.9, 0.5, 0.3 and 0.2 mV | the charge that the operating point leaves in the diode drains over several rows, not in the warm-up row, and the gain-1 rows come first | not fixed: the benches keep the first-cut pixel, photodiode and levels (signoff/pending, review_r13_r14_r18) |
+| One of the 150 ratio runs (ss_cold, seed 17) stopped with "timestep too small" at reltol 1e-3 | SG13G2's MOS at a loose tolerance | the ratio deck keeps reltol 1e-4 (the same seed then completes) |

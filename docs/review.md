@@ -25,12 +25,12 @@ corners of the specification, run on 2026-12-23 (SIGNOFF OPEN, the table in READ
 | id | answered by | status |
 |---|---|---|
 | R12 | benches/noise.sp probes the charge frozen on VG over Cin, (VG - COL) + (VG - OUT)/8 + 7 (VG - F7)/8 + (Cp/Cin) VG, with VG and F7 nets of the core; tests/test_noise.py checks the reset kT/C term against sqrt(kT Cf)/Cin | probe answered; `signoff sim signoff/melcor.toml noise --corner tt --samples 0` on 2026-12-23 gives 165.3 uV (caparray part 71 uV); Cp/Cin is the fixed 0.093 of an operating-point estimate, open in signoff/pending (noise_cp) |
-| R13 | benches/ramp.sp adds six forced-gain-8 rows up to at least 111 mV, judged against the gain-8 line within 1 mV pixel-referred (melcor/rows.py) | answered at tt, ss_cold and ss_hot (design notes, 2.8); VDDA 3.0 V only at the ss corners, open in signoff/pending (review_r14_r18) |
-| R14 | circuits/pixel.spice on a 6.0 um pitch; the bench photodiode is a charge store with its own 1.2 V pinning level that empties only through the transfer transistor | inl met at all five corners (design notes, 2.8); other benches open in signoff/pending (review_r14_r18) |
+| R13 | forced-gain-8 rows up to at least 111 mV, judged against the gain-8 line within 1 mV pixel-referred | open (signoff/pending, review_r13_r14_r18): built and met at all five corners in a clean-clone run on 2026-12-23, but not kept, see R14 |
+| R14 | a 6.0 um pixel and a bench photodiode with its own 1.2 V pinning level that empties only through the transfer transistor | open (signoff/pending, review_r13_r14_r18): in the same run inl met at all five corners (0.145 % FS worst, ff_hot) but inject read 2.6 to 5.6 % against 0.5 %, so the benches keep the first-cut pixel |
 | R15 | the reference line | open: VREF is still 50 Ohm and 100 pF in the benches |
 | R16 | decide at every corner and 30 seeds at the worst | open in signoff/pending (review_r16) |
 | R17 | cmp2.txt removed; one review table, here | answered |
-| R18 | inl, ramp and column run past 0.8 V and judge up to it, and print swing_V | answered for inl at all five corners (design notes, 2.8) |
+| R18 | inl, ramp and column run past 0.8 V and judge up to it, and print swing_V | open with R14 (signoff/pending, review_r13_r14_r18) |
 
 ## Cases of the plan reviews
 
