@@ -6,20 +6,24 @@
 * (gain 8): the ratio is the slope of the strobe samples over that of the gain-1 samples. In a gain-1
 * row nothing moves OUT between clock 39 and the strobe, so the clock-39 sample stands for it.
 * range_step_mV is the pixel-referred difference of the two gains' intercepts against VREF.
+* The levels, 10 and 40 mV, keep the gain-1 output 30 mV or more below VTH, where no mismatch sample
+* that meets the decision row can balance the comparator at its clock: at 80 mV one sample (sf_cold,
+* seed 4) put OUT within 3 mV of VTH, the latch started from balance, and ngspice stopped with
+* "timestep too small" in its regeneration. Gain 8 then spans 0.07 to 0.35 V above VREF.
 
 .param trow=6.4u nclk=1e6 vboost={vdd + 1.3} qgain=3.8f
 .include circuits/column.spice
 .include benches/lib/drivers.spice
 .include benches/lib/testbed.spice
 
-VQSET   QSET  0 pwl(0 0  {trow} 0  {trow+10n} 0.020  {2*trow} 0.020  {2*trow+10n} 0.080)
+VQSET   QSET  0 pwl(0 0  {trow} 0  {trow+10n} 0.010  {2*trow} 0.010  {2*trow+10n} 0.040)
 VTM     TM    0 pwl(0 0  {trow} 0  {trow+10n} {vddd})
 VFG8    FG8   0 pwl(0 0  {trow} 0  {trow+10n} {vddd})
 VFG1    FG1   0 0
 VINJEN  INJEN 0 0
 VVINJ   VINJ_SET 0 0
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 .control
 set num_threads=1
 set wr_singlescale

@@ -8,6 +8,9 @@
 * follows it eightfold; that drift of the input is taken out of the end value (8 times the COL move
 * from the 2 us point to the end), so the figure is the amplifier's own settling. drift_pct is the
 * error without that correction.
+* The reference line: flip_charge_fC is the charge that the column returns to VREF from G1 opening to
+* 300 ns after G8 closes (positive into the line), vref_kick_mV the largest move of VREF in that
+* window, and vref_residue_uV VREF just before the strobe less VREF just before the flip.
 
 .param trow=6.4u nclk=124 vboost={vdd + 1.3} qgain=3.8f
 .param level=0.090
@@ -26,7 +29,7 @@ VVINJ   VINJ_SET 0 0
 .csparam vddd_v={vddd}
 .control
 set num_threads=1
-save v(out) v(vref) v(exp) v(col)
+save v(out) v(vref) v(exp) v(col) i(vvref)
 tran 10n 20.4u 0 20n
 
 let t2 = 6.4u + 4.0u + 2.0u
@@ -34,9 +37,23 @@ meas tran out_2us find v(out) at=$&t2
 meas tran out_end find v(out) at=20.4u
 meas tran col_2us find v(col) at=$&t2
 meas tran col_end find v(col) at=20.4u
-meas tran vref find v(vref) at=20.4u
+meas tran vref_end find v(vref) at=20.4u
 meas tran flag find v(exp) at=20.4u
-let swing = out_end - vref
+let tpre = 6.4u + 3.85u
+let tpost = 6.4u + 4.3u
+let tstrobe = t2 - 10n
+meas tran vref_pre find v(vref) at=$&tpre
+meas tran vref_strobe find v(vref) at=$&tstrobe
+meas tran vref_hi max v(vref) from=$&tpre to=$&tpost
+meas tran vref_lo min v(vref) from=$&tpre to=$&tpost
+meas tran q_source integ i(vvref) from=$&tpre to=$&tpost
+let flip_charge = q_source * 1e15
+let kick = (vref_hi - vref_pre) * 1000
+if (vref_pre - vref_lo) * 1000 > kick
+  let kick = (vref_lo - vref_pre) * 1000
+end
+let residue = (vref_strobe - vref_pre) * 1e6
+let swing = out_end - vref_end
 let drift_pct = abs(out_2us - out_end) / swing * 100
 let settled = out_end + 8 * (col_end - col_2us)
 let err_pct = abs(out_2us - settled) / swing * 100
@@ -47,5 +64,8 @@ end
 echo "swing_V = $&swing"
 echo "drift_pct = $&drift_pct"
 echo "err_pct = $&err_pct"
+echo "flip_charge_fC = $&flip_charge"
+echo "vref_kick_mV = $&kick"
+echo "vref_residue_uV = $&residue"
 .endc
 .end

@@ -15,9 +15,14 @@ CVDDD   VDDD     0     1n
 VVDDL   VDDL     0     {vddd}
 
 * ---- references and bias ----
+* VREF is this column's share of a reference line that 1920 columns share: the buffer's 0.5 ohm
+* output resistance times the column count, and the 2 pF of MIM decoupling that fits beside one
+* column (about 1,350 um2 of cap_cmim). Every column of a row flips at once in a flat image, so the
+* share's own flip charge stands for all of them.
+.param ref_columns=1920 ref_rout=0.5 ref_cap=2p
 VVREF   VREF_SRC 0     1.2
-RVREF   VREF_SRC VREF  50
-CVREF   VREF     0     100p
+RVREF   VREF_SRC VREF  {ref_rout * ref_columns}
+CVREF   VREF     0     {ref_cap}
 VVTH    VTH_SRC  0     1.27
 RVTH    VTH_SRC  VTH   10k
 CVTH    VTH      0     1p
