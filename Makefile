@@ -12,7 +12,7 @@ COSIM   := build/cosim/seq_cosim.vvp
 CORE_GDS := build/gds/core.gds
 ROW_RUN := build/signoff/melcor.sim.column/spec/column/tt
 
-.PHONY: all cosim layout layout-plot test pytest signoff sim plot clean
+.PHONY: all cosim layout layout-plot test pytest signoff sim plot decide-corners decide-seeds clean
 
 # ---- main job: the whole column at tt, its figures and a row plot ----
 all: cosim layout
@@ -51,12 +51,23 @@ pytest:
 signoff: cosim layout
 	@for config in $(CONFIGS); do \
 	  echo "---- signoff run $$config ----"; \
-	  $(SIGNOFF) run $$config || exit 1; \
+	  $(SIGNOFF) run $$config; status=$$?; \
+	  echo "---- seconds per bench run, $$config ----"; \
+	  $(PYTHON) -m melcor.runtime build/signoff/$$(basename $$config .toml)/spec || exit 1; \
+	  [ $$status -eq 0 ] || exit 1; \
 	done
 
 # ---- one bench at one corner ----
 sim: cosim layout
 	$(SIGNOFF) sim signoff/melcor.toml $(BENCH) --corner $(CORNER)
+
+# ---- the range decision outside CI: every corner nominal, then 30 seeds at the worst ----
+DECIDE_WORST ?= tt
+decide-corners: cosim layout
+	$(SIGNOFF) sim signoff/melcor.toml decide --corner tt,ss_cold,ss_hot,sf_cold,ff_hot --samples 0 -j 2
+
+decide-seeds: cosim layout
+	$(SIGNOFF) sim signoff/melcor.toml decide --corner $(DECIDE_WORST) --samples 30
 
 clean:
 	rm -rf build
