@@ -25,9 +25,10 @@ RVDDA   VDDA_SRC VDDA  0.5
 CVDDA   VDDA     0     1n
 VVDDD   VDDD     0     {vddd}
 VVDDL   VDDL     0     {vddd}
+* VREF: one column's share of a line of 1920 columns on a 0.5 ohm buffer, with 2 pF beside the column
 VVREF   VREF_SRC 0     1.2
-RVREF   VREF_SRC VREF  50
-CVREF   VREF     0     100p
+RVREF   VREF_SRC VREF  960
+CVREF   VREF     0     2p
 VVTH    VTH_SRC  0     1.27
 RVTH    VTH_SRC  VTH   10k
 CVTH    VTH      0     1p

@@ -10,6 +10,7 @@
 * that meets the decision row can balance the comparator at its clock: at 80 mV one sample (sf_cold,
 * seed 4) put OUT within 3 mV of VTH, the latch started from balance, and ngspice stopped with
 * "timestep too small" in its regeneration. Gain 8 then spans 0.07 to 0.35 V above VREF.
+* The run ends 50 ns after the second row's strobe; nothing later is read.
 
 .param trow=6.4u nclk=1e6 vboost={vdd + 1.3} qgain=3.8f
 .include circuits/column.spice
@@ -29,7 +30,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(col) v(fd) v(out) v(exp) v(vref) v(qset) v(tm) v(fg1) v(fg8) v(vinj) v(injen)
-tran 10n 19.2u 0 20n
+tran 10n 18.85u 0 20n
 wrdata rows.txt v(col) v(fd) v(out) v(exp) v(vref) v(qset) v(tm) v(fg1) v(fg8) v(vinj) v(injen)
 .endc
 .end
