@@ -104,14 +104,17 @@ def fill(document, lines, note):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("limits", help="the specification's limits, signoff/melcor.limits.toml")
+    parser.add_argument("limits", nargs="+", help="the specification's limits files, such as signoff/melcor.limits.toml")
     parser.add_argument("--values", nargs=2, action="append", metavar=("CSV", "RUN"), required=True,
                         help="a values.csv of a signoff run and the words that name the run")
     parser.add_argument("--note", required=True, help="the sentence that introduces the table")
     parser.add_argument("--document", help="write between the margins markers of this file")
     args = parser.parse_args(argv)
     try:
-        lines = table(read_limits(args.limits), [(run, read_values(path)) for path, run in args.values])
+        limits = {}
+        for path in args.limits:
+            limits.update(read_limits(path))
+        lines = table(limits, [(run, read_values(path)) for path, run in args.values])
         if args.document:
             path = pathlib.Path(args.document)
             path.write_text(fill(path.read_text(), lines, args.note))
