@@ -12,7 +12,7 @@ COSIM   := build/cosim/seq_cosim.vvp
 CORE_GDS := build/gds/core.gds
 ROW_RUN := build/signoff/melcor.sim.column/spec/column/tt
 
-.PHONY: all cosim layout layout-plot test pytest signoff sim plot clean
+.PHONY: all cosim layout layout-plot test pytest signoff sim plot clean crossings crossings-runs
 
 # ---- main job: the whole column at tt, its figures and a row plot ----
 all: cosim layout
@@ -57,6 +57,40 @@ signoff: cosim layout
 # ---- one bench at one corner ----
 sim: cosim layout
 	$(SIGNOFF) sim signoff/melcor.toml $(BENCH) --corner $(CORNER)
+
+# ---- crossings: each block's shortest bench at the five crossings, once, outside CI ----
+# The crossings are not corners of signoff/melcor.limits.toml: crossings/*.toml hold them and only
+# run benches. Each bench and crossing is one `signoff sim` under /usr/bin/time (CPU seconds); one
+# bench's five runs follow each other (they share its run folder), two runs at most at once.
+XCORNERS := x_ss_cold_3v6 x_ff_hot_3v0 x_ss_hot_bcs x_ff_hot_wcs x_fs_cold
+XBENCHES := decide ratio settle noise loop
+XDIR     := build/crossings
+XDATE    ?= $(shell date -u +%Y-%m-%d)
+
+crossings: cosim layout
+	rm -rf $(XDIR)
+	mkdir -p $(XDIR)
+	/usr/bin/time -f "%U %S %e" -o $(XDIR)/all.time $(MAKE) -j 2 crossings-runs
+	$(PYTHON) -m melcor.crossings $(XDIR) docs/crossings.md --date $(XDATE) \
+	  --corners "$(XCORNERS)" --benches "$(XBENCHES) core_settle"
+
+# one run: $(1) bench, $(2) crossing, $(3) configuration, $(4) the bench's run before it
+define xrun
+$(XDIR)/$(1).$(2).log: | $(4)
+	/usr/bin/time -f "%U %S %e" -o $(XDIR)/$(1).$(2).time \
+	  $(SIGNOFF) sim $(3) $(1) --corner $(2) --samples 0 > $$@.part 2>&1; echo "exit $$$$?" >> $$@.part
+	-cp build/signoff/$(basename $(notdir $(3))).sim.$(1)/spec/$(1)/$(2)/run.log $(XDIR)/$(1).$(2).run.log
+	mv $$@.part $$@
+endef
+
+# each bench's five runs in a chain: run i waits for run i-1
+XINDEX := 1 2 3 4 5
+XAFTER := - $(XCORNERS)
+xprev = $(if $(filter 1,$(2)),,$(XDIR)/$(1).$(word $(2),$(XAFTER)).log)
+$(foreach b,$(XBENCHES),$(foreach i,$(XINDEX),$(eval $(call xrun,$(b),$(word $(i),$(XCORNERS)),crossings/melcor_crossings.toml,$(call xprev,$(b),$(i))))))
+$(foreach i,$(XINDEX),$(eval $(call xrun,core_settle,$(word $(i),$(XCORNERS)),crossings/core_crossings.toml,$(call xprev,core_settle,$(i)))))
+
+crossings-runs: $(foreach b,$(XBENCHES) core_settle,$(foreach c,$(XCORNERS),$(XDIR)/$(b).$(c).log))
 
 clean:
 	rm -rf build
