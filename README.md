@@ -86,7 +86,9 @@ Two commands set up and run everything on a fresh machine of this project's kind
 | `bash .ci/run` | installs what the tests use and runs `make test`: the cosimulation build, pytest, `signoff run` on every configuration in `signoff/`, and the pending list |
 | `make` | the main job: the whole column at tt (`signoff sim signoff/melcor.toml column --corner tt`), its figures, and `docs/plots/column_row.png` |
 
-`make sim BENCH=ratio CORNER=tt` runs one bench at one corner while working.
+`make sim BENCH=ratio CORNER=tt` runs one bench at one corner while working. `make crossings` runs each
+block's shortest bench once at the five crossings of the corner plan (outside CI, about 17 CPU-minutes)
+and writes their figures into `docs/crossings.md`.
 
 The project needs `signoff` (installed on the machine) as its sign-off tool: it runs the benches at
 every corner of `signoff/melcor.limits.toml`, with mismatch where a row asks for it, and holds each
@@ -107,4 +109,5 @@ The machine also provides ngspice 45 with d_cosim, Icarus Verilog 13 and the IHP
 | tb/ | sequencer bench (Icarus) |
 | tests/ | pytest; cases/ holds the project's own test inputs, faults/ the planted faults |
 | signoff/ | configuration, the locked limits copy, the pending list |
+| crossings/ | configurations of the crossings, run by `make crossings`, not by CI |
 | docs/ | design notes, review table, plots |
