@@ -222,3 +222,14 @@ not been run yet (signoff/pending, ci_cost).
 |---|---|---|
 | inject read 2.6 to 5.6 % against 0.5 % at every corner with the pinned photodiode of 2.8 (clean-clone run, 2026-12-23); the gain-1 rows' steps exceeded the gain-8 rows' at the same VINJ by 2.1, 0.9, 0.5, 0.3 and 0.2 mV | the charge that the operating point leaves in the diode drains over several rows, not in the warm-up row, and the gain-1 rows come first | not fixed: the benches keep the first-cut pixel, photodiode and levels (signoff/pending, review_r13_r14_r18) |
 | One of the 150 ratio runs (ss_cold, seed 17) stopped with "timestep too small" at reltol 1e-3 | SG13G2's MOS at a loose tolerance | the ratio deck keeps reltol 1e-4 (the same seed then completes) |
+
+### 2.11 Crossings
+
+`make crossings` runs decide, ratio, settle, noise, loop and core_settle once at each of the five
+crossings (docs/crossings.md, 2026-12-23): no block stopped working, and every nominal figure met its
+row. Two failures:
+
+| failure | cause | fix |
+|---|---|---|
+| Range decision at x_ff_hot_3v0 (ff, 125 C, VDDA 3.0 V, VDDD 1.08 V, bcs passives) over 30 mismatch samples: mean -22.1 mV, mean - 3 sigma -32.0 mV against -25 mV (`signoff sim crossings/melcor_crossings.toml decide --corner x_ff_hot_3v0 --samples 30 -j 2`); the row is judged at tt in the limits | the trip error follows the dark row's step (20.0 mV there, 14 to 15 mV at ss_hot and ff_hot, 0.6 to 1.7 mV cold), which the comparator sees and the ADC's reading does not. The dark step comes through the bench photodiode's 10 kOhm pinning hold, which re-engages at TX = 0.9 vhigh while the transfer gate still conducts at 125 C and gives FD electrons that an empty pinned diode has not: with a hold that cannot sink, the dark row reads 0.18 mV (copies of the deck run alone). With the hold engaged only below 0.5 vhigh the dark row reads 0.22 mV but the trip error stays -20.4 mV, so the lit rows carry a share of the same kind | not fixed: no column block was found to be the cause, so no circuit changed; the bench photodiode needs a model in which an empty diode gives the transfer channel no charge, then the 30 samples again at x_ff_hot_3v0, ss_hot and ff_hot |
+| High-gain noise 209.1 uV at x_ss_hot_bcs and 202.4 uV at x_ff_hot_3v0 against the 200 uV stretch (300 uV binding: met) | at 125 C every thermal source grows; the pixel's part is 150 to 160 uV of it | not fixed: a stretch row; ff_hot already reads 201.6 uV (README results) |
