@@ -307,7 +307,7 @@ def stack(xs, ytop):
 # ==================================================================
 ORDER = ["VSS", "OUT", "VREF", "F7", "RST_H", "G1_H", "G1_HB", "G8_H",
          "VTH", "CLK_H", "CMPP", "CMPN", "ctail", "drain_p", "drain_n", "latch_p", "latch_n",
-         "VBN", "VBNC", "VBP", "VBPC", "VDDA", "loada", "loadb", "mirr", "tail", "foldb", "folda", "VSS2", "VG"]
+         "SHIELD", "VBN", "VBNC", "VBP", "VBPC", "VDDA", "loada", "loadb", "mirr", "tail", "foldb", "folda", "VSS2", "VG"]
 ARRAY_RIGHT = AX + POS[4] + UNIT + 0.6 + 1.4
 for k, net in enumerate(ORDER):
     TRACK[net] = ARRAY_RIGHT + 2.5 + k * 0.8
@@ -364,6 +364,15 @@ for (i, net), ys in lines.items():
 cx, cy0 = unit_xy(4, -1)
 via("V4", cx + C, cy0 - 0.3)
 box("M4", cx + C - 0.2, COLLECT["VSS"], cx + C + 0.2, cy0 - 0.3)
+
+# a VSS shield track between the latch tracks and the bias tracks: latch_n's track beside VBN's took
+# 1.2 fF, so a decision kicked VBN (and the column load's current) by 0.7 mV; the shield meets each
+# VSS tie bar along VBN's span with a Via2
+span = [min(REACH["VBN"]), max(REACH["VBN"])]
+ties = [y for net, _, y, _ in BARS if net == "VSS" and span[0] - 15.0 <= y <= span[1] + 15.0]
+for y in ties:
+    via("V2", TRACK["SHIELD"], y)
+REACH["SHIELD"] = span + ties
 
 # bars to tracks, tracks
 for net, xl, y, h in BARS:
