@@ -295,6 +295,7 @@ def stack(xs, ytop):
         row("n", 5.0, 2.0, 1, "drain_p" if a else "drain_n", "OUT" if a else "VTH", "ctail")
     row("n", 4.0, 1.0, 1, "latch_p", "latch_n", "drain_p")   # M3
     row("n", 4.0, 1.0, 1, "latch_n", "latch_p", "drain_n")   # M4
+    taps("p", "VSS", 95.0)                                   # keeps M4's drain_n bar off M12's latch_p bar
     row("n", 0.5, 0.6, 1, "CMPP", "latch_p", "VSS")          # M12
     row("n", 0.5, 0.6, 1, "CMPN", "latch_n", "VSS")          # M14
     taps("p", "VSS", 95.0)
@@ -306,8 +307,8 @@ def stack(xs, ytop):
 # assembly
 # ==================================================================
 ORDER = ["VSS", "OUT", "VREF", "F7", "RST_H", "G1_H", "G1_HB", "G8_H",
-         "VTH", "CLK_H", "CMPP", "CMPN", "ctail", "drain_p", "drain_n", "latch_p", "latch_n",
-         "SHIELD", "VBN", "VBNC", "VBP", "VBPC", "VDDA", "loada", "loadb", "mirr", "tail", "foldb", "folda", "VSS2", "VG"]
+         "VTH", "CLK_H", "CMPP", "CMPN", "SHIELD0", "latch_p", "drain_p", "ctail", "drain_n", "latch_n",
+         "SHIELD1", "VBN", "VBNC", "VBP", "VBPC", "VDDA", "loada", "loadb", "mirr", "tail", "foldb", "folda", "VSS2", "VG"]
 ARRAY_RIGHT = AX + POS[4] + UNIT + 0.6 + 1.4
 for k, net in enumerate(ORDER):
     TRACK[net] = ARRAY_RIGHT + 2.5 + k * 0.8
@@ -365,14 +366,16 @@ cx, cy0 = unit_xy(4, -1)
 via("V4", cx + C, cy0 - 0.3)
 box("M4", cx + C - 0.2, COLLECT["VSS"], cx + C + 0.2, cy0 - 0.3)
 
-# a VSS shield track between the latch tracks and the bias tracks: latch_n's track beside VBN's took
-# 1.2 fF, so a decision kicked VBN (and the column load's current) by 0.7 mV; the shield meets each
-# VSS tie bar along VBN's span with a Via2
-span = [min(REACH["VBN"]), max(REACH["VBN"])]
-ties = [y for net, _, y, _ in BARS if net == "VSS" and span[0] - 15.0 <= y <= span[1] + 15.0]
-for y in ties:
-    via("V2", TRACK["SHIELD"], y)
-REACH["SHIELD"] = span + ties
+# the comparator's tracks mirror each other between two VSS shield tracks: latch_p, drain_p, ctail,
+# drain_n, latch_n. In the first order (drain_p, drain_n, latch_p, latch_n, VBN) latch_p took 14 fF
+# from drain_n and latch_n 1.2 fF from VBN, which gave the latch a 35 to 45 mV offset and let a
+# decision kick VBN. Each shield meets every VSS tie bar along its span with a Via2.
+span = [min(REACH["latch_p"] + REACH["latch_n"]), max(REACH["latch_p"] + REACH["latch_n"])]
+ties = [y for net, _, y, _ in BARS if net == "VSS" and span[0] <= y <= span[1]]
+for shield in ("SHIELD0", "SHIELD1"):
+    for y in ties:
+        via("V2", TRACK[shield], y)
+    REACH[shield] = span + ties
 
 # bars to tracks, tracks
 for net, xl, y, h in BARS:
