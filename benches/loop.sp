@@ -1,14 +1,23 @@
 * ==================================================================
 * loop.sp  CDS amplifier loop gain at unity, gain 1 and gain 8
 * ==================================================================
-* Figures come from the schematic. The amplifier keeps its real neighbours: the capacitor array, the
-* ADC's 1 pF, the comparator's input, the pixel and load on COL and the wire loads. The loop is broken
-* between VG and the OTA's inverting input; Middlebrook's voltage and current injections give
-* T = (Tv Ti - 1) / (Tv + Ti + 2). With the CDS reset open, bench-only holds (1e12 H: a short at DC,
-* open in band) keep VG and FD at their operating points, which are printed and bounded.
+* Run by melcor.loop (signoff command bench, cell core), which includes the corner's header and
+* core_loop: the core as signoff gives it, its extraction (every device as drawn, the wiring
+* capacitance of every net and between nets: VG, F7, OUT, the folding nodes and the rest) or with
+* --schematic its schematic, with the gates on VG (the input pair's VG half) moved to a port VGO.
+* Not extracted: wire resistance inside the core, and the neighbours (pixel, column load, bias,
+* injection), which are schematics with the column line's 2 pF and the 40 fF wire to the ADC.
+* The amplifier keeps its real neighbours: the capacitor array, the ADC's 1 pF, the comparator's
+* input, the pixel and load on COL. The loop is broken between VG and the input pair's gates;
+* Middlebrook's voltage and current injections give T = (Tv Ti - 1) / (Tv + Ti + 2). With the CDS
+* reset open, bench-only holds (1e12 H: a short at DC, open in band) keep VG and FD at their
+* operating points, which are printed and bounded.
 
 .param vboost={vdd + 1.3}
-.include circuits/column.spice
+.include circuits/bias.spice
+.include circuits/colload.spice
+.include circuits/pixel.spice
+.include circuits/inject.spice
 
 * ---- supplies and references ----
 VVDDA   VDDA 0 {vdd}
@@ -40,9 +49,8 @@ XBIAS      IREF VBN VBNC VBP VBPC VDDA 0               bias
 XCOLLOAD   COL VBN VBNC 0                              colload
 XPIXEL     VDDA 0 RST TX RS PD FD COL                  pixel
 XINJECT    FD VINJ INJ_H INJ_HB VDDA 0                 inject
-XCAPARRAY  COL VG F7 OUT VREF RST_H G1_H G1_HB G8_H VDDA 0 caparray
-XOTA       VREF VGO OUT VBN VBNC VBP VBPC VDDA 0       ota
-XCOMPARATOR OUT VTH CLK_H CMPP CMPN VDDA 0             comparator
+XCORE      COL OUT VREF VTH RST_H G1_H G1_HB G8_H CLK_H CMPP CMPN
++          VBN VBNC VBP VBPC VDDA 0 VG VGO             core_loop
 XWCOL      COL 0 cparasitic c=2p
 XWOUT      OUT 0 cparasitic c=40f
 XWFD       FD  0 cparasitic c=0.5f

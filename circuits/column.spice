@@ -31,8 +31,10 @@ XLSG8      G8_L      G8_H      G8_HB     VDDD VDDA VSS    ls_up
 XLSCLK     CCLK_L    CLK_H     CLK_HB    VDDD VDDA VSS    ls_up
 XLSINJ     INJ_L     INJ_H     INJ_HB    VDDD VDDA VSS    ls_up
 
-* ---- estimated wire loads ----
-* The column line itself is the 2 pF lumped load of a tall array.
+* ---- estimated wire loads outside the core ----
+* The column line itself is the 2 pF lumped load of a tall array. OUT's load is its wire from the
+* core to the ADC; the core's own nets (VG, F7, OUT, the folding nodes) take their wiring from the
+* core's extraction, and carry none here.
 XWCOL      COL VSS cparasitic c=2p
 XWOUT      OUT VSS cparasitic c=40f
 XWFD       FD  VSS cparasitic c=0.5f
