@@ -197,7 +197,10 @@ def read_gain(path):
 def group(name):
     """Block of a source from its instance path."""
     match = re.search(r"x(pixel|colload|bias|ota|caparray|comparator|inject|ls_up\w*|ls_down)\w*", name)
-    return match.group(1) if match else "bench"
+    if match:
+        return match.group(1)
+    # the extracted core is flat: its devices are the core's, not split into its leaves
+    return "core" if re.search(r"(^|\.)xcore\.", name) else "bench"
 
 
 def main(argv=None):

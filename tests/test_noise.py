@@ -196,3 +196,10 @@ def test_reset_ktc_known_answer():
     expected = math.sqrt(BOLTZMANN * kelvin * feedback) / cin
     assert abs(math.sqrt(variance) / expected - 1) < 0.02
     assert abs(expected - 64.4e-6) < 0.5e-6
+
+
+def test_extracted_core_devices_are_the_cores():
+    from melcor.noise import group
+    assert group("xcol.xcore.x12.nsg13_hv_pmos") == "core"
+    assert group("xcol.xcore.xota.xminn.nsg13_hv_pmos") == "ota"
+    assert group("rvref") == "bench"
