@@ -1,7 +1,7 @@
 * ==================================================================
 * column.sp  whole column: reconstructed steps and power
 * ==================================================================
-* Figures come from the schematic (transistors, estimated wire loads); melcor.rows reads the rows.
+* Figures come from the extracted core and the other blocks' schematics; melcor.rows reads the rows.
 * Rows: 0 warm-up, 1 dark at forced gain 1, 2 dark at forced gain 8, 3..6 automatic at 0, 30, 400,
 * 780 mV. Each automatic row is read as the ADC reads it: the clock-60 sample less the dark row of
 * its own gain, over that gain.

@@ -1,7 +1,7 @@
 * ==================================================================
 * noise.sp  high-gain noise estimate from .noise per phase
 * ==================================================================
-* An estimate, from the schematic: ngspice has no periodic noise analysis and its devices are silent
+* An estimate, on the extracted core: ngspice has no periodic noise analysis and its devices are silent
 * in transient. Two .noise runs, each in a static switch state, give every source's density:
 *   gain-8 phase (G1 open, G8 closed): OUT;
 *   reset phase (CDS reset and G1 closed, pixel out of reset, RS on): the charge frozen on VG when

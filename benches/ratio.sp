@@ -1,7 +1,7 @@
 * ==================================================================
 * ratio.sp  high-to-low gain ratio from two forced-gain-8 rows
 * ==================================================================
-* Figures come from the schematic; melcor.rows reads the rows. Rows 1 and 2 run in tester mode at
+* Figures come from the extracted core; melcor.rows reads the rows. Rows 1 and 2 run in tester mode at
 * forced gain 8, at two levels. Each gives OUT just before G1 opens (gain 1) and at the clock-60 strobe
 * (gain 8): the ratio is the slope of the strobe samples over that of the gain-1 samples. In a gain-1
 * row nothing moves OUT between clock 39 and the strobe, so the clock-39 sample stands for it.

@@ -1,7 +1,7 @@
 * ==================================================================
 * settle.sp  high-gain settling with the clock held after the strobe
 * ==================================================================
-* Figures come from the schematic. Row 1 runs at forced gain 8 near the top of its range; the bench
+* Figures come from the extracted core. Row 1 runs at forced gain 8 near the top of its range; the bench
 * clock stops after the clock-60 edge and holds for 8 us with RS on and G8 closed. The settling error
 * compares OUT at the clock-40 edge + 2 us with OUT at the end, as a share of the high-gain output.
 * At 125 C the floating diffusion's junction leakage moves COL during the hold, and the amplifier

@@ -54,10 +54,16 @@ OUT), each folding node 40 fF (14 fF of it to VBN along the sinks' 94 um rows), 
 core_settle err_pct 0.00081 % (tt), 0.00068 % (ss_cold), 0.0011 % (ss_hot), 0.0019 % (ff_hot)
 against 0.1 %, 9.1 CPU-s a corner (the tt deck of that run, rerun alone with ngspice). The layout is
 a first cut: the stack is one device a row, so most of its 95 um width is empty beside the short rows.
+With the shields of the table below, `signoff run signoff/core.toml --only drc,lvs,pex` (2026-12-23)
+passes DRC and LVS at 39,263 um2 (196.1 x 200.2 um); melcor.loop reads VG 61.2 fF, F7 74.6 fF,
+OUT 67.0 fF and the folding nodes 40.3 and 39.3 fF of wiring capacitance from that extraction. The
+core_settle figures above are of the layout before the shields; core.toml has not been run in full
+since.
 
 | failure | cause | fix |
 |---|---|---|
-| Column ratio bench with the extracted core at tt: gain ratio 7.906 against 7.988 on the schematic core (limit 7.88); the gain-1 slope is 1.0097 against 1.0000, the gain-8 slope 7.983 against 7.989 (both runs from the same sources, a scratch configuration that lists core) | not found: on the core alone (core_settle at two levels, 20 and 90 mV, with and without a 190 mV transfer bump on COL) the extracted and schematic ratios agree, 7.994 and 7.990 | open |
+| Column ratio bench with the extracted core at tt: gain ratio 7.906 against 7.988 on the schematic core (limit 7.88); the gain-1 slope is 1.0097 against 1.0000, the gain-8 slope 7.983 against 7.989 (both runs from the same sources, a scratch configuration that lists core); 7.952 (gain-1 slope 1.0042) with the layout of 2026-12-23 before the fix | the comparator's latch_n track ran beside VBN's track (1.19 fF). Its fall at each decision kicked VBN by -0.7 mV (VBNC -1.3 mV, VBPC +2.7 mV) in the rows that decide "below the threshold" only; VBN sets the column load's current, so COL rose 0.5 mV and was still 0.2 mV high at the gain-1 sample (clock 39), while VG, F7, G1_H and G1_HB matched the schematic run at every instant. The latch resets at clock 38 and VBN recovers by the strobe, so the gain-8 slope was untouched. The core alone has no column load on VBN, so core_settle could not see it (pin order, labels, F7, VG and the G1 gate were as in the schematic) | a VSS shield track between the comparator's tracks and the bias tracks (VBN-latch_n 0.003 fF): ratio 7.9839 at tt, gain-1 slope 1.0005 against 1.0002 on the schematic (table in 2.11) |
+| Column bench with the extracted core at tt: err_pct_fs 100 (a 25.6 mV step came out at gain 1; the threshold is 70 mV) | the comparator's tracks ran drain_p, drain_n, latch_p, latch_n side by side over the stack's height: latch_p took 14.4 fF from drain_n and latch_n 0.3 fF from drain_p, and latch_p carried 50 fF against latch_n's 41 fF, an offset of 35 to 45 mV in the latch (OUT 34 mV under VTH tripped high, 46 mV under tripped low). core_settle forces gain 8 and never asks the comparator | the tracks mirror each other between two VSS shield tracks, in the order latch_p, drain_p, ctail, drain_n, latch_n (latch_p 51.7 fF, latch_n 50.6 fF; latch_p-drain_p 15.4 fF, latch_n-drain_n 14.5 fF), and a VSS tie row between M4 and M12: column 0.0175 % FS at tt. The trip point on the extracted core (decide bench) is not run yet |
 
 ## 2 Column and benches
 
@@ -178,7 +184,7 @@ rows read 4 to 5 mV; the cause is not yet found.
 |---|---|---|
 | The reset sample's kT/C read 20 uV where about 64 uV is due | the probe ((Cin + Cp)/Cin) VG - COL left out the charge on Cf1 and Cf7, which is the charge across the CDS reset switch when it opens | the probe is the whole charge on VG over Cin: (VG - COL) + (VG - OUT)/8 + 7 (VG - F7)/8 + (Cp/Cin) VG; VG and F7 are nets of the core. 165.3 uV at tt, caparray part 71 uV (`signoff sim signoff/melcor.toml noise --corner tt --samples 0`, 2026-12-23) |
 | Cp/Cin from a charge balance on VG in .ac read 2.25 (COL driven) and 0.019 (VREF driven) | with COL driven, VG moves 27,000 times less than OUT, so 0.15 fF of stray coupling across Cf1 outweighs Cp; with VREF driven, the input pair's gates are bootstrapped by the common mode | not fixed: the probe takes 0.093, the tt figure of an independent operating-point estimate (signoff/pending, noise_cp) |
-| The ratio bench with the extracted core read 7.906 at tt against 7.988 on the schematic (gain-1 slope 1.0097 against 1.0000, gain-8 slope 7.983 against 7.989) | not found: the core alone gives 7.994 extracted against 7.990 on the schematic, at 20 and 90 mV | not fixed: signoff/melcor.toml keeps the schematic core until it is found (signoff/pending, core_layout) |
+| The ratio bench with the extracted core read 7.906 at tt against 7.988 on the schematic (gain-1 slope 1.0097 against 1.0000, gain-8 slope 7.983 against 7.989) | a decision of the comparator kicked VBN through 1.19 fF between the latch_n and VBN tracks; the column load moved COL under the gain-1 sample (section 1.4) | VSS shield tracks beside the comparator's tracks: 7.9839 at tt (2.11) |
 | The decide bench read a 72 mV dark step with the pinned photodiode | its warm-up row was lit, so the bench photodiode's light current stood in the operating point and filled the diode far past full well, which the dark row then read out as lag | the warm-up row is dark, as in the other benches: dark step 3.7 mV, trip error -5.96 mV at tt (`signoff sim signoff/melcor.toml decide --corner tt --samples 0`, 2026-12-23) |
 
 ## 4 Speed of the benches
@@ -222,3 +228,43 @@ not been run yet (signoff/pending, ci_cost).
 |---|---|---|
 | inject read 2.6 to 5.6 % against 0.5 % at every corner with the pinned photodiode of 2.8 (clean-clone run, 2026-12-23); the gain-1 rows' steps exceeded the gain-8 rows' at the same VINJ by 2.1, 0.9, 0.5, 0.3 and 0.2 mV | the charge that the operating point leaves in the diode drains over several rows, not in the warm-up row, and the gain-1 rows come first | not fixed: the benches keep the first-cut pixel, photodiode and levels (signoff/pending, review_r13_r14_r18) |
 | One of the 150 ratio runs (ss_cold, seed 17) stopped with "timestep too small" at reltol 1e-3 | SG13G2's MOS at a loose tolerance | the ratio deck keeps reltol 1e-4 (the same seed then completes) |
+
+### 2.11 The column on the extracted core
+
+signoff/melcor.toml lists core (with its layout) in place of ota, caparray and comparator, so every
+column bench simulates the core's extraction (devices as drawn and wiring capacitance; wire
+resistance is not extracted). The loop bench is a command bench on the core's netlist: melcor.loop
+moves the gates on VG (the input pair's VG half, 120 um) to a port VGO and runs benches/loop.sp,
+whose Middlebrook injections sit between VG and VGO; the same script on the schematic netlist
+(`--schematic`) breaks the loop at the OTA's inverting pin. Each figure is one run of
+`signoff sim signoff/melcor.toml BENCH --corner CORNER --samples 0 -j 1`, with `--schematic` for the
+schematic core, on 2026-12-23, from the layout and sources as committed (the schematic ratio run and
+the column runs used the default -j; column extracted used -j 2). CPU seconds are user + sys of the
+whole command (/usr/bin/time); an extracted run includes the core's extraction.
+
+| bench, figure | corner | schematic core | extracted core | CPU s schematic / extracted |
+|---|---|---|---|---|
+| ratio, gain_ratio (gain-1 slope, gain-8 slope) | tt | 7.9863 (1.0002, 7.9877) | 7.9839 (1.0005, 7.9879) | 54 / 80 |
+| noise, hg_uV (OTA + caparray + comparator part) | tt | 166.66 (98.5) | 165.05 (core 96.8) | 15 / 28 |
+| settle, err_pct | tt | 0.00055 | 0.0032 | 26 / 34 |
+| loop, pm_deg at -40 C / 125 C | tt | 65.82 / 68.34 | 64.07 / 66.64 | 11 / 32 |
+| column, err_pct_fs at VDDA 3.3 / 3.0 / 3.6 V | tt | 0.0194 / 0.0192 / 0.0195 | 0.0175 / 0.0173 / 0.0176 | 183 / 340 |
+| column, power_uw | tt | 145.72 | 146.11 | (same runs) |
+| noise, hg_uV | ff_hot | 209.17 | 207.05 | 16 / 18 |
+| noise, hg_uV | ss_hot | 193.07 | 191.37 | 15 / 21 |
+| settle, err_pct | ff_hot | 0.0017 | 0.0027 | 23 / 28 |
+| settle, err_pct | ss_hot | 0.00055 | 0.0026 | 17 / 39 |
+| loop, pm_deg at -40 C / 125 C | ff_hot | 63.46 / 66.00 | 61.76 / 64.31 | 10 / 32 |
+| loop, pm_deg at -40 C / 125 C | ss_hot | 68.45 / 70.92 | 66.70 / 69.24 | 12 / 36 |
+
+Every row holds its limit on the extracted core at these corners; the high-gain noise stretch
+(200 uV) is missed at ff_hot on both cores. The extraction costs the phase margin 1.7 deg (61.76 deg
+at ff_hot, -40 C, against 60), from OUT's 67 fF and the folding nodes' 40 fF. The ratio and column
+benches were not run at the other corners, nor with mismatch samples, and inl, ramp, decide and
+inject not at all on the extracted core (signoff/pending, core_layout).
+
+| failure | cause | fix |
+|---|---|---|
+| The noise bench on the extracted core put 96.9 uV under part_bench_uV | melcor.noise names a source's block from its instance path (xota, xcaparray, ...); the extracted core is flat, its devices xcol.xcore.x0 and on | sources under xcore that are in no leaf count as part_core_uV (96.8 uV at tt, against 98.5 uV for ota, caparray and comparator on the schematic) |
+| The planted fault cf1_two_units (one Cf7 unit on OUT in caparray.spice) would no longer move the ratio | with the core extracted, the ratio bench simulates the drawn array, which the schematic patch does not change | the fault is planted in caparray.spice and in the drawn plan alike, with build = "make layout": LVS matches and the ratio bench reads 3.995 at tt (a copy of the project, `signoff sim signoff/melcor.toml ratio --corner tt --samples 0`, 2026-12-23) |
+
