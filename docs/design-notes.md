@@ -57,8 +57,10 @@ a first cut: the stack is one device a row, so most of its 95 um width is empty 
 With the shields of the table below, `signoff run signoff/core.toml --only drc,lvs,pex` (2026-12-23)
 passes DRC and LVS at 39,263 um2 (196.1 x 200.2 um); melcor.loop reads VG 61.2 fF, F7 74.6 fF,
 OUT 67.0 fF and the folding nodes 40.3 and 39.3 fF of wiring capacitance from that extraction. The
-core_settle figures above are of the layout before the shields; core.toml has not been run in full
-since.
+core_settle figures above are of the layout before the shields; with them, `signoff sim
+signoff/core.toml core_settle --corner C -j 1` (2026-12-23) reads 0.00095 % (tt), 0.00082 % (ss_cold),
+0.0012 % (ss_hot) and 0.0020 % (ff_hot), 10 to 12 CPU-s a corner with the extraction; core.toml has
+not been run in full since.
 
 | failure | cause | fix |
 |---|---|---|
@@ -256,12 +258,23 @@ whole command (/usr/bin/time); an extracted run includes the core's extraction.
 | settle, err_pct | ss_hot | 0.00055 | 0.0026 | 17 / 39 |
 | loop, pm_deg at -40 C / 125 C | ff_hot | 63.46 / 66.00 | 61.76 / 64.31 | 10 / 32 |
 | loop, pm_deg at -40 C / 125 C | ss_hot | 68.45 / 70.92 | 66.70 / 69.24 | 12 / 36 |
+| loop, pm_deg at -40 C / 125 C | ss_cold | - | 66.70 / 69.24 | - / 43 |
+| loop, pm_deg at -40 C / 125 C | sf_cold | - | 63.58 / 66.06 | - / 40 |
+| ratio, gain_ratio (gain-1 slope) | ss_cold | - | 7.9852 (1.0005) | - / 109 |
+| ratio, gain_ratio (gain-1 slope) | sf_cold | - | 7.9839 (1.0005) | - / 87 |
+| ratio, gain_ratio (gain-1 slope) | ff_hot | - | 7.9814 (1.0006) | - / 68 |
+| ratio, gain_ratio (gain-1 slope) | ss_hot | - | 7.9875 (1.0003) | - / 66 |
+| decide, trip_err_mV (nominal, no samples) | tt | - | -9.65 | - / 123 |
 
 Every row holds its limit on the extracted core at these corners; the high-gain noise stretch
 (200 uV) is missed at ff_hot on both cores. The extraction costs the phase margin 1.7 deg (61.76 deg
-at ff_hot, -40 C, against 60), from OUT's 67 fF and the folding nodes' 40 fF. The ratio and column
-benches were not run at the other corners, nor with mismatch samples, and inl, ramp, decide and
-inject not at all on the extracted core (signoff/pending, core_layout).
+at ff_hot, -40 C, against 60), from OUT's 67 fF and the folding nodes' 40 fF. The loop's ss_cold and ss_hot
+runs are the same circuit (the row sets the temperature, and both corners are ss at 3.0 V). The
+decide bench's nominal trip error at tt, -9.65 mV, lies beside the schematic's -9.67 mV of section 4
+(same first-cut photodiode), so the mirrored comparator tracks left no offset of their own. Not run
+on the extracted core: column at the other corners, noise and settle at ss_cold and sf_cold, the
+mismatch samples of ratio and decide, and the inl, ramp and inject benches (signoff/pending,
+core_layout).
 
 | failure | cause | fix |
 |---|---|---|
