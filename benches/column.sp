@@ -2,25 +2,27 @@
 * column.sp  whole column: reconstructed steps and power
 * ==================================================================
 * Figures come from the schematic (transistors, estimated wire loads); melcor.rows reads the rows.
-* Rows: 0 warm-up, 1 dark at forced gain 1, 2 dark at forced gain 8, 3..6 automatic at 0, 30, 400,
-* 780 mV. Each automatic row is read as the ADC reads it: the clock-60 sample less the dark row of
-* its own gain, over that gain.
+* Rows: 0 warm-up, 1 dark at forced gain 1, 2 dark at forced gain 8, 3..6 automatic at levels of 0,
+* 30, 400 and 820 mV (qgain gives about 1 V of column step a volt of level at ss_hot, up to 1.16 at
+* ff_hot, so the last row reaches the 0.8 V full scale at every corner and VDDA). Each automatic row
+* is read as the ADC reads it: the clock-60 sample less the dark row of its own gain, over that gain;
+* swing_V is the largest step less the dark step.
 
-.param trow=6.4u nclk=1e6 vboost={vdd + 1.3} qgain=3.8f
+.param trow=6.4u nclk=1e6 vboost={vdd + 1.3} qgain=5.8f
 .include circuits/column.spice
 .include benches/lib/drivers.spice
 .include benches/lib/testbed.spice
 
 * ---- row levels and tester pins ----
 VQSET   QSET  0 pwl(0 0  {4*trow} 0  {4*trow+10n} 0.030  {5*trow} 0.030  {5*trow+10n} 0.400
-+                   {6*trow} 0.400  {6*trow+10n} 0.780)
++                   {6*trow} 0.400  {6*trow+10n} 0.820)
 VTM     TM    0 pwl(0 0  {trow} 0  {trow+10n} {vddd}  {3*trow} {vddd}  {3*trow+10n} 0)
 VFG1    FG1   0 pwl(0 0  {trow} 0  {trow+10n} {vddd}  {2*trow} {vddd}  {2*trow+10n} 0)
 VFG8    FG8   0 pwl(0 0  {2*trow} 0  {2*trow+10n} {vddd}  {3*trow} {vddd}  {3*trow+10n} 0)
 VINJEN  INJEN 0 0
 VVINJ   VINJ_SET 0 0
 
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-4
 .csparam vdda_v={vdd}
 .csparam vddd_v={vddd}
 .control

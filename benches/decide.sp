@@ -35,10 +35,10 @@ VSTART  START 0 0.070
 RSTART  START LEVEL 1e15
 CLEVEL  LEVEL 0 1p
 BLEVEL  0 LEVEL i = 1p * v(STEP) / 10n * v(WIN) * tanh((v(EXP) - {vddd} / 2) / 0.05)
-VLIT    LIT   0 pwl(0 1  {trow} 1  {trow+10n} 0  {2*trow} 0  {2*trow+10n} 1)
+VLIT    LIT   0 pwl(0 0  {2*trow} 0  {2*trow+10n} 1)
 BQSET   QSET  0 v = v(LEVEL) * v(LIT)
 
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(col) v(exp) v(qset)

@@ -1,27 +1,34 @@
 * ==================================================================
 * inl.sp  low-gain nonlinearity, floating diffusion to output
 * ==================================================================
-* Figures come from the schematic; melcor.rows reads the rows. Rows 1..17 run at forced gain 1 with
-* pixel levels 0..800 mV in 50 mV steps; the strobe samples against the FD steps get an endpoint
-* fit, and the worst deviation is given in % of the 0.8 V full scale.
+* Figures come from the schematic; melcor.rows reads the rows. Rows 1..17 run at forced gain 1: a
+* dark row, then 15 pixel levels of 58 mV steps to 0.87 V, past the 0.8 V full scale of column step
+* at every corner (qgain gives about 1 V of step a volt of level at ss_hot, up to 1.16 at ff_hot).
+* The strobe samples against the FD steps get an endpoint fit over exactly 0..0.8 V of column step
+* (its upper end interpolated between the rows around it); the worst deviation is given in % of the
+* 0.8 V full scale, with swing_V, the largest step reached. Row 17 is dark again: its step less row
+* 1's is the lag the top row leaves in the photodiode (lag_mV).
 
-.param trow=6.4u nclk=1e6 vboost={vdd + 1.3} qgain=3.8f
+.param trow=6.4u nclk=1e6 vboost={vdd + 1.3} qgain=5.8f
 .include circuits/column.spice
 .include benches/lib/drivers.spice
 .include benches/lib/testbed.spice
 
-VQSET   QSET  0 pwl(0 0  {2*trow} 0  {2*trow+10n} 0.05  {3*trow} 0.05  {3*trow+10n} 0.1  {4*trow} 0.1  {4*trow+10n} 0.15
-+   {5*trow} 0.15  {5*trow+10n} 0.2  {6*trow} 0.2  {6*trow+10n} 0.25  {7*trow} 0.25  {7*trow+10n} 0.3  {8*trow} 0.3  {8*trow+10n} 0.35
-+   {9*trow} 0.35  {9*trow+10n} 0.4  {10*trow} 0.4  {10*trow+10n} 0.45  {11*trow} 0.45  {11*trow+10n} 0.5  {12*trow} 0.5  {12*trow+10n} 0.55
-+   {13*trow} 0.55  {13*trow+10n} 0.6  {14*trow} 0.6  {14*trow+10n} 0.65  {15*trow} 0.65  {15*trow+10n} 0.7  {16*trow} 0.7  {16*trow+10n} 0.75
-+   {17*trow} 0.75  {17*trow+10n} 0.8)
+VQSET   QSET  0 pwl(0 0  {2*trow} 0  {2*trow+10n} 0.058  {3*trow} 0.058  {3*trow+10n} 0.116
++   {4*trow} 0.116  {4*trow+10n} 0.174  {5*trow} 0.174  {5*trow+10n} 0.232
++   {6*trow} 0.232  {6*trow+10n} 0.29  {7*trow} 0.29  {7*trow+10n} 0.348
++   {8*trow} 0.348  {8*trow+10n} 0.406  {9*trow} 0.406  {9*trow+10n} 0.464
++   {10*trow} 0.464  {10*trow+10n} 0.522  {11*trow} 0.522  {11*trow+10n} 0.58
++   {12*trow} 0.58  {12*trow+10n} 0.638  {13*trow} 0.638  {13*trow+10n} 0.696
++   {14*trow} 0.696  {14*trow+10n} 0.754  {15*trow} 0.754  {15*trow+10n} 0.812
++   {16*trow} 0.812  {16*trow+10n} 0.87  {17*trow} 0.87  {17*trow+10n} 0)
 VTM     TM    0 pwl(0 0  {trow} 0  {trow+10n} {vddd})
 VFG1    FG1   0 pwl(0 0  {trow} 0  {trow+10n} {vddd})
 VFG8    FG8   0 0
 VINJEN  INJEN 0 0
 VVINJ   VINJ_SET 0 0
 
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale

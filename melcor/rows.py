@@ -3,7 +3,8 @@
 # ==================================================================
 """Row samples and figures of the transient benches.
 
-A bench deck writes its waveforms with wrdata (one time column, a header line). Every row is read at
+A bench deck writes its waveforms with wrdata (one time column, a header line); a deck with a second
+transient appends a second header and run. Every row is read at
 the instants of the row timing: the reset sample just before clock 16, the signal just before the
 comparator clock (36), the gain-1 output just before G1 opens (39) and the ADC strobe (60). The row's
 mode (forced gain, injection, pixel level) is read off the bench's own control waveforms, so the deck
@@ -25,6 +26,14 @@ THRESHOLD = 0.070
 BAND = 0.025
 LINEAR_LOW = -0.1
 LINEAR_HIGH = 0.9
+# largest trip error of the decide bench, mean +- 3 sigma, of the last full run
+TRIP_WORST = 0.0162
+GAIN8_TOP = THRESHOLD + BAND + TRIP_WORST
+GAIN8_RANGE = FULL_SCALE / 8
+GAIN8_FIT_TOP = GAIN8_RANGE / 2
+CLIP_SHARE = 0.01
+# a level reached within a nanovolt counts as reached (sums of written samples)
+REACHED = 1e-9
 
 RESET_SAMPLE = 16 * CLOCK - 10e-9
 SIGNAL_SAMPLE = 36 * CLOCK - 10e-9
@@ -40,23 +49,29 @@ class WaveformError(ValueError):
     """Waveforms that cannot give a figure."""
 
 
-def read_waveforms(path):
-    """{name: [values]} from a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_runs(path):
+    """[{name: [values]}] a run, from a wrdata file written with wr_singlescale and wr_vecnames."""
     try:
         with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
+            lines = [(number, line.split()) for number, line in enumerate(handle, start=1) if line.strip()]
     except OSError as error:
         raise WaveformError(f"{path}: cannot read waveforms ({error.strerror})") from error
+    starts = [index for index, (_, fields) in enumerate(lines) if fields[0].lower() == "time"]
+    if not starts or starts[0] != 0:
+        raise WaveformError(f"{path}: the first column is not time")
+    ends = starts[1:] + [len(lines)]
+    return [_read_run(path, lines[start:end]) for start, end in zip(starts, ends)]
+
+
+def _read_run(path, lines):
     if len(lines) < 3:
         raise WaveformError(f"{path}: no waveforms")
-    header = [name.lower() for name in lines[0]]
-    if header[0] != "time":
-        raise WaveformError(f"{path}: the first column is not time")
+    header = [name.lower() for name in lines[0][1]]
     missing = [name for name in NEEDED if name not in header]
     if missing:
         raise WaveformError(f"{path}: missing {', '.join(missing)}")
     columns = {name: [] for name in header}
-    for number, fields in enumerate(lines[1:], start=2):
+    for number, fields in lines[1:]:
         if len(fields) != len(header):
             raise WaveformError(f"{path}:{number}: {len(fields)} fields where {len(header)} are due")
         for name, field in zip(header, fields):
@@ -73,6 +88,14 @@ def read_waveforms(path):
     return columns
 
 
+def read_waveforms(path):
+    """{name: [values]} of a file that holds one run."""
+    runs = read_runs(path)
+    if len(runs) != 1:
+        raise WaveformError(f"{path}: {len(runs)} runs where one is due")
+    return runs[0]
+
+
 def value_at(columns, name, time):
     """Linear interpolation of one waveform."""
     times = columns["time"]
@@ -87,7 +110,7 @@ def value_at(columns, name, time):
     return values[low] + share * (values[high] - values[low])
 
 
-def read_rows(columns, logic_high):
+def read_rows(columns, logic_high, run=0):
     """One dict a complete row after the warm-up row."""
     count = int(math.floor((columns["time"][-1] - STROBE) / ROW + 1e-9)) + 1
     rows = []
@@ -101,10 +124,12 @@ def read_rows(columns, logic_high):
         forced_g8 = at("v(tm)", MODE_SAMPLE) > logic_high / 2 and at("v(fg8)", MODE_SAMPLE) > logic_high / 2
         injecting = at("v(tm)", MODE_SAMPLE) > logic_high / 2 and at("v(injen)", MODE_SAMPLE) > logic_high / 2
         rows.append({
+            "run": run,
             "index": index,
             "forced": 1 if forced_g1 else 8 if forced_g8 else 0,
             "inject": injecting,
             "level": at("v(qset)", MODE_SAMPLE),
+            "previous_level": at("v(qset)", MODE_SAMPLE - ROW),
             "vinj": at("v(vinj)", MODE_SAMPLE),
             "step": at("v(col)", RESET_SAMPLE) - at("v(col)", SIGNAL_SAMPLE),
             "fd_step": at("v(fd)", RESET_SAMPLE) - at("v(fd)", SIGNAL_SAMPLE),
@@ -156,26 +181,96 @@ def range_step(rows):
     return ((dark8["out"] - dark8["vref"]) / 8 - (dark1["out"] - dark1["vref"])) * 1000
 
 
+def _span(points, top, key, what):
+    """Points in order of key up to and including the first at or past top."""
+    ordered = sorted(points, key=key)
+    for count, point in enumerate(ordered, start=1):
+        if key(point) >= top - REACHED:
+            return ordered[:count]
+    reached = key(ordered[-1]) if ordered else 0.0
+    raise WaveformError(f"{what} reach {reached * 1000:.1f} mV of the {top * 1000:.1f} mV they must span")
+
+
+def _swing(results):
+    """Largest dark-subtracted step of the automatic rows; they must reach the full scale."""
+    swing = max(result["true_step"] for result in results)
+    _span(results, FULL_SCALE, lambda result: result["true_step"], "the automatic rows")
+    return swing
+
+
 def column_figures(rows):
     results = reconstruct(rows)
+    swing = _swing(results)
     worst = 0.0
-    for result in results:
+    for result in _span(results, FULL_SCALE, lambda result: result["true_step"], "the automatic rows"):
         error = 100.0 if wrong_gain(result) else result["error_pct_fs"]
         worst = max(worst, error)
-    return {"err_pct_fs": worst, "range_step_mV": range_step(rows)}
+    return {"err_pct_fs": worst, "range_step_mV": range_step(rows), "swing_V": swing}
+
+
+def gain8_points(rows):
+    """Gain-8 points of one run, pixel-referred, against the gain-8 line fitted over the lower ones.
+
+    The forced points are judged up to the first at or past the top of the gain-8 range in use (the
+    threshold, the decision band and the worst trip error); every automatic gain-8 point is judged.
+    Each point gets its deviation from the line, referred to the pixel (over the line's slope).
+    """
+    dark = _dark(rows, 8)
+    points = [row for row in rows if not row["inject"] and (row["forced"] == 8 or
+                                                            (not row["forced"] and row["gain"] == 8))]
+    if any(row["gain"] != 8 for row in points):
+        raise WaveformError("a forced-gain-8 row came out at gain 1")
+    points = [{**row, "true_step": row["step"] - dark["step"]} for row in points]
+    lower = [(point["true_step"], point["out"]) for point in points if point["true_step"] <= GAIN8_FIT_TOP]
+    if len(lower) < 2:
+        raise WaveformError("the gain-8 line needs two points in the lower half of its range")
+    slope, offset = _fit(lower)
+    if slope <= 0:
+        raise WaveformError("the gain-8 line does not rise")
+    forced = _span([point for point in points if point["forced"] == 8], GAIN8_TOP,
+                   lambda point: point["true_step"], "the forced-gain-8 rows")
+    judged = forced + [point for point in points if not point["forced"]]
+    return [{**point, "deviation": (point["out"] - offset - slope * point["true_step"]) / slope}
+            for point in judged]
 
 
 def ramp_figures(rows):
-    results = reconstruct(rows)
-    clipped = 0
-    wrong = 0
-    for result in results:
-        swing = result["out"] - result["vref"]
-        if not LINEAR_LOW <= swing <= LINEAR_HIGH or result["error_pct_fs"] > 1.0:
-            clipped += 1
-        if wrong_gain(result):
-            wrong += 1
-    return {"clipped": clipped, "wrong_decisions": wrong, "points": len(results)}
+    """Clipped points at either gain and wrong decisions, over every run of the bench.
+
+    A gain-1 point is clipped when its strobe sample leaves the linear range or its reading is more
+    than 1 % of full scale off; a gain-8 point when it lies more than 1 % of the gain-8 range off the
+    gain-8 line. Gain-1 points are judged up to the first at or past the full scale.
+    """
+    clipped = wrong = points = 0
+    swing = None
+    top = None
+    deviation = 0.0
+    for run in sorted({row["run"] for row in rows}):
+        part = [row for row in rows if row["run"] == run]
+        if any(not row["forced"] and not row["inject"] for row in part):
+            results = reconstruct(part)
+            run_swing = _swing(results)
+            swing = run_swing if swing is None else min(swing, run_swing)
+            gain1 = _span([result for result in results if result["gain"] == 1], FULL_SCALE,
+                          lambda result: result["true_step"], "the gain-1 rows")
+            for result in gain1:
+                out = result["out"] - result["vref"]
+                if not LINEAR_LOW <= out <= LINEAR_HIGH or result["error_pct_fs"] > CLIP_SHARE * 100:
+                    clipped += 1
+            points += len(gain1)
+            wrong += sum(1 for result in results if wrong_gain(result))
+        judged = gain8_points(part)
+        points += len(judged)
+        for point in judged:
+            deviation = max(deviation, abs(point["deviation"]))
+            if abs(point["deviation"]) > CLIP_SHARE * GAIN8_RANGE:
+                clipped += 1
+        run_top = max(point["true_step"] for point in judged if point["forced"])
+        top = run_top if top is None else min(top, run_top)
+    if swing is None:
+        raise WaveformError("no automatic rows")
+    return {"clipped": clipped, "wrong_decisions": wrong, "points": points, "swing_V": swing,
+            "g8_top_mV": top * 1000, "g8_dev_mV": deviation * 1000}
 
 
 def _fit(points):
@@ -203,16 +298,43 @@ def ratio_figures(rows):
 
 
 def inl_figures(rows):
-    forced = sorted((row for row in rows if row["forced"] == 1 and not row["inject"]),
-                    key=lambda row: row["fd_step"])
-    if len(forced) < 3:
-        raise WaveformError("the nonlinearity needs three forced-gain-1 rows at least")
+    """Endpoint nonlinearity from FD to the gain-1 strobe sample over exactly 0..0.8 V of column step.
+
+    The rows may run past the full scale: the upper endpoint is interpolated at 0.8 V of column step
+    (less the dark row's) and the rows beyond it are not judged. A dark row that follows a lit row is a
+    lag probe, kept out of the fit: its column step less the first dark row's is the lag.
+    """
+    forced = [row for row in rows if row["forced"] == 1 and not row["inject"]]
     if any(row["gain"] != 1 for row in forced):
         raise WaveformError("a forced-gain-1 row came out at gain 8")
-    first, last = forced[0], forced[-1]
-    slope = (last["out"] - first["out"]) / (last["fd_step"] - first["fd_step"])
-    worst = max(abs(row["out"] - first["out"] - slope * (row["fd_step"] - first["fd_step"])) for row in forced)
-    return {"inl_pct_fs": worst / FULL_SCALE * 100, "fd_gain": slope, "swing_V": last["out"] - first["out"]}
+    probes = [row for row in forced if row["level"] == 0 and row["previous_level"] > 0]
+    curve = [row for row in forced if row not in probes]
+    darks = [row for row in curve if row["level"] == 0]
+    if not darks:
+        raise WaveformError("no dark row at forced gain 1")
+    if len(curve) < 3:
+        raise WaveformError("the nonlinearity needs three forced-gain-1 rows at least")
+    dark = darks[0]
+
+    def swing(row):
+        return row["step"] - dark["step"]
+
+    inside = _span(curve, FULL_SCALE, swing, "the forced-gain-1 rows")
+    upper, below = inside[-1], inside[:-1]
+    if len(below) < 2:
+        raise WaveformError("the nonlinearity needs two rows below the full scale")
+    last = below[-1]
+    share = (FULL_SCALE - swing(last)) / (swing(upper) - swing(last))
+    fd_end = last["fd_step"] + share * (upper["fd_step"] - last["fd_step"])
+    out_end = last["out"] + share * (upper["out"] - last["out"])
+    slope = (out_end - dark["out"]) / (fd_end - dark["fd_step"])
+    worst = max(abs(row["out"] - dark["out"] - slope * (row["fd_step"] - dark["fd_step"])) for row in below)
+    figures = {"inl_pct_fs": worst / FULL_SCALE * 100, "fd_gain": slope,
+               "swing_V": max(swing(row) for row in curve)}
+    if probes:
+        lag = max((swing(row) for row in probes), key=abs)
+        figures["lag_mV"] = lag * 1000
+    return figures
 
 
 def inject_figures(rows, records_path=None):
@@ -234,6 +356,7 @@ def inject_figures(rows, records_path=None):
             "ratio_err_pct": abs(procedure / direct - 1) * 100}
 
 
+MULTI_RUN = {"ramp"}
 FIGURES = {"column": column_figures, "ramp": ramp_figures, "ratio": ratio_figures, "inl": inl_figures,
            "inject": inject_figures}
 
@@ -250,7 +373,10 @@ def main(argv=None):
         print("rows: no logic supply given (--logic or SIGNOFF_VDDD)", file=sys.stderr)
         return 2
     try:
-        rows = read_rows(read_waveforms(args.waveforms), args.logic)
+        runs = read_runs(args.waveforms)
+        if len(runs) > 1 and args.bench not in MULTI_RUN:
+            raise WaveformError(f"{args.waveforms}: {len(runs)} runs where one is due")
+        rows = [row for run, columns in enumerate(runs) for row in read_rows(columns, args.logic, run)]
         if args.bench == "inject":
             figures = inject_figures(rows, args.records)
         else:
@@ -259,7 +385,7 @@ def main(argv=None):
         print(f"rows: {error}", file=sys.stderr)
         return 2
     for row in rows:
-        print(f"# row {row['index']}: forced {row['forced']} inject {int(row['inject'])} level "
+        print(f"# run {row['run']} row {row['index']}: forced {row['forced']} inject {int(row['inject'])} level "
               f"{row['level']:.4f} step {row['step']:.5f} out {row['out']:.5f} gain {row['gain']}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

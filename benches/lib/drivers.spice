@@ -25,13 +25,24 @@ CRST  OUT  VSS  100f
 .ends row_driver
 
 * ---- pinned photodiode ----
-* The charge set by QSET (V, times qgain in C/V) leaves PD only while TX is fully high (above
-* 0.95 vhigh), so it all passes through the transfer gate onto FD. Below 0.9 vhigh PD is held at its
-* pinning level through 10 kOhm, as an emptied pinned diode is, so neither TX's edges nor the last row
-* leave charge on it; the level sits just under the transfer gate's channel (vhigh - 1.1 V). The
-* gates follow TX smoothly to keep the timestep large.
-.subckt photodiode PD TX QSET VSS vhigh=3.3 qgain=4f ton=0.45u
-BPD   PD   VSS  i = {qgain / ton} * max(v(QSET, VSS), 0) * 0.5 * (1 + tanh((v(TX, VSS) - 0.95 * {vhigh}) / (0.01 * {vhigh})))
-+               + (v(PD, VSS) - {vhigh} + 1.1) / 10k * 0.5 * (1 - tanh((v(TX, VSS) - 0.9 * {vhigh}) / (0.01 * {vhigh})))
-CPD   PD   VSS  0.01f
+* A charge store with its own pinning level vpin (not VDDA's). Its stored electrons qe give it cpd
+* below vpin: qe = cpd w ln(1 + exp((vpin - v(PD)) / w)). At vpin it is fully depleted: qe is 0 and
+* its storage capacitance vanishes; 0.3 fF of depleted silicon to its pinning layer remains (CPD),
+* so TX's rising edge lifts the bare node towards TX's channel, not above FD. The charge sits on
+* CQE, whose voltage BQE sets to -qe / cpd; FQE returns CQE's current to PD, so PD carries
+* d(-qe)/dt, integrated as any capacitor. The row's light, qgain times QSET (C/V times V), arrives
+* while RST is high (the pixel's reset, TX low). Charge leaves only through the pixel's transfer
+* transistor on PD; what it cannot pass stays for the next row. The operating point leaves qstart
+* in the diode (1 TOhm to the level that holds exactly that charge, the inverse of qe: a time
+* constant of 5 ms), as a pixel's first read after power-up finds it; a bench without light sets
+* qstart to what a transfer leaves (see benches/lib/testbed.spice).
+.subckt photodiode PD RST QSET VSS vpin=1.2 cpd=5f cfloor=0.3f qstart=1.5f qgain=4f tlight=0.8u w=0.025
+BQE   QE   VSS  v = -{w} * ln(1 + exp(({vpin} - v(PD, VSS)) / {w}))
+VQE   QE   QES  0
+CQE   QES  VSS  {cpd}
+FQE   PD   VSS  VQE 1
+BLIT  PD   VSS  i = {qgain / tlight} * max(v(QSET, VSS), 0) * 0.5 * (1 + tanh((v(RST, VSS) - 1.5) / 0.05))
+CPD   PD   VSS  {cfloor}
+VHOLD HOLD VSS  {vpin - w * ln(exp(qstart / (cpd * w)) - 1)}
+RHOLD PD   HOLD 1T
 .ends photodiode

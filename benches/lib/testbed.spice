@@ -68,7 +68,10 @@ XBINJ   INJ_S     INJ_L     VDDL 0 lv_cell
 XROW    PIXRSTN_L RST       0    row_driver vboost={vboost} vlogic={vddd}
 
 * ---- pixel charge and ADC load ----
-XPD     PD TX QSET 0 photodiode vhigh={vdd} qgain={qgain}
+* qstart: the charge the operating point leaves in the bench photodiode. A bench without light sets
+* it after including this file (the last .param of a name holds for the whole deck).
+.param qstart=1.5f
+XPD     PD RST QSET 0 photodiode qgain={qgain} qstart={qstart}
 XCADC   OUT 0 cap_cmim w=25.75u l=25.75u
 
 * ---- the column ----
