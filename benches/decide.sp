@@ -1,7 +1,9 @@
 * ==================================================================
 * decide.sp  trip point of the range decision by bisection
 * ==================================================================
-* Figures come from the schematic. One run: the warm-up row, a dark automatic row, then six automatic
+* Figures come from the schematic. One run: the warm-up row and an automatic row, both dark (a lit
+* warm-up row stands the light in the operating point and fills the bench photodiode past full well,
+* docs/design-notes.md 2.9), then six automatic
 * rows whose pixel level is set by a bench bisection. After each of those rows' strobe the level moves
 * up (the row chose gain 8: the level lies below the trip) or down by 17.5, 8.75 ... 0.55 mV from
 * 70 mV, so the bracket starts at 35..105 mV and ends 1.1 mV wide. The column steps are read less the
@@ -38,7 +40,10 @@ BLEVEL  0 LEVEL i = 1p * v(STEP) / 10n * v(WIN) * tanh((v(EXP) - {vddd} / 2) / 0
 VLIT    LIT   0 pwl(0 0  {2*trow} 0  {2*trow+10n} 1)
 BQSET   QSET  0 v = v(LEVEL) * v(LIT)
 
-.option method=gear reltol=1e-4
+* reltol 1e-4 and chgtol 1e-16: the bench photodiode holds 1 to 6 fC, under the default chgtol of
+* 10 fC; at reltol 1e-3 the inl and ramp decks stopped with 'timestep too small' in the first dark
+* row, and inl at ss_hot at reltol 1e-4 without chgtol (docs/design-notes.md, 2.10)
+.option method=gear reltol=1e-4 chgtol=1e-16
 .control
 set num_threads=1
 save v(col) v(exp) v(qset)

@@ -29,6 +29,7 @@ VFG1    FG1   0 pwl(0 0  {trow} 0  {trow+10n} {vddd}  {6*trow} {vddd}  {6*trow+1
 VFG8    FG8   0 pwl(0 0  {6*trow} 0  {6*trow+10n} {vddd})
 VQSET   QSET  0 0
 
+* reltol 1e-4: at 1e-3 an earlier version read 0.56 % at sf_cold against 0.126 % at 1e-4
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
