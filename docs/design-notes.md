@@ -164,13 +164,10 @@ VDDA 3.0 V (ss corners), against the 1 mV limit: OUT reached VREF + 0.92 V at tt
 
 Ramp as committed (top rows 0.74, 0.79, 0.84 V of level), `signoff sim signoff/melcor.toml ramp
 --corner tt --samples 0`: clipped 0, wrong_decisions 0, swing_V 0.920, g8_top_mV 112.1, g8_dev_mV
-0.04; 384 s of CPU for its 22 rows. Not yet run as committed: ss_cold, ss_hot, sf_cold, ff_hot, and
-VDDA 3.0 V at tt, sf_cold and ff_hot (`--at vdd=3.0`); the column bench at its new levels.
+0.04; 384 s of CPU for its 22 rows. These benches were backed out for the inject bench (2.10) and
+are back; the runs of the benches as now committed are in 2.10.
 
-Open: with this photodiode the decide bench reads a 72 mV dark step at tt and a trip error of
--77.6 mV (`signoff sim signoff/melcor.toml decide ratio --corner tt --samples 0`; the ratio bench
-reads 7.988 in the same run). Its warm-up row is lit, unlike the inl and ramp benches', whose dark
-rows read 4 to 5 mV; the cause is not yet found.
+The decide bench's 72 mV dark step with this photodiode is answered in 2.9 (a dark warm-up row).
 
 ### 2.9 Noise probe and extracted core
 
@@ -220,5 +217,46 @@ not been run yet (signoff/pending, ci_cost).
 
 | failure | cause | fix |
 |---|---|---|
-| inject read 2.6 to 5.6 % against 0.5 % at every corner with the pinned photodiode of 2.8 (clean-clone run, 2026-12-23); the gain-1 rows' steps exceeded the gain-8 rows' at the same VINJ by 2.1, 0.9, 0.5, 0.3 and 0.2 mV | the charge that the operating point leaves in the diode drains over several rows, not in the warm-up row, and the gain-1 rows come first | not fixed: the benches keep the first-cut pixel, photodiode and levels (signoff/pending, review_r13_r14_r18) |
-| One of the 150 ratio runs (ss_cold, seed 17) stopped with "timestep too small" at reltol 1e-3 | SG13G2's MOS at a loose tolerance | the ratio deck keeps reltol 1e-4 (the same seed then completes) |
+| inject read 2.6 to 5.6 % against 0.5 % at every corner with the pinned photodiode of 2.8 (clean-clone run, 2026-12-23); 3.87 % at tt with the deck at reltol 1e-4 (`signoff sim signoff/melcor.toml inject --corner tt`, 2026-12-23); the gain-1 rows' steps exceeded the gain-8 rows' at the same VINJ by 2.1, 0.9, 0.5, 0.3 and 0.2 mV | the 1.5 fC that the operating point leaves in the diode drains over several rows, not in the warm-up row, and the gain-1 rows come first; the bench has no light, so that charge stands for nothing a dark pixel holds | the photodiode's hold sets exactly the start charge qstart (the inverse of its charge law, not vpin - qstart / cpd, which is wrong below about 0.5 fC), and benches/lib/testbed.spice gives qstart = 1.5 fC unless the bench sets it after its includes; inject.sp sets 1 aC, what a dark row's transfer leaves: PD at 1.32 V after TX falls (the tt deck of this bench rerun with ngspice, v(pd) saved, 2026-12-23). The 0.3 fF floor stays, and the lit benches keep 1.5 fC, read out in their warm-up row, and print the lag a lit row leaves (inl.lag_mV) |
+| inl and ramp stopped at tt with "timestep too small" at 10.02 us (row 1, the dark row after the warm-up row's transfer of the start charge) at reltol 1e-3 (`signoff sim signoff/melcor.toml inl --corner tt` and `... ramp --corner tt`, 2026-12-23) | not isolated; the same decks had completed in the earlier run of 2.8. The inl tt deck completes with reltol 1e-4 (237 CPU-s) and with reltol 1e-3 and chgtol 1e-16 (251 CPU-s), with the same figures (0.1154 % FS, lag 25.1 and 25.1 mV) | inl at ss_hot then stopped the same way at 10.03 us at reltol 1e-4 (`signoff sim signoff/melcor.toml inl --corner ss_hot`); its deck, rerun with ngspice to 13 us with chgtol 1e-16 added, passed that point. inl, ramp, column and decide run at reltol 1e-4 with chgtol 1e-16: the bench diode holds 1 to 6 fC, under ngspice's default chgtol of 10 fC. settle.sp (reltol 1e-3, not changed here) shares the photodiode; it completes at tt (below), the other corners were not run |
+| A first `signoff sim signoff/melcor.toml decide --corner tt` started the bench's 30 mismatch samples at once beside another run | the decide bench carries the decision_mismatch row (30 samples at tt), which `signoff sim` runs unless told `--samples 0` | stopped after about 2 minutes, no figure kept; rerun with `--samples 0 -j 1` (below) |
+
+Figures of the benches as committed (schematic, `signoff sim signoff/melcor.toml BENCH --corner C`, one
+bench at a time or two at once, 2026-12-23). CPU seconds are user + system of the whole command
+(/usr/bin/time), which is almost all ngspice. The inl tt figure is the tt deck of that command rerun
+with ngspice after the reltol change (the deck as committed).
+
+| bench | corner | figures | options | CPU s |
+|---|---|---|---|---|
+| inject | tt | ratio_err_pct 0.203 (ratio_proc 8.0081, ratio_direct 7.9918); 3.87 with qstart 1.5 fC | reltol 1e-4 | 151 |
+| inject | sf_cold | ratio_err_pct 0.235 | reltol 1e-4 | 173 |
+| inject | ff_hot | ratio_err_pct 0.178 (ratio_proc 8.0042, ratio_direct 7.9900) | reltol 1e-4 | 170 |
+| inl | tt | inl_pct_fs 0.115, swing_V 0.952, lag_mV 25.1 | reltol 1e-4 (and 1e-3 with chgtol 1e-16: the same) | 240 (254) |
+| inl | ss_hot | inl_pct_fs 0.102, swing_V 0.862, lag_mV 25.9 | reltol 1e-4, chgtol 1e-16 | 377 |
+| inl | ff_hot | inl_pct_fs 0.145, swing_V 1.022, lag_mV 49.9 | reltol 1e-4 | 223 |
+| ramp | tt | clipped 0, wrong_decisions 0, swing_V 0.920, g8_top_mV 112.1, g8_dev_mV 0.039 | reltol 1e-4 | 273 |
+| ramp | ss_cold (3.0 V) | clipped 0, wrong_decisions 0, swing_V 0.867, g8_top_mV 115.4, g8_dev_mV 0.047 | reltol 1e-4 | 402 |
+| ramp | ss_hot (3.0 V) | clipped 0, wrong_decisions 0, swing_V 0.834, g8_top_mV 111.2, g8_dev_mV 0.047 | reltol 1e-4, chgtol 1e-16 | 530 |
+| ramp | tt, `--at vdd=3.0` | clipped 0, wrong_decisions 0, swing_V 0.907, g8_top_mV 116.2, g8_dev_mV 0.037 | reltol 1e-4, chgtol 1e-16 | 525 |
+| settle | tt | err_pct 0.00063, drift_pct 0.016 | reltol 1e-3 (its own deck) | 18 |
+| decide | tt | dark_mV 3.78, trip_err_mV -6.01 (dark warm-up row; mismatch samples not run) | reltol 1e-4, chgtol 1e-16 | 204 |
+
+The inl run at ff_hot, and the ramp runs at tt and ss_cold, were made before chgtol 1e-16 joined the
+decks; the others as committed. Not run: inl at ss_cold and sf_cold, ramp at sf_cold and ff_hot and
+at 3.0 V for sf_cold and ff_hot, inject at ss_cold and ss_hot, the column bench at any corner, settle at all but tt, decide
+at any corner but tt, and the mismatch samples. The gain-8 points lie within 0.05 mV
+(pixel-referred) of the gain-8 line up to the top of 111.2 mV or more at every ramp run, against
+1 mV; every full-scale bench run reached 0.8 V of column step (swing_V 0.83 to 1.02 V).
+
+Rows and CPU seconds a bench at tt, before (first-cut pixel, reltol 1e-3: section 4's table) and
+after: inl 18 rows, 207 to 240 s; ramp 15 to 22 rows (six forced-gain-8 rows and the full-scale
+rows), 177 to 273 s; inject 11 rows, 143 to 151 s (reltol 1e-4, the 1e-3 figure of an earlier version
+read 0.56 % at sf_cold); decide 8 rows, 106 to 204 s; column 7 rows, not run. At the slow
+corners the cost rises by about half (inl ss_hot 377 s, ramp ss_hot 530 s). The CI budget (150
+CPU-minutes) was already exceeded before (signoff/pending, ci_cost); these decks add to it.
+
+Open: the lit benches (inl, ramp, column, ratio, settle, decide) still start with 1.5 fC in the
+diode, and the inject bench showed that this charge drains over several rows (2.1, 0.9, 0.5 mV ...),
+not in the warm-up row alone; in inl its tail lands in the dark row and the low rows, and a tail as
+in inject (0.9 mV in the second row) would be 0.11 % FS of the fit: not measured. Starting them emptied as well needs a check that a 30 mV level still transfers
+after dark rows (2.8, "No transfer at all for small charges"); not run.
