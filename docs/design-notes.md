@@ -233,6 +233,8 @@ with ngspice after the reltol change (the deck as committed).
 | inject | ff_hot | ratio_err_pct 0.178 (ratio_proc 8.0042, ratio_direct 7.9900) | reltol 1e-4 | 170 |
 | inl | tt | inl_pct_fs 0.115, swing_V 0.952, lag_mV 25.1 | reltol 1e-4 (and 1e-3 with chgtol 1e-16: the same) | 240 (254) |
 | inl | ss_hot | inl_pct_fs 0.102, swing_V 0.862, lag_mV 25.9 | reltol 1e-4, chgtol 1e-16 | 377 |
+| inl | ss_cold (3.0 V) | inl_pct_fs 0.085, swing_V 0.895, lag_mV 5.9 | reltol 1e-4, chgtol 1e-16 | 445 |
+| inl | sf_cold (3.6 V) | inl_pct_fs 0.110, swing_V 0.978, lag_mV 5.5 | reltol 1e-4, chgtol 1e-16 | 456 |
 | inl | ff_hot | inl_pct_fs 0.145, swing_V 1.022, lag_mV 49.9 | reltol 1e-4 | 223 |
 | ramp | tt | clipped 0, wrong_decisions 0, swing_V 0.920, g8_top_mV 112.1, g8_dev_mV 0.039 | reltol 1e-4 | 273 |
 | ramp | ss_cold (3.0 V) | clipped 0, wrong_decisions 0, swing_V 0.867, g8_top_mV 115.4, g8_dev_mV 0.047 | reltol 1e-4 | 402 |
@@ -242,7 +244,7 @@ with ngspice after the reltol change (the deck as committed).
 | decide | tt | dark_mV 3.78, trip_err_mV -6.01 (dark warm-up row; mismatch samples not run) | reltol 1e-4, chgtol 1e-16 | 204 |
 
 The inl run at ff_hot, and the ramp runs at tt and ss_cold, were made before chgtol 1e-16 joined the
-decks; the others as committed. Not run: inl at ss_cold and sf_cold, ramp at sf_cold and ff_hot and
+decks; the others as committed. Not run: ramp at sf_cold and ff_hot and
 at 3.0 V for sf_cold and ff_hot, inject at ss_cold and ss_hot, the column bench at any corner, settle at all but tt, decide
 at any corner but tt, and the mismatch samples. The gain-8 points lie within 0.05 mV
 (pixel-referred) of the gain-8 line up to the top of 111.2 mV or more at every ramp run, against
@@ -252,7 +254,7 @@ Rows and CPU seconds a bench at tt, before (first-cut pixel, reltol 1e-3: sectio
 after: inl 18 rows, 207 to 240 s; ramp 15 to 22 rows (six forced-gain-8 rows and the full-scale
 rows), 177 to 273 s; inject 11 rows, 143 to 151 s (reltol 1e-4, the 1e-3 figure of an earlier version
 read 0.56 % at sf_cold); decide 8 rows, 106 to 204 s; column 7 rows, not run. At the slow
-corners the cost rises by about half (inl ss_hot 377 s, ramp ss_hot 530 s). The CI budget (150
+corners the cost rises by about half (inl ss_hot 377 s, ss_cold 445 s, sf_cold 456 s; ramp ss_hot 530 s). The CI budget (150
 CPU-minutes) was already exceeded before (signoff/pending, ci_cost); these decks add to it.
 
 Open: the lit benches (inl, ramp, column, ratio, settle, decide) still start with 1.5 fC in the

@@ -14,7 +14,7 @@ corners of the specification, run on 2026-12-23 (SIGNOFF OPEN, the table in READ
 | R4 | melcor/noise.py weights every source by its reset-sample and strobe densities; tests/test_noise.py checks a white source (2.2^2 + 1.2^2), an offset-like source (weight 1) and a pixel-side source (cancelled at DC, doubled when white); benches/ratio.sp and benches/column.sp print range_step_mV | answered |
 | R5 | benches/decide.sp: trip point less the threshold, bisected inside one transient, 30 seeds at tt (decision_mismatch) | answered; full run: -16.2 to +2.5 mV (mean +- 3 sigma, the dark row's step taken out) against +-25 mV |
 | R6 | benches/ratio.sp (warm-up and two forced-gain-8 rows), 30 seeds at each of the five corners (gain_ratio_mismatch) | answered; full run: 7.951 to 8.018 (mean +- 3 sigma, worst corner ff_hot) against 7.88 to 8.12 |
-| R7 | benches/inl.sp at every corner; row select 2.0/0.6 um on the 6 um pitch with its gate at VDDA, the follower 0.5/1.2 um (R14) | answered for the first-cut pixel in the full run (0.132 % FS worst, ss_hot); with the 6 um pixel 0.145 % FS worst of tt, ss_hot and ff_hot (R14) |
+| R7 | benches/inl.sp at every corner; row select 2.0/0.6 um on the 6 um pitch with its gate at VDDA, the follower 0.5/1.2 um (R14) | answered for the first-cut pixel in the full run (0.132 % FS worst, ss_hot); with the 6 um pixel 0.145 % FS worst of the five corners (ff_hot, R14) |
 | R8 | column row at sf_cold at VDDA 3.0 and 3.6 V; ls_up checked at sf_cold (4.0 ns worst edge at ss_hot, 2.0 ns at sf_cold, block check decks) | answered for the corners; the crossings run once is open (signoff/pending: crossings) |
 | R9 | power row labelled as the transistors' power; the cells' power comes from the flow | open for the cells: the flow is not built (signoff/pending: flow) |
 | R10 | benches/column.sp dark rows at forced gain 1 and 8; melcor/rows.py reads every row from its clock-60 sample less the dark row of its own gain and gives the range step from the two dark strobe samples; tests/test_rows.py checks both, with the offsets in both orders | answered; full run: column error 0.026 % FS worst (ff_hot, VDDA 3.6 V) |
@@ -26,11 +26,11 @@ corners of the specification, run on 2026-12-23 (SIGNOFF OPEN, the table in READ
 |---|---|---|
 | R12 | benches/noise.sp probes the charge frozen on VG over Cin, (VG - COL) + (VG - OUT)/8 + 7 (VG - F7)/8 + (Cp/Cin) VG, with VG and F7 nets of the core; tests/test_noise.py checks the reset kT/C term against sqrt(kT Cf)/Cin | probe answered; `signoff sim signoff/melcor.toml noise --corner tt --samples 0` on 2026-12-23 gives 165.3 uV (caparray part 71 uV); Cp/Cin is the fixed 0.093 of an operating-point estimate, open in signoff/pending (noise_cp) |
 | R13 | benches/ramp.sp: six forced-gain-8 rows in 5 % steps up to at least the threshold + 25 mV + the worst trip error (111.2 mV), every gain-8 point judged against the gain-8 line within 1 mV pixel-referred (melcor.rows, tests/test_rows.py) | met where run, `signoff sim signoff/melcor.toml ramp --corner C` on 2026-12-23: clipped 0, g8_top_mV 112.1 (tt), 115.4 (ss_cold), 111.2 (ss_hot), g8_dev_mV 0.05 at most; 116.2 (tt, `--at vdd=3.0`); sf_cold and ff_hot not run (signoff/pending, review_r13_r14_r18) |
-| R14 | circuits/pixel.spice on a stated 6.0 um pitch (reset 0.3/0.6, transfer 1.0/0.6, follower 0.5/1.2, row select 2.0/0.6 driven 0/VDDA by its ls_up, only RST boosted); benches/lib/drivers.spice: a charge store with its own 1.2 V pinning level that empties only through the transfer transistor and keeps what it cannot pass; the inject bench, which has no light, starts with the emptied diode (1 aC), the lit benches keep 1.5 fC and print the lag | met where run on 2026-12-23: inl 0.115 (tt), 0.102 (ss_hot), 0.145 (ff_hot) % FS with lag 25 to 50 mV printed; inject 0.203 (tt), 0.235 (sf_cold), 0.178 (ff_hot) %; inl ss_cold and sf_cold not run (signoff/pending, review_r13_r14_r18) |
+| R14 | circuits/pixel.spice on a stated 6.0 um pitch (reset 0.3/0.6, transfer 1.0/0.6, follower 0.5/1.2, row select 2.0/0.6 driven 0/VDDA by its ls_up, only RST boosted); benches/lib/drivers.spice: a charge store with its own 1.2 V pinning level that empties only through the transfer transistor and keeps what it cannot pass; the inject bench, which has no light, starts with the emptied diode (1 aC), the lit benches keep 1.5 fC and print the lag | met where run on 2026-12-23: inl 0.115 (tt), 0.085 (ss_cold), 0.102 (ss_hot), 0.110 (sf_cold), 0.145 (ff_hot) % FS against 1 % (and the 0.5 % stretch), lag 5.5 to 50 mV printed; inject 0.203 (tt), 0.235 (sf_cold), 0.178 (ff_hot) % (signoff/pending, review_r13_r14_r18) |
 | R15 | the reference line | open: VREF is still 50 Ohm and 100 pF in the benches |
 | R16 | decide at every corner and 30 seeds at the worst | open in signoff/pending (review_r16) |
 | R17 | cmp2.txt removed; one review table, here | answered |
-| R18 | inl, ramp and column run past 0.8 V and judge up to it, and print swing_V; melcor.rows fails a bench that falls short | met where run on 2026-12-23: swing_V 0.95/0.86/1.02 V (inl tt, ss_hot, ff_hot), 0.92/0.87/0.83 V (ramp tt, ss_cold, ss_hot); the column bench not run (signoff/pending, review_r13_r14_r18) |
+| R18 | inl, ramp and column run past 0.8 V and judge up to it, and print swing_V; melcor.rows fails a bench that falls short | met where run on 2026-12-23: swing_V 0.95/0.89/0.86/0.98/1.02 V (inl tt, ss_cold, ss_hot, sf_cold, ff_hot), 0.92/0.87/0.83 V (ramp tt, ss_cold, ss_hot); the column bench not run (signoff/pending, review_r13_r14_r18) |
 
 ## Cases of the plan reviews
 
