@@ -265,6 +265,10 @@ whole command (/usr/bin/time); an extracted run includes the core's extraction.
 | ratio, gain_ratio (gain-1 slope) | ff_hot | - | 7.9814 (1.0006) | - / 68 |
 | ratio, gain_ratio (gain-1 slope) | ss_hot | - | 7.9875 (1.0003) | - / 66 |
 | decide, trip_err_mV (nominal, no samples) | tt | - | -9.65 | - / 123 |
+| column, worst err_pct_fs of VDDA 3.3 / 3.0 / 3.6 V (-j 2) | ss_hot | - | 0.0148 | - / 260 |
+| column, worst err_pct_fs of VDDA 3.3 / 3.0 / 3.6 V (-j 2) | ff_hot | - | 0.0183 | - / 271 |
+| noise, hg_uV | ss_cold / sf_cold | - | 141.12 / 147.33 | - / 32, 29 |
+| settle, err_pct | ss_cold / sf_cold | - | 0.0024 / 0.0027 | - / 48, 39 |
 
 Every row holds its limit on the extracted core at these corners; the high-gain noise stretch
 (200 uV) is missed at ff_hot on both cores. The extraction costs the phase margin 1.7 deg (61.76 deg
