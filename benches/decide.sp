@@ -3,13 +3,14 @@
 * ==================================================================
 * Figures come from the schematic. One run: the warm-up row and an automatic row, both dark (a lit
 * warm-up row stands the light in the operating point and fills the bench photodiode past full well,
-* docs/design-notes.md 2.9), then six automatic
-* rows whose pixel level is set by a bench bisection. After each of those rows' strobe the level moves
-* up (the row chose gain 8: the level lies below the trip) or down by 17.5, 8.75 ... 0.55 mV from
-* 70 mV, so the bracket starts at 35..105 mV and ends 1.1 mV wide. The column steps are read less the
+* docs/design-notes.md 2.9), then five automatic
+* rows whose pixel level is set by a bench bisection. After each of those rows' decision the level
+* moves up (the row chose gain 8: the level lies below the trip) or down by 13, 6.5 ... 0.81 mV from
+* 70 mV, so the final level lies within 0.81 mV of the trip, and a trip beyond the bisection's reach
+* of 70 +- 25.2 mV reads as that reach, outside the +-25 mV limit. The column steps are read less the
 * dark row's step, as the ADC reads a signal; the final level, scaled by that step per volt of level,
-* less the 70 mV threshold, is the trip error referred to the pixel output. A trip outside the first
-* bracket reads as its nearer end, which lies beyond the +-25 mV limit.
+* less the 70 mV threshold, is the trip error referred to the pixel output. The run ends after the
+* last row's update: nothing later is read.
 
 .param trow=6.4u nclk=1e6 vboost={vdd + 1.3} qgain=3.8f
 .include circuits/column.spice
@@ -23,16 +24,15 @@ VINJEN  INJEN 0 0
 VVINJ   VINJ_SET 0 0
 
 * ---- bench bisection of the level (held on CLEVEL), dark in row 1 ----
-* 10 ns update windows at clock 62 of rows 2..7, while the exponent flag still holds the decision
+* 10 ns update windows at clock 62 of rows 2..6, while the exponent flag still holds the decision
 VWIN    WIN   0 pwl(0 0  {2*trow+6.2u} 0  {2*trow+6.201u} 1  {2*trow+6.21u} 1  {2*trow+6.211u} 0
 +   {3*trow+6.2u} 0  {3*trow+6.201u} 1  {3*trow+6.21u} 1  {3*trow+6.211u} 0
 +   {4*trow+6.2u} 0  {4*trow+6.201u} 1  {4*trow+6.21u} 1  {4*trow+6.211u} 0
 +   {5*trow+6.2u} 0  {5*trow+6.201u} 1  {5*trow+6.21u} 1  {5*trow+6.211u} 0
-+   {6*trow+6.2u} 0  {6*trow+6.201u} 1  {6*trow+6.21u} 1  {6*trow+6.211u} 0
-+   {7*trow+6.2u} 0  {7*trow+6.201u} 1  {7*trow+6.21u} 1  {7*trow+6.211u} 0)
-VSTEP   STEP  0 pwl(0 0.0175  {2*trow+6.5u} 0.0175  {2*trow+6.6u} 0.00875  {3*trow+6.5u} 0.00875
-+   {3*trow+6.6u} 0.004375  {4*trow+6.5u} 0.004375  {4*trow+6.6u} 0.0021875  {5*trow+6.5u} 0.0021875
-+   {5*trow+6.6u} 0.00109375  {6*trow+6.5u} 0.00109375  {6*trow+6.6u} 0.000546875)
++   {6*trow+6.2u} 0  {6*trow+6.201u} 1  {6*trow+6.21u} 1  {6*trow+6.211u} 0)
+VSTEP   STEP  0 pwl(0 0.013  {2*trow+6.5u} 0.013  {2*trow+6.6u} 0.0065  {3*trow+6.5u} 0.0065
++   {3*trow+6.6u} 0.00325  {4*trow+6.5u} 0.00325  {4*trow+6.6u} 0.001625  {5*trow+6.5u} 0.001625
++   {5*trow+6.6u} 0.0008125)
 VSTART  START 0 0.070
 RSTART  START LEVEL 1e15
 CLEVEL  LEVEL 0 1p
@@ -40,14 +40,14 @@ BLEVEL  0 LEVEL i = 1p * v(STEP) / 10n * v(WIN) * tanh((v(EXP) - {vddd} / 2) / 0
 VLIT    LIT   0 pwl(0 0  {2*trow} 0  {2*trow+10n} 1)
 BQSET   QSET  0 v = v(LEVEL) * v(LIT)
 
-* reltol 1e-4 and chgtol 1e-16: the bench photodiode holds 1 to 6 fC, under the default chgtol of
-* 10 fC; at reltol 1e-3 the inl and ramp decks stopped with 'timestep too small' in the first dark
-* row, and inl at ss_hot at reltol 1e-4 without chgtol (docs/design-notes.md, 2.10)
-.option method=gear reltol=1e-4 chgtol=1e-16
+* reltol 1e-3: the stops with "timestep too small" at the first decision of a row came from the
+* down-shifter's bare latch nodes, now loaded by their wiring (circuits/ls_down.spice); inl and ramp
+* at tt read the same at reltol 1e-4 with chgtol 1e-16 (docs/design-notes.md, 3.3)
+.option method=gear reltol=1e-3
 .control
 set num_threads=1
 save v(col) v(exp) v(qset)
-tran 10n 51.2u 0 20n
+tran 10n 44.7u 0 20n
 
 let trow = 6.4u
 meas tran dark_reset find v(col) at=7.99u
@@ -55,7 +55,7 @@ meas tran dark_signal find v(col) at=9.99u
 let dark = dark_reset - dark_signal
 let row = 2
 let scale = 0
-while row < 8
+while row < 7
   let tcr = row * trow + 1.59u
   let tcs = row * trow + 3.59u
   meas tran col_reset find v(col) at=$&tcr
@@ -64,9 +64,9 @@ while row < 8
   let scale = scale + (col_reset - col_signal - dark) / level
   let row = row + 1
 end
-meas tran final find v(qset) at=51.1u
+meas tran final find v(qset) at=44.65u
 let dark_mv = dark * 1000
-let trip_mv = scale / 6 * final * 1000
+let trip_mv = scale / 5 * final * 1000
 let trip_err = trip_mv - 70
 echo "dark_mV = $&dark_mv"
 echo "trip_mV = $&trip_mv"

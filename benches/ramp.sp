@@ -36,10 +36,10 @@ VFG8    FG8   0 pwl(0 0  {2*trow} 0  {2*trow+10n} {vddd}  {9*trow} {vddd}  {9*tr
 VINJEN  INJEN 0 0
 VVINJ   VINJ_SET 0 0
 
-* reltol 1e-4 and chgtol 1e-16: the bench photodiode holds 1 to 6 fC, under the default chgtol of
-* 10 fC; at reltol 1e-3 the inl and ramp decks stopped with 'timestep too small' in the first dark
-* row, and inl at ss_hot at reltol 1e-4 without chgtol (docs/design-notes.md, 2.10)
-.option method=gear reltol=1e-4 chgtol=1e-16
+* reltol 1e-3: the stops with "timestep too small" at the first decision of a row came from the
+* down-shifter's bare latch nodes, now loaded by their wiring (circuits/ls_down.spice); inl and ramp
+* at tt read the same at reltol 1e-4 with chgtol 1e-16 (docs/design-notes.md, 3.3)
+.option method=gear reltol=1e-3
 .control
 set num_threads=1
 set wr_singlescale

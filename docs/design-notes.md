@@ -107,21 +107,6 @@ not been run in full since.
 |---|---|---|
 | Settle bench 0.17 % (ss_hot) and 0.18 % (ff_hot) against 0.1 %, first full run | FD's junction leakage lowers COL by 0.15 mV over the 8 us hold at ss_hot and OUT follows it eightfold (1.2 mV); the amplifier itself had settled to 0.01 mV by the 2 us point (the settle deck of that run, rerun outside CI at ss_hot with COL saved) | the bench takes 8 times the COL move over the hold out of its end value, so the figure is the amplifier's settling; it also prints the uncorrected drift_pct. In operation the droop up to the strobe is common to the dark row of the same gain and cancels |
 
-## 3 Speed
-
-These are benchmarks, not timed tests, measured on this project's 8-core machine on 2026-12-23.
-
-| what | figure | run |
-|---|---|---|
-| CPU time of one simulated row at tt | 9.2 s (64.4 s for the seven rows of benches/column.sp) against a 10 s budget | the column deck that `make` leaves in build/signoff/melcor.sim.column/spec/column/tt, rerun alone with ngspice |
-| `signoff run signoff/melcor.toml`, wall time | 23 min: 1352 s for the rows, 40 s for the planted fault | the full run of the results table in README.md |
-| `bash .ci/run` on a clean clone with an empty HOME, wall time | 29.6 min (225 min of CPU): 1722 s for the rows, 53 s for the planted fault | the first clean-clone run, 2026-12-23 |
-| the same, after the decide bench gained its dark row | 32.4 min: 1886 s for the rows, 52 s for the planted fault | the clean-clone run of the results table in README.md |
-
-The mismatch runs dominate: 150 ratio runs of three rows and 30 decide runs of seven. A machine with
-two cores would take about four times as long, which is still inside CI's time limit but far past its
-30-minute aim.
-
 ### 2.7 Trip point against the dark level
 
 | failure | cause | fix |
@@ -186,7 +171,160 @@ The decide bench's 72 mV dark step with this photodiode is answered in 2.9 (a da
 | The ratio bench with the extracted core read 7.906 at tt against 7.988 on the schematic (gain-1 slope 1.0097 against 1.0000, gain-8 slope 7.983 against 7.989) | a decision of the comparator kicked VBN through 1.19 fF between the latch_n and VBN tracks; the column load moved COL under the gain-1 sample (section 1.4) | VSS shield tracks beside the comparator's tracks: 7.9839 at tt (2.11) |
 | The decide bench read a 72 mV dark step with the pinned photodiode | its warm-up row was lit, so the bench photodiode's light current stood in the operating point and filled the diode far past full well, which the dark row then read out as lag | the warm-up row is dark, as in the other benches: dark step 3.7 mV, trip error -5.96 mV at tt (`signoff sim signoff/melcor.toml decide --corner tt --samples 0`, 2026-12-23) |
 
-## 4 Speed of the benches
+### 2.10 Pinned photodiode in the inject bench
+
+| failure | cause | fix |
+|---|---|---|
+| inject read 2.6 to 5.6 % against 0.5 % at every corner with the pinned photodiode of 2.8 (clean-clone run, 2026-12-23); 3.87 % at tt with the deck at reltol 1e-4 (`signoff sim signoff/melcor.toml inject --corner tt`, 2026-12-23); the gain-1 rows' steps exceeded the gain-8 rows' at the same VINJ by 2.1, 0.9, 0.5, 0.3 and 0.2 mV | the 1.5 fC that the operating point leaves in the diode drains over several rows, not in the warm-up row, and the gain-1 rows come first; the bench has no light, so that charge stands for nothing a dark pixel holds | the photodiode's hold sets exactly the start charge qstart (the inverse of its charge law, not vpin - qstart / cpd, which is wrong below about 0.5 fC), and benches/lib/testbed.spice gives qstart = 1.5 fC unless the bench sets it after its includes; inject.sp sets 1 aC, what a dark row's transfer leaves: PD at 1.32 V after TX falls (the tt deck of this bench rerun with ngspice, v(pd) saved, 2026-12-23). The 0.3 fF floor stays, and the lit benches keep 1.5 fC, read out in their warm-up row, and print the lag a lit row leaves (inl.lag_mV) |
+| inl and ramp stopped at tt with "timestep too small" at 10.02 us (row 1, the dark row after the warm-up row's transfer of the start charge) at reltol 1e-3 (`signoff sim signoff/melcor.toml inl --corner tt` and `... ramp --corner tt`, 2026-12-23) | not isolated; the same decks had completed in the earlier run of 2.8. The inl tt deck completes with reltol 1e-4 (237 CPU-s) and with reltol 1e-3 and chgtol 1e-16 (251 CPU-s), with the same figures (0.1154 % FS, lag 25.1 and 25.1 mV) | inl at ss_hot then stopped the same way at 10.03 us at reltol 1e-4 (`signoff sim signoff/melcor.toml inl --corner ss_hot`); its deck, rerun with ngspice to 13 us with chgtol 1e-16 added, passed that point. inl, ramp, column and decide run at reltol 1e-4 with chgtol 1e-16: the bench diode holds 1 to 6 fC, under ngspice's default chgtol of 10 fC. settle.sp (reltol 1e-3, not changed here) shares the photodiode; it completes at tt (below), the other corners were not run |
+| The same stop, "timestep too small" at clock 36.2 of a row, in one of the 150 ratio runs of a clean-clone CI run (sf_cold, seed 4, reltol 1e-4) | the comparator resolved cleanly; the step was lost in the flip of the down-shifter's lv latch, whose bare nodes (about 0.5 fF) flip in tens of ps (the run's deck rerun with the comparator's and the down-shifter's nodes saved, 2026-12-23). The inl and ramp stops sat at the same clock | 2 fF of estimated wiring on each latch node of circuits/ls_down.spice: the same seed completes at reltol 1e-4 and 1e-3, and inl, ramp, column and decide return to reltol 1e-3 (3.3) |
+| A first `signoff sim signoff/melcor.toml decide --corner tt` started the bench's 30 mismatch samples at once beside another run | the decide bench carries the decision_mismatch row (30 samples at tt), which `signoff sim` runs unless told `--samples 0` | stopped after about 2 minutes, no figure kept; rerun with `--samples 0 -j 1` (below) |
+| The noise bench on the extracted core put 96.9 uV under part_bench_uV | melcor.noise names a source's block from its instance path (xota, xcaparray, ...); the extracted core is flat, its devices xcol.xcore.x0 and on | sources under xcore that are in no leaf count as part_core_uV (96.8 uV at tt, against 98.5 uV for ota, caparray and comparator on the schematic) |
+| The planted fault cf1_two_units (one Cf7 unit on OUT in caparray.spice) would no longer move the ratio | with the core extracted, the ratio bench simulates the drawn array, which the schematic patch does not change | the fault is planted in caparray.spice and in the drawn plan alike, with build = "make layout": LVS matches and the ratio bench reads 3.995 at tt (a copy of the project, `signoff sim signoff/melcor.toml ratio --corner tt --samples 0`, 2026-12-23) |
+
+Figures of the benches as committed (schematic, `signoff sim signoff/melcor.toml BENCH --corner C`, one
+bench at a time or two at once, 2026-12-23). CPU seconds are user + system of the whole command
+(/usr/bin/time), which is almost all ngspice. The inl tt figure is the tt deck of that command rerun
+with ngspice after the reltol change (the deck as committed).
+
+| bench | corner | figures | options | CPU s |
+|---|---|---|---|---|
+| inject | tt | ratio_err_pct 0.203 (ratio_proc 8.0081, ratio_direct 7.9918); 3.87 with qstart 1.5 fC | reltol 1e-4 | 151 |
+| inject | sf_cold | ratio_err_pct 0.235 | reltol 1e-4 | 173 |
+| inject | ff_hot | ratio_err_pct 0.178 (ratio_proc 8.0042, ratio_direct 7.9900) | reltol 1e-4 | 170 |
+| inl | tt | inl_pct_fs 0.115, swing_V 0.952, lag_mV 25.1 | reltol 1e-4 (and 1e-3 with chgtol 1e-16: the same) | 240 (254) |
+| inl | ss_hot | inl_pct_fs 0.102, swing_V 0.862, lag_mV 25.9 | reltol 1e-4, chgtol 1e-16 | 377 |
+| inl | ss_cold (3.0 V) | inl_pct_fs 0.085, swing_V 0.895, lag_mV 5.9 | reltol 1e-4, chgtol 1e-16 | 445 |
+| inl | sf_cold (3.6 V) | inl_pct_fs 0.110, swing_V 0.978, lag_mV 5.5 | reltol 1e-4, chgtol 1e-16 | 456 |
+| inl | ff_hot | inl_pct_fs 0.145, swing_V 1.022, lag_mV 49.9 | reltol 1e-4 | 223 |
+| ramp | tt | clipped 0, wrong_decisions 0, swing_V 0.920, g8_top_mV 112.1, g8_dev_mV 0.039 | reltol 1e-4 | 273 |
+| ramp | ss_cold (3.0 V) | clipped 0, wrong_decisions 0, swing_V 0.867, g8_top_mV 115.4, g8_dev_mV 0.047 | reltol 1e-4 | 402 |
+| ramp | ss_hot (3.0 V) | clipped 0, wrong_decisions 0, swing_V 0.834, g8_top_mV 111.2, g8_dev_mV 0.047 | reltol 1e-4, chgtol 1e-16 | 530 |
+| ramp | tt, `--at vdd=3.0` | clipped 0, wrong_decisions 0, swing_V 0.907, g8_top_mV 116.2, g8_dev_mV 0.037 | reltol 1e-4, chgtol 1e-16 | 525 |
+| settle | tt | err_pct 0.00063, drift_pct 0.016 | reltol 1e-3 (its own deck) | 18 |
+| decide | tt | dark_mV 3.78, trip_err_mV -6.01 (dark warm-up row; mismatch samples not run) | reltol 1e-4, chgtol 1e-16 | 204 |
+
+The inl run at ff_hot, and the ramp runs at tt and ss_cold, were made before chgtol 1e-16 joined the
+decks; the others as committed. Not run: ramp at sf_cold and ff_hot and
+at 3.0 V for sf_cold and ff_hot, inject at ss_cold and ss_hot, the column bench at any corner, settle at all but tt, decide
+at any corner but tt, and the mismatch samples. The gain-8 points lie within 0.05 mV
+(pixel-referred) of the gain-8 line up to the top of 111.2 mV or more at every ramp run, against
+1 mV; every full-scale bench run reached 0.8 V of column step (swing_V 0.83 to 1.02 V).
+
+Rows and CPU seconds a bench at tt, before (first-cut pixel, reltol 1e-3: the table of 3.2) and
+after: inl 18 rows, 207 to 240 s; ramp 15 to 22 rows (six forced-gain-8 rows and the full-scale
+rows), 177 to 273 s; inject 11 rows, 143 to 151 s (reltol 1e-4, the 1e-3 figure of an earlier version
+read 0.56 % at sf_cold); decide 8 rows, 106 to 204 s; column 7 rows, not run. At the slow
+corners the cost rises by about half (inl ss_hot 377 s, ss_cold 445 s, sf_cold 456 s; ramp ss_hot 530 s). The CI budget (150
+CPU-minutes) was already exceeded before (signoff/pending, ci_cost); these decks add to it.
+
+Open: the lit benches (inl, ramp, column, ratio, settle, decide) still start with 1.5 fC in the
+diode, and the inject bench showed that this charge drains over several rows (2.1, 0.9, 0.5 mV ...),
+not in the warm-up row alone; in inl its tail lands in the dark row and the low rows, and a tail as
+in inject (0.9 mV in the second row) would be 0.11 % FS of the fit: not measured. Starting them emptied as well needs a check that a 30 mV level still transfers
+after dark rows (2.8, "No transfer at all for small charges"); not run.
+### 2.11 The column on the extracted core
+
+signoff/melcor.toml lists core (with its layout) in place of ota, caparray and comparator, so every
+column bench simulates the core's extraction (devices as drawn and wiring capacitance; wire
+resistance is not extracted). The loop bench is a command bench on the core's netlist: melcor.loop
+moves the gates on VG (the input pair's VG half, 120 um) to a port VGO and runs benches/loop.sp,
+whose Middlebrook injections sit between VG and VGO; the same script on the schematic netlist
+(`--schematic`) breaks the loop at the OTA's inverting pin. Each figure is one run of
+`signoff sim signoff/melcor.toml BENCH --corner CORNER --samples 0 -j 1`, with `--schematic` for the
+schematic core, on 2026-12-23, from the layout and sources as committed (the schematic ratio run and
+the column runs used the default -j; column extracted used -j 2). CPU seconds are user + sys of the
+whole command (/usr/bin/time); an extracted run includes the core's extraction.
+
+| bench, figure | corner | schematic core | extracted core | CPU s schematic / extracted |
+|---|---|---|---|---|
+| ratio, gain_ratio (gain-1 slope, gain-8 slope) | tt | 7.9863 (1.0002, 7.9877) | 7.9839 (1.0005, 7.9879) | 54 / 80 |
+| noise, hg_uV (OTA + caparray + comparator part) | tt | 166.66 (98.5) | 165.05 (core 96.8) | 15 / 28 |
+| settle, err_pct | tt | 0.00055 | 0.0032 | 26 / 34 |
+| loop, pm_deg at -40 C / 125 C | tt | 65.82 / 68.34 | 64.07 / 66.64 | 11 / 32 |
+| column, err_pct_fs at VDDA 3.3 / 3.0 / 3.6 V | tt | 0.0194 / 0.0192 / 0.0195 | 0.0175 / 0.0173 / 0.0176 | 183 / 340 |
+| column, power_uw | tt | 145.72 | 146.11 | (same runs) |
+| noise, hg_uV | ff_hot | 209.17 | 207.05 | 16 / 18 |
+| noise, hg_uV | ss_hot | 193.07 | 191.37 | 15 / 21 |
+| settle, err_pct | ff_hot | 0.0017 | 0.0027 | 23 / 28 |
+| settle, err_pct | ss_hot | 0.00055 | 0.0026 | 17 / 39 |
+| loop, pm_deg at -40 C / 125 C | ff_hot | 63.46 / 66.00 | 61.76 / 64.31 | 10 / 32 |
+| loop, pm_deg at -40 C / 125 C | ss_hot | 68.45 / 70.92 | 66.70 / 69.24 | 12 / 36 |
+| loop, pm_deg at -40 C / 125 C | ss_cold | - | 66.70 / 69.24 | - / 43 |
+| loop, pm_deg at -40 C / 125 C | sf_cold | - | 63.58 / 66.06 | - / 40 |
+| ratio, gain_ratio (gain-1 slope) | ss_cold | - | 7.9852 (1.0005) | - / 109 |
+| ratio, gain_ratio (gain-1 slope) | sf_cold | - | 7.9839 (1.0005) | - / 87 |
+| ratio, gain_ratio (gain-1 slope) | ff_hot | - | 7.9814 (1.0006) | - / 68 |
+| ratio, gain_ratio (gain-1 slope) | ss_hot | - | 7.9875 (1.0003) | - / 66 |
+| decide, trip_err_mV (nominal, no samples) | tt | - | -9.65 | - / 123 |
+| column, worst err_pct_fs of VDDA 3.3 / 3.0 / 3.6 V (-j 2) | ss_hot | - | 0.0148 | - / 260 |
+| column, worst err_pct_fs of VDDA 3.3 / 3.0 / 3.6 V (-j 2) | ff_hot | - | 0.0183 | - / 271 |
+| noise, hg_uV | ss_cold / sf_cold | - | 141.12 / 147.33 | - / 32, 29 |
+| settle, err_pct | ss_cold / sf_cold | - | 0.0024 / 0.0027 | - / 48, 39 |
+
+Every row holds its limit on the extracted core at these corners; the high-gain noise stretch
+(200 uV) is missed at ff_hot on both cores. The extraction costs the phase margin 1.7 deg (61.76 deg
+at ff_hot, -40 C, against 60), from OUT's 67 fF and the folding nodes' 40 fF. The loop's ss_cold and ss_hot
+runs are the same circuit (the row sets the temperature, and both corners are ss at 3.0 V). The
+decide bench's nominal trip error at tt, -9.65 mV, lies beside the schematic's -9.67 mV of 3.2
+(same first-cut photodiode), so the mirrored comparator tracks left no offset of their own. Not run
+on the extracted core: column at the other corners, noise and settle at ss_cold and sf_cold, the
+mismatch samples of ratio and decide, and the inl, ramp and inject benches (signoff/pending,
+core_layout).
+
+| failure | cause | fix |
+|---|---|---|
+| The noise bench on the extracted core put 96.9 uV under part_bench_uV | melcor.noise names a source's block from its instance path (xota, xcaparray, ...); the extracted core is flat, its devices xcol.xcore.x0 and on | sources under xcore that are in no leaf count as part_core_uV (96.8 uV at tt, against 98.5 uV for ota, caparray and comparator on the schematic) |
+| The planted fault cf1_two_units (one Cf7 unit on OUT in caparray.spice) would no longer move the ratio | with the core extracted, the ratio bench simulates the drawn array, which the schematic patch does not change | the fault is planted in caparray.spice and in the drawn plan alike, with build = "make layout": LVS matches and the ratio bench reads 3.995 at tt (a copy of the project, `signoff sim signoff/melcor.toml ratio --corner tt --samples 0`, 2026-12-23) |
+
+### 2.12 Crossings
+
+`make crossings` runs decide, ratio, settle, noise, loop and core_settle once at each of the five
+crossings (docs/crossings.md, 2026-12-23): no block stopped working, and every nominal figure met its
+row. Two failures:
+
+| failure | cause | fix |
+|---|---|---|
+| Range decision at x_ff_hot_3v0 (ff, 125 C, VDDA 3.0 V, VDDD 1.08 V, bcs passives) over 30 mismatch samples: mean -22.1 mV, mean - 3 sigma -32.0 mV against -25 mV (`signoff sim crossings/melcor_crossings.toml decide --corner x_ff_hot_3v0 --samples 30 -j 2`); the row is judged at tt in the limits | the trip error follows the dark row's step (20.0 mV there, 14 to 15 mV at ss_hot and ff_hot, 0.6 to 1.7 mV cold), which the comparator sees and the ADC's reading does not. The dark step comes through the bench photodiode's 10 kOhm pinning hold, which re-engages at TX = 0.9 vhigh while the transfer gate still conducts at 125 C and gives FD electrons that an empty pinned diode has not: with a hold that cannot sink, the dark row reads 0.18 mV (copies of the deck run alone). With the hold engaged only below 0.5 vhigh the dark row reads 0.22 mV but the trip error stays -20.4 mV, so the lit rows carry a share of the same kind | not fixed: no column block was found to be the cause, so no circuit changed; the bench photodiode needs a model in which an empty diode gives the transfer channel no charge, then the 30 samples again at x_ff_hot_3v0, ss_hot and ff_hot |
+| High-gain noise 209.1 uV at x_ss_hot_bcs and 202.4 uV at x_ff_hot_3v0 against the 200 uV stretch (300 uV binding: met) | at 125 C every thermal source grows; the pixel's part is 150 to 160 uV of it | not fixed: a stretch row; ff_hot already reads 201.6 uV (README results) |
+### 2.13 Reference line
+
+VREF reaches every transient bench as one column's share of a reference line that 1920 columns share
+(benches/lib/testbed.spice, benches/core_settle.sp): the buffer's 0.5 ohm output resistance times the
+column count, 960 ohm, and the 2 pF of MIM decoupling that fits beside one column (about 1,350 um2).
+Every column of a row flips at once in a flat image, so the share's own flip charge stands for all
+of them. The settle bench, at forced gain 8 near the top of its range (the largest flip), prints what
+the reference must supply (`signoff sim signoff/melcor.toml settle --corner tt --samples 0`,
+2026-12-23, first-cut pixel and schematic core):
+
+| figure | tt |
+|---|---|
+| charge returned to the reference from G1 opening to 300 ns after G8 closes | 91.9 fC a column (176 pC for 1920 columns) |
+| largest move of VREF in that window | 15.8 mV |
+| VREF just before the strobe less VREF just before the flip | -4 uV |
+| settling error at the strobe | 0.00055 % (0.00014 % with the 50 ohm, 100 pF reference) |
+
+The share recovers in 1.9 ns (960 ohm and 2 pF), so the residue at the strobe is set by the
+reference buffer's own loop, which is not modelled: the datasheet states the charge a flip returns.
+
+## 3 Speed
+
+### 3.1 First runs
+
+These are benchmarks, not timed tests, measured on this project's 8-core machine on 2026-12-23.
+
+| what | figure | run |
+|---|---|---|
+| CPU time of one simulated row at tt | 9.2 s (64.4 s for the seven rows of benches/column.sp) against a 10 s budget | the column deck that `make` leaves in build/signoff/melcor.sim.column/spec/column/tt, rerun alone with ngspice |
+| `signoff run signoff/melcor.toml`, wall time | 23 min: 1352 s for the rows, 40 s for the planted fault | the full run of the results table in README.md |
+| `bash .ci/run` on a clean clone with an empty HOME, wall time | 29.6 min (225 min of CPU): 1722 s for the rows, 53 s for the planted fault | the first clean-clone run, 2026-12-23 |
+| the same, after the decide bench gained its dark row | 32.4 min: 1886 s for the rows, 52 s for the planted fault | the clean-clone run of the results table in README.md |
+
+The mismatch runs dominate: 150 ratio runs of three rows and 30 decide runs of seven. A machine with
+two cores would take about four times as long, which is still inside CI's time limit but far past its
+30-minute aim.
+
+### 3.2 Fewer timepoints a row
 
 One PSP evaluation a device and a Newton iteration costs about 12 us, and a transient row evaluates
 about 140 MOS devices some 6,000 times, so a row cost 19 s of CPU (the three-row ratio deck, 58 s alone
@@ -221,54 +359,36 @@ photodiode's dark step, which did not converge in reltol (4.9, 5.4, 6.0 and 7.2 
 replaced by the pinned one (2.8); the decide bench's reltol sensitivity with the new photodiode has
 not been run yet (signoff/pending, ci_cost).
 
-### 2.10 Pinned photodiode in the inject bench
 
-| failure | cause | fix |
-|---|---|---|
-| inject read 2.6 to 5.6 % against 0.5 % at every corner with the pinned photodiode of 2.8 (clean-clone run, 2026-12-23); 3.87 % at tt with the deck at reltol 1e-4 (`signoff sim signoff/melcor.toml inject --corner tt`, 2026-12-23); the gain-1 rows' steps exceeded the gain-8 rows' at the same VINJ by 2.1, 0.9, 0.5, 0.3 and 0.2 mV | the 1.5 fC that the operating point leaves in the diode drains over several rows, not in the warm-up row, and the gain-1 rows come first; the bench has no light, so that charge stands for nothing a dark pixel holds | the photodiode's hold sets exactly the start charge qstart (the inverse of its charge law, not vpin - qstart / cpd, which is wrong below about 0.5 fC), and benches/lib/testbed.spice gives qstart = 1.5 fC unless the bench sets it after its includes; inject.sp sets 1 aC, what a dark row's transfer leaves: PD at 1.32 V after TX falls (the tt deck of this bench rerun with ngspice, v(pd) saved, 2026-12-23). The 0.3 fF floor stays, and the lit benches keep 1.5 fC, read out in their warm-up row, and print the lag a lit row leaves (inl.lag_mV) |
-| inl and ramp stopped at tt with "timestep too small" at 10.02 us (row 1, the dark row after the warm-up row's transfer of the start charge) at reltol 1e-3 (`signoff sim signoff/melcor.toml inl --corner tt` and `... ramp --corner tt`, 2026-12-23) | not isolated; the same decks had completed in the earlier run of 2.8. The inl tt deck completes with reltol 1e-4 (237 CPU-s) and with reltol 1e-3 and chgtol 1e-16 (251 CPU-s), with the same figures (0.1154 % FS, lag 25.1 and 25.1 mV) | inl at ss_hot then stopped the same way at 10.03 us at reltol 1e-4 (`signoff sim signoff/melcor.toml inl --corner ss_hot`); its deck, rerun with ngspice to 13 us with chgtol 1e-16 added, passed that point. inl, ramp, column and decide run at reltol 1e-4 with chgtol 1e-16: the bench diode holds 1 to 6 fC, under ngspice's default chgtol of 10 fC. settle.sp (reltol 1e-3, not changed here) shares the photodiode; it completes at tt (below), the other corners were not run |
-| A first `signoff sim signoff/melcor.toml decide --corner tt` started the bench's 30 mismatch samples at once beside another run | the decide bench carries the decision_mismatch row (30 samples at tt), which `signoff sim` runs unless told `--samples 0` | stopped after about 2 minutes, no figure kept; rerun with `--samples 0 -j 1` (below) |
-| The noise bench on the extracted core put 96.9 uV under part_bench_uV | melcor.noise names a source's block from its instance path (xota, xcaparray, ...); the extracted core is flat, its devices xcol.xcore.x0 and on | sources under xcore that are in no leaf count as part_core_uV (96.8 uV at tt, against 98.5 uV for ota, caparray and comparator on the schematic) |
-| The planted fault cf1_two_units (one Cf7 unit on OUT in caparray.spice) would no longer move the ratio | with the core extracted, the ratio bench simulates the drawn array, which the schematic patch does not change | the fault is planted in caparray.spice and in the drawn plan alike, with build = "make layout": LVS matches and the ratio bench reads 3.995 at tt (a copy of the project, `signoff sim signoff/melcor.toml ratio --corner tt --samples 0`, 2026-12-23) |
+### 3.3 Solver settings and rows against the CI budget
 
-Figures of the benches as committed (schematic, `signoff sim signoff/melcor.toml BENCH --corner C`, one
-bench at a time or two at once, 2026-12-23). CPU seconds are user + system of the whole command
-(/usr/bin/time), which is almost all ngspice. The inl tt figure is the tt deck of that command rerun
-with ngspice after the reltol change (the deck as committed).
+PSP evaluation is three quarters of a run's CPU time (`perf record` of the ratio deck at tt: the
+psp103 model 55 %, its libm calls 18 %, Icarus and the bridges under 0.3 %), so a run costs its
+Newton iterations times the 137 MOS devices of the column. Changes of this round, each figure from
+one `signoff sim signoff/melcor.toml BENCH --corner C --samples 0` run or its deck rerun with ngspice
+(2026-12-23):
 
-| bench | corner | figures | options | CPU s |
+| change | both runs | moved | tenth of margin | CPU s before / after |
 |---|---|---|---|---|
-| inject | tt | ratio_err_pct 0.203 (ratio_proc 8.0081, ratio_direct 7.9918); 3.87 with qstart 1.5 fC | reltol 1e-4 | 151 |
-| inject | sf_cold | ratio_err_pct 0.235 | reltol 1e-4 | 173 |
-| inject | ff_hot | ratio_err_pct 0.178 (ratio_proc 8.0042, ratio_direct 7.9900) | reltol 1e-4 | 170 |
-| inl | tt | inl_pct_fs 0.115, swing_V 0.952, lag_mV 25.1 | reltol 1e-4 (and 1e-3 with chgtol 1e-16: the same) | 240 (254) |
-| inl | ss_hot | inl_pct_fs 0.102, swing_V 0.862, lag_mV 25.9 | reltol 1e-4, chgtol 1e-16 | 377 |
-| inl | ss_cold (3.0 V) | inl_pct_fs 0.085, swing_V 0.895, lag_mV 5.9 | reltol 1e-4, chgtol 1e-16 | 445 |
-| inl | sf_cold (3.6 V) | inl_pct_fs 0.110, swing_V 0.978, lag_mV 5.5 | reltol 1e-4, chgtol 1e-16 | 456 |
-| inl | ff_hot | inl_pct_fs 0.145, swing_V 1.022, lag_mV 49.9 | reltol 1e-4 | 223 |
-| ramp | tt | clipped 0, wrong_decisions 0, swing_V 0.920, g8_top_mV 112.1, g8_dev_mV 0.039 | reltol 1e-4 | 273 |
-| ramp | ss_cold (3.0 V) | clipped 0, wrong_decisions 0, swing_V 0.867, g8_top_mV 115.4, g8_dev_mV 0.047 | reltol 1e-4 | 402 |
-| ramp | ss_hot (3.0 V) | clipped 0, wrong_decisions 0, swing_V 0.834, g8_top_mV 111.2, g8_dev_mV 0.047 | reltol 1e-4, chgtol 1e-16 | 530 |
-| ramp | tt, `--at vdd=3.0` | clipped 0, wrong_decisions 0, swing_V 0.907, g8_top_mV 116.2, g8_dev_mV 0.037 | reltol 1e-4, chgtol 1e-16 | 525 |
-| settle | tt | err_pct 0.00063, drift_pct 0.016 | reltol 1e-3 (its own deck) | 18 |
-| decide | tt | dark_mV 3.78, trip_err_mV -6.01 (dark warm-up row; mismatch samples not run) | reltol 1e-4, chgtol 1e-16 | 204 |
+| ratio levels 10 and 40 mV (were 20 and 80), off the comparator's balance | gain_ratio 7.9863 / 7.9863 (tt, reltol 1e-4) | 0 | 0.011 | - |
+| ratio at reltol 1e-3 (was 1e-4), run ending after the second strobe | 7.98815 / 7.99411 (ss_hot); 7.9863 / 7.98675 (tt); 7.98406 / 7.9846 (ff_hot) | 0.006 | 0.0097 | 51 / 32 (tt, 32,392 / 18,638 iterations) |
+| chgtol 3e-14 on the ratio deck, tried and not kept | 7.98815 / 7.9772 (ss_hot, with reltol 1e-3) | 0.011 | 0.0097 | - |
+| inl at reltol 1e-3 (was 1e-4 with chgtol 1e-16) | inl_pct_fs 0.115 / 0.124 (tt), 0.102 / 0.111 (ss_hot), 0.145 / 0.154 (ff_hot) | 0.009 | 0.085 | 240 / 177 (tt) |
+| ramp at reltol 1e-3 (was 1e-4 with chgtol 1e-16) | clipped 0 / 0, wrong 0 / 0, g8_dev_mV 0.039 / 0.105 (tt) | 0.07 mV | 0.1 mV | 273 / 229 (tt) |
+| column at reltol 1e-3 (was 1e-4 with chgtol 1e-16) | err_pct_fs 0.0237269 / 0.0237262 (tt, VDDA 3.3 V) | 0.0000007 | 0.098 | 203 / 71 |
+| decide: five bisection rows from a 13 mV step (were six from 17.5 mV), reach 70 +- 25.2 mV, the final level within 0.81 mV of the trip; run ends after the last update | trip_err_mV -6.01 (8 rows) / -7.63 (7 rows), both reltol 1e-4 with chgtol 1e-16 (tt) | 1.6 | 1.8 | 204 / 242 (the machine was loaded) |
+| decide at reltol 1e-3 | -7.63 / -7.58 (tt, 7 rows) | 0.05 | 1.8 | 242 / 75 |
 
-The inl run at ff_hot, and the ramp runs at tt and ss_cold, were made before chgtol 1e-16 joined the
-decks; the others as committed. Not run: ramp at sf_cold and ff_hot and
-at 3.0 V for sf_cold and ff_hot, inject at ss_cold and ss_hot, the column bench at any corner, settle at all but tt, decide
-at any corner but tt, and the mismatch samples. The gain-8 points lie within 0.05 mV
-(pixel-referred) of the gain-8 line up to the top of 111.2 mV or more at every ramp run, against
-1 mV; every full-scale bench run reached 0.8 V of column step (swing_V 0.83 to 1.02 V).
+The decide bench's move with its rows is larger than its reltol move: the bisection reads the trip
+to within 0.55 mV (8 rows) or 0.81 mV (7 rows), and the rows before the last differ in level, so the
+bench photodiode's start charge drains into different rows (2.10, open). inject keeps reltol 1e-4
+(0.56 % at sf_cold at 1e-3 with an earlier photodiode).
 
-Rows and CPU seconds a bench at tt, before (first-cut pixel, reltol 1e-3: section 4's table) and
-after: inl 18 rows, 207 to 240 s; ramp 15 to 22 rows (six forced-gain-8 rows and the full-scale
-rows), 177 to 273 s; inject 11 rows, 143 to 151 s (reltol 1e-4, the 1e-3 figure of an earlier version
-read 0.56 % at sf_cold); decide 8 rows, 106 to 204 s; column 7 rows, not run. At the slow
-corners the cost rises by about half (inl ss_hot 377 s, ss_cold 445 s, sf_cold 456 s; ramp ss_hot 530 s). The CI budget (150
-CPU-minutes) was already exceeded before (signoff/pending, ci_cost); these decks add to it.
+A bench photodiode that starts emptied in the decide bench (as in inject) was tried and not kept:
+with no charge in the diode the lit rows after the two dark rows transferred nothing at some levels
+(column steps of 1 mV at 90 mV of level) and the trip error read -24.5 mV, the same lack of transfer
+as 2.8's "No transfer at all for small charges", which the 1.5 fC start charge works round (open).
 
-Open: the lit benches (inl, ramp, column, ratio, settle, decide) still start with 1.5 fC in the
-diode, and the inject bench showed that this charge drains over several rows (2.1, 0.9, 0.5 mV ...),
-not in the warm-up row alone; in inl its tail lands in the dark row and the low rows, and a tail as
-in inject (0.9 mV in the second row) would be 0.11 % FS of the fit: not measured. Starting them emptied as well needs a check that a 30 mV level still transfers
-after dark rows (2.8, "No transfer at all for small charges"); not run.
+The CPU seconds of every bench of the clean-clone CI run are printed at the end of `signoff run`
+(`python3 -m melcor.runtime build/signoff/melcor/spec`: wall seconds of each run, ngspice on one
+thread, as many runs at once as cores) and the table of the last run is in docs/review.md.
