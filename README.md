@@ -28,7 +28,7 @@ in `circuits/`; `circuits/column.spice` joins them. The sequencer is synthesisab
 
 | block | file | function |
 |---|---|---|
-| pixel | circuits/pixel.spice | 4T pixel: reset, transfer, source follower, row select |
+| pixel | circuits/pixel.spice | 4T pixel on a 6.0 um pitch: reset, transfer, source follower, row select |
 | colload | circuits/colload.spice | cascoded 5 uA column sink |
 | bias | circuits/bias.spice | mirrors of the 1 uA bench reference, cascode biases |
 | ota | circuits/ota.spice | single-stage folded cascode, PMOS input, load-compensated |
@@ -37,14 +37,19 @@ in `circuits/`; `circuits/column.spice` joins them. The sequencer is synthesisab
 | inject | circuits/inject.spice | 2.2 fF test capacitor onto FD, bottom plate switched |
 | ls_up | circuits/ls_up.spice | cross-coupled 1.2 V to 3.3 V shifter, seven instances |
 | ls_down | circuits/ls_down.spice | latch outputs back to 1.2 V |
+| core | circuits/core.spice | ota, caparray and comparator as one drawn cell (layout/core.py) |
 | seq | rtl/seq.sv | row timing, range decision, gain flip, exponent flag, tester mode |
 
 ## 2 Results
 
-Every figure below comes from the schematic (transistors with estimated wire loads); the core is not
-drawn yet, so no figure comes from an extracted layout. The noise figure is an estimate from .noise
-per phase plus sampled kT/C. Rows not met, and parts not built, are listed in `signoff/pending`,
-which CI prints.
+The core (OTA, capacitor array and comparator) is drawn by `layout/core.py` (`make layout` writes
+build/gds/core.gds; a picture is in docs/plots/core_layout.png). Every column bench simulates its
+extraction (devices as drawn and wiring capacitance, no wire resistance) with the other blocks'
+schematics; `signoff/core.toml` judges the core alone (DRC, LVS, settling on its extraction). The
+noise figure is an estimate from .noise per phase plus sampled kT/C. VREF reaches every transient
+bench as one column's share of a reference line of 1920 columns (docs/design-notes.md, 2.13). Rows
+not met, and parts not built, are listed in `signoff/pending`, which CI prints; docs/review.md has
+the margin of every row.
 
 <!-- results: written by python3 -m melcor.results_table; do not edit by hand -->
 
@@ -88,7 +93,9 @@ Two commands set up and run everything on a fresh machine of this project's kind
 
 `make sim BENCH=ratio CORNER=tt` runs one bench at one corner while working. `make crossings` runs each
 block's shortest bench once at the five crossings of the corner plan (outside CI, about 17 CPU-minutes)
-and writes their figures into `docs/crossings.md`.
+and writes their figures into `docs/crossings.md`. `make decide-corners` runs the range decision at
+every corner without mismatch, and `make decide-seeds DECIDE_WORST=CORNER` its 30 seeds at one corner
+(both outside CI, figures in docs/review.md).
 
 The project needs `signoff` (installed on the machine) as its sign-off tool: it runs the benches at
 every corner of `signoff/melcor.limits.toml`, with mismatch where a row asks for it, and holds each
@@ -105,9 +112,10 @@ The machine also provides ngspice 45 with d_cosim, Icarus Verilog 13 and the IHP
 | circuits/ | one block a file, and the column |
 | rtl/ | sequencer and its d_cosim wrapper |
 | benches/ | one ngspice deck a bench; bench models in benches/lib/ |
-| melcor/ | measurements: row reader, noise estimate, injection procedure, plots |
+| melcor/ | measurements: row reader, noise estimate, injection procedure, loop break, crossings, margins and run-time tables, plots |
 | tb/ | sequencer bench (Icarus) |
 | tests/ | pytest; cases/ holds the project's own test inputs, faults/ the planted faults |
 | signoff/ | configuration, the locked limits copy, the pending list |
 | crossings/ | configurations of the crossings, run by `make crossings`, not by CI |
-| docs/ | design notes, review table, plots |
+| layout/ | klayout.db script of the core |
+| docs/ | design notes, review table with the margins, crossings, plots |
