@@ -62,12 +62,12 @@ sim: cosim layout
 	$(SIGNOFF) sim signoff/melcor.toml $(BENCH) --corner $(CORNER)
 
 # ---- the range decision outside CI: every corner nominal, then 30 seeds at the worst ----
-DECIDE_WORST ?= tt
+DECIDE_WORST ?= ss_hot
 decide-corners: cosim layout
 	$(SIGNOFF) sim signoff/melcor.toml decide --corner tt,ss_cold,ss_hot,sf_cold,ff_hot --samples 0 -j 2
 
 decide-seeds: cosim layout
-	$(SIGNOFF) sim signoff/melcor.toml decide --corner $(DECIDE_WORST) --samples 30
+	$(SIGNOFF) sim signoff/melcor.toml decide --corner $(DECIDE_WORST) --samples 30 -j 2
 
 # ---- crossings: each block's shortest bench at the five crossings, once, outside CI ----
 # The crossings are not corners of signoff/melcor.limits.toml: crossings/*.toml hold them and only

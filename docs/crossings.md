@@ -27,6 +27,10 @@ Command: `make crossings` (2026-12-23). It builds the cosimulation and the core'
 at once, `make -j 2`), and writes the part of this file between the markers with
 `python3 -m melcor.crossings`.
 
+The run below was made before the reference line's share (docs/design-notes.md 2.13), the ratio
+levels of 10 and 40 mV, the 6 um pixel with its pinned bench photodiode, the down-shifter's wiring,
+the five-row decide bench and the shielded core; it has not been repeated since.
+
 <!-- crossings: written by python3 -m melcor.crossings; do not edit by hand -->
 
 Figures of `make crossings` on 2026-12-23: each bench is `signoff sim CONFIG BENCH --corner CROSSING --samples 0` on the schematic (core_settle: on the extracted core), one run at a time a bench, two runs at most at once. CPU seconds are user + system of each run under /usr/bin/time.

@@ -1,7 +1,8 @@
 # MELCOR review table
 
-The findings of the plan's design review (R1 to R9) and of its second review (R10, R11), each with
-the test or run that answers it and its status. The cases themselves, their severity and their fixes
+The findings of the plan's design review (R1 to R9), of its second review (R10, R11) and of the
+review of the first landing (R12 to R18), each with the test or run that answers it and its status,
+then the margin of every row. The cases themselves, their severity and their fixes
 are in the last section. Figures name the run that made them: "full run" is
 `signoff run signoff/melcor.toml` inside `bash .ci/run` on a clean clone, on the schematic at the five
 corners of the specification, run on 2026-12-23 (SIGNOFF OPEN, the table in README.md).
@@ -27,10 +28,26 @@ corners of the specification, run on 2026-12-23 (SIGNOFF OPEN, the table in READ
 | R12 | benches/noise.sp probes the charge frozen on VG over Cin, (VG - COL) + (VG - OUT)/8 + 7 (VG - F7)/8 + (Cp/Cin) VG, with VG and F7 nets of the core; tests/test_noise.py checks the reset kT/C term against sqrt(kT Cf)/Cin | probe answered; `signoff sim signoff/melcor.toml noise --corner tt --samples 0` on 2026-12-23 gives 165.3 uV (caparray part 71 uV); Cp/Cin is the fixed 0.093 of an operating-point estimate, open in signoff/pending (noise_cp) |
 | R13 | benches/ramp.sp: six forced-gain-8 rows in 5 % steps up to at least the threshold + 25 mV + the worst trip error (111.2 mV), every gain-8 point judged against the gain-8 line within 1 mV pixel-referred (melcor.rows, tests/test_rows.py) | met where run, `signoff sim signoff/melcor.toml ramp --corner C` on 2026-12-23: clipped 0, g8_top_mV 112.1 (tt), 115.4 (ss_cold), 111.2 (ss_hot), g8_dev_mV 0.05 at most; 116.2 (tt, `--at vdd=3.0`); sf_cold and ff_hot not run (signoff/pending, review_r13_r14_r18) |
 | R14 | circuits/pixel.spice on a stated 6.0 um pitch (reset 0.3/0.6, transfer 1.0/0.6, follower 0.5/1.2, row select 2.0/0.6 driven 0/VDDA by its ls_up, only RST boosted); benches/lib/drivers.spice: a charge store with its own 1.2 V pinning level that empties only through the transfer transistor and keeps what it cannot pass; the inject bench, which has no light, starts with the emptied diode (1 aC), the lit benches keep 1.5 fC and print the lag | met where run on 2026-12-23: inl 0.115 (tt), 0.085 (ss_cold), 0.102 (ss_hot), 0.110 (sf_cold), 0.145 (ff_hot) % FS against 1 % (and the 0.5 % stretch), lag 5.5 to 50 mV printed; inject 0.203 (tt), 0.235 (sf_cold), 0.178 (ff_hot) % (signoff/pending, review_r13_r14_r18) |
-| R15 | the reference line | open: VREF is still 50 Ohm and 100 pF in the benches |
-| R16 | decide at every corner and 30 seeds at the worst | open in signoff/pending (review_r16) |
+| R15 | benches/lib/testbed.spice and benches/core_settle.sp: VREF through 960 ohm (a 0.5 ohm buffer times 1920 columns) with 2 pF beside the column; benches/settle.sp prints the charge a flip returns, VREF's kick and its residue at the strobe | answered; `signoff sim signoff/melcor.toml settle --corner tt --samples 0` on 2026-12-23: 91.9 fC a column, kick 15.8 mV, residue -4 uV, settling 0.00055 % (docs/design-notes.md, 2.13) |
+| R16 | `make decide-corners` (every corner, no mismatch) and `make decide-seeds` (30 seeds at the worst of them, ss_hot); the margins table below | nominal, 2026-12-23, seven-row bench on the extracted core: -7.58 (tt), -7.80 (ss_cold), -11.20 (ss_hot), -8.16 (sf_cold), -9.18 (ff_hot) mV against +-25 mV; the seeds: SEEDS_RESULT |
 | R17 | cmp2.txt removed; one review table, here | answered |
 | R18 | inl, ramp and column run past 0.8 V and judge up to it, and print swing_V; melcor.rows fails a bench that falls short | met where run on 2026-12-23: swing_V 0.95/0.89/0.86/0.98/1.02 V (inl tt, ss_cold, ss_hot, sf_cold, ff_hot), 0.92/0.87/0.83 V (ramp tt, ss_cold, ss_hot); the column bench not run (signoff/pending, review_r13_r14_r18) |
+
+## Margins
+
+The margin of every row of the specification to its nearest limit, from the values that signoff wrote
+in the runs named in the last column. A negative margin is a miss; a row that no run measured says so.
+
+<!-- margins: written by python3 -m melcor.margins; do not edit by hand -->
+<!-- margins: end -->
+
+## CPU time of the CI run
+
+The seconds of every bench run in the clean-clone CI run named above, as `signoff run` prints them
+after each configuration (wall time of each ngspice run on one thread, with as many runs at once as
+cores), and the CPU time of the whole run.
+
+CPU_TABLE
 
 ## Cases of the plan reviews
 
