@@ -3,8 +3,9 @@
 # ==================================================================
 """Lists, for each bench of a signoff run, its runs and the seconds each took.
 
-A run's folder holds run.sp, written when the run starts, and run.log, which ngspice appends to until
-it ends; the gap between their times is the run's wall time. ngspice runs on one thread, so with no
+A deck's run folder holds run.sp, written when the run starts, and run.log, which ngspice appends to
+until it ends; a command bench's folder holds command.log.cmd and command.log in their place. The gap
+between their times is the run's wall time. ngspice runs on one thread, so with no
 more runs at once than cores this stands for its CPU time.
 """
 
@@ -19,12 +20,15 @@ class FolderError(ValueError):
 
 def run_seconds(folder):
     folder = pathlib.Path(folder)
-    start, end = folder / "run.sp", folder / "run.log"
-    if not start.is_file() or not end.is_file():
-        raise FolderError(f"{folder}: no run.sp or run.log")
+    for start, end in ((folder / "run.sp", folder / "run.log"),
+                       (folder / "command.log.cmd", folder / "command.log")):
+        if start.is_file() and end.is_file():
+            break
+    else:
+        raise FolderError(f"{folder}: neither run.sp and run.log nor command.log.cmd and command.log")
     seconds = end.stat().st_mtime - start.stat().st_mtime
     if seconds < 0:
-        raise FolderError(f"{folder}: run.log is older than run.sp")
+        raise FolderError(f"{folder}: {end.name} is older than {start.name}")
     return seconds
 
 

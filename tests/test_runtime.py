@@ -60,3 +60,13 @@ def test_empty_or_absent_folder_fails(tmp_path):
     with pytest.raises(runtime.FolderError):
         runtime.bench_table(tmp_path / "absent")
     assert runtime.main([str(tmp_path / "absent")]) == 1
+
+
+def test_command_bench_folder(tmp_path):
+    folder = tmp_path / "loop" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log.cmd").write_text("python3 -m melcor.loop\n")
+    (folder / "command.log").write_text("pm_deg = 64\n")
+    os.utime(folder / "command.log.cmd", (100.0, 100.0))
+    os.utime(folder / "command.log", (132.0, 132.0))
+    assert runtime.bench_table(tmp_path)["loop"] == pytest.approx([32.0])
