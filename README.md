@@ -53,25 +53,25 @@ the margin of every row.
 
 <!-- results: written by python3 -m melcor.results_table; do not edit by hand -->
 
-Figures of bash .ci/run on a clean clone on 2026-12-23 (signoff run signoff/melcor.toml, verdict SIGNOFF OPEN: every transistor row met, the model, logic and flow rows not built), on the schematic at the corners tt, ss_cold, ss_hot, sf_cold and ff_hot.
+Figures of bash .ci/run on a clean clone with an empty HOME on 2026-12-23 (commit 453a01c; signoff run signoff/melcor.toml, verdict SIGNOFF FAIL: inject_ratio missed at sf_cold on the extracted core, the model, logic and flow rows not built), with the extracted core and the other blocks' schematics at the corners tt, ss_cold, ss_hot, sf_cold and ff_hot.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| high-gain input-referred noise at the pixel output, whole column with the extracted core; an estimate from .noise per phase plus sampled kT/C over the CDS band | at most 300 | 201.58 | uV rms | ff_hot | 138.2 | 201.58 | met on the schematic |
-| stretch: high-gain input-referred noise | at most 200 | 201.58 | uV rms | ff_hot | 138.2 | 201.58 | missed on the schematic (stretch) |
-| high-to-low gain ratio, untrimmed: 8 within 1.5%, over corners | at least 7.88, at most 8.12 | 7.9836 |  | ff_hot | 7.9836 | 7.9878 | met on the schematic |
-| high-to-low gain ratio, untrimmed: 8 within 1.5%, mean and 3 sigma over mismatch at every corner | at least 7.88, at most 8.12 | 7.9511 |  | ff_hot, 3sigma of 30 samples | 7.9511 | 8.0178 | met on the schematic |
-| high-gain settling error 2 us after the gain flip, % of the high-gain output, extracted core | at most 0.1 | 0.00159 | % | ff_hot | 1.7203e-13 | 0.00159 | met on the schematic |
-| low-gain nonlinearity from floating diffusion to output, endpoint fit over the 0.8 V swing | at most 1 | 0.13214 | % FS | ss_hot | 0.043915 | 0.13214 | met on the schematic |
-| stretch: low-gain nonlinearity | at most 0.5 | 0.13214 | % FS | ss_hot | 0.043915 | 0.13214 | met on the schematic (stretch) |
+| high-gain input-referred noise at the pixel output, whole column with the extracted core; an estimate from .noise per phase plus sampled kT/C over the CDS band | at most 300 | 207.62 | uV rms | ff_hot | 136.67 | 207.62 | met on the schematic |
+| stretch: high-gain input-referred noise | at most 200 | 207.62 | uV rms | ff_hot | 136.67 | 207.62 | missed on the schematic (stretch) |
+| high-to-low gain ratio, untrimmed: 8 within 1.5%, over corners | at least 7.88, at most 8.12 | 7.9863 |  | tt | 7.9863 | 7.9916 | met on the schematic |
+| high-to-low gain ratio, untrimmed: 8 within 1.5%, mean and 3 sigma over mismatch at every corner | at least 7.88, at most 8.12 | 7.9634 |  | ss_hot, 3sigma of 30 samples | 7.9634 | 8.0127 | met on the schematic |
+| high-gain settling error 2 us after the gain flip, % of the high-gain output, extracted core | at most 0.1 | 0.0044593 | % | tt | 0.0013052 | 0.0044593 | met on the schematic |
+| low-gain nonlinearity from floating diffusion to output, endpoint fit over the 0.8 V swing | at most 1 | 0.15445 | % FS | ff_hot | 0.093006 | 0.15445 | met on the schematic |
+| stretch: low-gain nonlinearity | at most 0.5 | 0.15445 | % FS | ff_hot | 0.093006 | 0.15445 | met on the schematic (stretch) |
 | ramp points clipped at either gain across the full input ramp, whole column | at most 0 | 0 | points | tt | 0 | 0 | met on the schematic |
 | ramp points outside +-25 mV of the threshold whose gain is wrong, whole column | at most 0 | 0 | points | tt | 0 | 0 | met on the schematic |
-| trip point of the range decision less the threshold, pixel-referred: mean and 3 sigma over mismatch within +-25 mV | at least -25, at most 25 | -16.16 | mV | tt, 3sigma of 30 samples | -16.16 | 2.5062 | met on the schematic |
-| gain ratio from the injection procedure against the ratio measured directly with forced gain | at most 0.5 | 0.12636 | % | sf_cold | 0.035483 | 0.12636 | met on the schematic |
-| mean power of the column's transistors from VDDA and VDDD over one 6.4 us row; the sequencer's standard cells are reported by the flow | at most 250 | 145.72 | uW | tt | 145.72 | 145.72 | met on the schematic |
-| worst error of the reconstructed column step (output over chosen gain) on four rows, with the right exponent flag | at most 1 | 0.019409 | % FS | tt | 0.019409 | 0.019409 | met on the schematic |
-| the whole column at every corner and at both VDDA extremes | at most 1 | 0.026008 | % FS | ff_hot vdd=3.6 | 0.015887 | 0.026008 | met on the schematic |
-| worst phase margin of the CDS amplifier at unity, gain-1 and gain-8 feedback | at least 60 | 63.546 | deg | ff_hot temp=-40 | 63.546 | 70.904 | met on the schematic |
+| trip point of the range decision less the threshold, pixel-referred: mean and 3 sigma over mismatch within +-25 mV | at least -25, at most 25 | -17.212 | mV | tt, 3sigma of 30 samples | -17.212 | 1.0226 | met on the schematic |
+| gain ratio from the injection procedure against the ratio measured directly with forced gain | at most 0.5 | 0.50592 | % | sf_cold | 0.14888 | 0.50592 | missed on the schematic |
+| mean power of the column's transistors from VDDA and VDDD over one 6.4 us row; the sequencer's standard cells are reported by the flow | at most 250 | 146.06 | uW | tt | 146.06 | 146.06 | met on the schematic |
+| worst error of the reconstructed column step (output over chosen gain) on four rows, with the right exponent flag | at most 1 | 0.023726 | % FS | tt | 0.023726 | 0.023726 | met on the schematic |
+| the whole column at every corner and at both VDDA extremes | at most 1 | 0.056343 | % FS | ss_hot vdd=3.6 | 0.021501 | 0.056343 | met on the schematic |
+| worst phase margin of the CDS amplifier at unity, gain-1 and gain-8 feedback | at least 60 | 61.15 | deg | ff_hot temp=-40 | 61.15 | 68.55 | met |
 | largest difference at the output, model with noise off against transistors, full input ramp | at most 4 |  | mV |  |  |  | not measured |
 | dynamic range reported by the model: full scale over high-gain noise | at least 68 |  | dB |  |  |  | not measured |
 | failures of the self-checking sequencer bench around the model | at most 0 |  |  |  |  |  | not measured |

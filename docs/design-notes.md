@@ -277,6 +277,12 @@ core_layout).
 | The noise bench on the extracted core put 96.9 uV under part_bench_uV | melcor.noise names a source's block from its instance path (xota, xcaparray, ...); the extracted core is flat, its devices xcol.xcore.x0 and on | sources under xcore that are in no leaf count as part_core_uV (96.8 uV at tt, against 98.5 uV for ota, caparray and comparator on the schematic) |
 | The planted fault cf1_two_units (one Cf7 unit on OUT in caparray.spice) would no longer move the ratio | with the core extracted, the ratio bench simulates the drawn array, which the schematic patch does not change | the fault is planted in caparray.spice and in the drawn plan alike, with build = "make layout": LVS matches and the ratio bench reads 3.995 at tt (a copy of the project, `signoff sim signoff/melcor.toml ratio --corner tt --samples 0`, 2026-12-23) |
 
+The clean-clone CI run of 2026-12-23 (commit 453a01c) ran every row on the extracted core:
+
+| failure | cause | fix |
+|---|---|---|
+| inject_ratio 0.506 % at sf_cold against 0.5 % (0.149 to 0.506 % over the five corners); 0.238 % with the schematic core in the same sources (`signoff sim signoff/melcor.toml inject --corner sf_cold --samples 0 --schematic`), 0.500 % with the extracted core and the 50 ohm, 100 pF reference | in the injected rows the column step per VINJ of the forced-gain-8 rows comes out 0.6 % above that of the forced-gain-1 rows (12.69 against 12.61 mV per 30 mV of VINJ), while both are read at clocks 16 and 36, before any flip: the row before leaves a memory that depends on its gain. Not found. Ruled out on copies of the CI deck: OUT's wiring to VBNC and VBPC (1.8 and 0.6 fF, deleted: 0.506 %), and a 2 pF decoupling capacitor on VBNC (0.520 %). The drawn array's COL and F7 collectors run side by side (20.6 fF of COL to F7) | not fixed; the row fails CI |
+
 ### 2.12 Crossings
 
 `make crossings` runs decide, ratio, settle, noise, loop and core_settle once at each of the five
