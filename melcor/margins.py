@@ -15,6 +15,8 @@ import pathlib
 import sys
 import tomllib
 
+from melcor.results_table import between
+
 BEGIN = "<!-- margins: written by python3 -m melcor.margins; do not edit by hand -->"
 END = "<!-- margins: end -->"
 
@@ -95,11 +97,10 @@ def table(limits, runs):
 
 
 def fill(document, lines, note):
-    if BEGIN not in document or END not in document:
+    filled = between(document, BEGIN, END, [note, ""] + lines)
+    if filled is None:
         raise MarginError("the document has no margins markers")
-    head, rest = document.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    return head + "\n".join([BEGIN, "", note, ""] + lines + ["", END]) + tail
+    return filled
 
 
 def main(argv=None):

@@ -28,13 +28,20 @@ def read_table(path):
     return lines
 
 
+def between(document, begin, end, lines):
+    """The document with the lines between its two marker lines replaced; None without the markers."""
+    if begin not in document or end not in document:
+        return None
+    head, rest = document.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    return head + "\n".join([begin, ""] + lines + ["", end]) + tail
+
+
 def fill(readme, table, run):
-    if BEGIN not in readme or END not in readme:
+    filled = between(readme, BEGIN, END, [f"Figures of {run}.", ""] + table)
+    if filled is None:
         raise TableError("README.md has no results markers")
-    head, rest = readme.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    body = [BEGIN, "", f"Figures of {run}.", ""] + table + ["", END]
-    return head + "\n".join(body) + tail
+    return filled
 
 
 def main(argv=None):
