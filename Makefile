@@ -10,12 +10,13 @@ CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM   := build/cosim/seq_cosim.vvp
 CORE_GDS := build/gds/core.gds
+EXTRACTED := build/extracted/core_merged.spice
 ROW_RUN := build/signoff/melcor.sim.column/spec/column/tt
 
-.PHONY: all cosim layout layout-plot test pytest signoff sim plot decide-corners decide-seeds crossings crossings-runs clean
+.PHONY: all cosim layout extracted layout-plot test pytest signoff sim plot decide-corners decide-seeds crossings crossings-runs clean
 
 # ---- main job: the whole column at tt, its figures and a row plot ----
-all: cosim layout
+all: cosim layout extracted
 	$(SIGNOFF) sim signoff/melcor.toml column --corner tt
 	$(MAKE) plot
 
@@ -37,6 +38,14 @@ layout: $(CORE_GDS)
 $(CORE_GDS): layout/core.py
 	$(KLAYOUT_PYTHON) layout/core.py $@
 
+# Magic's netlist of the core (signoff extract, on signoff/core.toml, which signs off on it as it
+# stands) with each device's fingers joined, for the column benches of signoff/melcor.toml
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): $(CORE_GDS) melcor/merge.py
+	$(SIGNOFF) extract signoff/core.toml core
+	$(PYTHON) -m melcor.merge build/extracted/core.spice $@
+
 layout-plot: $(CORE_GDS)
 	$(KLAYOUT_PYTHON) layout/core.py $(CORE_GDS) --png docs/plots/core_layout.png
 
@@ -48,7 +57,7 @@ test: cosim pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim layout
+signoff: cosim layout extracted
 	@for config in $(CONFIGS); do \
 	  echo "---- signoff run $$config ----"; \
 	  $(SIGNOFF) run $$config; status=$$?; \
@@ -58,15 +67,15 @@ signoff: cosim layout
 	done
 
 # ---- one bench at one corner ----
-sim: cosim layout
+sim: cosim layout extracted
 	$(SIGNOFF) sim signoff/melcor.toml $(BENCH) --corner $(CORNER)
 
 # ---- the range decision outside CI: every corner nominal, then 30 seeds at the worst ----
 DECIDE_WORST ?= ss_hot
-decide-corners: cosim layout
+decide-corners: cosim layout extracted
 	$(SIGNOFF) sim signoff/melcor.toml decide --corner tt,ss_cold,ss_hot,sf_cold,ff_hot --samples 0 -j 2
 
-decide-seeds: cosim layout
+decide-seeds: cosim layout extracted
 	$(SIGNOFF) sim signoff/melcor.toml decide --corner $(DECIDE_WORST) --samples 30 -j 2
 
 # ---- crossings: each block's shortest bench at the five crossings, once, outside CI ----

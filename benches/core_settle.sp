@@ -34,7 +34,7 @@ RVTH    VTH_SRC  VTH   10k
 CVTH    VTH      0     1p
 IIREF   VDDA     IREF  1u
 RIREF   VDDA     IREF  100meg
-XBIAS   IREF VBN VBNC VBP VBPC VDDA 0 bias
+XBIAS   IREF VBN VBNL VBNC VBP VBPC VDDA 0 bias
 
 * ---- column line: follower output resistance and 2 pF ----
 VPIX    PIX      0     pwl(0 {vdd - 1.45}  1.7u {vdd - 1.45}  2.2u {vdd - 1.45 - level})

@@ -45,8 +45,8 @@ VINJHB  INJ_HB 0 {vdd}
 VVINJ   VINJ  0 0
 
 * ---- the amplifier and its neighbours ----
-XBIAS      IREF VBN VBNC VBP VBPC VDDA 0               bias
-XCOLLOAD   COL VBN VBNC 0                              colload
+XBIAS      IREF VBN VBNL VBNC VBP VBPC VDDA 0          bias
+XCOLLOAD   COL VBNL VBNC 0                             colload
 XPIXEL     VDDA 0 RST TX RS PD FD COL                  pixel
 XINJECT    FD VINJ INJ_H INJ_HB VDDA 0                 inject
 XCORE      COL OUT VREF VTH RST_H G1_H G1_HB G8_H CLK_H CMPP CMPN

@@ -1,7 +1,7 @@
 * ==============================================================
 * colload.spice  cascoded 5 uA column current sink
 * ==============================================================
-* Biases from bias.spice. Saturated from COL = 0.47 V at ss_cold.
+* Biases from bias.spice, the sink's gate on its own line (VBNL there). Saturated from COL = 0.47 V at ss_cold.
 
 .subckt colload COL VBN VBNC VSS
 

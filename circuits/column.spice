@@ -9,8 +9,8 @@
 +              OUT CMP COL FD TX
 
 * ---- bias and column load ----
-XBIAS      IREF VBN VBNC VBP VBPC VDDA VSS                bias
-XCOLLOAD   COL VBN VBNC VSS                               colload
+XBIAS      IREF VBN VBNL VBNC VBP VBPC VDDA VSS           bias
+XCOLLOAD   COL VBNL VBNC VSS                              colload
 
 * ---- pixel and test injection ----
 XPIXEL     VDDA VSS RST TX RS PD FD COL                   pixel
