@@ -13,7 +13,7 @@ CORE_GDS := build/gds/core.gds
 EXTRACTED := build/extracted/core_merged.spice
 ROW_RUN := build/signoff/melcor.sim.column/spec/column/tt
 
-.PHONY: all cosim layout extracted layout-plot test pytest signoff sim plot decide-corners decide-seeds crossings crossings-runs clean
+.PHONY: all cosim layout extracted layout-plot test pytest signoff sim plot decide-corners decide-seeds ramp-3v0 crossings crossings-runs clean
 
 # ---- main job: the whole column at tt, its figures and a row plot ----
 all: cosim layout extracted
@@ -77,6 +77,10 @@ decide-corners: cosim layout extracted
 
 decide-seeds: cosim layout extracted
 	$(SIGNOFF) sim signoff/melcor.toml decide --corner $(DECIDE_WORST) --samples 30 -j 2
+
+# ---- the ramp at VDDA 3.0 V at the corners whose rows run it at 3.3 or 3.6 V, outside CI ----
+ramp-3v0: cosim layout extracted
+	$(SIGNOFF) sim signoff/melcor.toml ramp --corner tt,sf_cold,ff_hot --at vdd=3.0 --samples 0 -j 2
 
 # ---- crossings: each block's shortest bench at the five crossings, once, outside CI ----
 # The crossings are not corners of signoff/melcor.limits.toml: crossings/*.toml hold them and only

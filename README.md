@@ -14,10 +14,10 @@ Design", Enz and Vittoz, section 1.2.6.2). The full scale is 0.8 V at the pixel 
   PD --TX--[FD]--SF--RS--+-- COL --||Cin--+--VG--[OTA-]--+-- OUT --> 1 pF (ADC)
   (bench)   |  RST(boost) |  2 pF           |     [OTA+]--VREF
    INJ--||Cinj           [colload]          +--||Cf1-------+
-   (inject)               (VBN, VBNC)       +--||Cf7--F7---+ G1 (TG)
+   (inject)               (VBNL, VBNC)      +--||Cf7--F7---+ G1 (TG)
                                             |          '-- G8 -- VREF
                                             +--CDS reset---+
-  IREF -> [bias] -> VBN VBNC VBP VBPC         OUT, VTH -> [comparator] -> ls_down -> seq
+  IREF -> [bias] -> VBN VBNL VBNC VBP VBPC    OUT, VTH -> [comparator] -> ls_down -> seq
   seq (1.2 V) -> ls_up x7 -> TX RS RST_H G1_H/G1_HB G8_H CLK_H INJ_H/INJ_HB
   seq -> row driver (bench) -> RST (boosted)
 ```
@@ -30,7 +30,7 @@ in `circuits/`; `circuits/column.spice` joins them. The sequencer is synthesisab
 |---|---|---|
 | pixel | circuits/pixel.spice | 4T pixel on a 6.0 um pitch: reset, transfer, source follower, row select |
 | colload | circuits/colload.spice | cascoded 5 uA column sink |
-| bias | circuits/bias.spice | mirrors of the 1 uA bench reference, cascode biases |
+| bias | circuits/bias.spice | mirrors of the 1 uA bench reference, cascode biases; VBN for the OTA's sinks and VBNL for the column load, each low-passed |
 | ota | circuits/ota.spice | single-stage folded cascode, PMOS input, load-compensated |
 | caparray | circuits/caparray.spice | Cin 8, Cf1 1, Cf7 7 units of 125 fF; CDS reset, G1 and G8 switches |
 | comparator | circuits/comparator.spice | input pair and clocked regenerative latch |
@@ -53,25 +53,25 @@ the margin of every row.
 
 <!-- results: written by python3 -m melcor.results_table; do not edit by hand -->
 
-Figures of bash .ci/run on a clean clone with an empty HOME on 2026-12-23 (commit 453a01c; signoff run signoff/melcor.toml, verdict SIGNOFF FAIL: inject_ratio missed at sf_cold on the extracted core, the model, logic and flow rows not built), with the extracted core and the other blocks' schematics at the corners tt, ss_cold, ss_hot, sf_cold and ff_hot.
+Figures of bash .ci/run on a clean clone with an empty HOME on 2026-12-23 (commit 2ec99b1; signoff run signoff/melcor.toml, verdict SIGNOFF OPEN: only the model, logic and flow rows, not built yet, are open), with the extracted core (its fingers joined, make extracted) and the other blocks' schematics at the corners tt, ss_cold, ss_hot, sf_cold and ff_hot.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| high-gain input-referred noise at the pixel output, whole column with the extracted core; an estimate from .noise per phase plus sampled kT/C over the CDS band | at most 300 | 207.62 | uV rms | ff_hot | 136.67 | 207.62 | met on the schematic |
-| stretch: high-gain input-referred noise | at most 200 | 207.62 | uV rms | ff_hot | 136.67 | 207.62 | missed on the schematic (stretch) |
-| high-to-low gain ratio, untrimmed: 8 within 1.5%, over corners | at least 7.88, at most 8.12 | 7.9863 |  | tt | 7.9863 | 7.9916 | met on the schematic |
-| high-to-low gain ratio, untrimmed: 8 within 1.5%, mean and 3 sigma over mismatch at every corner | at least 7.88, at most 8.12 | 7.9634 |  | ss_hot, 3sigma of 30 samples | 7.9634 | 8.0127 | met on the schematic |
-| high-gain settling error 2 us after the gain flip, % of the high-gain output, extracted core | at most 0.1 | 0.0044593 | % | tt | 0.0013052 | 0.0044593 | met on the schematic |
-| low-gain nonlinearity from floating diffusion to output, endpoint fit over the 0.8 V swing | at most 1 | 0.15445 | % FS | ff_hot | 0.093006 | 0.15445 | met on the schematic |
-| stretch: low-gain nonlinearity | at most 0.5 | 0.15445 | % FS | ff_hot | 0.093006 | 0.15445 | met on the schematic (stretch) |
+| high-gain input-referred noise at the pixel output, whole column with the extracted core; an estimate from .noise per phase plus sampled kT/C over the CDS band | at most 300 | 215.33 | uV rms | ff_hot | 143.42 | 215.33 | met on the schematic |
+| stretch: high-gain input-referred noise | at most 200 | 215.33 | uV rms | ff_hot | 143.42 | 215.33 | missed on the schematic (stretch) |
+| high-to-low gain ratio, untrimmed: 8 within 1.5%, over corners | at least 7.88, at most 8.12 | 7.9866 |  | ff_hot | 7.9866 | 7.9917 | met on the schematic |
+| high-to-low gain ratio, untrimmed: 8 within 1.5%, mean and 3 sigma over mismatch at every corner | at least 7.88, at most 8.12 | 7.9644 |  | ss_hot, 3sigma of 30 samples | 7.9644 | 8.0244 | met on the schematic |
+| high-gain settling error 2 us after the gain flip, % of the high-gain output, extracted core | at most 0.1 | 0.0021809 | % | ss_hot | 0.00022165 | 0.0021809 | met on the schematic |
+| low-gain nonlinearity from floating diffusion to output, endpoint fit over the 0.8 V swing | at most 1 | 0.14637 | % FS | ff_hot | 0.083011 | 0.14637 | met on the schematic |
+| stretch: low-gain nonlinearity | at most 0.5 | 0.14637 | % FS | ff_hot | 0.083011 | 0.14637 | met on the schematic (stretch) |
 | ramp points clipped at either gain across the full input ramp, whole column | at most 0 | 0 | points | tt | 0 | 0 | met on the schematic |
 | ramp points outside +-25 mV of the threshold whose gain is wrong, whole column | at most 0 | 0 | points | tt | 0 | 0 | met on the schematic |
-| trip point of the range decision less the threshold, pixel-referred: mean and 3 sigma over mismatch within +-25 mV | at least -25, at most 25 | -17.212 | mV | tt, 3sigma of 30 samples | -17.212 | 1.0226 | met on the schematic |
-| gain ratio from the injection procedure against the ratio measured directly with forced gain | at most 0.5 | 0.50592 | % | sf_cold | 0.14888 | 0.50592 | missed on the schematic |
+| trip point of the range decision less the threshold, pixel-referred: mean and 3 sigma over mismatch within +-25 mV | at least -25, at most 25 | -14.019 | mV | tt, 3sigma of 30 samples | -14.019 | -0.29294 | met on the schematic |
+| gain ratio from the injection procedure against the ratio measured directly with forced gain | at most 0.5 | 0.22582 | % | sf_cold | 0.026115 | 0.22582 | met on the schematic |
 | mean power of the column's transistors from VDDA and VDDD over one 6.4 us row; the sequencer's standard cells are reported by the flow | at most 250 | 146.06 | uW | tt | 146.06 | 146.06 | met on the schematic |
-| worst error of the reconstructed column step (output over chosen gain) on four rows, with the right exponent flag | at most 1 | 0.023726 | % FS | tt | 0.023726 | 0.023726 | met on the schematic |
-| the whole column at every corner and at both VDDA extremes | at most 1 | 0.056343 | % FS | ss_hot vdd=3.6 | 0.021501 | 0.056343 | met on the schematic |
-| worst phase margin of the CDS amplifier at unity, gain-1 and gain-8 feedback | at least 60 | 61.15 | deg | ff_hot temp=-40 | 61.15 | 68.55 | met |
+| worst error of the reconstructed column step (output over chosen gain) on four rows, with the right exponent flag | at most 1 | 0.023566 | % FS | tt | 0.023566 | 0.023566 | met on the schematic |
+| the whole column at every corner and at both VDDA extremes | at most 1 | 0.05711 | % FS | ss_hot vdd=3.6 | 0.020354 | 0.05711 | met on the schematic |
+| worst phase margin of the CDS amplifier at unity, gain-1 and gain-8 feedback | at least 60 | 61.17 | deg | ff_hot temp=-40 | 61.17 | 68.56 | met |
 | largest difference at the output, model with noise off against transistors, full input ramp | at most 4 |  | mV |  |  |  | not measured |
 | dynamic range reported by the model: full scale over high-gain noise | at least 68 |  | dB |  |  |  | not measured |
 | failures of the self-checking sequencer bench around the model | at most 0 |  |  |  |  |  | not measured |
@@ -95,7 +95,9 @@ Two commands set up and run everything on a fresh machine of this project's kind
 block's shortest bench once at the five crossings of the corner plan (outside CI, about 17 CPU-minutes)
 and writes their figures into `docs/crossings.md`. `make decide-corners` runs the range decision at
 every corner without mismatch, and `make decide-seeds DECIDE_WORST=CORNER` its 30 seeds at one corner
-(both outside CI, figures in docs/review.md).
+(both outside CI, figures in docs/review.md), and `make ramp-3v0` the ramp at VDDA 3.0 V at tt, sf_cold
+and ff_hot. `make extracted` writes the netlist of the drawn core that the column benches simulate:
+Magic's extraction (`signoff extract`) with each device's fingers joined (melcor/merge.py).
 
 The project needs `signoff` (installed on the machine) as its sign-off tool: it runs the benches at
 every corner of `signoff/melcor.limits.toml`, with mismatch where a row asks for it, and holds each
@@ -112,7 +114,7 @@ The machine also provides ngspice 45 with d_cosim, Icarus Verilog 13 and the IHP
 | circuits/ | one block a file, and the column |
 | rtl/ | sequencer and its d_cosim wrapper |
 | benches/ | one ngspice deck a bench; bench models in benches/lib/ |
-| melcor/ | measurements: row reader, noise estimate, injection procedure, loop break, crossings, margins and run-time tables, plots |
+| melcor/ | measurements: row reader, noise estimate, injection procedure, loop break, crossings, margins and run-time tables, plots; the extracted netlist's finger joiner |
 | tb/ | sequencer bench (Icarus) |
 | tests/ | pytest; cases/ holds the project's own test inputs, faults/ the planted faults |
 | signoff/ | configuration, the locked limits copy, the pending list |

@@ -24,6 +24,7 @@ during design and are not part of the project; figures in section 2 name their b
 | A low-pass in the reference diode's loop rang with a high-impedance IREF source | an RC inside the diode loop makes it a two-pole loop | the 2 MOhm / 2 pF low-pass sits outside the loop, on VBN only |
 | Column load saturated only from 0.51 V at ss_cold | cascode too narrow for 5 uA at -40 C | cascode 20u/1u, NMOS unit 2.5u/10u, VBNC diode 1u/13u: saturated from 0.47 V |
 | OTA thermal noise at gain 8, referred to the pixel, 55 uV at tt and 65 uV at ss_hot against a 50 uV line of the budget | at beta = 0.057 the sinks' noise (gm/Id about 5, fixed by the column load's 0.5 V headroom through the shared VBN) is not reduced by more OTA current | not fixed: the high-gain noise row has margin (see the noise bench); a larger OUT load or a separate VBN for the OTA would lower it |
+| inject_ratio 0.506 % at sf_cold on the extracted core (2.11) | the OTA's folding nodes kick VBN at a gain-8 row's end through the sinks' drawn gate-to-drain coupling, and VBN also set the column load's current | the column load's gate on a line of its own, VBNL, with the same low-pass from the reference diode: 0.227 % (2.11). The bias block gains the port VBNL beside the architecture's list; the column load's port is still called VBN |
 
 ### 1.3 Comparator and level shifters
 
@@ -281,7 +282,15 @@ The clean-clone CI run of 2026-12-23 (commit 453a01c) ran every row on the extra
 
 | failure | cause | fix |
 |---|---|---|
-| inject_ratio 0.506 % at sf_cold against 0.5 % (0.149 to 0.506 % over the five corners); 0.238 % with the schematic core in the same sources (`signoff sim signoff/melcor.toml inject --corner sf_cold --samples 0 --schematic`), 0.500 % with the extracted core and the 50 ohm, 100 pF reference | in the injected rows the column step per VINJ of the forced-gain-8 rows comes out 0.6 % above that of the forced-gain-1 rows (12.69 against 12.61 mV per 30 mV of VINJ), while both are read at clocks 16 and 36, before any flip: the row before leaves a memory that depends on its gain. Not found. Ruled out on copies of the CI deck: OUT's wiring to VBNC and VBPC (1.8 and 0.6 fF, deleted: 0.506 %), and a 2 pF decoupling capacitor on VBNC (0.520 %), and the 20.6 fF of wiring between COL and F7, whose collectors run side by side under the array (deleted: 0.501 %). With the drawn devices' junction areas and perimeters deleted it reads 0.475 %, and with the gain-8 rows before the gain-1 rows 0.588 % (the same sign), so it is no slow drift over the run. The steps of that swapped run show the memory: a row after a gain-8 row reads 0.14 to 0.22 mV more column step than the same VINJ after a gain-1 or automatic row (13.09, 25.76, 38.41, 51.07, 63.74 mV against 13.09, 25.59, 38.22, 50.87, 63.52 mV), so something that the gain-8 row's high OUT charges at the row's end is still discharging into COL between clocks 16 and 36 of the next row. That is VBN: after a gain-8 row it stands 0.2 mV low at clock 16 and rises 0.19 mV by clock 36, against 0.07 mV after a gain-1 row (the CI deck rerun with the bias nodes saved); VBN carries the OTA's folding sinks, whose drawn wiring gives it 14 fF to each folding node, and the column load, whose current it sets | not fixed; the row fails CI. Tried and not kept: VBN's filter capacitor at 8 pF (was 2 pF) reads 0.131 % at sf_cold on a copy of the CI deck, but the gain ratio rises to 8.0155 (tt) and 8.0403 (ss_hot) from 7.986, because the flip's own kick on VBN now lasts to the strobe (`signoff sim signoff/melcor.toml ratio --corner tt,ss_hot --samples 0` on a copy of the project, 2026-12-23). The fix to make is at the cause: the column load's mirror gate apart from the OTA's folding sinks (its own filtered line from the bias block), or VBN's drawn track shielded from the folding nodes |
+| inject_ratio 0.506 % at sf_cold against 0.5 % (0.149 to 0.506 % over the five corners); 0.238 % with the schematic core in the same sources (`signoff sim signoff/melcor.toml inject --corner sf_cold --samples 0 --schematic`), 0.500 % with the extracted core and the 50 ohm, 100 pF reference | in the injected rows the column step per VINJ of the forced-gain-8 rows comes out 0.6 % above that of the forced-gain-1 rows (12.69 against 12.61 mV per 30 mV of VINJ), while both are read at clocks 16 and 36, before any flip: the row before leaves a memory that depends on its gain. Not found. Ruled out on copies of the CI deck: OUT's wiring to VBNC and VBPC (1.8 and 0.6 fF, deleted: 0.506 %), and a 2 pF decoupling capacitor on VBNC (0.520 %), and the 20.6 fF of wiring between COL and F7, whose collectors run side by side under the array (deleted: 0.501 %). With the drawn devices' junction areas and perimeters deleted it reads 0.475 %, and with the gain-8 rows before the gain-1 rows 0.588 % (the same sign), so it is no slow drift over the run. The steps of that swapped run show the memory: a row after a gain-8 row reads 0.14 to 0.22 mV more column step than the same VINJ after a gain-1 or automatic row (13.09, 25.76, 38.41, 51.07, 63.74 mV against 13.09, 25.59, 38.22, 50.87, 63.52 mV), so something that the gain-8 row's high OUT charges at the row's end is still discharging into COL between clocks 16 and 36 of the next row. That is VBN: after a gain-8 row it stands 0.2 mV low at clock 16 and rises 0.19 mV by clock 36, against 0.07 mV after a gain-1 row (the CI deck rerun with the bias nodes saved); VBN carries the OTA's folding sinks, whose drawn wiring gives it 14 fF to each folding node, and the column load, whose current it sets | the column load's sink takes its gate from a line of its own, VBNL (circuits/bias.spice: the same 100 kOhm and 2 pF low-pass from the reference diode as VBN), so the folding nodes' kick on VBN no longer moves the column current: 0.227 % at sf_cold (`signoff sim signoff/melcor.toml inject --corner sf_cold --samples 0`, 2026-12-23, with the core's fingers joined, 3.4). The CI deck rerun by hand with VBNL read 0.2269 %, and with the two 14 fF wiring capacitors VBN-folda and VBN-foldb deleted instead 0.1708 %: the column load carried most of the error, the OTA's own sinks the rest. Tried before: VBN's filter capacitor at 8 pF (was 2 pF) reads 0.131 % at sf_cold on a copy of the CI deck, but the gain ratio rises to 8.0155 (tt) and 8.0403 (ss_hot) from 7.986, because the flip's own kick on VBN then lasts to the strobe (`signoff sim signoff/melcor.toml ratio --corner tt,ss_hot --samples 0` on a copy of the project, 2026-12-23); not kept |
+
+The 14 fF between VBN and each folding node is the sinks' own geometry, not a track: the sink
+fingers are 10 um long, and the folding node's Metal2 drain bar crosses every finger's poly (Magic
+counts Metal2 edges over poly at 37.6 aF/um and fringe to 8 um away). Layout variants of
+layout/core.py extracted alone with the kit's Magic deck (2026-12-23) kept most of it: the drain bar
+at the finger's foot 11.4 fF; drain and source exchanged, so the folding node takes the strips
+under the source bar and a VSS bar crosses the poly, 12.1 fF; that with a VSS shield bar between,
+11.7 fF. The coupling stays in the drawn core, and the column load no longer shares its line.
 
 ### 2.12 Crossings
 
@@ -309,6 +318,12 @@ the reference must supply (`signoff sim signoff/melcor.toml settle --corner tt -
 | largest move of VREF in that window | 15.8 mV |
 | VREF just before the strobe less VREF just before the flip | -4 uV |
 | settling error at the strobe | 0.00055 % (0.00014 % with the 50 ohm, 100 pF reference) |
+
+On the current design (6 um pixel, extracted core, the column load on VBNL) the clean-clone CI run
+of 2026-12-23 (commit 2ec99b1) prints, at tt / ss_cold / ss_hot / sf_cold / ff_hot: 74.9 / 71.6 /
+71.4 / 77.3 / 78.6 fC a column (144 pC at tt for 1920 columns), VREF's largest move 12.4 / 10.7 / 9.0 /
+14.3 / 13.6 mV, residue -3 / -4 / 7 / -5 / 3 uV, settling error 0.00041 / 0.00022 / 0.0022 / 0.00060 /
+0.00037 %.
 
 The share recovers in 1.9 ns (960 ohm and 2 pF), so the residue at the strobe is set by the
 reference buffer's own loop, which is not modelled: the datasheet states the charge a flip returns.
@@ -398,3 +413,45 @@ as 2.8's "No transfer at all for small charges", which the 1.5 fC start charge w
 The CPU seconds of every bench of the clean-clone CI run are printed at the end of `signoff run`
 (`python3 -m melcor.runtime build/signoff/melcor/spec`: wall seconds of each run, ngspice on one
 thread, as many runs at once as cores) and the table of the last run is in docs/review.md.
+
+### 3.4 The extracted core's fingers joined
+
+Magic extracts every finger of a kit PCell as a device of its own, so the core's netlist gave ngspice
+118 MOS devices where the drawn core has 30 (the input pair alone 24 fingers, each sink 17), and the
+PSP model is evaluated once a device at every Newton iteration. `make extracted` takes Magic's
+netlist (`signoff extract signoff/core.toml core`) and joins the fingers of one model, gate, bulk,
+drain/source pair, length and finger width into one device with ng fingers, w and the junction areas
+and perimeters summed (melcor/merge.py, tests/test_merge.py); every capacitor is kept as Magic wrote
+it. signoff/melcor.toml simulates that netlist (`extracted =`, which signoff matches against the
+schematic by LVS and whose capacitance it compares with Magic's); signoff/core.toml keeps Magic's
+netlist as it stands. Each figure is one run on 2026-12-23:
+
+| run | fingers apart (Magic's netlist) | fingers joined |
+|---|---|---|
+| ratio at tt, the CI deck rerun by hand with `rusage all` (before the VBNL line) | gain_ratio 7.98627; 27.6 s; 4,466 timepoints, 15,936 iterations, load 21.8 s | gain_ratio 7.98642; 14.1 s; 4,552 timepoints, 16,265 iterations, load 10.7 s |
+| 31 ratio runs at tt on 8 cores (`signoff sim signoff/melcor.toml ratio --corner tt`) | - | 16.5 s a run (melcor.runtime), 520 CPU s in all; gain_ratio_mismatch 7.9647 |
+| clean-clone `bash .ci/run` | 220.9 CPU-minutes (commit 453a01c) | 94.5 CPU-minutes, 743 s on 8 cores (commit 2ec99b1) |
+
+The ratio moved 0.00015 against a tenth of its margin of 0.0106. The LVS of the joined netlist matches
+("Circuits match uniquely", build/signoff/melcor.sim.ratio/cells/core/netgen.log).
+
+| failure | cause | fix |
+|---|---|---|
+| The ratio deck without its warm-up row (levels 10 and 40 mV in rows 0 and 1, run ending at 12.45 us), tried to cut a third of its 155 runs: with the lit benches' 1.5 fC start charge the first row came out clipped (gain_ratio 0.9998); with the photodiode emptied (1 aC) the first row's column step read 1.368 V (gain_ratio 1.0029), at tt (`signoff sim signoff/melcor.toml ratio --corner tt --samples 0`, 2026-12-23) | not traced: the first row after the operating point does not read as a row (its reset sample stands 1.37 V above its signal sample); the warm-up row gives every judged row a row before it | not kept; the warm-up row stays, and the joined fingers alone bring CI under its budget |
+
+Seconds a run and runs a row in the clean-clone CI run of 2026-12-23 (commit 2ec99b1; wall seconds of
+each run as melcor.runtime reads them, one ngspice thread a run, eight runs at once; the same table
+with the core configuration is in docs/review.md):
+
+| bench | rows it serves | runs | seconds a run, mean | minutes in all |
+|---|---|---|---|---|
+| ratio | gain_ratio (5 corners), gain_ratio_mismatch (30 samples at each of 5 corners) | 5 + 150 | 16.5 | 42.6 |
+| decide | decision_mismatch (30 samples at tt) | 30 | 36.0 | 18.0 |
+| ramp | no_clip, decision (5 corners) | 5 | 121.2 | 10.1 |
+| inl | inl_lg, inl_lg_stretch (5 corners) | 5 | 87.3 | 7.3 |
+| inject | inject_ratio (5 corners) | 5 | 82.6 | 6.9 |
+| column | power, column_tt (tt), column (5 corners at VDDA 3.0 and 3.6 V) | 1 + 10 | 28.6 | 5.2 |
+| settle | settling_hg (5 corners) | 5 | 11.2 | 0.9 |
+| noise | noise_hg, noise_hg_stretch (5 corners) | 5 | 6.1 | 0.5 |
+| loop | stability (5 corners at -40 and 125 C) | 10 | 2.7 | 0.4 |
+| core_settle (signoff/core.toml) | core_settling_hg (4 corners) | 4 | 4.6 | 0.3 |

@@ -26,12 +26,12 @@ corners of the specification, run on 2026-12-23 (SIGNOFF OPEN, the table in READ
 | id | answered by | status |
 |---|---|---|
 | R12 | benches/noise.sp probes the charge frozen on VG over Cin, (VG - COL) + (VG - OUT)/8 + 7 (VG - F7)/8 + (Cp/Cin) VG, with VG and F7 nets of the core; tests/test_noise.py checks the reset kT/C term against sqrt(kT Cf)/Cin | probe answered; `signoff sim signoff/melcor.toml noise --corner tt --samples 0` on 2026-12-23 gives 165.3 uV (caparray part 71 uV); Cp/Cin is the fixed 0.093 of an operating-point estimate, open in signoff/pending (noise_cp) |
-| R13 | benches/ramp.sp: six forced-gain-8 rows in 5 % steps up to at least the threshold + 25 mV + the worst trip error (111.2 mV), every gain-8 point judged against the gain-8 line within 1 mV pixel-referred (melcor.rows, tests/test_rows.py) | met where run, `signoff sim signoff/melcor.toml ramp --corner C` on 2026-12-23: clipped 0, g8_top_mV 112.1 (tt), 115.4 (ss_cold), 111.2 (ss_hot), g8_dev_mV 0.05 at most; 116.2 (tt, `--at vdd=3.0`); sf_cold and ff_hot not run (signoff/pending, review_r13_r14_r18) |
-| R14 | circuits/pixel.spice on a stated 6.0 um pitch (reset 0.3/0.6, transfer 1.0/0.6, follower 0.5/1.2, row select 2.0/0.6 driven 0/VDDA by its ls_up, only RST boosted); benches/lib/drivers.spice: a charge store with its own 1.2 V pinning level that empties only through the transfer transistor and keeps what it cannot pass; the inject bench, which has no light, starts with the emptied diode (1 aC), the lit benches keep 1.5 fC and print the lag | met where run on 2026-12-23: inl 0.115 (tt), 0.085 (ss_cold), 0.102 (ss_hot), 0.110 (sf_cold), 0.145 (ff_hot) % FS against 1 % (and the 0.5 % stretch), lag 5.5 to 50 mV printed; inject 0.203 (tt), 0.235 (sf_cold), 0.178 (ff_hot) % (signoff/pending, review_r13_r14_r18) |
-| R15 | benches/lib/testbed.spice and benches/core_settle.sp: VREF through 960 ohm (a 0.5 ohm buffer times 1920 columns) with 2 pF beside the column; benches/settle.sp prints the charge a flip returns, VREF's kick and its residue at the strobe | answered; `signoff sim signoff/melcor.toml settle --corner tt --samples 0` on 2026-12-23: 91.9 fC a column, kick 15.8 mV, residue -4 uV, settling 0.00055 % (docs/design-notes.md, 2.13) |
+| R13 | benches/ramp.sp: six forced-gain-8 rows in 5 % steps up to at least the threshold + 25 mV + the worst trip error (111.2 mV), every gain-8 point judged against the gain-8 line within 1 mV pixel-referred (melcor.rows, tests/test_rows.py) | met at every corner and at VDDA 3.0 V: clean-clone CI run of 2026-12-23 (commit 2ec99b1): clipped 0, wrong decisions 0, g8_top_mV 112.2 (tt), 115.3 (ss_cold), 111.2 (ss_hot, 3.0 V), 114.3 (sf_cold), 119.7 (ff_hot), g8_dev_mV 0.20 at most (ff_hot); `make ramp-3v0` (tt, sf_cold and ff_hot at VDDA 3.0 V; ss_cold and ss_hot run at 3.0 V in CI), 2026-12-23: clipped 0, wrong 0, g8_top_mV 116.3 / 111.7 / 116.8, g8_dev_mV 0.073 / 0.066 / 0.161 |
+| R14 | circuits/pixel.spice on a stated 6.0 um pitch (reset 0.3/0.6, transfer 1.0/0.6, follower 0.5/1.2, row select 2.0/0.6 driven 0/VDDA by its ls_up, only RST boosted); benches/lib/drivers.spice: a charge store with its own 1.2 V pinning level that empties only through the transfer transistor and keeps what it cannot pass; the inject bench, which has no light, starts with the emptied diode (1 aC), the lit benches keep 1.5 fC and print the lag | met at every corner, clean-clone CI run of 2026-12-23 (commit 2ec99b1): inl 0.115 (tt), 0.083 (ss_cold), 0.097 (ss_hot), 0.110 (sf_cold), 0.146 (ff_hot) % FS against 1 % (and the 0.5 % stretch), lag 5.5 to 50.3 mV printed; inject 0.195 (tt), 0.066 (ss_cold), 0.026 (ss_hot), 0.226 (sf_cold), 0.191 (ff_hot) % against 0.5 %, with the column load on its own bias line (docs/design-notes.md 2.11). Open: an emptied bench photodiode transfers nothing at some small levels, so the lit benches start with 1.5 fC (signoff/pending, bench_photodiode) |
+| R15 | benches/lib/testbed.spice and benches/core_settle.sp: VREF through 960 ohm (a 0.5 ohm buffer times 1920 columns) with 2 pF beside the column; benches/settle.sp prints the charge a flip returns, VREF's kick and its residue at the strobe | answered; clean-clone CI run of 2026-12-23 (commit 2ec99b1): 71.4 to 78.6 fC a column (74.9 fC at tt), kick 9.0 to 14.3 mV, residue -5 to 7 uV, settling 0.0022 % worst (ss_hot) (docs/design-notes.md, 2.13) |
 | R16 | `make decide-corners` (every corner, no mismatch) and `make decide-seeds` (30 seeds at the worst of them, ss_hot); the margins table below | nominal, 2026-12-23, seven-row bench on the extracted core: -7.58 (tt), -7.80 (ss_cold), -11.20 (ss_hot), -8.16 (sf_cold), -9.18 (ff_hot) mV against +-25 mV; 30 seeds at ss_hot (`signoff sim signoff/melcor.toml decide --corner ss_hot --samples 30 -j 2`, 2026-12-23): mean -11.4 mV, sigma 0.92 mV, mean +- 3 sigma -14.17 to -8.66 mV, met |
 | R17 | cmp2.txt removed; one review table, here | answered |
-| R18 | inl, ramp and column run past 0.8 V and judge up to it, and print swing_V; melcor.rows fails a bench that falls short | met where run on 2026-12-23: swing_V 0.95/0.89/0.86/0.98/1.02 V (inl tt, ss_cold, ss_hot, sf_cold, ff_hot), 0.92/0.87/0.83 V (ramp tt, ss_cold, ss_hot); the column bench not run (signoff/pending, review_r13_r14_r18) |
+| R18 | inl, ramp and column run past 0.8 V and judge up to it, and print swing_V; melcor.rows fails a bench that falls short | met at every corner, clean-clone CI run of 2026-12-23 (commit 2ec99b1): swing_V 0.95/0.89/0.86/0.98/1.02 V (inl tt, ss_cold, ss_hot, sf_cold, ff_hot), 0.92/0.87/0.83/0.95/0.99 V (ramp), 0.80 to 0.93 V (column, every corner and VDDA; least 0.804 V at ss_hot, 3.0 V) |
 
 ## Margins
 
@@ -40,25 +40,25 @@ in the runs named in the last column. A negative margin is a miss; a row that no
 
 <!-- margins: written by python3 -m melcor.margins; do not edit by hand -->
 
-Margins of the clean-clone CI run of 2026-12-23 (commit 453a01c), SIGNOFF FAIL on inject_ratio. signoff labels every column figure 'schematic' because the pixel, bias, load, inject and shifters have no layout; the core inside every column bench is its extraction. The decision row at every corner without mismatch and its 30 seeds at ss_hot are in R16 above.
+Margins of the clean-clone CI run of 2026-12-23 (commit 2ec99b1), SIGNOFF OPEN on both configurations. signoff labels every column figure 'schematic' because the pixel, bias, load, inject and shifters have no layout; the core inside every column bench is its extraction (Magic's netlist, fingers joined), and signoff/core.toml's core_settling_hg runs on Magic's netlist as it stands.
 
 | row | limit | nearest the limit | unit | where | margin | netlist | run |
 |---|---|---|---|---|---|---|---|
-| noise_hg | at most 300 | 207.62 | uV rms | ff_hot | 92.4 | schematic | CI, clean clone, 453a01c |
-| noise_hg_stretch (stretch) | at most 200 | 207.62 | uV rms | ff_hot | -7.62 | schematic | CI, clean clone, 453a01c |
-| gain_ratio | at least 7.88, at most 8.12 | 7.9863 |  | tt | 0.106 | schematic | CI, clean clone, 453a01c |
-| gain_ratio_mismatch | at least 7.88, at most 8.12 | 7.9634 |  | ss_hot, 3sigma of 30 samples | 0.0834 | schematic | CI, clean clone, 453a01c |
-| settling_hg | at most 0.1 | 0.0044593 | % | tt | 0.0955 | schematic | CI, clean clone, 453a01c |
-| inl_lg | at most 1 | 0.15445 | % FS | ff_hot | 0.846 | schematic | CI, clean clone, 453a01c |
-| inl_lg_stretch (stretch) | at most 0.5 | 0.15445 | % FS | ff_hot | 0.346 | schematic | CI, clean clone, 453a01c |
-| no_clip | at most 0 | 0 | points | tt | 0 | schematic | CI, clean clone, 453a01c |
-| decision | at most 0 | 0 | points | tt | 0 | schematic | CI, clean clone, 453a01c |
-| decision_mismatch | at least -25, at most 25 | -17.212 | mV | tt, 3sigma of 30 samples | 7.79 | schematic | CI, clean clone, 453a01c |
-| inject_ratio | at most 0.5 | 0.50592 | % | sf_cold | -0.00592 | schematic | CI, clean clone, 453a01c |
-| power | at most 250 | 146.06 | uW | tt | 104 | schematic | CI, clean clone, 453a01c |
-| column_tt | at most 1 | 0.023726 | % FS | tt | 0.976 | schematic | CI, clean clone, 453a01c |
-| column | at most 1 | 0.056343 | % FS | ss_hot vdd=3.6 | 0.944 | schematic | CI, clean clone, 453a01c |
-| stability | at least 60 | 61.15 | deg | ff_hot temp=-40 | 1.15 | configured | CI, clean clone, 453a01c |
+| noise_hg | at most 300 | 215.33 | uV rms | ff_hot | 84.7 | schematic | CI, clean clone, 2ec99b1 |
+| noise_hg_stretch (stretch) | at most 200 | 215.33 | uV rms | ff_hot | -15.3 | schematic | CI, clean clone, 2ec99b1 |
+| gain_ratio | at least 7.88, at most 8.12 | 7.9866 |  | ff_hot | 0.107 | schematic | CI, clean clone, 2ec99b1 |
+| gain_ratio_mismatch | at least 7.88, at most 8.12 | 7.9644 |  | ss_hot, 3sigma of 30 samples | 0.0844 | schematic | CI, clean clone, 2ec99b1 |
+| settling_hg | at most 0.1 | 0.0021809 | % | ss_hot | 0.0978 | schematic | CI, clean clone, 2ec99b1 |
+| inl_lg | at most 1 | 0.14637 | % FS | ff_hot | 0.854 | schematic | CI, clean clone, 2ec99b1 |
+| inl_lg_stretch (stretch) | at most 0.5 | 0.14637 | % FS | ff_hot | 0.354 | schematic | CI, clean clone, 2ec99b1 |
+| no_clip | at most 0 | 0 | points | tt | 0 | schematic | CI, clean clone, 2ec99b1 |
+| decision | at most 0 | 0 | points | tt | 0 | schematic | CI, clean clone, 2ec99b1 |
+| decision_mismatch | at least -25, at most 25 | -14.019 | mV | tt, 3sigma of 30 samples | 11 | schematic | CI, clean clone, 2ec99b1 |
+| inject_ratio | at most 0.5 | 0.22582 | % | sf_cold | 0.274 | schematic | CI, clean clone, 2ec99b1 |
+| power | at most 250 | 146.06 | uW | tt | 104 | schematic | CI, clean clone, 2ec99b1 |
+| column_tt | at most 1 | 0.023566 | % FS | tt | 0.976 | schematic | CI, clean clone, 2ec99b1 |
+| column | at most 1 | 0.05711 | % FS | ss_hot vdd=3.6 | 0.943 | schematic | CI, clean clone, 2ec99b1 |
+| stability | at least 60 | 61.17 | deg | ff_hot temp=-40 | 1.17 | configured | CI, clean clone, 2ec99b1 |
 | model_agree | at most 4 | not measured | mV | | | | |
 | model_dr | at least 68 | not measured | dB | | | | |
 | logic_bench | at most 0 | not measured |  | | | | |
@@ -66,7 +66,7 @@ Margins of the clean-clone CI run of 2026-12-23 (commit 453a01c), SIGNOFF FAIL o
 | flow_setup | at least 0 | not measured | ns | | | | |
 | flow_hold | at least 0 | not measured | ns | | | | |
 | flow_drc | at most 0 | not measured |  | | | | |
-| core_settling_hg | at most 0.1 | 0.0020116 | % | ff_hot | 0.098 | layout | CI, signoff/core.toml |
+| core_settling_hg | at most 0.1 | 0.0020116 | % | ff_hot | 0.098 | layout | CI, signoff/core.toml, 2ec99b1 |
 
 <!-- margins: end -->
 
@@ -76,32 +76,33 @@ The seconds of every bench run in the clean-clone CI run named above, as `signof
 after each configuration (wall time of each ngspice run on one thread, with as many runs at once as
 cores), and the CPU time of the whole run.
 
-signoff/melcor.toml (the planted fault's rerun, 48 s, is not in the table):
+signoff/melcor.toml (the planted fault's rerun, 19 s, is not in the table):
 
 | bench | runs | seconds a run, mean | seconds a run, most | minutes in all |
 |---|---|---|---|---|
-| ratio | 155 | 47.9 | 66.2 | 123.8 |
-| decide | 30 | 90.7 | 102.4 | 45.3 |
-| ramp | 5 | 292.2 | 337.9 | 24.3 |
-| inject | 5 | 262.5 | 299.8 | 21.9 |
-| inl | 5 | 234.7 | 269.9 | 19.6 |
-| column | 11 | 87.6 | 102.3 | 16.1 |
-| settle | 5 | 35.2 | 41.0 | 2.9 |
-| loop | 10 | 13.0 | 16.1 | 2.2 |
-| noise | 5 | 17.4 | 20.9 | 1.5 |
-| all | 231 | | | 257.5 |
+| ratio | 155 | 16.5 | 25.1 | 42.6 |
+| decide | 30 | 36.0 | 41.6 | 18.0 |
+| ramp | 5 | 121.2 | 141.2 | 10.1 |
+| inl | 5 | 87.3 | 105.3 | 7.3 |
+| inject | 5 | 82.6 | 101.7 | 6.9 |
+| column | 11 | 28.6 | 36.1 | 5.2 |
+| settle | 5 | 11.2 | 13.6 | 0.9 |
+| noise | 5 | 6.1 | 7.6 | 0.5 |
+| loop | 10 | 2.7 | 3.1 | 0.4 |
+| all | 231 | | | 92.0 |
 
 signoff/core.toml:
 
 | bench | runs | seconds a run, mean | seconds a run, most | minutes in all |
 |---|---|---|---|---|
-| core_settle | 4 | 5.6 | 6.1 | 0.4 |
-| all | 4 | | | 0.4 |
+| core_settle | 4 | 4.6 | 5.1 | 0.3 |
+| all | 4 | | | 0.3 |
 
-The whole `bash .ci/run` took 2,025 s of wall time and 220.9 CPU-minutes (user 13,143 s, sys 108 s,
-from /usr/bin/time around it) on 8 cores, with two more simulations of the decide seeds running
-beside it, so the wall seconds above run above the CPU seconds. The budget is 150 CPU-minutes
-(signoff/pending, ci_cost).
+The whole `bash .ci/run` took 743 s of wall time and 94.5 CPU-minutes (user 5,599 s, sys 72 s, from
+/usr/bin/time around it) on 8 cores, with nothing else running on the machine, against the budget of
+150 CPU-minutes. The run before (commit 453a01c) took 220.9 CPU-minutes: the core's extraction then
+gave ngspice each of its 118 MOS fingers as a device of its own; joined into the 30 devices drawn,
+every column run costs half (docs/design-notes.md 3.4).
 
 ## Cases of the plan reviews
 
