@@ -25,6 +25,7 @@ during design and are not part of the project; figures in section 2 name their b
 | Column load saturated only from 0.51 V at ss_cold | cascode too narrow for 5 uA at -40 C | cascode 20u/1u, NMOS unit 2.5u/10u, VBNC diode 1u/13u: saturated from 0.47 V |
 | OTA thermal noise at gain 8, referred to the pixel, 55 uV at tt and 65 uV at ss_hot against a 50 uV line of the budget | at beta = 0.057 the sinks' noise (gm/Id about 5, fixed by the column load's 0.5 V headroom through the shared VBN) is not reduced by more OTA current | not fixed: the high-gain noise row has margin (see the noise bench); a larger OUT load or a separate VBN for the OTA would lower it |
 | inject_ratio 0.506 % at sf_cold on the extracted core (2.11) | the OTA's folding nodes kick VBN at a gain-8 row's end through the sinks' drawn gate-to-drain coupling, and VBN also set the column load's current | the column load's gate on a line of its own, VBNL, with the same low-pass from the reference diode: 0.227 % (2.11). The bias block gains the port VBNL beside the architecture's list; the column load's port is still called VBN |
+| noise_hg at ff_hot 215.3 uV with VBNL (clean-clone CI run, commit 2ec99b1) against 207.0 uV with the column load back on VBN (the CI noise deck rerun by hand, 2026-12-23); the bias part 90.0 against 67.1 uV; the 200 uV stretch was missed before too | VBN's and VBNL's low-pass resistors and the reference diode now reach the column load and the OTA's sinks apart, and their noise adds as two sources, not one seen through both paths | not fixed; the 300 uV row holds with 85 uV of margin. The same rerun with VBNL's resistor at 1 MOhm reads 224.0 uV, at 10 kOhm 210.3 uV, and with VBNL's capacitor at 8 pF 203.3 uV: 8 pF costs 5,300 um2 of MIM a column (four times VBN's), not taken |
 
 ### 1.3 Comparator and level shifters
 
