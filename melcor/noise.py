@@ -6,8 +6,9 @@
 ngspice has no periodic noise analysis, so the sampled noise is estimated. Each noise source i gives two
 pixel-referred amplitude densities: a_i(f), its part of the strobe sample (OUT in the gain-8 configuration
 divided by the measured high gain), and b_i(f), its part of the charge frozen on VG when the CDS reset
-opens (((Cin + Cp)/Cin) v(VG) - v(COL) in the reset configuration). The two samples lie T apart, so the
-source's variance is
+opens, over Cin (benches/noise.sp's probe in the reset configuration: (VG - COL) + (VG - OUT)/8 +
+7 (VG - F7)/8 + (Cp/Cin) VG, with Cp/Cin measured by the bench at each corner). The two samples lie T
+apart, so the source's variance is
 
     integral over f of  a^2 + b^2 - 2 a b cos(2 pi f T)
 

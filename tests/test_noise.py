@@ -3,6 +3,8 @@
 # ==================================================================
 import math
 import pathlib
+import re
+import shutil
 import subprocess
 import sys
 
@@ -12,6 +14,7 @@ from melcor.noise import (BOLTZMANN, SpectrumError, cds_weight, charge_weight, e
                           source_totals)
 
 ROOT = pathlib.Path(__file__).parent.parent
+CASES = ROOT / "tests" / "cases"
 PERIOD = 4.4e-6
 
 
@@ -203,3 +206,47 @@ def test_extracted_core_devices_are_the_cores():
     assert group("xcol.xcore.x12.nsg13_hv_pmos") == "core"
     assert group("xcol.xcore.xota.xminn.nsg13_hv_pmos") == "ota"
     assert group("rvref") == "bench"
+
+
+# ---- the noise bench's Cp divider, on ideal circuits ----
+CP_START = "* ---- Cp / Cin: the divider"
+CP_MARKER = "* ---- the bench's Cp block ----"
+
+
+def cp_block(text):
+    """The bench's Cp lines: from their heading to the reset that hands the figure to BPROBE."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.startswith(CP_START)]
+    assert len(starts) == 1, "benches/noise.sp has no single Cp block"
+    end = lines.index("reset", starts[0])
+    return "\n".join(lines[starts[0]:end + 1])
+
+
+def run_cp_case(name, tmp_path):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    deck = (CASES / name).read_text()
+    assert CP_MARKER in deck
+    path = tmp_path / name
+    path.write_text(deck.replace(CP_MARKER, cp_block((ROOT / "benches" / "noise.sp").read_text())))
+    run = subprocess.run([ngspice, "-b", str(path)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0 and "error" not in (run.stdout + run.stderr).lower(), run.stdout + run.stderr
+    figure = re.search(r"^cp_over_cin = (\S+)$", run.stdout, re.MULTILINE)
+    assert figure, run.stdout
+    return float(figure.group(1)), run.stdout
+
+
+def test_cp_divider_known_answer(tmp_path):
+    # 60 fF to ground and 80 fF to a tail at half VG: Cp / Cin = 0.1 (0.14 with the tail counted whole,
+    # 0.2 or -0.1 for a factor of 2 or a sign); alterparam and reset hand it to the probe's parameter
+    figure, out = run_cp_case("cp_divider_known.sp", tmp_path)
+    assert figure == pytest.approx(0.1, rel=0.005)
+    handed = re.search(r"probe parameter after reset = (\S+)", out)
+    assert handed and float(handed.group(1)) == pytest.approx(figure, rel=1e-4)
+    assert "cp_bad set" not in out
+
+
+def test_cp_divider_out_of_range_trips(tmp_path):
+    figure, out = run_cp_case("cp_divider_large.sp", tmp_path)
+    assert figure == pytest.approx(1.54, rel=0.005)
+    assert "cp_bad set" in out
