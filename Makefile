@@ -71,7 +71,7 @@ sim: cosim layout extracted
 	$(SIGNOFF) sim signoff/melcor.toml $(BENCH) --corner $(CORNER)
 
 # ---- the range decision outside CI: every corner nominal, then 30 seeds at the worst ----
-DECIDE_WORST ?= ss_hot
+DECIDE_WORST ?= ff_hot
 decide-corners: cosim layout extracted
 	$(SIGNOFF) sim signoff/melcor.toml decide --corner tt,ss_cold,ss_hot,sf_cold,ff_hot --samples 0 -j 2
 

@@ -1,18 +1,21 @@
 * ==================================================================
 * decide.sp  trip point of the range decision by bisection
 * ==================================================================
-* Figures come from the schematic. One run: the warm-up row and an automatic row, both dark (a lit
-* warm-up row stands the light in the operating point and fills the bench photodiode past full well,
-* docs/design-notes.md 2.9), then five automatic
-* rows whose pixel level is set by a bench bisection. After each of those rows' decision the level
-* moves up (the row chose gain 8: the level lies below the trip) or down by 13, 6.5 ... 0.81 mV from
-* 70 mV, so the final level lies within 0.81 mV of the trip, and a trip beyond the bisection's reach
-* of 70 +- 25.2 mV reads as that reach, outside the +-25 mV limit. The column steps are read less the
-* dark row's step, as the ADC reads a signal; the final level, scaled by that step per volt of level,
-* less the 70 mV threshold, is the trip error referred to the pixel output. The run ends after the
-* last row's update: nothing later is read.
+* Figures come from the column with the extracted core. One run: the warm-up row and an automatic row,
+* both dark (a lit warm-up row stands the light in the operating point and fills the bench photodiode
+* past full well, docs/design-notes.md 2.9), then five automatic rows whose pixel level is set by a
+* bench bisection. After each of those rows' decision the level moves up (the row chose gain 8: the
+* level lies below the trip) or down by 17.5, 8.75 ... 1.09 mV from 70 mV, so the final level lies
+* within 1.09 mV of the trip. The column steps are read less the dark row's step, as the ADC reads a
+* signal; the final level, scaled by that step per volt of level, less the 70 mV threshold, is the
+* trip error referred to the pixel output. qgain 5.8 fF, as in the lit benches, gives 0.94 (ss_hot) to
+* 1.11 (ff_hot) V of column step a volt of level, so the bisection's reach of 70 +- 33.9 mV of level
+* spans at least 70 +- 29 mV at the pixel at every corner: a trip beyond it reads as the reach,
+* outside the +-25 mV limit. (With 3.8 fF and a 13 mV first step, 0.62 to 0.73 V a volt, the trip lay
+* beyond the top of the reach at ss_cold and ss_hot and read as the reach, inside the limit.)
+* The run ends after the last row's update: nothing later is read.
 
-.param trow=6.4u nclk=1e6 vboost={vdd + 1.3} qgain=3.8f
+.param trow=6.4u nclk=1e6 vboost={vdd + 1.3} qgain=5.8f
 .include circuits/column.spice
 .include benches/lib/drivers.spice
 .include benches/lib/testbed.spice
@@ -30,9 +33,9 @@ VWIN    WIN   0 pwl(0 0  {2*trow+6.2u} 0  {2*trow+6.201u} 1  {2*trow+6.21u} 1  {
 +   {4*trow+6.2u} 0  {4*trow+6.201u} 1  {4*trow+6.21u} 1  {4*trow+6.211u} 0
 +   {5*trow+6.2u} 0  {5*trow+6.201u} 1  {5*trow+6.21u} 1  {5*trow+6.211u} 0
 +   {6*trow+6.2u} 0  {6*trow+6.201u} 1  {6*trow+6.21u} 1  {6*trow+6.211u} 0)
-VSTEP   STEP  0 pwl(0 0.013  {2*trow+6.5u} 0.013  {2*trow+6.6u} 0.0065  {3*trow+6.5u} 0.0065
-+   {3*trow+6.6u} 0.00325  {4*trow+6.5u} 0.00325  {4*trow+6.6u} 0.001625  {5*trow+6.5u} 0.001625
-+   {5*trow+6.6u} 0.0008125)
+VSTEP   STEP  0 pwl(0 0.0175  {2*trow+6.5u} 0.0175  {2*trow+6.6u} 0.00875  {3*trow+6.5u} 0.00875
++   {3*trow+6.6u} 0.004375  {4*trow+6.5u} 0.004375  {4*trow+6.6u} 0.0021875  {5*trow+6.5u} 0.0021875
++   {5*trow+6.6u} 0.00109375)
 VSTART  START 0 0.070
 RSTART  START LEVEL 1e15
 CLEVEL  LEVEL 0 1p

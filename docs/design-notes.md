@@ -102,6 +102,7 @@ not been run in full since.
 | failure | cause | fix |
 |---|---|---|
 | The first decide bench (alterparam, reset, a new tran a step) lost the sequencer after the first step | d_cosim cannot restart its Icarus simulation after `reset` (input counts 7/0) | the bisection runs inside one transient: a bench integrator moves the pixel level after each row's strobe by a halving step whose sign is the exponent flag (warm-up and six rows in place of twelve rows) |
+| `make decide-corners` on 2026-12-23 (commit 0c21e7b) read -7.88 mV at ss_cold and -11.17 mV at ss_hot, and 30 seeds at ss_hot -12.02 to -10.30 mV (mean +- 3 sigma) with every seed's final level the same, 95.20 mV | the bisection works in the bench's level (QSET), which qgain 3.8 fF turned into only 0.62 (ss_hot) to 0.73 (ff_hot) V of column step a volt, so its reach of 70 +- 25.2 mV of level ended at 59 to 66 mV at the pixel: at ss_cold and ss_hot every row chose gain 8, the level ran to the top of the reach, and the figure was the reach, not the trip; the bench's claim that a trip beyond the reach reads outside the limit held only at a step of 1 V a volt | qgain 5.8 fF, as in the lit benches (0.94 to 1.11 V a volt), and a first step of 17.5 mV (reach 70 +- 33.9 mV of level, at least 70 +- 29 mV at the pixel at every corner; the final level within 1.09 mV of the trip), still five bisection rows: -6.17 (tt), -5.37 (ss_cold), -6.45 (ss_hot), -6.88 (sf_cold), -10.08 (ff_hot) mV, every final level inside the reach (`make decide-corners`, 2026-12-23); the worst nominal corner is now ff_hot |
 
 ### 2.6 Settling at 125 C
 
@@ -169,7 +170,8 @@ The decide bench's 72 mV dark step with this photodiode is answered in 2.9 (a da
 | failure | cause | fix |
 |---|---|---|
 | The reset sample's kT/C read 20 uV where about 64 uV is due | the probe ((Cin + Cp)/Cin) VG - COL left out the charge on Cf1 and Cf7, which is the charge across the CDS reset switch when it opens | the probe is the whole charge on VG over Cin: (VG - COL) + (VG - OUT)/8 + 7 (VG - F7)/8 + (Cp/Cin) VG; VG and F7 are nets of the core. 165.3 uV at tt, caparray part 71 uV (`signoff sim signoff/melcor.toml noise --corner tt --samples 0`, 2026-12-23) |
-| Cp/Cin from a charge balance on VG in .ac read 2.25 (COL driven) and 0.019 (VREF driven) | with COL driven, VG moves 27,000 times less than OUT, so 0.15 fF of stray coupling across Cf1 outweighs Cp; with VREF driven, the input pair's gates are bootstrapped by the common mode | not fixed: the probe takes 0.093, the tt figure of an independent operating-point estimate (signoff/pending, noise_cp) |
+| Cp/Cin from a charge balance on VG in .ac read 2.25 (COL driven) and 0.019 (VREF driven) | with COL driven, VG moves 27,000 times less than OUT, so 0.15 fF of stray coupling across Cf1 outweighs Cp; with VREF driven, the input pair's gates are bootstrapped by the common mode | the bench measures Cp/Cin at every corner as a capacitive divider before the noise runs: CDS reset open, COL, OUT and F7 driven together through 1 F, VG floating at the reset phase's operating point, so the probe's charge is zero and Cp/Cin = -((VG - COL) + (VG - OUT)/8 + 7 (VG - F7)/8)/VG; alterparam hands it to the probe. 0.1154 tt, 0.1065 ss_cold, 0.1008 ss_hot, 0.1206 sf_cold, 0.1272 ff_hot (116.7, 118.3, 111.9, 122.0, 116.1 fF); noise_hg 172.30, 143.64, 195.63, 152.13, 216.29 uV against 171.82, 143.42, 195.49, 151.55, 215.33 with 0.093 (`signoff sim signoff/melcor.toml noise --corner tt,ss_cold,ss_hot,sf_cold,ff_hot --samples 0 -j 2`, 2026-12-23) |
+| The divider reads 0.009 above the figure with the folding nodes still (0.1154 against 0.107 at tt) | OUT is held, so the input pair's differential current flows into it and the folding node under VG swings -0.97 VG: its 9.5 fF of gate-drain overlap and wiring count twice. The OTA's own sources leave that node still on average at low frequency and swing it so near the loop's bandwidth | kept as a small upper bound; the operating point's capacitances (PSP @-vectors, extracted wiring) with the divider's node swings give its figure within 1e-4 at all five corners (copies of those runs, 2026-12-23). The schematic core reads 0.1273 at tt, its pre-layout input pair carrying 20.5 fF of gate overlap against 6.3 fF extracted (`signoff sim signoff/melcor.toml noise --corner tt --samples 0 --schematic`, 2026-12-23) |
 | The ratio bench with the extracted core read 7.906 at tt against 7.988 on the schematic (gain-1 slope 1.0097 against 1.0000, gain-8 slope 7.983 against 7.989) | a decision of the comparator kicked VBN through 1.19 fF between the latch_n and VBN tracks; the column load moved COL under the gain-1 sample (section 1.4) | VSS shield tracks beside the comparator's tracks: 7.9839 at tt (2.11) |
 | The decide bench read a 72 mV dark step with the pinned photodiode | its warm-up row was lit, so the bench photodiode's light current stood in the operating point and filled the diode far past full well, which the dark row then read out as lag | the warm-up row is dark, as in the other benches: dark step 3.7 mV, trip error -5.96 mV at tt (`signoff sim signoff/melcor.toml decide --corner tt --samples 0`, 2026-12-23) |
 
