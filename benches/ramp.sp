@@ -2,17 +2,18 @@
 * ramp.sp  automatic gain over the input ramp: clipping, decisions
 * ==================================================================
 * Figures come from the schematic; melcor.rows reads the rows. Rows 1 and 2 are dark rows at forced
-* gain 1 and 8. Rows 3..8 run at forced gain 8 in 5 % steps of level from 97 to 124 mV, so that at
+* gain 1 and 8. Rows 3..9 run at forced gain 8 in 5 % steps of level from 97 to 130 mV, so that at
 * every corner one of them lies at or past the threshold + 25 mV + the worst trip error
-* (70 + 25 + 16.2 = 111.2 mV, pixel-referred) and within 5 % of it (qgain gives about 1 V of column
-* step a volt of level at ss_hot, up to 1.16 at ff_hot). Rows 9..21 ramp the pixel level from 30 to
+* (70 + 25 + 16.9 = 111.9 mV, pixel-referred; the trip error of 30 seeds at ff_hot, docs/review.md R16)
+* and within 5 % of it (qgain gives 0.90 V of column step a volt of level at ss_hot, up to 1.16 at
+* ff_hot). Rows 10..22 ramp the pixel level from 30 to
 * 840 mV in automatic gain, dense around the 70 mV threshold, and in 6.5 % steps from 740 mV, so the
 * first row at or past the 0.8 V full scale lies within 0.85 V at every corner; the largest rows come
 * last, so their lag reaches no judged row. A gain-1 point is clipped when
 * its strobe sample leaves VREF - 0.1 .. VREF + 0.9 V or reads more than 1 % of full scale off; a
 * gain-8 point when it lies more than 1 % of the gain-8 range (1 mV at the pixel) off the gain-8 line
 * fitted over the gain-8 points up to 50 mV. Points are judged up to the first at or past the full
-* scale (gain 1) and the 111.2 mV top (forced gain 8). A decision is wrong outside +-25 mV of the
+* scale (gain 1) and the 111.9 mV top (forced gain 8). A decision is wrong outside +-25 mV of the
 * threshold. swing_V is the largest automatic step.
 
 .param trow=6.4u nclk=1e6 vboost={vdd + 1.3} qgain=5.8f
@@ -21,18 +22,17 @@
 .include benches/lib/testbed.spice
 
 VQSET   QSET  0 pwl(0 0  {3*trow} 0  {3*trow+10n} 0.097  {4*trow} 0.097  {4*trow+10n} 0.102
-+   {5*trow} 0.102  {5*trow+10n} 0.107  {6*trow} 0.107  {6*trow+10n} 0.112
-+   {7*trow} 0.112  {7*trow+10n} 0.118  {8*trow} 0.118  {8*trow+10n} 0.124
-+   {9*trow} 0.124  {9*trow+10n} 0.03  {10*trow} 0.03  {10*trow+10n} 0.045
-+   {11*trow} 0.045  {11*trow+10n} 0.055  {12*trow} 0.055  {12*trow+10n} 0.065
-+   {13*trow} 0.065  {13*trow+10n} 0.075  {14*trow} 0.075  {14*trow+10n} 0.085
-+   {15*trow} 0.085  {15*trow+10n} 0.095  {16*trow} 0.095  {16*trow+10n} 0.11
-+   {17*trow} 0.11  {17*trow+10n} 0.3  {18*trow} 0.3  {18*trow+10n} 0.6
-+   {19*trow} 0.6  {19*trow+10n} 0.74  {20*trow} 0.74  {20*trow+10n} 0.79
-+   {21*trow} 0.79  {21*trow+10n} 0.84)
-VTM     TM    0 pwl(0 0  {trow} 0  {trow+10n} {vddd}  {9*trow} {vddd}  {9*trow+10n} 0)
++   {5*trow} 0.102  {5*trow+10n} 0.107  {6*trow} 0.107  {6*trow+10n} 0.112  {7*trow} 0.112
++   {7*trow+10n} 0.118  {8*trow} 0.118  {8*trow+10n} 0.124  {9*trow} 0.124  {9*trow+10n} 0.13
++   {10*trow} 0.13  {10*trow+10n} 0.03  {11*trow} 0.03  {11*trow+10n} 0.045  {12*trow} 0.045
++   {12*trow+10n} 0.055  {13*trow} 0.055  {13*trow+10n} 0.065  {14*trow} 0.065
++   {14*trow+10n} 0.075  {15*trow} 0.075  {15*trow+10n} 0.085  {16*trow} 0.085
++   {16*trow+10n} 0.095  {17*trow} 0.095  {17*trow+10n} 0.11  {18*trow} 0.11  {18*trow+10n} 0.3
++   {19*trow} 0.3  {19*trow+10n} 0.6  {20*trow} 0.6  {20*trow+10n} 0.74  {21*trow} 0.74
++   {21*trow+10n} 0.79  {22*trow} 0.79  {22*trow+10n} 0.84)
+VTM     TM    0 pwl(0 0  {trow} 0  {trow+10n} {vddd}  {10*trow} {vddd}  {10*trow+10n} 0)
 VFG1    FG1   0 pwl(0 0  {trow} 0  {trow+10n} {vddd}  {2*trow} {vddd}  {2*trow+10n} 0)
-VFG8    FG8   0 pwl(0 0  {2*trow} 0  {2*trow+10n} {vddd}  {9*trow} {vddd}  {9*trow+10n} 0)
+VFG8    FG8   0 pwl(0 0  {2*trow} 0  {2*trow+10n} {vddd}  {10*trow} {vddd}  {10*trow+10n} 0)
 VINJEN  INJEN 0 0
 VVINJ   VINJ_SET 0 0
 
@@ -45,7 +45,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(col) v(fd) v(out) v(exp) v(vref) v(qset) v(tm) v(fg1) v(fg8) v(vinj) v(injen)
-tran 10n 140.8u 0 20n
+tran 10n 147.2u 0 20n
 wrdata rows.txt v(col) v(fd) v(out) v(exp) v(vref) v(qset) v(tm) v(fg1) v(fg8) v(vinj) v(injen)
 .endc
 .end

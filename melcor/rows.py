@@ -26,8 +26,9 @@ THRESHOLD = 0.070
 BAND = 0.025
 LINEAR_LOW = -0.1
 LINEAR_HIGH = 0.9
-# largest trip error of the decide bench, mean +- 3 sigma, of the last full run
-TRIP_WORST = 0.0162
+# largest trip error of the decide bench, mean +- 3 sigma: 30 seeds at ff_hot, the worst nominal
+# corner (make decide-seeds, 2026-12-23: -16.91 mV)
+TRIP_WORST = 0.0169
 GAIN8_TOP = THRESHOLD + BAND + TRIP_WORST
 GAIN8_RANGE = FULL_SCALE / 8
 GAIN8_FIT_TOP = GAIN8_RANGE / 2

@@ -161,7 +161,7 @@ def test_ramp_gain8_tolerance_is_one_percent_of_its_range(tmp_path, deviation, c
 
 
 def test_ramp_gain8_judged_to_the_first_point_past_the_top(tmp_path):
-    # the top in use is 70 + 25 + 16.2 mV; a point past the first beyond it is not judged
+    # the top in use is 70 + 25 + 16.9 mV; a point past the first beyond it is not judged
     specs = [WARMUP] + dark_rows() + RAMP + TOP8 + [forced8(0.125, -0.01)]
     assert figures(tmp_path, "ramp", specs)["clipped"] == 0
     specs = [WARMUP] + dark_rows() + RAMP + TOP8[:2] + [forced8(0.125, -0.01)]
@@ -170,7 +170,7 @@ def test_ramp_gain8_judged_to_the_first_point_past_the_top(tmp_path):
 
 def test_ramp_gain8_short_of_its_top_fails(tmp_path):
     specs = [WARMUP] + dark_rows() + RAMP + [forced8(0.1), forced8(0.11)]
-    with pytest.raises(reader.WaveformError, match="forced-gain-8 rows reach 110.0 mV of the 111.2 mV"):
+    with pytest.raises(reader.WaveformError, match="forced-gain-8 rows reach 110.0 mV of the 111.9 mV"):
         figures(tmp_path, "ramp", specs)
 
 
