@@ -87,19 +87,21 @@ XBENCHES := decide ratio settle noise loop
 XDIR     := build/crossings
 XDATE    ?= $(shell date -u +%Y-%m-%d)
 
-crossings: cosim layout
+crossings: cosim layout extracted
 	rm -rf $(XDIR)
 	mkdir -p $(XDIR)
 	/usr/bin/time -f "%U %S %e" -o $(XDIR)/all.time $(MAKE) -j 2 crossings-runs
 	$(PYTHON) -m melcor.crossings $(XDIR) docs/crossings.md --date $(XDATE) \
 	  --corners "$(XCORNERS)" --benches "$(XBENCHES) core_settle"
 
-# one run: $(1) bench, $(2) crossing, $(3) configuration, $(4) the bench's run before it
+# one run: $(1) bench, $(2) crossing, $(3) configuration, $(4) the bench's run before it; the run's
+# log is run.log of a deck bench or command.log of a command bench (loop)
+XRUN = build/signoff/$(basename $(notdir $(3))).sim.$(1)/spec/$(1)/$(2)
 define xrun
 $(XDIR)/$(1).$(2).log: | $(4)
 	/usr/bin/time -f "%U %S %e" -o $(XDIR)/$(1).$(2).time \
 	  $(SIGNOFF) sim $(3) $(1) --corner $(2) --samples 0 > $$@.part 2>&1; echo "exit $$$$?" >> $$@.part
-	-cp build/signoff/$(basename $(notdir $(3))).sim.$(1)/spec/$(1)/$(2)/run.log $(XDIR)/$(1).$(2).run.log
+	-cp $(XRUN)/run.log $(XDIR)/$(1).$(2).run.log 2>/dev/null || cp $(XRUN)/command.log $(XDIR)/$(1).$(2).run.log
 	mv $$@.part $$@
 endef
 

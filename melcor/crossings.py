@@ -28,7 +28,7 @@ SHOWN = {
     "settle": ("err_pct", "drift_pct", "swing_v"),
     "decide": ("trip_err_mv", "dark_mv", "trip_mv"),
     "loop": ("pm_deg", "f_unity", "phase_unity"),
-    "noise": ("hg_uv", "high_gain", "part_pixel_uv", "part_ota_uv", "part_caparray_uv"),
+    "noise": ("hg_uv", "high_gain", "part_pixel_uv", "part_core_uv", "part_bias_uv", "part_colload_uv"),
     "core_settle": ("err_pct", "flip_ratio", "vg_mv", "swing_v"),
 }
 
@@ -134,8 +134,9 @@ def render(folder, date, corner_names, benches, command):
     known = corners()
     limits = rows_for(LIMITS)
     lines = [BEGIN, "", f"Figures of `{command}` on {date}: each bench is `signoff sim CONFIG BENCH --corner "
-             "CROSSING --samples 0` on the schematic (core_settle: on the extracted core), one run at a time "
-             "a bench, two runs at most at once. CPU seconds are user + system of each run under /usr/bin/time.", ""]
+             "CROSSING --samples 0`; the column benches simulate the extracted core (make extracted) with the "
+             "other blocks' schematics, core_settle the extracted core alone; one run at a time a bench, "
+             "two runs at most at once. CPU seconds are user + system of each run under /usr/bin/time.", ""]
     total = read_time(folder / "all.time")
     if total:
         lines += [f"The runs together: {total[0]:.0f} CPU seconds ({total[0] / 60:.1f} CPU minutes), "

@@ -37,6 +37,7 @@ def test_render_names_every_crossing_and_fill_keeps_the_rest(tmp_path):
     assert "| x_fs_cold | fs, -40 C, VDDA 3.6 V, VDDD 1.08 V, typical passives |" in block
     assert "| loop | pm_deg | stability | at least 60 deg |" in block
     assert "| loop | pm_deg 66.1 | 63.0 | ran |" in block
+    assert "the column benches simulate the extracted core" in block
     document = f"# Title\n\n{BEGIN}\nSTALE\n{END}\n\n## Outcome\nkept\n"
     result = fill(document, block)
     assert "STALE" not in result and result.endswith("## Outcome\nkept\n")
