@@ -209,8 +209,10 @@ row 4 299.61 of 299.66 aC; row 2, the first lit row, keeps 12.7 aC back as the d
 267.5 to 280 aC). The comparator sees the lit rows' steps, which lack that lag, while the bench
 subtracts the dark row's, which has it: the bench subtracts about 3.4 mV of step (x_ff_hot_3v0;
 2.5 mV at tt, where FD has 3.82 fF) that the lit rows do not carry, and its trip error reads lower
-by about that much: conservative, towards the -25 mV limit. The settling and the hold's
-current are in every row alike and cancel.
+by about that much: conservative, towards the -25 mV limit. The decide bench's own arithmetic on
+those runs' measurements, with the dark step less that lag, gives trip_err_mV -4.71 at x_ff_hot_3v0
+and -4.90 at tt, against -8.28 and -7.58 as the bench reads them (a computation, not a bench). The
+settling and the hold's current are in every row alike and cancel.
 
 Not changed, since the row is met: a dark row free of the lag needs a bench photodiode that empties
 below those 280 aC. The decide deck copy started emptied (qstart 1 aC) reads dark_mV 1.42 and
