@@ -1,7 +1,9 @@
 * ==================================================================
 * settle.sp  high-gain settling with the clock held after the strobe
 * ==================================================================
-* Figures come from the extracted core. Row 1 runs at forced gain 8 near the top of its range; the bench
+* Figures come from the extracted core. Row 1 runs at forced gain 8 near the top of its range (90 mV of
+* level; qgain 5.8 fF, as in the lit benches, gives 0.90 to 1.16 V of column step a volt, so OUT swings
+* about 0.65 to 0.85 V of the 0.9 V that the gain-8 range reaches at its 111.9 mV top); the bench
 * clock stops after the clock-60 edge and holds for 8 us with RS on and G8 closed. The settling error
 * compares OUT at the clock-40 edge + 2 us with OUT at the end, as a share of the high-gain output.
 * At 125 C the floating diffusion's junction leakage moves COL during the hold, and the amplifier
@@ -12,7 +14,7 @@
 * 300 ns after G8 closes (positive into the line), vref_kick_mV the largest move of VREF in that
 * window, and vref_residue_uV VREF just before the strobe less VREF just before the flip.
 
-.param trow=6.4u nclk=124 vboost={vdd + 1.3} qgain=3.8f
+.param trow=6.4u nclk=124 vboost={vdd + 1.3} qgain=5.8f
 .param level=0.090
 .include circuits/column.spice
 .include benches/lib/drivers.spice

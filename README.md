@@ -92,7 +92,7 @@ Two commands set up and run everything on a fresh machine of this project's kind
 | `make` | the main job: the whole column at tt (`signoff sim signoff/melcor.toml column --corner tt`), its figures, and `docs/plots/column_row.png` |
 
 `make sim BENCH=ratio CORNER=tt` runs one bench at one corner while working. `make crossings` runs each
-block's shortest bench once at the five crossings of the corner plan (outside CI, about 17 CPU-minutes)
+block's shortest bench once at the five crossings of the corner plan (outside CI, about 7.5 CPU-minutes)
 and writes their figures into `docs/crossings.md`. `make decide-corners` runs the range decision at
 every corner without mismatch, and `make decide-seeds DECIDE_WORST=CORNER` its 30 seeds at one corner
 (both outside CI, figures in docs/review.md), and `make ramp-3v0` the ramp at VDDA 3.0 V at tt, sf_cold

@@ -64,12 +64,12 @@ ss, -40 C, VDDA 3.6 V, VDDD 1.08 V, res wcs, cap wcs, hbt wcs.
 
 | bench | figures as printed | CPU s | run |
 |---|---|---|---|
-| decide | trip_err_mv -7.5608, dark_mv 2.743, trip_mv 62.439 | 44.6 | ran |
-| ratio | gain_ratio 7.9861, gain1 1.0008, gain8 7.9928, range_step_mv -0.10562 | 18.9 | ran |
-| settle | err_pct 1.8996e-13, drift_pct 0.0068441, swing_v 0.46755 | 15.5 | ran |
-| noise | hg_uv 146.73, high_gain 7.9872, part_pixel_uv 95.55, part_core_uv 82.08, part_bias_uv 62.1, part_colload_uv 41.33 | 8.8 | ran |
-| loop | pm_deg 64.62 | 5.4 | ran |
-| core_settle | err_pct 0.00067537, flip_ratio 8.0255, vg_mv 0.018, swing_v 0.74033 | 5.8 | ran |
+| decide | trip_err_mv -6.1543, dark_mv 2.743, trip_mv 63.846 | 38.6 | ran |
+| ratio | gain_ratio 7.9861, gain1 1.0008, gain8 7.9928, range_step_mv -0.10562 | 17.5 | ran |
+| settle | err_pct 0.00043054, drift_pct 0.0030138, swing_v 0.6968 | 13.8 | ran |
+| noise | hg_uv 146.99, high_gain 7.9872, part_pixel_uv 95.56, part_core_uv 82.54, part_bias_uv 62.1, part_colload_uv 41.34 | 11.4 | ran |
+| loop | pm_deg 64.62 | 5.6 | ran |
+| core_settle | err_pct 0.00067537, flip_ratio 8.0255, vg_mv 0.018, swing_v 0.74033 | 6.8 | ran |
 
 ### x_ff_hot_3v0
 
@@ -77,12 +77,12 @@ ff, 125 C, VDDA 3.0 V, VDDD 1.08 V, res bcs, cap bcs, hbt bcs.
 
 | bench | figures as printed | CPU s | run |
 |---|---|---|---|
-| decide | trip_err_mv -8.2754, dark_mv 5.377, trip_mv 61.725 | 34.3 | ran |
-| ratio | gain_ratio 7.9834, gain1 1.0007, gain8 7.9893, range_step_mv -0.039002 | 15.2 | ran |
-| settle | err_pct 0.0017288, drift_pct 0.25337, swing_v 0.52059 | 12.6 | ran |
-| noise | hg_uv 208.25, high_gain 7.9846, part_pixel_uv 132.15, part_core_uv 115.95, part_bias_uv 88.66, part_colload_uv 66.55 | 9.3 | ran |
-| loop | pm_deg 65.19 | 7.3 | ran |
-| core_settle | err_pct 0.0018917, flip_ratio 7.9642, vg_mv 0.004, swing_v 0.74006 | 9.4 | ran |
+| decide | trip_err_mv -9.1832, dark_mv 5.377, trip_mv 60.817 | 28.2 | ran |
+| ratio | gain_ratio 7.9834, gain1 1.0007, gain8 7.9893, range_step_mv -0.039002 | 16.2 | ran |
+| settle | err_pct 0.00090746, drift_pct 0.16814, swing_v 0.77139 | 12.0 | ran |
+| noise | hg_uv 209.06, high_gain 7.9846, part_pixel_uv 132.17, part_core_uv 117.33, part_bias_uv 88.67, part_colload_uv 66.6 | 10.2 | ran |
+| loop | pm_deg 65.19 | 6.6 | ran |
+| core_settle | err_pct 0.0018917, flip_ratio 7.9642, vg_mv 0.004, swing_v 0.74006 | 8.3 | ran |
 
 ### x_ss_hot_bcs
 
@@ -90,12 +90,12 @@ ss, 125 C, VDDA 3.0 V, VDDD 1.08 V, res bcs, cap bcs, hbt bcs.
 
 | bench | figures as printed | CPU s | run |
 |---|---|---|---|
-| decide | trip_err_mv -7.4884, dark_mv 5.125, trip_mv 62.512 | 29.6 | ran |
-| ratio | gain_ratio 7.9803, gain1 1.001, gain8 7.9886, range_step_mv 0.087983 | 15.1 | ran |
-| settle | err_pct 0.0011822, drift_pct 0.32825, swing_v 0.50754 | 10.6 | ran |
-| noise | hg_uv 211.16, high_gain 7.9848, part_pixel_uv 138.85, part_core_uv 114.51, part_bias_uv 87.28, part_colload_uv 66.39 | 8.7 | ran |
-| loop | pm_deg 66.09 | 5.4 | ran |
-| core_settle | err_pct 0.0018934, flip_ratio 7.9659, vg_mv 0, swing_v 0.73942 | 6.3 | ran |
+| decide | trip_err_mv -5.9667, dark_mv 5.125, trip_mv 64.033 | 34.4 | ran |
+| ratio | gain_ratio 7.9803, gain1 1.001, gain8 7.9886, range_step_mv 0.087983 | 16.3 | ran |
+| settle | err_pct 0.00026604, drift_pct 0.21682, swing_v 0.75178 | 11.6 | ran |
+| noise | hg_uv 211.78, high_gain 7.9848, part_pixel_uv 138.86, part_core_uv 115.6, part_bias_uv 87.29, part_colload_uv 66.43 | 8.5 | ran |
+| loop | pm_deg 66.09 | 4.7 | ran |
+| core_settle | err_pct 0.0018934, flip_ratio 7.9659, vg_mv 0, swing_v 0.73942 | 5.8 | ran |
 
 ### x_ff_hot_wcs
 
@@ -103,12 +103,12 @@ ff, 125 C, VDDA 3.6 V, VDDD 1.32 V, res wcs, cap wcs, hbt wcs.
 
 | bench | figures as printed | CPU s | run |
 |---|---|---|---|
-| decide | trip_err_mv -9.3634, dark_mv 6.014, trip_mv 60.637 | 34.5 | ran |
-| ratio | gain_ratio 7.9925, gain1 1.0007, gain8 7.9979, range_step_mv 0.18153 | 15.0 | ran |
-| settle | err_pct 0.00040808, drift_pct 0.33177, swing_v 0.4901 | 16.4 | ran |
-| noise | hg_uv 198.82, high_gain 7.9865, part_pixel_uv 128.71, part_core_uv 107.99, part_bias_uv 86.41, part_colload_uv 60.62 | 8.5 | ran |
-| loop | pm_deg 66.35 | 5.5 | ran |
-| core_settle | err_pct 0.0012144, flip_ratio 7.9423, vg_mv 0.031, swing_v 0.74111 | 5.1 | ran |
+| decide | trip_err_mv -10.063, dark_mv 6.014, trip_mv 59.937 | 30.5 | ran |
+| ratio | gain_ratio 7.9925, gain1 1.0007, gain8 7.9979, range_step_mv 0.18153 | 15.1 | ran |
+| settle | err_pct 0.00083484, drift_pct 0.22235, swing_v 0.7187 | 11.9 | ran |
+| noise | hg_uv 199.11, high_gain 7.9865, part_pixel_uv 128.71, part_core_uv 108.49, part_bias_uv 86.41, part_colload_uv 60.64 | 9.3 | ran |
+| loop | pm_deg 66.35 | 5.7 | ran |
+| core_settle | err_pct 0.0012144, flip_ratio 7.9423, vg_mv 0.031, swing_v 0.74111 | 7.5 | ran |
 
 ### x_fs_cold
 
@@ -116,12 +116,12 @@ fs, -40 C, VDDA 3.6 V, VDDD 1.08 V, typical passives.
 
 | bench | figures as printed | CPU s | run |
 |---|---|---|---|
-| decide | trip_err_mv -7.5422, dark_mv 2.917, trip_mv 62.458 | 41.2 | ran |
-| ratio | gain_ratio 7.9868, gain1 1.0005, gain8 7.9904, range_step_mv -0.1893 | 19.4 | ran |
-| settle | err_pct 0.0013878, drift_pct 0.0049564, swing_v 0.5044 | 14.1 | ran |
-| noise | hg_uv 150.92, high_gain 7.9863, part_pixel_uv 95.26, part_core_uv 86.93, part_bias_uv 64.58, part_colload_uv 43.32 | 8.9 | ran |
-| loop | pm_deg 63.08 | 6.3 | ran |
-| core_settle | err_pct 0.00175, flip_ratio 8.0202, vg_mv 0.02, swing_v 0.74285 | 6.3 | ran |
+| decide | trip_err_mv -8.6636, dark_mv 2.917, trip_mv 61.336 | 43.4 | ran |
+| ratio | gain_ratio 7.9868, gain1 1.0005, gain8 7.9904, range_step_mv -0.1893 | 22.0 | ran |
+| settle | err_pct 0.0006659, drift_pct 0.00039954, swing_v 0.75086 | 16.5 | ran |
+| noise | hg_uv 151.48, high_gain 7.9863, part_pixel_uv 95.27, part_core_uv 87.87, part_bias_uv 64.58, part_colload_uv 43.34 | 12.5 | ran |
+| loop | pm_deg 63.08 | 7.0 | ran |
+| core_settle | err_pct 0.00175, flip_ratio 8.0202, vg_mv 0.02, swing_v 0.74285 | 6.7 | ran |
 
 <!-- crossings: end -->
 
@@ -135,22 +135,19 @@ a stretch row that gates nothing) is missed at the two hot crossings at VDDA 3.0
 
 | crossing | outcome | figures nearest their limits |
 |---|---|---|
-| x_ss_cold_3v6 | met | decide trip_err_mV -7.56 (+-25); loop 64.6 deg (60) |
-| x_ff_hot_3v0 | met; the noise stretch missed; the decision row over 30 mismatch samples met (below) | noise 208.3 uV: met against 300, the stretch 200 missed; decide -8.28 mV nominal, mean - 3 sigma -15.27 mV over 30 samples |
-| x_ss_hot_bcs | met; the noise stretch missed | noise 211.2 uV, the highest of the five: met against 300, the stretch 200 missed; gain ratio 7.9803, the lowest |
-| x_ff_hot_wcs | met | decide -9.36 mV, the lowest nominal figure; noise 198.8 uV; settle drift_pct 0.33 (printed, not judged: FD's junction leakage over the 8 us hold, taken out of err_pct as in design notes 2.6) |
-| x_fs_cold | met | loop 63.1 deg, the lowest margin of the five; decide -7.54 mV |
+| x_ss_cold_3v6 | met | decide trip_err_mV -6.15 (+-25); loop 64.6 deg (60) |
+| x_ff_hot_3v0 | met; the noise stretch missed; the decision row over 30 mismatch samples met (below) | noise 209.1 uV: met against 300, the stretch 200 missed; decide -9.18 mV nominal, mean - 3 sigma -15.93 mV over 30 samples |
+| x_ss_hot_bcs | met; the noise stretch missed | noise 211.8 uV, the highest of the five: met against 300, the stretch 200 missed; gain ratio 7.9803, the lowest |
+| x_ff_hot_wcs | met | decide -10.06 mV, the lowest nominal figure; noise 199.1 uV; settle drift_pct 0.22 (printed, not judged: FD's junction leakage over the 8 us hold, taken out of err_pct as in design notes 2.6) |
+| x_fs_cold | met | loop 63.1 deg, the lowest margin of the five; decide -8.66 mV |
 
 The gain ratio lies within 7.9803 to 7.9925 at every crossing (7.88 to 8.12), the settling error
-within 0.0004 to 0.0019 % (the column on the extracted core, and the extracted core alone; 0.1 %),
-the phase margin within 63.1 to 66.4 deg (60), the nominal trip error within -9.36 to -7.49 mV
+within 0.0003 to 0.0019 % (the column on the extracted core, and the extracted core alone; 0.1 %),
+the phase margin within 63.1 to 66.4 deg (60), the nominal trip error within -10.06 to -5.97 mV
 (+-25 mV over mismatch). core_settle's flip_ratio, printed and not judged, reads 7.942 at
-x_ff_hot_wcs against 7.964 to 8.026 at the other four.
-
-settle at x_ss_cold_3v6 prints err_pct 1.9e-13: OUT moved 32 uV and COL 4 uV over the hold, and the
-deck's measurements, read to the microvolt, make the corrected error zero. The same deck rerun with
-ngspice in a copy of its run folder, OUT and COL written out (2026-12-23), gives 0.8 uV,
-0.0002 % of the 0.468 V output: met either way.
+x_ff_hot_wcs against 7.964 to 8.026 at the other four. The figures are those of the run above
+(`make crossings`, 2026-12-23, after the settle bench took qgain 5.8 fF and the decide bench its
+mended reach).
 
 ### ls_down at x_fs_cold
 
@@ -158,7 +155,7 @@ The decide bench reads the decision through the exponent flag only. To see the d
 timing, the deck of the x_fs_cold decide run (`signoff sim crossings/melcor_crossings.toml decide
 --corner x_fs_cold --samples 0 --out DIR`, its run.sp) was run again alone with ngspice, its save
 line widened to CMP, CCLK_L, CLK_H and the latch outputs (36.4 CPU s, 2026-12-23, the same trip
-error, -7.54 mV). The comparator clock's logic line rises 3.604 us into each row and CLK_H follows
+error, -7.54 mV; the decide bench before its reach was mended). The comparator clock's logic line rises 3.604 us into each row and CLK_H follows
 0.6 ns later; a latch output crosses VDDA/2 30 to 43 ns after the logic line in every row; in the
 four rows whose decision changed, CMP crosses VDDD/2 28.6 to 41.7 ns after it and holds its level
 until the sequencer takes it at the clock-38 edge (3.8 us): 154 ns of margin or more at VDDD
@@ -169,18 +166,27 @@ until the sequencer takes it at the clock-38 edge (3.8 us): 154 ns of margin or 
 The decision row (decide.trip_err_mV, mean and 3 sigma of 30 mismatch samples within +-25 mV) is
 judged at tt in signoff/melcor.limits.toml. Its 30 samples were run at x_ff_hot_3v0, where they had
 missed on the design before (mean -22.09 mV, mean - 3 sigma -31.97 mV, 2026-12-23, on the schematic
-core with the first bench photodiode):
-`signoff sim crossings/melcor_crossings.toml decide --corner x_ff_hot_3v0 --samples 30 -j 2`
-(2026-12-23, 846 CPU s, 28.2 CPU s a sample, 7.2 minutes). The trip errors of the 30 samples (read
-from each sample's run.log): mean -7.85 mV, sigma 2.48 mV, mean - 3 sigma -15.27 mV, mean + 3 sigma
--0.42 mV, least -12.01 mV, greatest -3.54 mV; no sample below -25 mV. **Met** at this crossing,
-9.7 mV inside the limit. dark_mV varies by 0.05 mV (sigma) over the samples: the spread is the
-comparator's and the OTA's offset.
+core with the first bench photodiode), with the decide bench as committed (qgain 5.8 fF, first step
+17.5 mV, docs/design-notes.md 2.5):
+`signoff sim crossings/melcor_crossings.toml decide --corner x_ff_hot_3v0 --samples 30 -j 3`
+(2026-12-23). 29 samples ran; sample 11 stopped with "timestep too small" at 22.85 us, 45 ns after
+the comparator's clock in the third row: OUT lay 6.5 mV below VTH, the latch resolved slowly (latch_n
+1.39 V, latch_p 2.96 V after 45 ns), and ngspice stopped as CMPN crossed the down-shifter's threshold
+(its node_b leaving 1.08 V). The same deck run alone with reltol 1e-4 (and, apart, with method=trap)
+passes; at reltol 1e-4 it reads -1.85 mV (41 CPU s). Listed case: a simulator stop of the
+down-shifter at VDDD 1.08 V and 125 C, not a wrong decision; the row's own 30 samples at tt and the
+30 at ff_hot (`make decide-seeds`) ran without a stop. The trip errors (29 run.log files and sample
+11's rerun): mean -7.35 mV, sigma 2.86 mV, mean - 3 sigma -15.93 mV, mean + 3 sigma 1.24 mV, least
+-11.81 mV, greatest -1.85 mV; without sample 11, mean - 3 sigma -15.68 mV. **Met** at this crossing,
+9.1 mV inside the limit.
 
-Nominal decide at the corners for comparison (`signoff sim signoff/melcor.toml decide --corner C
---samples 0`, 2026-12-23): tt dark_mV 3.75, trip_err_mV -7.58 (29.5 CPU s); ss_hot 5.22, -11.17
-(32.1 CPU s). The trip error lies 2.4 to 4.8 mV below minus dark_mV at the crossings (3.8 at tt, 6.0
-at ss_hot): the rest of the offset at the decision.
+The dark-step analysis below was made on the decide bench before its reach was mended (qgain 3.8 fF,
+13 mV first step; nominal -8.28 mV here, 30 samples mean -7.85 mV, sigma 2.48 mV); the bench
+photodiode's shares in it do not depend on the bench's level scale.
+
+Nominal decide at the corners for comparison (`make decide-corners`, 2026-12-23, the bench as
+committed): trip_err_mV -6.17 (tt), -5.37 (ss_cold), -6.45 (ss_hot), -6.88 (sf_cold), -10.08 (ff_hot);
+the bench before its mend read -7.58 at tt and -11.17 at ss_hot, the latter at the top of its reach.
 
 The dark step at 125 C was 20.0 mV on the design before; it is 5.38 mV now. That step came through
 the first bench photodiode's 10 kOhm pinning hold, which the pinned bench photodiode of
@@ -234,7 +240,6 @@ it reads dark_mV 4.23, trip_err_mV -6.52 (the dark row still gives up 11.4 aC of
   temperature (the stability row sweeps -40 and 125 C at the corners).
 - The decide bench saves only COL, EXP and QSET, so the down-shifter's timing and the dark step's
   shares need a copy of the deck (above).
-- settle's swing_V, 0.47 to 0.52 V at the crossings (0.49 V at tt, `signoff sim signoff/melcor.toml
-  settle --corner tt --samples 0`, 2026-12-23), lies below the 0.76 V top of the gain-8 range: the
-  bench's 90 mV level gives less step with the pinned bench photodiode than the 0.63 to 0.87 V of the
-  crossings' run on the first one.
+- settle's swing_V read 0.47 to 0.52 V at the crossings in the first run of this design (0.49 V at
+  tt), below the top of the gain-8 range: the bench's 90 mV level met a qgain of 3.8 fF. The settle
+  bench now uses the lit benches' 5.8 fF (docs/design-notes.md 2.13), and the run above is with it.

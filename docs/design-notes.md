@@ -220,7 +220,7 @@ after: inl 18 rows, 207 to 240 s; ramp 15 to 22 rows (six forced-gain-8 rows and
 rows), 177 to 273 s; inject 11 rows, 143 to 151 s (reltol 1e-4, the 1e-3 figure of an earlier version
 read 0.56 % at sf_cold); decide 8 rows, 106 to 204 s; column 7 rows, not run. At the slow
 corners the cost rises by about half (inl ss_hot 377 s, ss_cold 445 s, sf_cold 456 s; ramp ss_hot 530 s). The CI budget (150
-CPU-minutes) was already exceeded before (signoff/pending, ci_cost); these decks add to it.
+CPU-minutes) was already exceeded before; these decks added to it (met since the fingers were joined, 3.4).
 
 Open: the lit benches (inl, ramp, column, ratio, settle, decide) still start with 1.5 fC in the
 diode, and the inject bench showed that this charge drains over several rows (2.1, 0.9, 0.5 mV ...),
@@ -273,8 +273,8 @@ runs are the same circuit (the row sets the temperature, and both corners are ss
 decide bench's nominal trip error at tt, -9.65 mV, lies beside the schematic's -9.67 mV of 3.2
 (same first-cut photodiode), so the mirrored comparator tracks left no offset of their own. Not run
 on the extracted core: column at the other corners, noise and settle at ss_cold and sf_cold, the
-mismatch samples of ratio and decide, and the inl, ramp and inject benches (signoff/pending,
-core_layout).
+mismatch samples of ratio and decide, and the inl, ramp and inject benches; CI has run every one of
+them on the extracted core since (docs/review.md).
 
 | failure | cause | fix |
 |---|---|---|
@@ -297,14 +297,17 @@ under the source bar and a VSS bar crosses the poly, 12.1 fF; that with a VSS sh
 
 ### 2.12 Crossings
 
-`make crossings` runs decide, ratio, settle, noise, loop and core_settle once at each of the five
-crossings (docs/crossings.md, 2026-12-23): no block stopped working, and every nominal figure met its
-row. Two failures:
+`make crossings` on the current design, the column benches on the extracted core (docs/crossings.md,
+2026-12-23, 446 CPU s): no block stopped and every nominal figure met its row.
 
 | failure | cause | fix |
 |---|---|---|
-| Range decision at x_ff_hot_3v0 (ff, 125 C, VDDA 3.0 V, VDDD 1.08 V, bcs passives) over 30 mismatch samples: mean -22.1 mV, mean - 3 sigma -32.0 mV against -25 mV (`signoff sim crossings/melcor_crossings.toml decide --corner x_ff_hot_3v0 --samples 30 -j 2`); the row is judged at tt in the limits | the trip error follows the dark row's step (20.0 mV there, 14 to 15 mV at ss_hot and ff_hot, 0.6 to 1.7 mV cold), which the comparator sees and the ADC's reading does not. The dark step comes through the bench photodiode's 10 kOhm pinning hold, which re-engages at TX = 0.9 vhigh while the transfer gate still conducts at 125 C and gives FD electrons that an empty pinned diode has not: with a hold that cannot sink, the dark row reads 0.18 mV (copies of the deck run alone). With the hold engaged only below 0.5 vhigh the dark row reads 0.22 mV but the trip error stays -20.4 mV, so the lit rows carry a share of the same kind | not fixed: no column block was found to be the cause, so no circuit changed; the bench photodiode needs a model in which an empty diode gives the transfer channel no charge, then the 30 samples again at x_ff_hot_3v0, ss_hot and ff_hot |
-| High-gain noise 209.1 uV at x_ss_hot_bcs and 202.4 uV at x_ff_hot_3v0 against the 200 uV stretch (300 uV binding: met) | at 125 C every thermal source grows; the pixel's part is 150 to 160 uV of it | not fixed: a stretch row; ff_hot already reads 201.6 uV (README results) |
+| Range decision at x_ff_hot_3v0 (ff, 125 C, VDDA 3.0 V, VDDD 1.08 V, bcs passives) over 30 mismatch samples, on the design before: mean -22.1 mV, mean - 3 sigma -32.0 mV against -25 mV | the first bench photodiode's 10 kOhm pinning hold gave FD a 20.0 mV dark step at 125 C | the pinned bench photodiode (2.8); 30 samples now read mean -7.35 mV, sigma 2.86 mV, mean - 3 sigma -15.93 mV (`signoff sim crossings/melcor_crossings.toml decide --corner x_ff_hot_3v0 --samples 30 -j 3`, 2026-12-23, with the decide bench's mended reach of 2.5): met |
+| One of those 30 samples (11) stopped with "timestep too small" 45 ns after the comparator's clock | a slow latch decision (OUT 6.5 mV below VTH) handed CMPN to the down-shifter at VDDD 1.08 V and 125 C, and ngspice stopped in the down-shifter's flip at reltol 1e-3 with gear | not fixed in the decks: the same deck passes at reltol 1e-4 (-1.85 mV) and with method=trap; the row's 30 samples at tt and 30 at ff_hot run without a stop (docs/crossings.md) |
+| Dark step 5.38 mV at x_ff_hot_3v0 | FD's junction leakage 0.07 mV; the column's settling from the pixel reset (about 1.2 mV) and the hold's current, in every row; 15.0 aC of the bench photodiode's lag after the warm-up row's start charge, which the lit rows lack (docs/crossings.md) | not fixed: the decide bench's error from it is conservative by about 3 mV and needs a bench photodiode that empties below 280 aC (signoff/pending, bench_photodiode) |
+| High-gain noise 211.8 uV at x_ss_hot_bcs and 209.1 uV at x_ff_hot_3v0 against the 200 uV stretch (300 uV binding: met) | at 125 C every thermal source grows | not fixed: a stretch row; ff_hot reads 216.3 uV |
+| The settle bench swung OUT 0.47 to 0.52 V at the crossings, below the top of the gain-8 range | qgain 3.8 fF in that bench | qgain 5.8 fF (2.13); the crossings were run again with it |
+
 ### 2.13 Reference line
 
 VREF reaches every transient bench as one column's share of a reference line that 1920 columns share
@@ -327,6 +330,10 @@ of 2026-12-23 (commit 2ec99b1) prints, at tt / ss_cold / ss_hot / sf_cold / ff_h
 71.4 / 77.3 / 78.6 fC a column (144 pC at tt for 1920 columns), VREF's largest move 12.4 / 10.7 / 9.0 /
 14.3 / 13.6 mV, residue -3 / -4 / 7 / -5 / 3 uV, settling error 0.00041 / 0.00022 / 0.0022 / 0.00060 /
 0.00037 %.
+
+| failure | cause | fix |
+|---|---|---|
+| The settle bench's row, said to lie near the top of the gain-8 range, swung OUT only 0.47 to 0.52 V at the crossings and 0.49 V at tt (docs/crossings.md), against the 0.9 V that the gain-8 range reaches at its 111.9 mV top | its 90 mV level was turned into charge by qgain 3.8 fF, 0.62 to 0.73 V of column step a volt, where the lit benches use 5.8 fF | qgain 5.8 fF: swing_V 0.732 (tt), 0.676 (ss_hot), 0.800 (ff_hot); err_pct 0.00041, 0.0018, 0.0011 %; flip_charge_fC 106.6, 101.8, 109.6; vref_kick_mV 16.3, 12.0, 17.4; vref_residue_uV -4, 8, 0 (`signoff sim signoff/melcor.toml settle --corner tt,ss_hot,ff_hot --samples 0 -j 2`, 2026-12-23). The figures above this table were made with 3.8 fF |
 
 The share recovers in 1.9 ns (960 ohm and 2 pF), so the residue at the strobe is set by the
 reference buffer's own loop, which is not modelled: the datasheet states the charge a flip returns.
@@ -380,8 +387,8 @@ reltol and step limit (pulse clock, 2026-12-23, the seven benches side by side o
 The decide bench's trip error moved by more than a tenth of its margin, through the old bench
 photodiode's dark step, which did not converge in reltol (4.9, 5.4, 6.0 and 7.2 mV at reltol 1e-5,
 1e-4, 3e-4 and 1e-3), while the trip error itself held at -7.7 mV from 1e-4 down. That photodiode is
-replaced by the pinned one (2.8); the decide bench's reltol sensitivity with the new photodiode has
-not been run yet (signoff/pending, ci_cost).
+replaced by the pinned one (2.8); with it the decide bench reads -7.63 / -7.58 mV at reltol 1e-4 /
+1e-3 at tt (3.3).
 
 
 ### 3.3 Solver settings and rows against the CI budget

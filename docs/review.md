@@ -16,7 +16,7 @@ corners of the specification, run on 2026-12-23 (SIGNOFF OPEN, the table in READ
 | R5 | benches/decide.sp: trip point less the threshold, bisected inside one transient, 30 seeds at tt (decision_mismatch) | answered; full run: -16.2 to +2.5 mV (mean +- 3 sigma, the dark row's step taken out) against +-25 mV |
 | R6 | benches/ratio.sp (warm-up and two forced-gain-8 rows), 30 seeds at each of the five corners (gain_ratio_mismatch) | answered; full run: 7.951 to 8.018 (mean +- 3 sigma, worst corner ff_hot) against 7.88 to 8.12 |
 | R7 | benches/inl.sp at every corner; row select 2.0/0.6 um on the 6 um pitch with its gate at VDDA, the follower 0.5/1.2 um (R14) | answered for the first-cut pixel in the full run (0.132 % FS worst, ss_hot); with the 6 um pixel 0.145 % FS worst of the five corners (ff_hot, R14) |
-| R8 | column row at sf_cold at VDDA 3.0 and 3.6 V; ls_up checked at sf_cold (4.0 ns worst edge at ss_hot, 2.0 ns at sf_cold, block check decks) | answered for the corners; the crossings run once is open (signoff/pending: crossings) |
+| R8 | column row at sf_cold at VDDA 3.0 and 3.6 V; ls_up checked at sf_cold (4.0 ns worst edge at ss_hot, 2.0 ns at sf_cold, block check decks) | answered: the corners in every CI run; the crossings ran on the current design (`make crossings`, docs/crossings.md, 2026-12-23), every block working and every nominal figure within its row; at x_fs_cold the comparator's output holds at least 154 ns before the clock-38 edge |
 | R9 | power row labelled as the transistors' power; the cells' power comes from the flow | open for the cells: the flow is not built (signoff/pending: flow) |
 | R10 | benches/column.sp dark rows at forced gain 1 and 8; melcor/rows.py reads every row from its clock-60 sample less the dark row of its own gain and gives the range step from the two dark strobe samples; tests/test_rows.py checks both, with the offsets in both orders | answered; full run: column error 0.026 % FS worst (ff_hot, VDDA 3.6 V) |
 | R11 | seven ls_up instances (TX and RS included) in circuits/column.spice; only RST stays on the bench's boosted driver; inl and column benches at every corner | answered; see R7 and R10 |
