@@ -8,10 +8,10 @@
 * level lies below the trip) or down by 17.5, 8.75 ... 1.09 mV from 70 mV, so the final level lies
 * within 1.09 mV of the trip. The column steps are read less the dark row's step, as the ADC reads a
 * signal; the final level, scaled by that step per volt of level, less the 70 mV threshold, is the
-* trip error referred to the pixel output. qgain 5.8 fF, as in the lit benches, gives 0.94 (ss_hot) to
-* 1.11 (ff_hot) V of column step a volt of level, so the bisection's reach of 70 +- 33.9 mV of level
-* spans at least 70 +- 29 mV at the pixel at every corner: a trip beyond it reads as the reach,
-* outside the +-25 mV limit. (With 3.8 fF and a 13 mV first step, 0.62 to 0.73 V a volt, the trip lay
+* trip error referred to the pixel output. qgain 5.8 fF, as in the lit benches, gives 0.95 (ss_hot) to
+* 1.12 (ff_hot) V of column step a volt of level (`make decide-corners`, 2026-12-23), so the
+* bisection's reach of 70 +- 33.9 mV of level spans at least 70 +- 28 mV at the pixel at every
+* corner: a trip beyond it reads as the reach, outside the +-25 mV limit. (With 3.8 fF and a 13 mV first step, 0.62 to 0.73 V a volt, the trip lay
 * beyond the top of the reach at ss_cold and ss_hot and read as the reach, inside the limit.)
 * The run ends after the last row's update: nothing later is read.
 

@@ -102,7 +102,7 @@ not been run in full since.
 | failure | cause | fix |
 |---|---|---|
 | The first decide bench (alterparam, reset, a new tran a step) lost the sequencer after the first step | d_cosim cannot restart its Icarus simulation after `reset` (input counts 7/0) | the bisection runs inside one transient: a bench integrator moves the pixel level after each row's strobe by a halving step whose sign is the exponent flag (warm-up and six rows in place of twelve rows) |
-| `make decide-corners` on 2026-12-23 (commit 0c21e7b) read -7.88 mV at ss_cold and -11.17 mV at ss_hot, and 30 seeds at ss_hot -12.02 to -10.30 mV (mean +- 3 sigma) with every seed's final level the same, 95.20 mV | the bisection works in the bench's level (QSET), which qgain 3.8 fF turned into only 0.62 (ss_hot) to 0.73 (ff_hot) V of column step a volt, so its reach of 70 +- 25.2 mV of level ended at 59 to 66 mV at the pixel: at ss_cold and ss_hot every row chose gain 8, the level ran to the top of the reach, and the figure was the reach, not the trip; the bench's claim that a trip beyond the reach reads outside the limit held only at a step of 1 V a volt | qgain 5.8 fF, as in the lit benches (0.94 to 1.11 V a volt), and a first step of 17.5 mV (reach 70 +- 33.9 mV of level, at least 70 +- 29 mV at the pixel at every corner; the final level within 1.09 mV of the trip), still five bisection rows: -6.17 (tt), -5.37 (ss_cold), -6.45 (ss_hot), -6.88 (sf_cold), -10.08 (ff_hot) mV, every final level inside the reach (`make decide-corners`, 2026-12-23); the worst nominal corner is now ff_hot |
+| `make decide-corners` on 2026-12-23 (commit 0c21e7b) read -7.88 mV at ss_cold and -11.17 mV at ss_hot, and 30 seeds at ss_hot -12.02 to -10.30 mV (mean +- 3 sigma) with every seed's final level the same, 95.20 mV | the bisection works in the bench's level (QSET), which qgain 3.8 fF turned into only 0.62 (ss_hot) to 0.73 (ff_hot) V of column step a volt, so its reach of 70 +- 25.2 mV of level ended at 59 to 66 mV at the pixel: at ss_cold and ss_hot every row chose gain 8, the level ran to the top of the reach, and the figure was the reach, not the trip; the bench's claim that a trip beyond the reach reads outside the limit held only at a step of 1 V a volt | qgain 5.8 fF, as in the lit benches (0.95 to 1.12 V a volt), and a first step of 17.5 mV (reach 70 +- 33.9 mV of level, at least 70 +- 28 mV at the pixel at every corner; the final level within 1.09 mV of the trip), still five bisection rows: -6.17 (tt), -5.37 (ss_cold), -6.45 (ss_hot), -6.88 (sf_cold), -10.08 (ff_hot) mV, every final level inside the reach (`make decide-corners`, 2026-12-23); the worst nominal corner is now ff_hot |
 
 ### 2.6 Settling at 125 C
 
@@ -325,8 +325,8 @@ the reference must supply (`signoff sim signoff/melcor.toml settle --corner tt -
 | VREF just before the strobe less VREF just before the flip | -4 uV |
 | settling error at the strobe | 0.00055 % (0.00014 % with the 50 ohm, 100 pF reference) |
 
-On the current design (6 um pixel, extracted core, the column load on VBNL) the clean-clone CI run
-of 2026-12-23 (commit 2ec99b1) prints, at tt / ss_cold / ss_hot / sf_cold / ff_hot: 74.9 / 71.6 /
+With the 6 um pixel, the extracted core, the column load on VBNL and the settle bench's first
+qgain of 3.8 fF (below), the clean-clone CI run of 2026-12-23 (commit 2ec99b1) printed, at tt / ss_cold / ss_hot / sf_cold / ff_hot: 74.9 / 71.6 /
 71.4 / 77.3 / 78.6 fC a column (144 pC at tt for 1920 columns), VREF's largest move 12.4 / 10.7 / 9.0 /
 14.3 / 13.6 mV, residue -3 / -4 / 7 / -5 / 3 uV, settling error 0.00041 / 0.00022 / 0.0022 / 0.00060 /
 0.00037 %.
@@ -440,7 +440,7 @@ netlist as it stands. Each figure is one run on 2026-12-23:
 |---|---|---|
 | ratio at tt, the CI deck rerun by hand with `rusage all` (before the VBNL line) | gain_ratio 7.98627; 27.6 s; 4,466 timepoints, 15,936 iterations, load 21.8 s | gain_ratio 7.98642; 14.1 s; 4,552 timepoints, 16,265 iterations, load 10.7 s |
 | 31 ratio runs at tt on 8 cores (`signoff sim signoff/melcor.toml ratio --corner tt`) | - | 16.5 s a run (melcor.runtime), 520 CPU s in all; gain_ratio_mismatch 7.9647 |
-| clean-clone `bash .ci/run` | 220.9 CPU-minutes (commit 453a01c) | 94.5 CPU-minutes, 743 s on 8 cores (commit 2ec99b1) |
+| clean-clone `bash .ci/run` | 220.9 CPU-minutes (commit 453a01c) | 94.5 CPU-minutes, 743 s on 8 cores (commit 2ec99b1); 85.9 CPU-minutes, 682 s (commit 1a694ee) |
 
 The ratio moved 0.00015 against a tenth of its margin of 0.0106. The LVS of the joined netlist matches
 ("Circuits match uniquely", build/signoff/melcor.sim.ratio/cells/core/netgen.log).

@@ -5,7 +5,9 @@ review of the first landing (R12 to R18), each with the test or run that answers
 then the margin of every row. The cases themselves, their severity and their fixes
 are in the last section. In R1 to R11, "full run" is
 `signoff run signoff/melcor.toml` inside `bash .ci/run` on a clean clone, on the schematic at the five
-corners of the specification, run on 2026-12-23 (SIGNOFF OPEN, the table in README.md).
+corners of the specification, run on 2026-12-23 before the core was drawn (SIGNOFF OPEN then); the
+figures of the latest clean-clone run, on the extracted core, are in the margins table below and in
+README.md.
 
 | id | answered by | status |
 |---|---|---|
@@ -28,7 +30,7 @@ corners of the specification, run on 2026-12-23 (SIGNOFF OPEN, the table in READ
 | R12 | benches/noise.sp probes the charge frozen on VG over Cin, (VG - COL) + (VG - OUT)/8 + 7 (VG - F7)/8 + (Cp/Cin) VG, with VG and F7 nets of the core and Cp/Cin measured in the bench at each corner; tests/test_noise.py checks the reset kT/C term against sqrt(kT Cf)/Cin | answered: Cp/Cin is measured by the bench at every corner, a capacitive divider on VG at the reset phase's operating point (benches/noise.sp; tests/test_noise.py runs it on ideal circuits with known answers): 0.1154 (tt), 0.1065 (ss_cold), 0.1008 (ss_hot), 0.1206 (sf_cold), 0.1272 (ff_hot); noise_hg 172.3 / 143.6 / 195.6 / 152.1 / 216.3 uV on the extracted core (`signoff sim signoff/melcor.toml noise --corner tt,ss_cold,ss_hot,sf_cold,ff_hot --samples 0 -j 2`, 2026-12-23; docs/design-notes.md 2.9) |
 | R13 | benches/ramp.sp: six forced-gain-8 rows in 5 % steps up to at least the threshold + 25 mV + the worst trip error (111.9 mV since the 30 seeds at ff_hot of R16; 111.2 mV before), every gain-8 point judged against the gain-8 line within 1 mV pixel-referred (melcor.rows, tests/test_rows.py) | met at every corner and at VDDA 3.0 V: clean-clone CI run of 2026-12-23 (commit 2ec99b1): clipped 0, wrong decisions 0, g8_top_mV 112.2 (tt), 115.3 (ss_cold), 111.2 (ss_hot, 3.0 V), 114.3 (sf_cold), 119.7 (ff_hot), g8_dev_mV 0.20 at most (ff_hot); `make ramp-3v0` (tt, sf_cold and ff_hot at VDDA 3.0 V; ss_cold and ss_hot run at 3.0 V in CI), 2026-12-23: clipped 0, wrong 0, g8_top_mV 116.3 / 111.7 / 116.8, g8_dev_mV 0.073 / 0.066 / 0.161 |
 | R14 | circuits/pixel.spice on a stated 6.0 um pitch (reset 0.3/0.6, transfer 1.0/0.6, follower 0.5/1.2, row select 2.0/0.6 driven 0/VDDA by its ls_up, only RST boosted); benches/lib/drivers.spice: a charge store with its own 1.2 V pinning level that empties only through the transfer transistor and keeps what it cannot pass; the inject bench, which has no light, starts with the emptied diode (1 aC), the lit benches keep 1.5 fC and print the lag | met at every corner, clean-clone CI run of 2026-12-23 (commit 2ec99b1): inl 0.115 (tt), 0.083 (ss_cold), 0.097 (ss_hot), 0.110 (sf_cold), 0.146 (ff_hot) % FS against 1 % (and the 0.5 % stretch), lag 5.5 to 50.3 mV printed; inject 0.195 (tt), 0.066 (ss_cold), 0.026 (ss_hot), 0.226 (sf_cold), 0.191 (ff_hot) % against 0.5 %, with the column load on its own bias line (docs/design-notes.md 2.11). Open: an emptied bench photodiode transfers nothing at some small levels, so the lit benches start with 1.5 fC (signoff/pending, bench_photodiode) |
-| R15 | benches/lib/testbed.spice and benches/core_settle.sp: VREF through 960 ohm (a 0.5 ohm buffer times 1920 columns) with 2 pF beside the column; benches/settle.sp prints the charge a flip returns, VREF's kick and its residue at the strobe | answered; clean-clone CI run of 2026-12-23 (commit 2ec99b1): 71.4 to 78.6 fC a column (74.9 fC at tt), kick 9.0 to 14.3 mV, residue -5 to 7 uV, settling 0.0022 % worst (ss_hot) (docs/design-notes.md, 2.13) |
+| R15 | benches/lib/testbed.spice and benches/core_settle.sp: VREF through 960 ohm (a 0.5 ohm buffer times 1920 columns) with 2 pF beside the column; benches/settle.sp prints the charge a flip returns, VREF's kick and its residue at the strobe | answered; clean-clone CI run of 2026-12-23 (commit 1a694ee), settle bench at 0.68 to 0.80 V of gain-8 swing: 101.8 to 110.0 fC a column (106.6 fC at tt, 205 pC for 1920 columns), kick 12.0 to 18.6 mV, residue -5 to 8 uV, settling 0.0018 % worst (ss_hot) (docs/design-notes.md, 2.13) |
 | R16 | `make decide-corners` (every corner, no mismatch) and `make decide-seeds` (30 seeds at the worst of them, ff_hot); the margins table below | met. Nominal, `make decide-corners`, 2026-12-23, on the extracted core with the decide bench's reach mended (qgain 5.8 fF, 17.5 mV first step; docs/design-notes.md 2.5): -6.17 (tt), -5.37 (ss_cold), -6.45 (ss_hot), -6.88 (sf_cold), -10.08 (ff_hot) mV against +-25 mV; 30 seeds at ff_hot (`make decide-seeds`, 2026-12-23): mean -9.02 mV, sigma 2.63 mV, mean +- 3 sigma -16.91 to -1.13 mV. The bench before that mend read the top of its reach at ss_cold and ss_hot (-7.88 and -11.17 mV, and 30 seeds at ss_hot all at the same final level), so its earlier ss_hot figures were the reach, not the trip |
 | R17 | cmp2.txt removed; one review table, here | answered |
 | R18 | inl, ramp and column run past 0.8 V and judge up to it, and print swing_V; melcor.rows fails a bench that falls short | met at every corner, clean-clone CI run of 2026-12-23 (commit 2ec99b1): swing_V 0.95/0.89/0.86/0.98/1.02 V (inl tt, ss_cold, ss_hot, sf_cold, ff_hot), 0.92/0.87/0.83/0.95/0.99 V (ramp), 0.80 to 0.93 V (column, every corner and VDDA; least 0.804 V at ss_hot, 3.0 V) |
@@ -40,25 +42,25 @@ in the runs named in the last column. A negative margin is a miss; a row that no
 
 <!-- margins: written by python3 -m melcor.margins; do not edit by hand -->
 
-Margins of the clean-clone CI run of 2026-12-23 (commit 2ec99b1), SIGNOFF OPEN on both configurations. signoff labels every column figure 'schematic' because the pixel, bias, load, inject and shifters have no layout; the core inside every column bench is its extraction (Magic's netlist, fingers joined), and signoff/core.toml's core_settling_hg runs on Magic's netlist as it stands.
+Margins of the clean-clone CI run of 2026-12-23 (commit 1a694ee), SIGNOFF OPEN on signoff/melcor.toml (the model, logic and flow rows not built) and SIGNOFF PASS on signoff/core.toml. signoff labels every column figure 'schematic' because the pixel, bias, load, inject and shifters have no layout; the core inside every column bench is its extraction (Magic's netlist, fingers joined), and signoff/core.toml's core_settling_hg runs on Magic's netlist as it stands.
 
 | row | limit | nearest the limit | unit | where | margin | netlist | run |
 |---|---|---|---|---|---|---|---|
-| noise_hg | at most 300 | 215.33 | uV rms | ff_hot | 84.7 | schematic | CI, clean clone, 2ec99b1 |
-| noise_hg_stretch (stretch) | at most 200 | 215.33 | uV rms | ff_hot | -15.3 | schematic | CI, clean clone, 2ec99b1 |
-| gain_ratio | at least 7.88, at most 8.12 | 7.9866 |  | ff_hot | 0.107 | schematic | CI, clean clone, 2ec99b1 |
-| gain_ratio_mismatch | at least 7.88, at most 8.12 | 7.9644 |  | ss_hot, 3sigma of 30 samples | 0.0844 | schematic | CI, clean clone, 2ec99b1 |
-| settling_hg | at most 0.1 | 0.0021809 | % | ss_hot | 0.0978 | schematic | CI, clean clone, 2ec99b1 |
-| inl_lg | at most 1 | 0.14637 | % FS | ff_hot | 0.854 | schematic | CI, clean clone, 2ec99b1 |
-| inl_lg_stretch (stretch) | at most 0.5 | 0.14637 | % FS | ff_hot | 0.354 | schematic | CI, clean clone, 2ec99b1 |
-| no_clip | at most 0 | 0 | points | tt | 0 | schematic | CI, clean clone, 2ec99b1 |
-| decision | at most 0 | 0 | points | tt | 0 | schematic | CI, clean clone, 2ec99b1 |
-| decision_mismatch | at least -25, at most 25 | -14.019 | mV | tt, 3sigma of 30 samples | 11 | schematic | CI, clean clone, 2ec99b1 |
-| inject_ratio | at most 0.5 | 0.22582 | % | sf_cold | 0.274 | schematic | CI, clean clone, 2ec99b1 |
-| power | at most 250 | 146.06 | uW | tt | 104 | schematic | CI, clean clone, 2ec99b1 |
-| column_tt | at most 1 | 0.023566 | % FS | tt | 0.976 | schematic | CI, clean clone, 2ec99b1 |
-| column | at most 1 | 0.05711 | % FS | ss_hot vdd=3.6 | 0.943 | schematic | CI, clean clone, 2ec99b1 |
-| stability | at least 60 | 61.17 | deg | ff_hot temp=-40 | 1.17 | configured | CI, clean clone, 2ec99b1 |
+| noise_hg | at most 300 | 216.29 | uV rms | ff_hot | 83.7 | schematic | CI, clean clone, 1a694ee |
+| noise_hg_stretch (stretch) | at most 200 | 216.29 | uV rms | ff_hot | -16.3 | schematic | CI, clean clone, 1a694ee |
+| gain_ratio | at least 7.88, at most 8.12 | 7.9866 |  | ff_hot | 0.107 | schematic | CI, clean clone, 1a694ee |
+| gain_ratio_mismatch | at least 7.88, at most 8.12 | 7.9644 |  | ss_hot, 3sigma of 30 samples | 0.0844 | schematic | CI, clean clone, 1a694ee |
+| settling_hg | at most 0.1 | 0.0017746 | % | ss_hot | 0.0982 | schematic | CI, clean clone, 1a694ee |
+| inl_lg | at most 1 | 0.14637 | % FS | ff_hot | 0.854 | schematic | CI, clean clone, 1a694ee |
+| inl_lg_stretch (stretch) | at most 0.5 | 0.14637 | % FS | ff_hot | 0.354 | schematic | CI, clean clone, 1a694ee |
+| no_clip | at most 0 | 0 | points | tt | 0 | schematic | CI, clean clone, 1a694ee |
+| decision | at most 0 | 0 | points | tt | 0 | schematic | CI, clean clone, 1a694ee |
+| decision_mismatch | at least -25, at most 25 | -14.288 | mV | tt, 3sigma of 30 samples | 10.7 | schematic | CI, clean clone, 1a694ee |
+| inject_ratio | at most 0.5 | 0.22582 | % | sf_cold | 0.274 | schematic | CI, clean clone, 1a694ee |
+| power | at most 250 | 146.06 | uW | tt | 104 | schematic | CI, clean clone, 1a694ee |
+| column_tt | at most 1 | 0.023566 | % FS | tt | 0.976 | schematic | CI, clean clone, 1a694ee |
+| column | at most 1 | 0.05711 | % FS | ss_hot vdd=3.6 | 0.943 | schematic | CI, clean clone, 1a694ee |
+| stability | at least 60 | 61.17 | deg | ff_hot temp=-40 | 1.17 | configured | CI, clean clone, 1a694ee |
 | model_agree | at most 4 | not measured | mV | | | | |
 | model_dr | at least 68 | not measured | dB | | | | |
 | logic_bench | at most 0 | not measured |  | | | | |
@@ -66,7 +68,7 @@ Margins of the clean-clone CI run of 2026-12-23 (commit 2ec99b1), SIGNOFF OPEN o
 | flow_setup | at least 0 | not measured | ns | | | | |
 | flow_hold | at least 0 | not measured | ns | | | | |
 | flow_drc | at most 0 | not measured |  | | | | |
-| core_settling_hg | at most 0.1 | 0.0020116 | % | ff_hot | 0.098 | layout | CI, signoff/core.toml, 2ec99b1 |
+| core_settling_hg | at most 0.1 | 0.0020116 | % | ff_hot | 0.098 | layout | CI, signoff/core.toml, 1a694ee |
 
 <!-- margins: end -->
 
@@ -76,33 +78,33 @@ The seconds of every bench run in the clean-clone CI run named above, as `signof
 after each configuration (wall time of each ngspice run on one thread, with as many runs at once as
 cores), and the CPU time of the whole run.
 
-signoff/melcor.toml (the planted fault's rerun, 19 s, is not in the table):
+signoff/melcor.toml (the planted fault's rerun, 23 s, is not in the table):
 
 | bench | runs | seconds a run, mean | seconds a run, most | minutes in all |
 |---|---|---|---|---|
-| ratio | 155 | 16.5 | 25.1 | 42.6 |
-| decide | 30 | 36.0 | 41.6 | 18.0 |
-| ramp | 5 | 121.2 | 141.2 | 10.1 |
-| inl | 5 | 87.3 | 105.3 | 7.3 |
-| inject | 5 | 82.6 | 101.7 | 6.9 |
-| column | 11 | 28.6 | 36.1 | 5.2 |
-| settle | 5 | 11.2 | 13.6 | 0.9 |
-| noise | 5 | 6.1 | 7.6 | 0.5 |
-| loop | 10 | 2.7 | 3.1 | 0.4 |
-| all | 231 | | | 92.0 |
+| ratio | 155 | 14.3 | 21.6 | 36.9 |
+| decide | 30 | 30.3 | 38.6 | 15.2 |
+| ramp | 5 | 114.2 | 133.9 | 9.5 |
+| inject | 5 | 86.5 | 104.9 | 7.2 |
+| inl | 5 | 77.2 | 96.0 | 6.4 |
+| column | 11 | 32.4 | 39.0 | 5.9 |
+| settle | 5 | 11.0 | 13.8 | 0.9 |
+| loop | 10 | 2.8 | 3.2 | 0.5 |
+| noise | 5 | 5.7 | 6.9 | 0.5 |
+| all | 231 | | | 83.0 |
 
 signoff/core.toml:
 
 | bench | runs | seconds a run, mean | seconds a run, most | minutes in all |
 |---|---|---|---|---|
-| core_settle | 4 | 4.6 | 5.1 | 0.3 |
+| core_settle | 4 | 4.4 | 5.0 | 0.3 |
 | all | 4 | | | 0.3 |
 
-The whole `bash .ci/run` took 743 s of wall time and 94.5 CPU-minutes (user 5,599 s, sys 72 s, from
+The whole `bash .ci/run` took 682 s of wall time and 85.9 CPU-minutes (user 5,092 s, sys 62 s, from
 /usr/bin/time around it) on 8 cores, with nothing else running on the machine, against the budget of
-150 CPU-minutes. The run before (commit 453a01c) took 220.9 CPU-minutes: the core's extraction then
-gave ngspice each of its 118 MOS fingers as a device of its own; joined into the 30 devices drawn,
-every column run costs half (docs/design-notes.md 3.4).
+150 CPU-minutes; the run of commit 2ec99b1 took 94.5 CPU-minutes. The run of commit 453a01c took
+220.9 CPU-minutes: the core's extraction then gave ngspice each of its 118 MOS fingers as a device of
+its own; joined into the 30 devices drawn, every column run costs half (docs/design-notes.md 3.4).
 
 ## Cases of the plan reviews
 
