@@ -1,7 +1,7 @@
 * ==================================================================
 * inject.sp  gain ratio by test injection against forced gain
 * ==================================================================
-* Figures come from the schematic; melcor.rows reads the rows. Tester mode with injection: rows 1..5
+* Figures come from the column with the extracted core; melcor.rows reads the rows. Tester mode with injection: rows 1..5
 * at forced gain 1 and rows 6..10 at forced gain 8, each group at the same five VINJ levels, with no
 * pixel charge. The injection procedure (melcor.gain_ratio) sees only VINJ, the gain and the strobe
 * sample; the direct ratio uses the measured column steps of the same rows.

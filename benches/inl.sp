@@ -1,7 +1,7 @@
 * ==================================================================
 * inl.sp  low-gain nonlinearity, floating diffusion to output
 * ==================================================================
-* Figures come from the schematic; melcor.rows reads the rows. Rows 1..17 run at forced gain 1: a
+* Figures come from the column with the extracted core; melcor.rows reads the rows. Rows 1..17 run at forced gain 1: a
 * dark row, then 15 pixel levels of 58 mV steps to 0.87 V, past the 0.8 V full scale of column step
 * at every corner (qgain gives about 1 V of step a volt of level at ss_hot, up to 1.16 at ff_hot).
 * The strobe samples against the FD steps get an endpoint fit over exactly 0..0.8 V of column step

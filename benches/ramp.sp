@@ -1,12 +1,13 @@
 * ==================================================================
 * ramp.sp  automatic gain over the input ramp: clipping, decisions
 * ==================================================================
-* Figures come from the schematic; melcor.rows reads the rows. Rows 1 and 2 are dark rows at forced
+* Figures come from the column with the extracted core; melcor.rows reads the rows. Rows 1 and 2 are dark rows at forced
 * gain 1 and 8. Rows 3..9 run at forced gain 8 in 5 % steps of level from 97 to 130 mV, so that at
 * every corner one of them lies at or past the threshold + 25 mV + the worst trip error
 * (70 + 25 + 16.9 = 111.9 mV, pixel-referred; the trip error of 30 seeds at ff_hot, docs/review.md R16)
-* and within 5 % of it (qgain gives 0.90 V of column step a volt of level at ss_hot, up to 1.16 at
-* ff_hot). Rows 10..22 ramp the pixel level from 30 to
+* (qgain gives 0.95 (ss_hot) to 1.12 (ff_hot) V of column step a volt of level, `make decide-corners`,
+* 2026-12-23); the first of them at or past the top lies 0.3 % (tt) to 7 % (ff_hot) beyond it
+* (g8_top_mV 112.2 to 119.7, clean-clone CI run of commit 1a694ee). Rows 10..22 ramp the pixel level from 30 to
 * 840 mV in automatic gain, dense around the 70 mV threshold, and in 6.5 % steps from 740 mV, so the
 * first row at or past the 0.8 V full scale lies within 0.85 V at every corner; the largest rows come
 * last, so their lag reaches no judged row. A gain-1 point is clipped when

@@ -2,8 +2,9 @@
 * settle.sp  high-gain settling with the clock held after the strobe
 * ==================================================================
 * Figures come from the extracted core. Row 1 runs at forced gain 8 near the top of its range (90 mV of
-* level; qgain 5.8 fF, as in the lit benches, gives 0.90 to 1.16 V of column step a volt, so OUT swings
-* about 0.65 to 0.85 V of the 0.9 V that the gain-8 range reaches at its 111.9 mV top); the bench
+* level; qgain 5.8 fF, as in the lit benches, gives 0.95 to 1.12 V of column step a volt, so OUT swings
+* 0.68 (ss_hot) to 0.80 V (ff_hot), swing_V of the clean-clone CI run of commit 1a694ee, of the 0.9 V
+* that the gain-8 range reaches at its 111.9 mV top); the bench
 * clock stops after the clock-60 edge and holds for 8 us with RS on and G8 closed. The settling error
 * compares OUT at the clock-40 edge + 2 us with OUT at the end, as a share of the high-gain output.
 * At 125 C the floating diffusion's junction leakage moves COL during the hold, and the amplifier

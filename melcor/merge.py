@@ -6,7 +6,10 @@ Fingers of one model, gate, bulk, drain/source pair, length and finger width are
 with ng fingers: they become one instance with w the sum, ng the count and the junction areas and
 perimeters (ad, as, pd, ps) summed, each finger's taken in the orientation of the first (a finger
 whose drain and source lie the other way round gives its as to ad). Every other line (capacitors,
-wiring capacitance, the subcircuit's ports) is copied as it stands.
+wiring capacitance, the subcircuit's ports) is copied as it stands. Mismatch keeps its distribution:
+the kit's threshold and mobility mismatch falls as 1/sqrt(m l w) of the instance, so one device of n
+fingers draws the sigma of the mean of n fingers drawn apart. A continuation line ('+') fails: Magic
+writes none, and a device split over lines would be joined wrongly.
 
     python3 -m melcor.merge build/extracted/core.spice build/extracted/core_merged.spice
 """
@@ -63,6 +66,8 @@ def merge(lines):
     out = []
     fingers = 0
     for line in lines:
+        if line.startswith("+"):
+            raise ValueError(f"a continuation line, which this reader does not join: {line.strip()}")
         mos = parse_mos(line)
         if mos is None:
             out.append(line)

@@ -77,3 +77,9 @@ def test_no_mos_fails(tmp_path):
     empty = tmp_path / "caps.spice"
     empty.write_text(".subckt c A B\nC0 A B 1f\n.ends c\n")
     assert merge.main([str(empty), str(tmp_path / "o.spice")]) == 2
+
+
+def test_continuation_line_fails():
+    lines = ["X0 A G B VSS sg13_hv_nmos w=1u l=1u\n", "+ ad=1p as=1p\n"]
+    with pytest.raises(ValueError, match="continuation"):
+        merge.merge(lines)

@@ -285,7 +285,7 @@ The clean-clone CI run of 2026-12-23 (commit 453a01c) ran every row on the extra
 
 | failure | cause | fix |
 |---|---|---|
-| inject_ratio 0.506 % at sf_cold against 0.5 % (0.149 to 0.506 % over the five corners); 0.238 % with the schematic core in the same sources (`signoff sim signoff/melcor.toml inject --corner sf_cold --samples 0 --schematic`), 0.500 % with the extracted core and the 50 ohm, 100 pF reference | in the injected rows the column step per VINJ of the forced-gain-8 rows comes out 0.6 % above that of the forced-gain-1 rows (12.69 against 12.61 mV per 30 mV of VINJ), while both are read at clocks 16 and 36, before any flip: the row before leaves a memory that depends on its gain. Not found. Ruled out on copies of the CI deck: OUT's wiring to VBNC and VBPC (1.8 and 0.6 fF, deleted: 0.506 %), and a 2 pF decoupling capacitor on VBNC (0.520 %), and the 20.6 fF of wiring between COL and F7, whose collectors run side by side under the array (deleted: 0.501 %). With the drawn devices' junction areas and perimeters deleted it reads 0.475 %, and with the gain-8 rows before the gain-1 rows 0.588 % (the same sign), so it is no slow drift over the run. The steps of that swapped run show the memory: a row after a gain-8 row reads 0.14 to 0.22 mV more column step than the same VINJ after a gain-1 or automatic row (13.09, 25.76, 38.41, 51.07, 63.74 mV against 13.09, 25.59, 38.22, 50.87, 63.52 mV), so something that the gain-8 row's high OUT charges at the row's end is still discharging into COL between clocks 16 and 36 of the next row. That is VBN: after a gain-8 row it stands 0.2 mV low at clock 16 and rises 0.19 mV by clock 36, against 0.07 mV after a gain-1 row (the CI deck rerun with the bias nodes saved); VBN carries the OTA's folding sinks, whose drawn wiring gives it 14 fF to each folding node, and the column load, whose current it sets | the column load's sink takes its gate from a line of its own, VBNL (circuits/bias.spice: the same 100 kOhm and 2 pF low-pass from the reference diode as VBN), so the folding nodes' kick on VBN no longer moves the column current: 0.227 % at sf_cold (`signoff sim signoff/melcor.toml inject --corner sf_cold --samples 0`, 2026-12-23, with the core's fingers joined, 3.4). The CI deck rerun by hand with VBNL read 0.2269 %, and with the two 14 fF wiring capacitors VBN-folda and VBN-foldb deleted instead 0.1708 %: the column load carried most of the error, the OTA's own sinks the rest. Tried before: VBN's filter capacitor at 8 pF (was 2 pF) reads 0.131 % at sf_cold on a copy of the CI deck, but the gain ratio rises to 8.0155 (tt) and 8.0403 (ss_hot) from 7.986, because the flip's own kick on VBN then lasts to the strobe (`signoff sim signoff/melcor.toml ratio --corner tt,ss_hot --samples 0` on a copy of the project, 2026-12-23); not kept |
+| inject_ratio 0.506 % at sf_cold against 0.5 % (0.149 to 0.506 % over the five corners); 0.238 % with the schematic core in the same sources (`signoff sim signoff/melcor.toml inject --corner sf_cold --samples 0 --schematic`), 0.500 % with the extracted core and the 50 ohm, 100 pF reference | in the injected rows the column step per VINJ of the forced-gain-8 rows comes out 0.6 % above that of the forced-gain-1 rows (12.69 against 12.61 mV per 30 mV of VINJ), while both are read at clocks 16 and 36, before any flip: the row before leaves a memory that depends on its gain. Not found. Ruled out on copies of the CI deck: OUT's wiring to VBNC and VBPC (1.8 and 0.6 fF, deleted: 0.506 %), and a 2 pF decoupling capacitor on VBNC (0.520 %), and the 20.6 fF of wiring between COL and F7, whose collectors run side by side under the array (deleted: 0.501 %). With the drawn devices' junction areas and perimeters deleted it reads 0.475 %, and with the gain-8 rows before the gain-1 rows 0.588 % (the same sign), so it is no slow drift over the run. The steps of that swapped run show the memory: a row after a gain-8 row reads 0.14 to 0.22 mV more column step than the same VINJ after a gain-1 or automatic row (13.09, 25.76, 38.41, 51.07, 63.74 mV against 13.09, 25.59, 38.22, 50.87, 63.52 mV), so something that the gain-8 row's high OUT charges at the row's end is still discharging into COL between clocks 16 and 36 of the next row. That is VBN: after a gain-8 row it stands 0.2 mV low at clock 16 and rises 0.19 mV by clock 36, against 0.07 mV after a gain-1 row (the CI deck rerun with the bias nodes saved); VBN carries the OTA's folding sinks, whose drawn wiring gives it 14 fF to each folding node, and the column load, whose current it sets | the column load's sink takes its gate from a line of its own, VBNL (circuits/bias.spice: the same 100 kOhm and 2 pF low-pass from the reference diode as VBN), so the folding nodes' kick on VBN no longer moves the column current: 0.227 % at sf_cold (`signoff sim signoff/melcor.toml inject --corner sf_cold --samples 0`, 2026-12-23, with the core's fingers joined, 3.4). The CI deck's sf_cold run folder rerun by hand with ngspice (2026-12-23) read 0.2269 % with VBNL, and 0.1708 % with the two 14 fF wiring capacitors VBN-folda and VBN-foldb deleted instead: the column load carried most of the error, the OTA's own sinks the rest. Tried before: VBN's filter capacitor at 8 pF (was 2 pF) reads 0.131 % at sf_cold on a copy of the CI deck, but the gain ratio rises to 8.0155 (tt) and 8.0403 (ss_hot) from 7.986, because the flip's own kick on VBN then lasts to the strobe (`signoff sim signoff/melcor.toml ratio --corner tt,ss_hot --samples 0` on a copy of the project, 2026-12-23); not kept |
 
 The 14 fF between VBN and each folding node is the sinks' own geometry, not a track: the sink
 fingers are 10 um long, and the folding node's Metal2 drain bar crosses every finger's poly (Magic
