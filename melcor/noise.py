@@ -64,8 +64,8 @@ def _interpolate(frequencies, values, frequency):
     return v0 + share * (v1 - v0)
 
 
-def sampled_variance(frequencies, a, b, period, start):
-    """Integral of weight(a, b) from start to the last frequency, in V^2."""
+def weighted_density(frequencies, a, b, period, start):
+    """Grid and variance density of weight(a, b) from start to the last frequency, V^2/Hz."""
     if len(frequencies) < 2 or len(frequencies) != len(a) or len(a) != len(b):
         raise SpectrumError("spectra need two points at least, on one frequency grid")
     if any(f2 <= f1 for f1, f2 in zip(frequencies, frequencies[1:])):
@@ -76,7 +76,21 @@ def sampled_variance(frequencies, a, b, period, start):
     if start < frequencies[0] or start >= frequencies[-1]:
         raise SpectrumError(f"the band start {start:g} Hz lies outside the spectra")
 
-    # fine linear grid where the cosine matters, then the given log grid
+    grid = density_grid(frequencies, period, start)
+    corner = min(CROSS_LIMIT / period, frequencies[-1])
+    density = []
+    for frequency in grid:
+        a_here = _interpolate(frequencies, a, frequency)
+        b_here = _interpolate(frequencies, b, frequency)
+        if frequency <= corner:
+            density.append(weight(a_here, b_here, frequency, period))
+        else:
+            density.append(a_here * a_here + b_here * b_here)
+    return grid, density
+
+
+def density_grid(frequencies, period, start):
+    """Fine linear grid where the cosine matters, then the given log grid."""
     corner = min(CROSS_LIMIT / period, frequencies[-1])
     step = 1.0 / (40.0 * period)
     grid = []
@@ -85,21 +99,22 @@ def sampled_variance(frequencies, a, b, period, start):
         grid.append(frequency)
         frequency += step
     grid.append(corner)
-    grid = sorted(set(grid) | {f for f in frequencies if f > start})
+    return sorted(set(grid) | {f for f in frequencies if f > start})
 
-    total = 0.0
-    previous = None
-    for frequency in grid:
-        a_here = _interpolate(frequencies, a, frequency)
-        b_here = _interpolate(frequencies, b, frequency)
-        if frequency <= corner:
-            density = weight(a_here, b_here, frequency, period)
-        else:
-            density = a_here * a_here + b_here * b_here
-        if previous is not None:
-            total += 0.5 * (density + previous[1]) * (frequency - previous[0])
-        previous = (frequency, density)
-    return total
+
+def running_integral(grid, density):
+    """Trapezoid integral of a density from the first grid point to each point, V^2."""
+    totals = [0.0]
+    for index in range(1, len(grid)):
+        step = grid[index] - grid[index - 1]
+        totals.append(totals[-1] + 0.5 * (density[index] + density[index - 1]) * step)
+    return totals
+
+
+def sampled_variance(frequencies, a, b, period, start):
+    """Integral of weight(a, b) from start to the last frequency, in V^2."""
+    grid, density = weighted_density(frequencies, a, b, period, start)
+    return running_integral(grid, density)[-1]
 
 
 def read_raw(path):
@@ -159,8 +174,8 @@ def source_totals(vectors):
     return totals
 
 
-def estimate(reset_path, gain8_path, high_gain, period, start, temperature_c, adc_farad):
-    """Pixel-referred rms noise and its parts, in V."""
+def read_sources(reset_path, gain8_path, high_gain):
+    """Frequencies and {source: (a, b)}, both pixel-referred, from the two runs."""
     if not (high_gain > 1 and math.isfinite(high_gain)):
         raise SpectrumError(f"high gain {high_gain!r} is not a gain")
     reset_f, reset_vectors = read_raw(reset_path)
@@ -171,13 +186,48 @@ def estimate(reset_path, gain8_path, high_gain, period, start, temperature_c, ad
     gain8 = source_totals(gain8_vectors)
     if set(reset) != set(gain8):
         raise SpectrumError("the two runs list different sources")
+    return reset_f, {name: ([value / high_gain for value in gain8[name]], reset[name]) for name in sorted(reset)}
+
+
+def adc_ktc(high_gain, temperature_c, adc_farad):
+    """The ADC's sampled kT/C, pixel-referred, V^2."""
+    return BOLTZMANN * (temperature_c + 273.15) / adc_farad / high_gain ** 2
+
+
+def estimate(reset_path, gain8_path, high_gain, period, start, temperature_c, adc_farad):
+    """Pixel-referred rms noise and its parts, in V."""
+    frequencies, sources = read_sources(reset_path, gain8_path, high_gain)
     parts = {}
-    for name in sorted(reset):
-        a = [value / high_gain for value in gain8[name]]
-        parts[name] = sampled_variance(reset_f, a, reset[name], period, start)
-    kelvin = temperature_c + 273.15
-    parts["adc_ktc"] = BOLTZMANN * kelvin / adc_farad / high_gain ** 2
+    for name, (a, b) in sources.items():
+        parts[name] = sampled_variance(frequencies, a, b, period, start)
+    parts["adc_ktc"] = adc_ktc(high_gain, temperature_c, adc_farad)
     return math.sqrt(sum(parts.values())), parts
+
+
+def group_densities(reset_path, gain8_path, high_gain, period, start):
+    """Grid and {block: weighted variance density, V^2/Hz}, pixel-referred, summed over its sources.
+
+    The running integral of a block's density ends at that block's part of the estimate; the ADC's
+    kT/C is white and sampled, so it has no density here.
+    """
+    frequencies, sources = read_sources(reset_path, gain8_path, high_gain)
+    grid = None
+    blocks = {}
+    for name, (a, b) in sources.items():
+        grid, density = weighted_density(frequencies, a, b, period, start)
+        block = blocks.setdefault(group(name), [0.0] * len(grid))
+        for index, value in enumerate(density):
+            block[index] += value
+    return grid, blocks
+
+
+def group_parts(parts):
+    """{block: variance} of the estimate's parts."""
+    blocks = {}
+    for name, variance in parts.items():
+        key = "adc_ktc" if name == "adc_ktc" else group(name)
+        blocks[key] = blocks.get(key, 0.0) + variance
+    return blocks
 
 
 def read_gain(path):
@@ -222,10 +272,7 @@ def main(argv=None):
     except SpectrumError as error:
         print(f"noise: {error}", file=sys.stderr)
         return 2
-    blocks = {}
-    for name, variance in parts.items():
-        key = "adc_ktc" if name == "adc_ktc" else group(name)
-        blocks[key] = blocks.get(key, 0.0) + variance
+    blocks = group_parts(parts)
     for key in sorted(blocks):
         print(f"part_{key}_uV = {math.sqrt(blocks[key]) * 1e6:.2f}")
     print(f"hg_uV = {total * 1e6:.2f}")

@@ -1,7 +1,8 @@
 # ==================================================================
-# results_table.py  README results table from signoff's spec table
+# results_table.py  README and datasheet rows table from signoff
 # ==================================================================
-"""Copies signoff's spec/table.md into README.md between two marker lines, under a line naming the run."""
+"""Copies signoff's spec/table.md into README.md, or the datasheet, between two marker lines, under a line
+naming the run."""
 
 import argparse
 import pathlib
@@ -37,23 +38,27 @@ def between(document, begin, end, lines):
     return head + "\n".join([begin, ""] + lines + ["", end]) + tail
 
 
-def fill(readme, table, run):
-    filled = between(readme, BEGIN, END, [f"Figures of {run}.", ""] + table)
+def fill(document, table, run, name="README.md"):
+    filled = between(document, BEGIN, END, [f"Figures of {run}.", ""] + table)
     if filled is None:
-        raise TableError("README.md has no results markers")
+        raise TableError(f"{name} has no results markers")
     return filled
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write signoff's spec table into README.md.")
+    parser = argparse.ArgumentParser(description="Write signoff's spec table into README.md or the datasheet.")
     parser.add_argument("table", help="spec/table.md of a signoff run")
     parser.add_argument("--run", required=True, help="the run that made the table, in words")
-    parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--readme", dest="documents", action="append", help="README to fill (default README.md)")
+    parser.add_argument("--datasheet", dest="documents", action="append", help="datasheet to fill")
     args = parser.parse_args(argv)
+    documents = args.documents or ["README.md"]
     try:
         table = read_table(args.table)
-        readme = pathlib.Path(args.readme).read_text()
-        pathlib.Path(args.readme).write_text(fill(readme, table, args.run))
+        # every document is checked before any is written
+        filled = [fill(pathlib.Path(path).read_text(), table, args.run, path) for path in documents]
+        for path, text in zip(documents, filled):
+            pathlib.Path(path).write_text(text)
     except (TableError, OSError) as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 2

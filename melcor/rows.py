@@ -50,7 +50,7 @@ class WaveformError(ValueError):
     """Waveforms that cannot give a figure."""
 
 
-def read_runs(path):
+def read_runs(path, needed=NEEDED):
     """[{name: [values]}] a run, from a wrdata file written with wr_singlescale and wr_vecnames."""
     try:
         with open(path) as handle:
@@ -61,14 +61,14 @@ def read_runs(path):
     if not starts or starts[0] != 0:
         raise WaveformError(f"{path}: the first column is not time")
     ends = starts[1:] + [len(lines)]
-    return [_read_run(path, lines[start:end]) for start, end in zip(starts, ends)]
+    return [_read_run(path, lines[start:end], needed) for start, end in zip(starts, ends)]
 
 
-def _read_run(path, lines):
+def _read_run(path, lines, needed):
     if len(lines) < 3:
         raise WaveformError(f"{path}: no waveforms")
     header = [name.lower() for name in lines[0][1]]
-    missing = [name for name in NEEDED if name not in header]
+    missing = [name for name in needed if name not in header]
     if missing:
         raise WaveformError(f"{path}: missing {', '.join(missing)}")
     columns = {name: [] for name in header}
@@ -298,12 +298,13 @@ def ratio_figures(rows):
     return {"gain1": gain1, "gain8": gain8, "gain_ratio": gain8 / gain1, "range_step_mV": step}
 
 
-def inl_figures(rows):
-    """Endpoint nonlinearity from FD to the gain-1 strobe sample over exactly 0..0.8 V of column step.
+def inl_curve(rows):
+    """Endpoint fit from FD to the gain-1 strobe sample over exactly 0..0.8 V of column step.
 
     The rows may run past the full scale: the upper endpoint is interpolated at 0.8 V of column step
     (less the dark row's) and the rows beyond it are not judged. A dark row that follows a lit row is a
-    lag probe, kept out of the fit: its column step less the first dark row's is the lag.
+    lag probe, kept out of the fit. Returns the fit's slope, the dark row, the lag probes and one
+    (column step less the dark step, residual in % FS) a judged row.
     """
     forced = [row for row in rows if row["forced"] == 1 and not row["inject"]]
     if any(row["gain"] != 1 for row in forced):
@@ -329,11 +330,19 @@ def inl_figures(rows):
     fd_end = last["fd_step"] + share * (upper["fd_step"] - last["fd_step"])
     out_end = last["out"] + share * (upper["out"] - last["out"])
     slope = (out_end - dark["out"]) / (fd_end - dark["fd_step"])
-    worst = max(abs(row["out"] - dark["out"] - slope * (row["fd_step"] - dark["fd_step"])) for row in below)
-    figures = {"inl_pct_fs": worst / FULL_SCALE * 100, "fd_gain": slope,
-               "swing_V": max(swing(row) for row in curve)}
-    if probes:
-        lag = max((swing(row) for row in probes), key=abs)
+    residuals = [(swing(row), (row["out"] - dark["out"] - slope * (row["fd_step"] - dark["fd_step"])) / FULL_SCALE * 100)
+                 for row in below]
+    return {"slope": slope, "dark": dark, "probes": probes, "residuals": residuals,
+            "swing": max(swing(row) for row in curve)}
+
+
+def inl_figures(rows):
+    """Worst endpoint residual over the full scale, the fit's slope and the lag (inl_curve)."""
+    curve = inl_curve(rows)
+    figures = {"inl_pct_fs": max(abs(residual) for _, residual in curve["residuals"]), "fd_gain": curve["slope"],
+               "swing_V": curve["swing"]}
+    if curve["probes"]:
+        lag = max((row["step"] - curve["dark"]["step"] for row in curve["probes"]), key=abs)
         figures["lag_mV"] = lag * 1000
     return figures
 

@@ -42,3 +42,31 @@ def test_refuses_a_readme_without_markers(tmp_path):
     readme.write_text("# Title\n")
     assert main([str(path), "--run", "x", "--readme", str(readme)]) == 2
     assert readme.read_text() == "# Title\n"
+
+
+def test_fills_the_datasheet_and_the_readme_alike(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text(TABLE)
+    readme = tmp_path / "README.md"
+    readme.write_text(f"# Title\n\n{BEGIN}\nold\n{END}\n")
+    sheet = tmp_path / "datasheet.md"
+    sheet.write_text(f"# Sheet\n\n## 3 Rows\n\nintro\n\n{BEGIN}\nold\n{END}\n\n## 4 Curves\n")
+    assert main([str(path), "--run", "the run Y", "--datasheet", str(sheet)]) == 0
+    text = sheet.read_text()
+    assert text.startswith("# Sheet\n\n## 3 Rows\n\nintro\n\n") and text.endswith(f"{END}\n\n## 4 Curves\n")
+    assert "Figures of the run Y." in text and "| power | <= 250 | 146 |" in text and "old" not in text
+    assert "old" in readme.read_text()
+    assert main([str(path), "--run", "the run Z", "--readme", str(readme), "--datasheet", str(sheet)]) == 0
+    assert "Figures of the run Z." in readme.read_text() and "Figures of the run Z." in sheet.read_text()
+
+
+def test_a_datasheet_without_markers_leaves_every_document_unwritten(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text(TABLE)
+    readme = tmp_path / "README.md"
+    readme.write_text(f"# Title\n\n{BEGIN}\nold\n{END}\n")
+    sheet = tmp_path / "datasheet.md"
+    sheet.write_text("# Sheet\n")
+    assert main([str(path), "--run", "x", "--readme", str(readme), "--datasheet", str(sheet)]) == 2
+    assert readme.read_text() == f"# Title\n\n{BEGIN}\nold\n{END}\n"
+    assert sheet.read_text() == "# Sheet\n"
