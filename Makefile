@@ -13,7 +13,7 @@ CORE_GDS := build/gds/core.gds
 EXTRACTED := build/extracted/core_merged.spice
 ROW_RUN := build/signoff/melcor.sim.column/spec/column/tt
 
-.PHONY: all cosim layout extracted layout-plot test pytest signoff sim plot decide-corners decide-seeds ramp-3v0 crossings crossings-runs clean
+.PHONY: all cosim layout extracted layout-plot test pytest signoff sim plot datasheet decide-corners decide-seeds ramp-3v0 crossings crossings-runs clean
 
 # ---- main job: the whole column at tt, its figures and a row plot ----
 all: cosim layout extracted
@@ -47,6 +47,31 @@ $(EXTRACTED): $(CORE_GDS) melcor/merge.py
 	$(PYTHON) -m melcor.merge build/extracted/core.spice $@
 
 layout-plot: $(CORE_GDS)
+	$(KLAYOUT_PYTHON) layout/core.py $(CORE_GDS) --png docs/plots/core_layout.png
+
+# ---- datasheet: rows table and curves from one signoff run ----
+# RUN is a run folder of signoff/melcor.toml (spec/ and spice/ below it) and NAME that run in words,
+# for example make datasheet RUN=build/signoff/melcor NAME="clean-clone CI run of COMMIT, DATE".
+# The settle bench keeps no waveform, so its tt deck from RUN is rerun once with OUT, COL, VREF and
+# the reference current written (about 10 CPU-s).
+RUN ?= build/signoff/melcor
+SHEET_SETTLE := build/datasheet/settle
+SHEET_DATE ?= $(shell date -u +%Y-%m-%d)
+
+datasheet: cosim layout
+	@test -n "$(NAME)" || { echo "make datasheet: NAME, the run in words, is not set"; exit 1; }
+	$(PYTHON) -m melcor.results_table $(RUN)/spec/table.md --run "$(NAME)" --datasheet docs/datasheet.md
+	rm -rf $(SHEET_SETTLE)
+	mkdir -p $(SHEET_SETTLE)
+	cp $(RUN)/spec/settle/tt/run.sp $(RUN)/spec/settle/tt/cells.spice $(RUN)/spice/.spiceinit $(SHEET_SETTLE)/
+	sed -i -e 's#sim_args=\["[^"]*"\]#sim_args=["$(abspath $(COSIM))"]#' \
+	  -e 's#^tran 10n 20.4u 0 20n$$#&\nset wr_singlescale\nset wr_vecnames\nwrdata settle.txt v(out) v(col) v(vref) i(vvref)#' \
+	  $(SHEET_SETTLE)/run.sp
+	grep -q '^wrdata settle.txt' $(SHEET_SETTLE)/run.sp
+	cd $(SHEET_SETTLE) && PDK=ihp-sg13g2 /usr/bin/time -f "%U %S %e" -o time.txt ngspice -b run.sp > run.log 2>&1
+	$(PYTHON) -m melcor.datasheet_plots $(RUN)/spec docs/plots --name "$(NAME)" \
+	  --settle $(SHEET_SETTLE)/settle.txt \
+	  --settle-name "settle deck at tt of $(NAME), rerun with its waveforms written (make datasheet, $(SHEET_DATE))"
 	$(KLAYOUT_PYTHON) layout/core.py $(CORE_GDS) --png docs/plots/core_layout.png
 
 # ---- what CI runs ----

@@ -61,7 +61,7 @@ def run_sequencer():
 
 def read_trace(text):
     """{mode: {line: [0/1 a clock]}} from the printed trace: a header, then one line a mode and clock."""
-    lines = [line.split() for line in text.splitlines() if line.strip() and not line.startswith("VCD")]
+    lines = [line.split() for line in text.splitlines() if line.strip() and "$finish called" not in line]
     header = next((index for index, fields in enumerate(lines) if fields[:2] == ["mode", "clock"]), None)
     if header is None:
         raise PlotError("the trace has no header line")
@@ -71,8 +71,6 @@ def read_trace(text):
         raise PlotError(f"the trace lacks {', '.join(missing)}")
     modes = {}
     for fields in lines[header + 1:]:
-        if fields[0].startswith("$finish") or fields[0].endswith(":"):
-            continue
         if len(fields) != len(names) + 2 or any(bit not in ("0", "1") for bit in fields[2:]):
             raise PlotError(f"garbled trace line '{' '.join(fields)}'")
         mode, clock = fields[0], fields[1]

@@ -262,6 +262,19 @@ def test_inl_endpoint_fit_of_a_bow(tmp_path):
     assert "lag_mV" not in result
 
 
+def test_inl_curve_residuals_of_a_bow(tmp_path):
+    # the bow sags below the endpoint line: -12.5 mV (-1.5625 % FS) at 0.4 V, 0 at both ends
+    specs = [WARMUP] + [inl_row(0.05 * index, bow(0.05 * index), 0.05 * index, 0.005) for index in range(17)]
+    path = write_rows(tmp_path / "rows.txt", specs)
+    curve = reader.inl_curve(reader.read_rows(reader.read_waveforms(path), LOGIC))
+    steps = [step for step, _ in curve["residuals"]]
+    assert steps == pytest.approx([0.05 * index for index in range(16)], abs=1e-9)
+    residuals = dict((round(step, 3), residual) for step, residual in curve["residuals"])
+    assert residuals[0.4] == pytest.approx(-0.0125 / 0.8 * 100, rel=1e-3)
+    assert residuals[0.0] == pytest.approx(0.0, abs=1e-9)
+    assert residuals[0.2] == pytest.approx(-0.05 * 0.25 * 0.75 / 0.8 * 100, rel=1e-3)
+
+
 def test_inl_endpoint_interpolated_at_the_full_scale(tmp_path):
     # rows 70 mV apart miss 0.8 V: the endpoint lies between 0.77 and 0.84 V, on the straight
     # curve beyond; a bow of 12.5 mV at 0.4 V (no row there) reads at 0.42 V as 12.4 mV

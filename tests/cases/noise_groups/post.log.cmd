@@ -1,0 +1,1 @@
+cd run && bash -e -o pipefail -c 'python3 -m melcor.noise $SIGNOFF_DIR/noise_reset.raw $SIGNOFF_DIR/noise_gain8.raw --gain-file $SIGNOFF_DIR/high_gain.txt --period 4.4e-6 --start 30 --temp $SIGNOFF_TEMP'

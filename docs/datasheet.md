@@ -1,0 +1,322 @@
+# MELCOR column readout: datasheet
+
+MELCOR is one column of an automotive HDR image-sensor readout in IHP SG13G2. A four-transistor pixel
+drives a 2 pF column line, and a capacitive-feedback CDS amplifier passes every correlated double
+sample to the ADC at a gain of 1 or 8. A range comparator picks the gain for each sample from its own
+level: a sample below the range threshold (70 mV at the pixel output) is amplified eight times, and the
+exponent flag tells the ADC which gain it got. Noise therefore follows the signal (the analog
+floating-point technique of "CMOS Low-Power Analog Circuit Design", Enz and Vittoz, section 1.2.6.2).
+The full scale is 0.8 V at the pixel output at gain 1. Every figure in this datasheet names the run that
+made it and whether it comes from the schematic, the extracted core or a model.
+
+## 1 Design
+
+### 1.1 Blocks
+
+The analog blocks are SPICE subcircuits on sg13_hv devices and cap_cmim capacitors; the sequencer is
+synthesisable SystemVerilog for sg13g2_stdcell. The blocks are listed in the following table.
+
+| block | file | function |
+|---|---|---|
+| pixel | circuits/pixel.spice | 4T pixel on a 6.0 um pitch: reset 0.3/0.6 um, transfer 1.0/0.6 um, follower 0.5/1.2 um, row select 2.0/0.6 um |
+| colload | circuits/colload.spice | cascoded 5 uA column sink |
+| bias | circuits/bias.spice | mirrors of the 1 uA reference, cascode biases, low-passed VBN (OTA) and VBNL (column load) |
+| ota | circuits/ota.spice | single-stage folded cascode, PMOS input, compensated by its load |
+| caparray | circuits/caparray.spice | Cin 8, Cf1 1 and Cf7 7 units of 125 fF; CDS reset, G1 and G8 switches |
+| comparator | circuits/comparator.spice | input pair and clocked regenerative latch |
+| inject | circuits/inject.spice | 2.2 fF test capacitor onto the floating diffusion, bottom plate switched |
+| ls_up, ls_down | circuits/ls_up.spice, circuits/ls_down.spice | seven 1.2 V to VDDA shifters, one for the latch outputs back to 1.2 V |
+| core | circuits/core.spice, layout/core.py | ota, caparray and comparator drawn as one cell |
+| seq | rtl/seq.sv | row timing, range decision, gain flip, exponent flag, tester mode |
+
+At gain 1 all of Cf = Cf1 + Cf7 is in feedback. Below the threshold G1 opens and G8 closes, which puts
+the plates of Cf7 on VREF; the charge on the summing node is kept, so OUT - VREF becomes eight times its
+gain-1 value. The pixel's transfer from the floating diffusion to the column is 0.827 V/V at tt (fd_gain
+of the inl bench in the run of section 3).
+
+### 1.2 Column ports
+
+The column (circuits/column.spice) has the ports in the following table. The logic inputs (_L) are
+0 / VDDD lines from the sequencer's output cells; each reaches its switch through its own ls_up.
+
+| port | direction | level | function |
+|---|---|---|---|
+| VDDA | supply | 3.0 to 3.6 V | pixel, column load, bias, core, shifters' high side |
+| VDDD | supply | 1.08 to 1.32 V | shifters' low side, ls_down |
+| VSS | supply | 0 V | ground |
+| IREF | input | 1 uA | reference current into the bias block |
+| VREF | input | 1.2 V | amplifier reference and G8 plate level; takes the flip charge of section 7 |
+| VTH | input | VREF + 70 mV | range threshold at OUT, gain 1 |
+| VINJ | input | 0 to 1 V | injection level in tester mode |
+| RST | input | 0 / VDDA + 1.24 V at least | pixel reset gate from the row driver (the benches boost by 1.3 V) |
+| TX_L, RS_L | input | 0 / VDDD | transfer and row select (seq pix_tx, pix_sel) |
+| CDSRSTN_L, G1N_L, G8_L | input | 0 / VDDD | CDS reset, G1 open, G8 closed (seq cds_rst_n, g1_n, g8) |
+| CCLK_L, INJ_L | input | 0 / VDDD | comparator clock and injection (seq comp_clk, inj) |
+| OUT | output | VREF - 0.1 to VREF + 0.9 V | to the ADC's 1 pF sampling capacitor |
+| CMP | output | 0 / VDDD | range decision, 1 above the threshold (seq cmp) |
+| PD | bench | | photodiode node on the transfer gate (a bench model) |
+| COL, FD, TX | probe | | column line (2 pF inside the column), floating diffusion, transfer gate |
+
+### 1.3 Sequencer ports
+
+The sequencer (rtl/seq.sv) runs at the row clock and has the ports in the following table. Every output
+at 0 is the safe state: CDS reset and G1 closed, G8 open, comparator reset, injection off and the pixel
+in reset. A logic reset gives that state, and so does the start of a transient bench.
+
+| port | direction | function |
+|---|---|---|
+| clk | input | row clock, 10 MHz, 64 clocks a row |
+| rst_n | input | asynchronous reset, active low |
+| tm | input | tester mode; the other tester pins act only with tm = 1 |
+| inj_en | input | injection in tester mode |
+| force_g1, force_g8 | input | forced gain in tester mode; force_g1 wins |
+| cmp | input | comparator decision from ls_down, 1 above the threshold |
+| pix_rst_n | output | pixel reset, active low, to the row driver |
+| pix_tx, pix_sel | output | transfer and row select |
+| cds_rst_n | output | CDS reset, active low |
+| g1_n, g8 | output | G1 open and G8 closed |
+| comp_clk | output | comparator clock |
+| inj | output | injection switch |
+| sample | output | ADC strobe, one clock |
+| exp_flag | output | exponent flag, 1 for gain 8, valid from clock 39 to the end of the row |
+
+### 1.4 Operating conditions
+
+The column is specified over the conditions in the following table. The corners are tt (3.3 V, 1.2 V,
+27 C), ss_cold and ss_hot (3.0 V, 1.08 V, -40 and 125 C), sf_cold (3.6 V, 1.08 V, -40 C) and ff_hot
+(3.6 V, 1.32 V, 125 C).
+
+| quantity | value |
+|---|---|
+| VDDA | 3.0 to 3.6 V, 3.3 V typical |
+| VDDD | 1.08 to 1.32 V, 1.2 V typical |
+| temperature | -40 to 125 C |
+| VREF | 1.2 V, one column's share of a line for 1920 columns (section 7) |
+| VTH | VREF + 70 mV (1.27 V) |
+| IREF | 1 uA |
+| row clock | 10 MHz, 6.4 us a row |
+| column line | 2 pF |
+| ADC load at OUT | 1 pF |
+| pixel pitch | 6.0 x 6.0 um |
+
+Note that VDDA at 3.6 V exceeds the kit's stated gate limit of 3.3 V for hv devices with L >= 0.6 um
+at 27 C. Every hv gate that sees the whole of VDDA has L >= 0.6 um, and the row select and transfer
+gates swing 0 to VDDA; the column is simulated up to 3.6 V, but the kit does not cover that stress.
+
+## 2 Row timing
+
+A row is 64 clocks of 100 ns. The sequencer's lines over one row are shown below, in the automatic mode
+with the comparator below the threshold (gain 8) and in tester mode with injection and forced gain 8
+(rtl/seq.sv in Icarus with tb/seq_row.sv, `make datasheet`, 2026-12-23; logic simulation).
+
+![Sequencer lines over one row](plots/row_timing.png)
+
+The phases of a row are given in the following table; a line set at clock n changes at the rising edge
+that starts clock n.
+
+| clock | phase |
+|---|---|
+| 0 to 7 | pixel reset (pix_rst_n low, RST boosted by the row driver); CDS reset closed from 0 to 15 |
+| 16 | reset sample: the CDS reset opens |
+| 17 to 21 | transfer (pix_tx) |
+| 22 to 35 | gain-1 settling |
+| 36, 37 | comparator clock; the decision is latched at the clock-38 edge |
+| 39 | G1 opens and exp_flag rises, gain 8 only |
+| 40 | G8 closes, gain 8 only |
+| 40 to 59 | amplify phase, 2 us |
+| 60 | ADC strobe (sample); nothing else changes at 60 |
+| 62 | row select off, G8 opens |
+| 63 | G1 closes |
+
+In tester mode (tm = 1), force_g1 or force_g8 sets the gain of every row regardless of the comparator,
+and inj_en raises inj from clock 4 to clock 16. When inj falls, as the transfer starts at clock 17, the
+injection capacitor's bottom plate falls from VINJ to VSS and moves the floating diffusion by
+-Cinj VINJ / C(FD). With tm = 0 the tester pins are ignored.
+
+## 3 Rows of the specification
+
+The specification's rows with their worst figures over the corners are given in the following table,
+copied from signoff's spec/table.md of the run that it names (melcor/results_table.py, `make datasheet`).
+The rows of the model, the self-checking logic bench and the sequencer's flow are not built yet; the
+table shows them as the run printed them.
+
+<!-- results: written by python3 -m melcor.results_table; do not edit by hand -->
+
+Figures of the clean-clone CI run of ae780c6, 2026-12-23.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| high-gain input-referred noise at the pixel output, whole column with the extracted core; an estimate from .noise per phase plus sampled kT/C over the CDS band | at most 300 | 216.29 | uV rms | ff_hot | 143.64 | 216.29 | met on the schematic |
+| stretch: high-gain input-referred noise | at most 200 | 216.29 | uV rms | ff_hot | 143.64 | 216.29 | missed on the schematic (stretch) |
+| high-to-low gain ratio, untrimmed: 8 within 1.5%, over corners | at least 7.88, at most 8.12 | 7.9866 |  | ff_hot | 7.9866 | 7.9917 | met on the schematic |
+| high-to-low gain ratio, untrimmed: 8 within 1.5%, mean and 3 sigma over mismatch at every corner | at least 7.88, at most 8.12 | 7.9644 |  | ss_hot, 3sigma of 30 samples | 7.9644 | 8.0244 | met on the schematic |
+| high-gain settling error 2 us after the gain flip, % of the high-gain output, extracted core | at most 0.1 | 0.0017746 | % | ss_hot | 6.5743e-14 | 0.0017746 | met on the schematic |
+| low-gain nonlinearity from floating diffusion to output, endpoint fit over the 0.8 V swing | at most 1 | 0.14637 | % FS | ff_hot | 0.083011 | 0.14637 | met on the schematic |
+| stretch: low-gain nonlinearity | at most 0.5 | 0.14637 | % FS | ff_hot | 0.083011 | 0.14637 | met on the schematic (stretch) |
+| ramp points clipped at either gain across the full input ramp, whole column | at most 0 | 0 | points | tt | 0 | 0 | met on the schematic |
+| ramp points outside +-25 mV of the threshold whose gain is wrong, whole column | at most 0 | 0 | points | tt | 0 | 0 | met on the schematic |
+| trip point of the range decision less the threshold, pixel-referred: mean and 3 sigma over mismatch within +-25 mV | at least -25, at most 25 | -14.288 | mV | tt, 3sigma of 30 samples | -14.288 | 0.94266 | met on the schematic |
+| gain ratio from the injection procedure against the ratio measured directly with forced gain | at most 0.5 | 0.22582 | % | sf_cold | 0.026115 | 0.22582 | met on the schematic |
+| mean power of the column's transistors from VDDA and VDDD over one 6.4 us row; the sequencer's standard cells are reported by the flow | at most 250 | 146.06 | uW | tt | 146.06 | 146.06 | met on the schematic |
+| worst error of the reconstructed column step (output over chosen gain) on four rows, with the right exponent flag | at most 1 | 0.023566 | % FS | tt | 0.023566 | 0.023566 | met on the schematic |
+| the whole column at every corner and at both VDDA extremes | at most 1 | 0.05711 | % FS | ss_hot vdd=3.6 | 0.020354 | 0.05711 | met on the schematic |
+| worst phase margin of the CDS amplifier at unity, gain-1 and gain-8 feedback | at least 60 | 61.17 | deg | ff_hot temp=-40 | 61.17 | 68.56 | met |
+| largest difference at the output, model with noise off against transistors, full input ramp | at most 4 |  | mV |  |  |  | not measured |
+| dynamic range reported by the model: full scale over high-gain noise | at least 68 |  | dB |  |  |  | not measured |
+| failures of the self-checking sequencer bench around the model | at most 0 |  |  |  |  |  | not measured |
+| outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| router violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
+
+<!-- results: end -->
+
+The column benches simulate the extracted core (devices as drawn and wiring capacitance, no wire
+resistance) with the other blocks' schematics; signoff labels their figures 'schematic' because the
+pixel, bias, load, injection and shifters have no layout. The core alone settles to 0.0020 % at 2 us
+(core_settling_hg, ff_hot, signoff/core.toml in the same run), with zero DRC errors and an LVS match.
+
+## 4 Curves
+
+### 4.1 Transfer
+
+OUT - VREF at the strobe against the pixel level (the column step less the dark row's step of the same
+gain) is shown below at tt. Gain 1 comes from the inl bench's forced-gain-1 rows and gain 8 from the
+ramp bench's forced-gain-8 rows; the crosses are the ramp's automatic rows, each at the gain that it
+chose. The ratio bench reads slopes of 1.0005 and 7.9906 from COL to OUT at tt, a ratio of 7.987.
+
+![Transfer at both gains](plots/transfer.png)
+
+Whole column with the extracted core, inl and ramp benches at tt, clean-clone CI run of ae780c6,
+2026-12-23 (`make datasheet`).
+
+### 4.2 Low-gain nonlinearity
+
+The residual of the endpoint fit from the floating diffusion to OUT at gain 1, over 0 to 0.8 V of
+column step, is shown below at the five corners.
+
+![Low-gain INL](plots/inl.png)
+
+Whole column with the extracted core, inl bench at every corner, clean-clone CI run of ae780c6,
+2026-12-23 (`make datasheet`).
+
+### 4.3 Noise by block
+
+The weighted noise density of each block, referred to the pixel output, and its integral from the
+frame rate (30 Hz) are shown below at tt. The density carries the CDS weights of section 8, whose
+cosine ripples with a period of 1/T = 227 kHz; each integral ends at that block's part of the estimate.
+
+![Noise density and integral by block](plots/noise.png)
+
+An estimate from .noise per phase, whole column with the extracted core, noise bench at tt, clean-clone
+CI run of ae780c6, 2026-12-23 (`make datasheet`).
+
+### 4.4 High-gain settling
+
+OUT after G8 closes, at forced gain 8 near the top of its range (0.73 V of gain-8 swing), its error
+against the settled value and VREF over the flip are shown below. The error takes out eight times the
+column line's own drift, as the settle bench does; read from the written waveform it is 0.0002 % at
+2 us, and the bench's own measure in the same run reads 0.0004 %, both far below the 0.1 % limit.
+
+![High-gain settling](plots/settling.png)
+
+Extracted core in the whole column, the settle deck at tt of the clean-clone CI run of ae780c6 rerun
+with ngspice with OUT, COL, VREF and the reference current written (`make datasheet`, 2026-12-23).
+
+### 4.5 Core layout
+
+The drawn core (OTA, capacitor array and comparator) measures 196.1 x 200.2 um (39,263 um2), drawn by
+layout/core.py (`make layout-plot`).
+
+![Core layout](plots/core_layout.png)
+
+## 5 Range step
+
+OUT at the strobe less VREF, referred to the pixel, differs between the two gains by a constant of
+each column, the range step. The ratio bench prints it from the intercepts of its gain-1 line (OUT just
+before G1 opens) and its gain-8 line (OUT at the strobe) on the same rows. In the clean-clone CI run of
+ae780c6 it reads -0.159 to +0.234 mV at the five corners (+0.234 mV at ss_hot), and -0.17 to +0.26 mV
+over the 30 mismatch samples of every corner.
+
+The column bench prints range_step_mV from its two dark rows' strobe samples alone: -0.88 to -1.79 mV
+over the corners and both VDDA extremes. Its two dark rows do not see the same input, because the bench
+photodiode still drains its start charge over the first rows: at tt the gain-1 dark row's column step
+is 3.75 mV and the gain-8 dark row's 2.52 mV (the rows that melcor.rows printed in that run). That
+difference makes up almost all of the column bench's figure.
+
+The ADC removes the range step together with each gain's offset. It reads one dark row in each forced
+gain (tm = 1 with force_g1, then with force_g8) and subtracts each from the samples of that gain, which
+the exponent flag identifies. Read this way, the column bench's four automatic rows (0, 30, 400 and
+820 mV) lie within 0.024 % FS of the column step at tt and within 0.057 % FS at every corner and both
+VDDA extremes (rows column_tt and column).
+
+## 6 Power
+
+The column's transistors draw 146.06 uW from VDDA and VDDD at tt, the mean over the 30 mV row at gain 8
+of the column bench (the power row). The same bench reads 131.7 to 132.8 uW at VDDA 3.0 V and 159.7 to
+161.0 uW at VDDA 3.6 V over the corners (clean-clone CI run of ae780c6). The sequencer's standard cells
+add SEQ_CELLS_POWER_UW uW at tt, from the flow's power report, so one column takes 146.06 uW plus that.
+
+## 7 Reference per gain flip
+
+At the flip the plates of Cf7 move from OUT to VREF, and the column returns charge to the reference. The
+benches give VREF to each column as its share of a line that 1920 columns share: the buffer's 0.5 ohm
+output resistance times the column count (960 ohm) and 2 pF of decoupling beside the column. In a flat
+image every column of a row flips at once, so one column's share stands for all of them. The charge
+into the reference from G1 opening to 300 ns after G8 closes, VREF's largest move in that window and
+VREF at the strobe less VREF before the flip are given in the following table.
+
+| row | charge a column | 1920 columns | VREF's largest move | VREF at the strobe |
+|---|---|---|---|---|
+| dark, gain 8 (tt) | 15.3 to 15.7 fC | 30 pC | 5.2 mV | -2.5 uV |
+| 30 mV, gain 8 (tt) | 44.9 fC | 86 pC | 8.7 mV | -2.7 uV |
+| top of the gain-8 range, 0.73 V swing (tt) | 106.6 fC | 205 pC | 16.3 mV | -4 uV |
+| top of the gain-8 range, every corner | 101.8 to 110.0 fC | 211 pC (sf_cold) | 12.0 to 18.6 mV | -5 to +8 uV |
+
+The gain-8 rows of the column bench come from its deck at tt of the clean-clone CI run of ae780c6,
+rerun with ngspice with VVREF's current written (2026-12-23) and integrated over each row's window by
+melcor.datasheet_plots.flip_charge; the rows of that run without a flip read -2.5 to -3.7 uV at the
+strobe, so the flip itself leaves no residue that the run resolves. The top of the range is the settle
+bench's own figures in the clean-clone CI run of ae780c6. A column's flip charge is therefore about
+10 fC plus 0.13 fC for every millivolt of gain-8 output (OUT - VREF at the strobe), and the reference
+must take it and recover within the 2 us amplify phase; the settling of section 4.4 includes the
+reference line's recovery.
+
+## 8 Noise estimate
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the high-gain noise
+is an estimate from two .noise runs of the whole column (benches/noise.sp). The reset configuration
+gives each source's part of the charge frozen on the summing node when the CDS reset opens, over Cin
+(b, with the parasitic Cp/Cin measured at each corner); the gain-8 configuration gives its part of OUT
+at the strobe, over the measured high gain (a). The two samples lie T = 4.4 us apart, so a source adds
+
+    integral from 30 Hz of  a^2 + b^2 - 2 a b cos(2 pi f T)  df
+
+which is 4 sin^2(pi f T) for a source that both samples see alike (pixel, column load) and
+|2.2 - 1.2 exp(-j 2 pi f T)|^2 for the amplifier's own sources, whose offset and 1/f the CDS does not
+cancel at gain 8. Above 10/T the cosine is dropped. The ADC's sampled kT/C on 1 pF, over the high
+gain, is added (melcor/noise.py). The parts by block at each corner are given in the following table.
+
+| block | tt | ss_cold | ss_hot | sf_cold | ff_hot |
+|---|---|---|---|---|---|
+| pixel | 106.94 | 93.69 | 129.29 | 97.32 | 138.81 |
+| core (OTA, capacitor array, comparator) | 97.22 | 79.80 | 103.92 | 86.85 | 121.07 |
+| bias | 76.92 | 61.15 | 83.92 | 64.30 | 89.99 |
+| column load | 52.51 | 40.61 | 59.57 | 43.54 | 67.73 |
+| ADC kT/C | 8.06 | 7.10 | 9.28 | 7.10 | 9.29 |
+| injection | 6.51 | 5.72 | 7.82 | 5.66 | 7.48 |
+| bench (reference line, sources) | 4.35 | 3.79 | 4.34 | 4.16 | 5.05 |
+| total, uV rms at the pixel output | 172.30 | 143.64 | 195.63 | 152.13 | 216.29 |
+
+An estimate, whole column with the extracted core, noise bench at every corner, clean-clone CI run of
+ae780c6, 2026-12-23. The 300 uV row is met with 84 uV of margin at ff_hot; the 200 uV stretch row is
+missed at ff_hot alone.
+
+## 9 Model
+
+A real-number SystemVerilog model of the column carries the source follower's curve, the closed-loop
+gains at gain 1 and gain 8, the output offset at each gain (and so the range step), the comparator's
+trip point, clipping at both gains and the noise, each taken from the block runs of the same CI run.
+With its noise off it is compared with the transistors on the full input ramp at tt (model.agree_mV),
+and it reports the dynamic range as the full scale over the high-gain noise (model.dr_db). Both figures
+are rows of the table of section 3.
