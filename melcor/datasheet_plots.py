@@ -246,9 +246,10 @@ def _pyplot():
 
 
 def _save(figure, path):
+    from matplotlib import pyplot
     figure.tight_layout()
     figure.savefig(path, dpi=80)
-    figure.clf()
+    pyplot.close(figure)
 
 
 def draw_timing(trace, path, title):
@@ -376,37 +377,34 @@ def main(argv=None):
     parser.add_argument("--settle-name", required=True, help="the settle rerun, in words")
     args = parser.parse_args(argv)
     run, output = pathlib.Path(args.run), pathlib.Path(args.output)
+
+    # every curve is read before any is drawn, so a bad run leaves the plots as they were
     try:
         trace = read_trace(run_sequencer())
-        draw_timing(trace, output / "row_timing.png", "rtl/seq.sv in Icarus (tb/seq_row.sv): one row each")
-
         points = transfer(bench_rows(run / "inl/tt"), bench_rows(run / "ramp/tt"))
-        draw_transfer(points, output / "transfer.png",
-                      f"transfer at tt, whole column with the extracted core\n{args.name}")
-
         curves = {}
         for corner in CORNERS:
             if corner != "tt" and not (run / "inl" / corner / "rows.txt").exists():
                 print(f"datasheet_plots: no inl run at {corner}; not drawn", file=sys.stderr)
                 continue
             curves[corner] = rows.inl_curve(bench_rows(run / "inl" / corner))["residuals"]
-        draw_inl(curves, output / "inl.png", f"low-gain INL, whole column with the extracted core\n{args.name}")
-
         grid, densities, running, printed = noise_blocks(run / "noise/tt")
-        draw_noise(grid, densities, running, printed, output / "noise.png",
-                   f"high-gain noise at tt by block, an estimate from .noise per phase\n{args.name}")
-
-        try:
-            columns = rows.read_runs(args.settle, SETTLE_NEEDED)
-        except rows.WaveformError as error:
-            raise PlotError(str(error)) from None
-        if len(columns) != 1:
-            raise PlotError(f"{args.settle}: {len(columns)} runs where one is due")
-        draw_settling(settling(columns[0]), flip_charge(columns[0]), output / "settling.png",
-                      f"forced gain 8 at the top of its range, tt, extracted core\n{args.settle_name}")
+        settle_runs = rows.read_runs(args.settle, SETTLE_NEEDED)
+        if len(settle_runs) != 1:
+            raise PlotError(f"{args.settle}: {len(settle_runs)} runs where one is due")
+        settled, charge = settling(settle_runs[0]), flip_charge(settle_runs[0])
     except (PlotError, rows.WaveformError, subprocess.CalledProcessError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 2
+
+    draw_timing(trace, output / "row_timing.png", "rtl/seq.sv in Icarus (tb/seq_row.sv): one row each")
+    draw_transfer(points, output / "transfer.png",
+                  f"transfer at tt, whole column with the extracted core\n{args.name}")
+    draw_inl(curves, output / "inl.png", f"low-gain INL, whole column with the extracted core\n{args.name}")
+    draw_noise(grid, densities, running, printed, output / "noise.png",
+               f"high-gain noise at tt by block, an estimate from .noise per phase\n{args.name}")
+    draw_settling(settled, charge, output / "settling.png",
+                  f"forced gain 8 at the top of its range, tt, extracted core\n{args.settle_name}")
     return 0
 
 

@@ -330,8 +330,10 @@ def inl_curve(rows):
     fd_end = last["fd_step"] + share * (upper["fd_step"] - last["fd_step"])
     out_end = last["out"] + share * (upper["out"] - last["out"])
     slope = (out_end - dark["out"]) / (fd_end - dark["fd_step"])
-    residuals = [(swing(row), (row["out"] - dark["out"] - slope * (row["fd_step"] - dark["fd_step"])) / FULL_SCALE * 100)
-                 for row in below]
+    residuals = []
+    for row in below:
+        residual = row["out"] - dark["out"] - slope * (row["fd_step"] - dark["fd_step"])
+        residuals.append((swing(row), residual / FULL_SCALE * 100))
     return {"slope": slope, "dark": dark, "probes": probes, "residuals": residuals,
             "swing": max(swing(row) for row in curve)}
 

@@ -168,4 +168,4 @@ def test_command_fails_on_a_missing_run(tmp_path, capsys):
                          str(CASES / "settle_known.txt"), "--settle-name", "y"])
     assert status == 2
     assert "cannot read" in capsys.readouterr().err
-    assert not list(tmp_path.glob("transfer.png"))
+    assert not list(tmp_path.glob("*.png"))
