@@ -211,14 +211,13 @@ def group_densities(reset_path, gain8_path, high_gain, period, start):
     kT/C is white and sampled, so it has no density here.
     """
     frequencies, sources = read_sources(reset_path, gain8_path, high_gain)
-    grid = None
     blocks = {}
     for name, (a, b) in sources.items():
         grid, density = weighted_density(frequencies, a, b, period, start)
         block = blocks.setdefault(group(name), [0.0] * len(grid))
         for index, value in enumerate(density):
             block[index] += value
-    return grid, blocks
+    return density_grid(frequencies, period, start), blocks
 
 
 def group_parts(parts):
