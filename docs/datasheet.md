@@ -295,7 +295,8 @@ at the strobe, over the measured high gain (a). The two samples lie T = 4.4 us a
 which is 4 sin^2(pi f T) for a source that both samples see alike (pixel, column load) and
 |2.2 - 1.2 exp(-j 2 pi f T)|^2 for the amplifier's own sources, whose offset and 1/f the CDS does not
 cancel at gain 8. Above 10/T the cosine is dropped. The ADC's sampled kT/C on 1 pF, over the high
-gain, is added (melcor/noise.py). The parts by block at each corner are given in the following table.
+gain, is added (melcor/noise.py). The parts by block at each corner, in uV rms at the pixel output, are
+given in the following table.
 
 | block | tt | ss_cold | ss_hot | sf_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -305,8 +306,8 @@ gain, is added (melcor/noise.py). The parts by block at each corner are given in
 | column load | 52.51 | 40.61 | 59.57 | 43.54 | 67.73 |
 | ADC kT/C | 8.06 | 7.10 | 9.28 | 7.10 | 9.29 |
 | injection | 6.51 | 5.72 | 7.82 | 5.66 | 7.48 |
-| bench (reference line, sources) | 4.35 | 3.79 | 4.34 | 4.16 | 5.05 |
-| total, uV rms at the pixel output | 172.30 | 143.64 | 195.63 | 152.13 | 216.29 |
+| bench (reference line and bench sources) | 4.35 | 3.79 | 4.34 | 4.16 | 5.05 |
+| total | 172.30 | 143.64 | 195.63 | 152.13 | 216.29 |
 
 An estimate, whole column with the extracted core, noise bench at every corner, clean-clone CI run of
 ae780c6, 2026-12-23. The 300 uV row is met with 84 uV of margin at ff_hot; the 200 uV stretch row is
