@@ -1,0 +1,83 @@
+* ==================================================================
+* model_core.sp  core closed loop at each gain: gain, offset, clip, trip
+* ==================================================================
+* Run by melcor.model (command bench model), which puts the corner's header and the netlist of the
+* listed cells (the core as its extraction) before this deck. The core with its switch lines driven
+* through ls_up from logic waveforms at the row timing (rtl/seq.sv: CDS reset opens at clock 16, G1
+* opens at 39, G8 closes at 40), the comparator through ls_down. COL comes from a source through
+* 7 kOhm (the follower's 1/gm at 5 uA) onto the column line's 2 pF; VREF and VTH come through the
+* shares of benches/lib/testbed.spice; OUT carries the ADC's 1 pF (cap_cmim) and 40 fF of wire.
+* Column steps (COL falling from col0) are held 0.6 us each and OUT is read at each stair's end:
+*   0 .. 9.4 us, gain 8: G1 opens at 3.9, G8 closes at 4.0; stairs 0 (1 us), 25, 50, 75, 100,
+*     125 mV, then 250 mV (OUT overdriven high, read at 8.58 us) and -150 mV (low, read at 9.28 us,
+*     before G8 opens at 9.3 and G1 closes at 9.4) for the clip levels;
+*   9.5 .. 15.1 us, gain 1: CDS reset 9.5 to 11.1; stairs 0 (1 us), 0.2, 0.4, 0.6, 0.8, 1.0 V;
+*   15.1 .. 29.1 us, trip: the step ramps from 40 to 85 mV over 13.5 us while the comparator
+*     clock (100 ns high) rises every 300 ns from 15.65 us; OUT is read just before each rise and
+*     CMP 90 ns after it. OUT moves 0.33 mV between decisions.
+
+.param col0=1.75 rcol=7k
+.include benches/lib/drivers.spice
+
+* ---- supplies, references and bias (as benches/lib/testbed.spice) ----
+VVDDA   VDDA_SRC 0     {vdd}
+RVDDA   VDDA_SRC VDDA  0.5
+CVDDA   VDDA     0     1n
+VVDDD   VDDD_SRC 0     {vddd}
+RVDDD   VDDD_SRC VDDD  0.5
+CVDDD   VDDD     0     1n
+VVDDL   VDDL     0     {vddd}
+.param ref_columns=1920 ref_rout=0.5 ref_cap=2p
+VVREF   VREF_SRC 0     1.2
+RVREF   VREF_SRC VREF  {ref_rout * ref_columns}
+CVREF   VREF     0     {ref_cap}
+VVTH    VTH_SRC  0     1.27
+RVTH    VTH_SRC  VTH   10k
+CVTH    VTH      0     1p
+IIREF   VDDA     IREF  1u
+RIREF   VDDA     IREF  100meg
+XBIAS   IREF VBN VBNL VBNC VBP VBPC VDDA 0 bias
+
+* ---- column: source, follower impedance, line ----
+VCOL    COL_SRC 0 pwl(0 {col0}  4.99u {col0}
++   5u {col0-0.025}  5.59u {col0-0.025}  5.6u {col0-0.05}  6.19u {col0-0.05}
++   6.2u {col0-0.075}  6.79u {col0-0.075}  6.8u {col0-0.1}  7.39u {col0-0.1}
++   7.4u {col0-0.125}  7.99u {col0-0.125}  8u {col0-0.25}  8.59u {col0-0.25}
++   8.6u {col0+0.15}  9.49u {col0+0.15}  9.5u {col0}  12.09u {col0}
++   12.1u {col0-0.2}  12.69u {col0-0.2}  12.7u {col0-0.4}  13.29u {col0-0.4}
++   13.3u {col0-0.6}  13.89u {col0-0.6}  13.9u {col0-0.8}  14.49u {col0-0.8}
++   14.5u {col0-1.0}  15.09u {col0-1.0}  15.1u {col0-0.04}  15.5u {col0-0.04}
++   29u {col0-0.085}  29.1u {col0-0.085})
+RCOL    COL_SRC COL {rcol}
+XWCOL   COL 0 cparasitic c=2p
+
+* ---- logic lines at the row timing, 1 ns edges ----
+VCDSRN  CDSRN_S 0 pwl(0 0  1.6u 0  1.601u {vddd}  9.5u {vddd}  9.501u 0  11.1u 0  11.101u {vddd})
+VG1N    G1N_S   0 pwl(0 0  3.9u 0  3.901u {vddd}  9.4u {vddd}  9.401u 0)
+VG8     G8_S    0 pwl(0 0  4.0u 0  4.001u {vddd}  9.3u {vddd}  9.301u 0)
+VCCLK   CCLK_S  0 pulse(0 {vddd} 15.65u 1n 1n 99n 300n)
+XBCDS   CDSRN_S CDSRSTN_L VDDL 0 lv_buffer
+XBG1    G1N_S   G1N_L     VDDL 0 lv_buffer
+XBG8    G8_S    G8_L      VDDL 0 lv_buffer
+XBCLK   CCLK_S  CCLK_L    VDDL 0 lv_buffer
+XLSCDS  CDSRSTN_L CDSRSTN_H RST_H  VDDD VDDA 0 ls_up
+XLSG1   G1N_L     G1_HB     G1_H   VDDD VDDA 0 ls_up
+XLSG8   G8_L      G8_H      G8_HB  VDDD VDDA 0 ls_up
+XLSCLK  CCLK_L    CLK_H     CLK_HB VDDD VDDA 0 ls_up
+
+* ---- the core, its down-shifter and loads ----
+XCORE   COL OUT VREF VTH RST_H G1_H G1_HB G8_H CLK_H CMPP CMPN VBN VBNC VBP VBPC VDDA 0 core
+XLSDOWN CMPP CMPN CMP VDDD 0 ls_down
+XWOUT   OUT 0 cparasitic c=40f
+XCADC   OUT 0 cap_cmim w=25.75u l=25.75u
+
+.option method=gear
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(col) v(out) v(vref) v(vth) v(cmp)
+tran 5n 29.1u 0 10n
+wrdata core.txt v(col) v(out) v(vref) v(vth) v(cmp)
+.endc
+.end
