@@ -200,14 +200,13 @@ def follower_table(columns):
     fd, col = columns["v(fd)"], columns["v(col)"]
     if len(fd) < 2 * FOLLOWER_STRIDE:
         raise BenchError("the follower sweep holds too few points")
+    for index in range(1, len(fd)):
+        if fd[index] <= fd[index - 1] or col[index] <= col[index - 1]:
+            raise BenchError(f"the follower does not rise between FD {fd[index - 1]:.3f} and {fd[index]:.3f} V")
     picks = list(range(0, len(fd), FOLLOWER_STRIDE))
     if picks[-1] != len(fd) - 1:
         picks.append(len(fd) - 1)
-    table = [(fd[i], col[i]) for i in picks]
-    for (fd0, col0), (fd1, col1) in zip(table, table[1:]):
-        if fd1 <= fd0 or col1 <= col0:
-            raise BenchError(f"the follower does not rise between FD {fd0:.3f} and {fd1:.3f} V")
-    return table
+    return [(fd[i], col[i]) for i in picks]
 
 
 def follow(table, level):
@@ -316,11 +315,15 @@ def dark_offsets(columns, table, params, logic_high):
         row = dark[0]
         if row["gain"] != gain:
             raise BenchError(f"the dark row forced to gain {gain} came out at gain {row['gain']}")
-        step = follow(table, row["fd_reset"]) - follow(table, row["fd_strobe"])
-        offsets[f"offset{gain}"] = row["out"] - output({**params, f"offset{gain}": 0.0}, gain, step)
-        offsets[f"dark{gain}_step"] = step
+        offsets[f"offset{gain}"] = dark_offset(row["out"], row["fd_reset"], row["fd_strobe"], table, params, gain)
     offsets["fd_reset"] = rows[0]["fd_reset"]
     return offsets
+
+
+def dark_offset(out, fd_reset, fd_strobe, table, params, gain):
+    """A dark row's strobe OUT less the model's OUT without offset for the step of its FD levels."""
+    step = follow(table, fd_reset) - follow(table, fd_strobe)
+    return out - output({**params, f"offset{gain}": 0.0}, gain, step)
 
 
 def row_levels(columns, logic_high):
@@ -460,6 +463,22 @@ def dynamic_range_db(scale, noise):
     return 20 * math.log10(scale / noise)
 
 
+def truth_plan(rows):
+    """The model's rows for the transistors' rows: (FD reset, FD at the strobe, forced gain); a row
+    whose dark-subtracted column step lies within +-25 mV of the threshold takes the transistors'
+    gain, the others decide themselves. Also the set of band rows and the dark row's step."""
+    dark = [row for row in rows if row["level"] == 0 and not row["forced"]]
+    if not dark:
+        raise BenchError("the transistor ramp holds no dark row")
+    plan, band = [], set()
+    for row in rows:
+        inside = abs(row["step"] - dark[0]["step"] - THRESHOLD) <= BAND
+        if inside:
+            band.add(row["index"])
+        plan.append((row["fd_reset"], row["fd_strobe"], row["gain"] if inside else 0))
+    return plan, band, dark[0]["step"]
+
+
 def agreement(transistor_rows, model_strobes, band_rows):
     """Largest |OUT_model - OUT_transistors| and its row, and the flags that differ outside the band.
     transistor_rows: [(index, OUT, gain)]; model_strobes: [(index, OUT, flag)]."""
@@ -561,24 +580,15 @@ def compare(header, netlist, run_dir, image, params_path, vddd, kind):
     ngspice(run_dir, os.path.basename(deck), ["rows.txt"])
     columns = read_table(os.path.join(run_dir, "rows.txt"), rowlib.NEEDED)
     rows = row_levels(columns, vddd)
-    dark = [row for row in rows if row["level"] == 0 and not row["forced"]]
-    if not dark:
-        raise BenchError("the transistor ramp holds no dark row")
-    band = set()
-    plan = [(at(columns, "v(fd)", rowlib.RESET_SAMPLE), at(columns, "v(fd)", rowlib.STROBE), 0)]
-    for row in rows:
-        true_step = row["step"] - dark[0]["step"]
-        inside = abs(true_step - THRESHOLD) <= BAND
-        if inside:
-            band.add(row["index"])
-        plan.append((row["fd_reset"], row["fd_strobe"], row["gain"] if inside else 0))
-    strobes = run_model(image, run_dir, "model_truth", plan, params_path)[1:]
+    warm_up = (at(columns, "v(fd)", rowlib.RESET_SAMPLE), at(columns, "v(fd)", rowlib.STROBE), 0)
+    plan, band, dark_step = truth_plan(rows)
+    strobes = run_model(image, run_dir, "model_truth", [warm_up] + plan, params_path)[1:]
     worst, worst_row, disagree = agreement([(row["index"], row["out"], row["gain"]) for row in rows],
                                            strobes, band)
     with open(os.path.join(run_dir, "agreement.txt"), "w") as handle:
         handle.write("# row level_V step_V band gain_tr gain_model out_tr_V out_model_V diff_mV\n")
         for row, (_, out, flag) in zip(rows, strobes):
-            handle.write(f"{row['index']} {row['level']:.4f} {row['step'] - dark[0]['step']:.5f} "
+            handle.write(f"{row['index']} {row['level']:.4f} {row['step'] - dark_step:.5f} "
                          f"{int(row['index'] in band)} {row['gain']} {8 if flag else 1} {row['out']:.5f} "
                          f"{out:.5f} {(out - row['out']) * 1e3:.3f}\n")
     print(f"model against transistors, corner {TRUTH_CORNER}, core {kind}, {len(rows)} rows "
