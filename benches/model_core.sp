@@ -7,13 +7,15 @@
 * opens at 39, G8 closes at 40), the comparator through ls_down. COL comes from a source through
 * 7 kOhm (the follower's 1/gm at 5 uA) onto the column line's 2 pF; VREF and VTH come through the
 * shares of benches/lib/testbed.spice; OUT carries the ADC's 1 pF (cap_cmim) and 40 fF of wire.
-* Column steps (COL falling from col0) are held 0.6 us each and OUT is read at each stair's end:
-*   0 .. 9.4 us, gain 8: G1 opens at 3.9, G8 closes at 4.0; stairs 0 (1 us), 25, 50, 75, 100,
-*     125 mV, then 250 mV (OUT overdriven high, read at 8.58 us) and -150 mV (low, read at 9.28 us,
-*     before G8 opens at 9.3 and G1 closes at 9.4) for the clip levels;
-*   9.5 .. 15.1 us, gain 1: CDS reset 9.5 to 11.1; stairs 0 (1 us), 0.2, 0.4, 0.6, 0.8, 1.0 V;
-*   15.1 .. 29.1 us, trip: the step ramps from 40 to 85 mV over 13.5 us while the comparator
-*     clock (100 ns high) rises every 300 ns from 15.65 us; OUT is read just before each rise and
+* Column steps (COL falling from col0) are held and OUT is read 10 ns before each stair's end:
+*   0 .. 13.9 us, gain 8: G1 opens at 3.9, G8 closes at 4.0; stairs 0 (1 us), 25, 50, 75, 100 and
+*     125 mV, 1.5 us each (at 0.6 us OUT still moved 0.36 mV in 50 ns, 0.5 % of a stair), then
+*     250 mV (OUT overdriven high, 0.6 us) and -150 mV (low, read at 13.78 us, before G8 opens at
+*     13.8 and G1 closes at 13.9) for the clip levels;
+*   14.0 .. 19.6 us, gain 1: CDS reset 14.0 to 15.6; stairs 0 (1 us), 0.2, 0.4, 0.6, 0.8, 1.0 V,
+*     0.6 us each;
+*   19.6 .. 33.6 us, trip: the step ramps from 40 to 85 mV over 13.5 us while the comparator
+*     clock (100 ns high) rises every 300 ns from 20.15 us; OUT is read 2 ns before each rise and
 *     CMP 90 ns after it. OUT moves 0.33 mV between decisions.
 
 .param col0=1.75 rcol=7k
@@ -40,22 +42,22 @@ XBIAS   IREF VBN VBNL VBNC VBP VBPC VDDA 0 bias
 
 * ---- column: source, follower impedance, line ----
 VCOL    COL_SRC 0 pwl(0 {col0}  4.99u {col0}
-+   5u {col0-0.025}  5.59u {col0-0.025}  5.6u {col0-0.05}  6.19u {col0-0.05}
-+   6.2u {col0-0.075}  6.79u {col0-0.075}  6.8u {col0-0.1}  7.39u {col0-0.1}
-+   7.4u {col0-0.125}  7.99u {col0-0.125}  8u {col0-0.25}  8.59u {col0-0.25}
-+   8.6u {col0+0.15}  9.49u {col0+0.15}  9.5u {col0}  12.09u {col0}
-+   12.1u {col0-0.2}  12.69u {col0-0.2}  12.7u {col0-0.4}  13.29u {col0-0.4}
-+   13.3u {col0-0.6}  13.89u {col0-0.6}  13.9u {col0-0.8}  14.49u {col0-0.8}
-+   14.5u {col0-1.0}  15.09u {col0-1.0}  15.1u {col0-0.04}  15.5u {col0-0.04}
-+   29u {col0-0.085}  29.1u {col0-0.085})
++   5u {col0-0.025}  6.49u {col0-0.025}  6.5u {col0-0.05}  7.99u {col0-0.05}
++   8u {col0-0.075}  9.49u {col0-0.075}  9.5u {col0-0.1}  10.99u {col0-0.1}
++   11u {col0-0.125}  12.49u {col0-0.125}  12.5u {col0-0.25}  13.09u {col0-0.25}
++   13.1u {col0+0.15}  13.99u {col0+0.15}  14u {col0}  16.59u {col0}
++   16.6u {col0-0.2}  17.19u {col0-0.2}  17.2u {col0-0.4}  17.79u {col0-0.4}
++   17.8u {col0-0.6}  18.39u {col0-0.6}  18.4u {col0-0.8}  18.99u {col0-0.8}
++   19u {col0-1.0}  19.59u {col0-1.0}  19.6u {col0-0.04}  20u {col0-0.04}
++   33.5u {col0-0.085}  33.6u {col0-0.085})
 RCOL    COL_SRC COL {rcol}
 XWCOL   COL 0 cparasitic c=2p
 
 * ---- logic lines at the row timing, 1 ns edges ----
-VCDSRN  CDSRN_S 0 pwl(0 0  1.6u 0  1.601u {vddd}  9.5u {vddd}  9.501u 0  11.1u 0  11.101u {vddd})
-VG1N    G1N_S   0 pwl(0 0  3.9u 0  3.901u {vddd}  9.4u {vddd}  9.401u 0)
-VG8     G8_S    0 pwl(0 0  4.0u 0  4.001u {vddd}  9.3u {vddd}  9.301u 0)
-VCCLK   CCLK_S  0 pulse(0 {vddd} 15.65u 1n 1n 99n 300n)
+VCDSRN  CDSRN_S 0 pwl(0 0  1.6u 0  1.601u {vddd}  14u {vddd}  14.001u 0  15.6u 0  15.601u {vddd})
+VG1N    G1N_S   0 pwl(0 0  3.9u 0  3.901u {vddd}  13.9u {vddd}  13.901u 0)
+VG8     G8_S    0 pwl(0 0  4.0u 0  4.001u {vddd}  13.8u {vddd}  13.801u 0)
+VCCLK   CCLK_S  0 pulse(0 {vddd} 20.15u 1n 1n 99n 300n)
 XBCDS   CDSRN_S CDSRSTN_L VDDL 0 lv_buffer
 XBG1    G1N_S   G1N_L     VDDL 0 lv_buffer
 XBG8    G8_S    G8_L      VDDL 0 lv_buffer
@@ -77,7 +79,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(col) v(out) v(vref) v(vth) v(cmp)
-tran 5n 29.1u 0 10n
+tran 5n 33.6u 0 10n
 wrdata core.txt v(col) v(out) v(vref) v(vth) v(cmp)
 .endc
 .end

@@ -35,14 +35,14 @@ TRUTH_CORNER = "tt"
 
 # ---- model_core.sp's instants, s ----
 RESET_GAIN8 = 1.59e-6
-RESET_GAIN1 = 11.09e-6
-GAIN8_READS = ((4.98e-6, 0.0), (5.58e-6, 0.025), (6.18e-6, 0.05), (6.78e-6, 0.075), (7.38e-6, 0.1),
-               (7.98e-6, 0.125))
-CLIP_HIGH_READ = 8.58e-6
-CLIP_LOW_READ = 9.28e-6
-GAIN1_READS = ((12.08e-6, 0.0), (12.68e-6, 0.2), (13.28e-6, 0.4), (13.88e-6, 0.6), (14.48e-6, 0.8),
-               (15.08e-6, 1.0))
-TRIP_FIRST_CLOCK = 15.65e-6
+RESET_GAIN1 = 15.59e-6
+GAIN8_READS = ((4.99e-6, 0.0), (6.49e-6, 0.025), (7.99e-6, 0.05), (9.49e-6, 0.075), (10.99e-6, 0.1),
+               (12.49e-6, 0.125))
+CLIP_HIGH_READ = 13.08e-6
+CLIP_LOW_READ = 13.78e-6
+GAIN1_READS = ((16.59e-6, 0.0), (17.19e-6, 0.2), (17.79e-6, 0.4), (18.39e-6, 0.6), (18.99e-6, 0.8),
+               (19.59e-6, 1.0))
+TRIP_FIRST_CLOCK = 20.15e-6
 TRIP_PERIOD = 0.3e-6
 TRIP_CLOCKS = 45
 # every fifth point of the 5 mV sweep: 25 mV between follower points
