@@ -32,6 +32,9 @@ THRESHOLD = rowlib.THRESHOLD
 BAND = rowlib.BAND
 FULL_SCALE = rowlib.FULL_SCALE
 TRUTH_CORNER = "tt"
+# FD a volt of VINJ, a design value: 12.65 mV of column step per 30 mV of VINJ in the inject bench
+# (docs/design-notes.md 2.11) over the follower's 0.83 V/V
+K_INJECT = 0.51
 
 # ---- model_core.sp's instants, s ----
 RESET_GAIN8 = 1.59e-6
@@ -536,7 +539,7 @@ def run(netlist, header, run_dir, corner, temp, vddd):
         "follower table: model_follower.sp (DC sweep of FD); gain1, gain8, square1, square8, out_min,",
         "out_max, trip: model_core.sp (core closed loop, clip steps, trip ramp); offset1, offset8:",
         "model_dark.sp (the column's dark rows at forced gain 1 and 8); noise: noise.sp with melcor.noise",
-        f"(hg_uV); k_inject: design value {K_INJECT} (2.2 fF on FD's 4.4 fF), not measured here",
+        f"(hg_uV); k_inject: design value {K_INJECT} (the inject bench's step over the follower), not measured",
     ])
     params_path = os.path.join(run_dir, "melcor_params.txt")
 
@@ -621,9 +624,6 @@ def noise_estimate(run_dir, temp):
     if result.returncode != 0 or not match:
         raise BenchError("melcor.noise gave no hg_uV; see noise_post.log")
     return float(match.group(1)) * 1e-6
-
-
-K_INJECT = 0.5
 
 
 def main(argv=None):

@@ -12,7 +12,8 @@
 //   OUT = VREF                                          G1 and G8 closed (charge lost)
 //   OUT clipped to out_min .. out_max
 //   cmp = OUT > trip at comp_clk's rise, held until the next rise (power-up 0)
-// Parameters come from the file of +melcor_params=FILE, else the design values below.
+// Parameters come from the file of +melcor_params=FILE, else the design values below. The bench
+// moves FD at TX itself, and the row is always selected: pix_tx and pix_sel are not used.
 // +melcor_noise adds pixel-referred Gaussian noise of rms `noise` to the reset sample, one draw a
 // row (the noise figure is the whole CDS noise); +melcor_seed=N sets its seed (default 1).
 //
@@ -41,7 +42,7 @@ module melcor_column (
   real out_max   = 2.1;   // VREF + 0.9
   real trip      = 1.27;  // OUT level: 70 mV of column step at gain 1
   real noise     = 0.0;   // V rms at the pixel output
-  real k_inject  = 0.0;   // V of FD a volt of VINJ
+  real k_inject  = 0.51;  // V of FD a volt of VINJ: 12.65 mV of COL per 30 mV (inject bench) over 0.83
   real sf_fd  [0:TableSize-1];
   real sf_col [0:TableSize-1];
   int  sf_count  = 2;

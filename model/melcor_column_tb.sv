@@ -3,8 +3,9 @@
 // ==================================================================
 `timescale 1ns / 1ps
 
-// +melcor_rows=FILE: one row a line, "FD_RESET FD_SIGNAL [GAIN]" in V, GAIN 0 (automatic, the
-// default), 1 or 8 (forced through seq's tester pins); "#" starts a comment. Row 0 is the first line.
+// +melcor_rows=FILE: one row a line, "FD_RESET FD_SIGNAL [GAIN [VINJ]]" in V, GAIN 0 (automatic, the
+// default), 1 or 8 (forced through seq's tester pins), VINJ above 0 injects through seq's tester
+// mode; "#" starts a comment. Row 0 is the first line.
 // +melcor_out=FILE: one line a strobe, "ROW OUT EXP_FLAG". The clock and reset follow
 // benches/lib/testbed.spice: rising edges at k x 100 ns + 1 ns, reset released at 50 ns, so row r
 // starts at r x 6.4 us.
@@ -19,6 +20,7 @@ module melcor_column_tb;
   logic tm = 1'b0;
   logic force_g1 = 1'b0;
   logic force_g8 = 1'b0;
+  logic inj_en = 1'b0;
   logic cmp;
   logic pix_rst_n, pix_tx, pix_sel, cds_rst_n, g1_n, g8, comp_clk, inj, sample, exp_flag;
   real  fd = 0.0;
@@ -28,12 +30,13 @@ module melcor_column_tb;
   real fd_reset  [0:MaxRows-1];
   real fd_signal [0:MaxRows-1];
   int  gain      [0:MaxRows-1];
+  real level_inj [0:MaxRows-1];
   int  rows = 0;
   int  row = 0;
   int  current = 0;
   int  out_file;
 
-  seq sequencer (.clk, .rst_n, .tm, .inj_en(1'b0), .force_g1, .force_g8, .cmp, .pix_rst_n, .pix_tx,
+  seq sequencer (.clk, .rst_n, .tm, .inj_en, .force_g1, .force_g8, .cmp, .pix_rst_n, .pix_tx,
                  .pix_sel, .cds_rst_n, .g1_n, .g8, .comp_clk, .inj, .sample, .exp_flag);
 
   melcor_column column (.pix_rst_n, .pix_tx, .pix_sel, .cds_rst_n, .g1_n, .g8, .comp_clk, .inj,
@@ -44,7 +47,7 @@ module melcor_column_tb;
     int file, fields, lines;
     reg [8*256-1:0] line;
     reg [8*8-1:0] mark;
-    real first, second;
+    real first, second, third;
     int forced;
     file = $fopen(path, "r");
     if (file == 0) begin
@@ -59,13 +62,15 @@ module melcor_column_tb;
       if ($sscanf(line, "%s", mark) <= 0 || first_char(mark) == "#" || first_char(mark) == 0)
         continue;
       forced = 0;
-      fields = $sscanf(line, "%f %f %d", first, second, forced);
-      if (fields < 2 || !(forced == 0 || forced == 1 || forced == 8) || rows == MaxRows) begin
-        $fatal(1, "melcor_column_tb: %0s line %0d: FD_RESET FD_SIGNAL [0|1|8] are due", path, lines);
+      third = 0.0;
+      fields = $sscanf(line, "%f %f %d %f", first, second, forced, third);
+      if (fields < 2 || !(forced == 0 || forced == 1 || forced == 8) || third < 0.0 || rows == MaxRows) begin
+        $fatal(1, "melcor_column_tb: %0s line %0d: FD_RESET FD_SIGNAL [0|1|8 [VINJ]] are due", path, lines);
       end
       fd_reset[rows] = first;
       fd_signal[rows] = second;
       gain[rows] = forced;
+      level_inj[rows] = third;
       rows = rows + 1;
     end
     $fclose(file);
@@ -112,7 +117,9 @@ module melcor_column_tb;
       #(row * Row + 10.0 - $realtime);
       current = row;
       fd = fd_reset[row];
-      tm = gain[row] != 0;
+      tm = gain[row] != 0 || level_inj[row] > 0.0;
+      inj_en = level_inj[row] > 0.0;
+      vinj = level_inj[row];
       force_g1 = gain[row] == 1;
       force_g8 = gain[row] == 8;
       @(posedge pix_tx);

@@ -226,3 +226,23 @@ def test_model_refuses_bad_files(image, tmp_path):
     run = subprocess.run(["vvp", "-n", image, "+melcor_rows=" + str(CASES / "model_rows_garbled.txt"),
                           "+melcor_out=" + str(tmp_path / "out.txt")], capture_output=True, text=True)
     assert run.returncode != 0
+
+
+def test_model_injection(image, tmp_path):
+    """Design values: 30 mV of VINJ lowers FD by 0.51 x 30 mV until the next pixel reset."""
+    rows = []
+    for line in (CASES / "model_rows_inject.txt").read_text().splitlines():
+        fields = line.split("#", 1)[0].split()
+        if fields:
+            rows.append(tuple(fields))
+    path = tmp_path / "rows.txt"
+    path.write_text("\n".join(" ".join(fields) for fields in rows) + "\n")
+    run = subprocess.run(["vvp", "-n", image, f"+melcor_rows={path}", f"+melcor_out={tmp_path / 'out.txt'}"],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    strobes = model.read_strobes(tmp_path / "out.txt")
+    step = 0.51 * 0.030 * 0.85
+    assert strobes[1][1:] == (pytest.approx(1.2 + 8 * step, abs=1e-6), 1)
+    assert strobes[2][1:] == (pytest.approx(1.2 + step, abs=1e-6), 0)
+    assert strobes[3][1:] == (pytest.approx(1.2 + 8 * step, abs=1e-6), 1)
+    assert strobes[4][1:] == (pytest.approx(1.2, abs=1e-9), 1)
