@@ -21,6 +21,14 @@ module seq_tb;
 
   always #50 clk = !clk;
 
+  // value change dump for the flow's power report
+  string vcd;
+  initial
+    if ($value$plusargs("vcd=%s", vcd)) begin
+      $dumpfile(vcd);
+      $dumpvars(0, dut);
+    end
+
   // word order: pix_rst_n pix_tx pix_sel cds_rst_n g1_n g8 comp_clk inj sample exp_flag
   function automatic logic [9:0] word();
     return {pix_rst_n, pix_tx, pix_sel, cds_rst_n, g1_n, g8, comp_clk, inj, sample, exp_flag};
