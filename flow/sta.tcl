@@ -12,10 +12,10 @@ read_spef $::env(STA_RESULTS)/6_final.spef
 set_propagated_clock [all_clocks]
 
 # ---- slack, 5% derate ----
-set_timing_derate -early 0.95
-set_timing_derate -late 1.05
-
 if { $::env(STA_CORNER) != "typ" } {
+  set_timing_derate -early 0.95
+  set_timing_derate -late 1.05
+  check_setup -verbose
   report_checks -path_delay max -format full_clock_expanded -digits 3
   report_checks -path_delay min -format full_clock_expanded -digits 3
   puts "setup_slack_ns_$::env(STA_CORNER) = [format %.3f [sta::worst_slack -max]]"
