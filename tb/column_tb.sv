@@ -9,7 +9,6 @@ module column_tb;
   // ---- design values, as in tb/column_design.params ----
   localparam real VRef       = 1.2;
   localparam real Follower   = 0.85;   // V of COL a volt of FD
-  localparam real Trip       = 0.070;  // column step at the range threshold
   localparam real OutMin     = 1.1;
   localparam real OutMax     = 2.1;
   localparam real KInject    = 0.5;    // V of FD a volt of VINJ
@@ -278,6 +277,8 @@ module column_tb;
     // tester mode: forced gains
     row("tm alone, 30 mV",        0.030, 4'b1000, 1'b1, read);
     row("force_g8, 100 mV",       0.100, 4'b1001, 1'b1, read);
+    row("force_g8, 400 mV, clipped", 0.400, 4'b1001, 1'b1, read);
+    row("force_g1, dark",         0.000, 4'b1010, 1'b0, read);
     row("force_g8, 30 mV",        0.030, 4'b1001, 1'b1, plain8);
     row("force_g1, 30 mV",        0.030, 4'b1010, 1'b0, plain1);
     row("both forces, 30 mV",     0.030, 4'b1011, 1'b0, read);
