@@ -20,8 +20,8 @@ logs=$work/logs/ihp-sg13g2/seq/base
 reports=$work/reports/ihp-sg13g2/seq/base
 
 # ---- stock flow to detailed routing and extraction ----
-make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 \
-  "$logs/6_report.log" "$results/6_final.sdc" > "$run/flow.log" 2>&1 \
+make -C "$run" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+  NUM_CORES=2 "$logs/6_report.log" "$results/6_final.sdc" > "$run/flow.log" 2>&1 \
   || { tail -40 "$run/flow.log"; echo "flow failed: $run/flow.log" >&2; exit 1; }
 
 # ---- timing, one corner at a time ----
