@@ -47,7 +47,11 @@ build/gds/core.gds; a picture is in docs/plots/core_layout.png). Every column be
 extraction (devices as drawn and wiring capacitance, no wire resistance) with the other blocks'
 schematics; `signoff/core.toml` judges the core alone (DRC, LVS, settling on its extraction). The
 noise figure is an estimate from .noise per phase plus sampled kT/C. VREF reaches every transient
-bench as one column's share of a reference line of 1920 columns (docs/design-notes.md, 2.13). Rows
+bench as one column's share of a reference line of 1920 columns (docs/design-notes.md, 2.13). A
+real-number SystemVerilog model of the column (model/melcor_column.sv) takes its parameters from block
+runs that the model bench makes at each corner, and is compared with the transistors' input ramp at tt.
+The sequencer has a self-checking bench around the model and a reset test in Icarus (tb/), and goes
+through the kit's stock OpenROAD flow (flow/). docs/datasheet.md is the datasheet. Rows
 not met, and parts not built, are listed in `signoff/pending`, which CI prints; docs/review.md has
 the margin of every row.
 
@@ -98,14 +102,20 @@ every corner without mismatch, and `make decide-seeds DECIDE_WORST=CORNER` its 3
 (both outside CI, figures in docs/review.md), and `make ramp-3v0` the ramp at VDDA 3.0 V at tt, sf_cold
 and ff_hot. `make extracted` writes the netlist of the drawn core that the column benches simulate:
 Magic's extraction (`signoff extract`) with each device's fingers joined (melcor/merge.py).
+`make sim BENCH=model CORNER=tt` makes the model's block runs at one corner, writes its parameters and
+compares the model with the transistors' input ramp; `make sim BENCH=logic` and `make sim BENCH=flow`
+run the sequencer's benches and its OpenROAD flow. `make datasheet RUN=DIR NAME="..."` refills the rows
+table of docs/datasheet.md from DIR/spec/table.md and redraws its curves (melcor/datasheet_plots.py),
+rerunning DIR's settle deck at tt with its waveforms written.
 
 The project needs `signoff` (installed on the machine) as its sign-off tool: it runs the benches at
 every corner of `signoff/melcor.limits.toml`, with mismatch where a row asks for it, and holds each
 figure to the specification. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off;
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
-The machine also provides ngspice 45 with d_cosim, Icarus Verilog 13 and the IHP SG13G2 kit under
-`$PDK_ROOT`; `.ci/run` checks for them and stops if one is missing.
+The machine also provides ngspice 45 with d_cosim, Icarus Verilog 13, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME` and the IHP SG13G2 kit under `$PDK_ROOT`; `.ci/run` checks
+for them and stops if one is missing.
 
 ## 4 Files
 
@@ -113,11 +123,13 @@ The machine also provides ngspice 45 with d_cosim, Icarus Verilog 13 and the IHP
 |---|---|
 | circuits/ | one block a file, and the column |
 | rtl/ | sequencer and its d_cosim wrapper |
+| model/ | real-number SystemVerilog model of the column and its row-file bench with the sequencer |
 | benches/ | one ngspice deck a bench; bench models in benches/lib/ |
-| melcor/ | measurements: row reader, noise estimate, injection procedure, loop break, crossings, margins and run-time tables, plots; the extracted netlist's finger joiner |
-| tb/ | sequencer bench (Icarus) |
+| melcor/ | measurements: row reader, noise estimate, injection procedure, loop break, model bench, flow figures, crossings, margins and run-time tables, plots and datasheet curves; the extracted netlist's finger joiner |
+| tb/ | sequencer benches in Icarus: around the model, reset test, row trace, the sequencer alone |
+| flow/ | the sequencer through the kit's stock OpenROAD flow, and its timing script |
 | tests/ | pytest; cases/ holds the project's own test inputs, faults/ the planted faults |
 | signoff/ | configuration, the locked limits copy, the pending list |
 | crossings/ | configurations of the crossings, run by `make crossings`, not by CI |
 | layout/ | klayout.db script of the core |
-| docs/ | design notes, review table with the margins, crossings, plots |
+| docs/ | datasheet, design notes, review table with the margins, crossings, plots |

@@ -137,8 +137,6 @@ injection capacitor's bottom plate falls from VINJ to VSS and moves the floating
 
 The specification's rows with their worst figures over the corners are given in the following table,
 copied from signoff's spec/table.md of the run that it names (melcor/results_table.py, `make datasheet`).
-The rows of the model, the self-checking logic bench and the sequencer's flow are not built yet; the
-table shows them as the run printed them.
 
 <!-- results: written by python3 -m melcor.results_table; do not edit by hand -->
 
@@ -255,7 +253,16 @@ VDDA extremes (rows column_tt and column).
 The column's transistors draw 146.06 uW from VDDA and VDDD at tt, the mean over the 30 mV row at gain 8
 of the column bench (the power row). The same bench reads 131.7 to 132.8 uW at VDDA 3.0 V and 159.7 to
 161.0 uW at VDDA 3.6 V over the corners (clean-clone CI run of ae780c6). The sequencer's standard cells
-add SEQ_CELLS_POWER_UW uW at tt, from the flow's power report, so one column takes 146.06 uW plus that.
+add 14.99 uW at the typical library (1.2 V, 25 C), from the flow's power report with the switching of
+the sequencer bench on the routed netlist, so one column takes 161.05 uW at tt.
+
+The sequencer is 94 cells of sg13g2_stdcell with 1542.2 um2 of cell area, placed in a 100 um core. The
+kit's stock OpenROAD flow routes it with no violation; its worst setup slack is 78.98 ns (slow library,
+1.08 V, 125 C) and its worst hold slack 0.168 ns (fast library, 1.32 V, -40 C), both with a 5 % derate
+at the 10 MHz row clock (flow bench, `signoff sim signoff/melcor.toml flow --corner tt`, 2026-12-23).
+Both corners share one extraction of the wiring, so they differ in the cells' timing alone.
+
+![Routed sequencer](plots/seq_layout.png)
 
 ## 7 Reference per gain flip
 

@@ -338,6 +338,46 @@ qgain of 3.8 fF (below), the clean-clone CI run of 2026-12-23 (commit 2ec99b1) p
 The share recovers in 1.9 ns (960 ohm and 2 pF), so the residue at the strobe is set by the
 reference buffer's own loop, which is not modelled: the datasheet states the charge a flip returns.
 
+### 2.14 The model bench
+
+The column's real-number model (model/melcor_column.sv) takes its parameters at every corner from
+block runs that the model bench makes itself (melcor/model.py): the follower's DC curve
+(benches/model_follower.sp: pixel, column load, bias and the 2 pF line), the extracted core's closed
+loop, clip levels and trip point (benches/model_core.sp: the core driven through its shifters at the
+row timing, COL through 7 kOhm and 2 pF, the bench's VREF and VTH shares, 1 pF and 40 fF on OUT), two
+dark rows of the whole column at forced gain 1 and 8 for the output offsets (benches/model_dark.sp),
+and the noise estimate of the noise row (benches/noise.sp and melcor.noise). At tt the whole column
+runs the input ramp as transistors (benches/model_ramp.sp) and the model is fed each row's FD levels.
+Each figure below is one run of `signoff sim signoff/melcor.toml model --corner CORNER --samples 0`,
+2026-12-23.
+
+| failure | cause | fix |
+|---|---|---|
+| gain8 read 7.9749, with a square term of 0.077 /V, and agree_mV 1.326 at tt | the core deck held each gain-8 step 0.6 us, and OUT still moved 0.36 mV in the last 50 ns of a 200 mV step | each step is held 1.5 us: gain8 7.9865, square8 0.004 /V, agree_mV 0.906 |
+| out_min read 1.046 V at tt | the low clip level was read after G8 had opened and G1 had closed, with OUT on its way back to gain 1 | it is read 20 ns before G8 opens: 0.178 V |
+| The core alone gives output offsets 0.3 to 16.5 mV (at OUT) below the column's dark rows; at tt its gain-8 offset is 21.4 mV against 26.6 mV, more than the whole 4 mV of model_agree | the pixel side moves the dark level (COL still settling at the reset sample, RST and TX feedthrough), which the core alone does not see | the offsets come from two dark rows of the whole column (benches/model_dark.sp); the core's own figures are printed beside them |
+| The model's row bench never released the sequencer from reset (its count stayed unknown) | in Icarus, a declaration's initial value gives no edge | the reset is driven from time 0 |
+| vvp exited 0 on a bad parameter file | in Icarus the argument of $finish is a verbosity level, not an exit code | errors use $fatal, which exits 1 |
+
+### 2.15 Logic bench and flow
+
+The sequencer runs in two Icarus benches of the command bench logic (tb/run.sh): tb/column_tb.sv, 19
+rows around the model (phase order and non-overlap, the decision, forced gains, tester pins without
+tm, injection), and tb/reset_tb.sv (every input unknown at power-up, random 0, 1, x and z during 128
+clocks of reset, then known rows and a reset in mid-row). flow/run.sh takes rtl/seq.sv through the
+kit's stock OpenROAD flow at 10 MHz with CORNERS = slow fast, and times the routed design one corner at
+a time with a 5 % derate (flow/sta.tcl).
+
+| failure | cause | fix |
+|---|---|---|
+| The flow stopped with STA-0340 (cannot open 6_final.sdc) after detailed routing with 0 violations | ORFS writes 6_final.sdc by a copy rule of its own, which the target 6_report.log does not pull in | flow/run.sh asks make for both targets |
+| Setup and hold slack printed as 0.000 at the slow corner while report_checks showed 78.975 and 0.405 ns | sta::worst_slack_cmd, an internal command, takes other arguments than the script gave it | sta::worst_slack -max and -min: 78.975 and 0.405 ns (`signoff sim signoff/melcor.toml flow --corner tt`, 2026-12-23) |
+| The first logic bench passed a copy of rtl/seq.sv whose comparator clock ended on the edge that opens G1 (CompareEnd 39) | the check let G1 open in the clock in which the comparator clock ends | the comparator clock must end at least one clock before G1 opens; that copy then fails |
+
+Both timing corners use one extraction of the wiring (OpenRCX has one rule set for the platform), so
+they differ in the cells' Liberty alone. Icarus ignores the cells' timing blocks, so the routed
+netlist's run of tb/seq_tb.sv, which gives the switching for the power report, is a zero-delay check.
+
 ## 3 Speed
 
 ### 3.1 First runs
