@@ -13,13 +13,13 @@ README.md.
 |---|---|---|
 | R1 | benches/loop.sp and benches/noise.sp print VG - VREF and FD at each operating point and refuse a figure beyond 10 mV (loop: phase margin set to -1; noise: no spectra written); every transient bench starts from the all-zero sequencer word, in which the CDS reset and G1 are closed and the pixel is in reset, and discards a warm-up row | answered; full run: every loop and noise operating point held (phase margin 63.5 deg worst, ff_hot at -40 C; noise 201.6 uV worst, ff_hot) |
 | R2 | benches/settle.sp: RS off at clock 62, nothing else at 60; the clock stops after the strobe for 8 us and OUT at the flip + 2 us is compared with OUT at the end, less the input's own drift | answered; full run: 0.0016 % worst (ff_hot); uncorrected, the FD leakage drift over the hold reads 0.18 % there (docs/design-notes.md, 2.6) |
-| R3 | the model bench | open: the model is not built (signoff/pending: model, melcor:spec:model_agree) |
+| R3 | melcor/model.py (model bench): at tt the model decides itself outside +-25 mV of the threshold and takes the transistors' gain inside it, through the sequencer's tester pins; it prints flag_disagree, the rows outside the band whose exponent flags differ | met: agree_mV 0.906 (row 6, 58.5 mV of column step at gain 8), 5 of 19 rows in the band, flag_disagree 0; the model's trip 65.19 mV pixel-referred (`signoff sim signoff/melcor.toml model --corner tt --samples 0`, 2026-12-23; docs/design-notes.md 2.14) |
 | R4 | melcor/noise.py weights every source by its reset-sample and strobe densities; tests/test_noise.py checks a white source (2.2^2 + 1.2^2), an offset-like source (weight 1) and a pixel-side source (cancelled at DC, doubled when white); benches/ratio.sp and benches/column.sp print range_step_mV | answered |
 | R5 | benches/decide.sp: trip point less the threshold, bisected inside one transient, 30 seeds at tt (decision_mismatch) | answered; full run: -16.2 to +2.5 mV (mean +- 3 sigma, the dark row's step taken out) against +-25 mV |
 | R6 | benches/ratio.sp (warm-up and two forced-gain-8 rows), 30 seeds at each of the five corners (gain_ratio_mismatch) | answered; full run: 7.951 to 8.018 (mean +- 3 sigma, worst corner ff_hot) against 7.88 to 8.12 |
 | R7 | benches/inl.sp at every corner; row select 2.0/0.6 um on the 6 um pitch with its gate at VDDA, the follower 0.5/1.2 um (R14) | answered for the first-cut pixel in the full run (0.132 % FS worst, ss_hot); with the 6 um pixel 0.145 % FS worst of the five corners (ff_hot, R14) |
 | R8 | column row at sf_cold at VDDA 3.0 and 3.6 V; ls_up checked at sf_cold (4.0 ns worst edge at ss_hot, 2.0 ns at sf_cold, block check decks) | answered: the corners in every CI run; the crossings ran on the current design (`make crossings`, docs/crossings.md, 2026-12-23), every block working and every nominal figure within its row; at x_fs_cold the comparator's output holds at least 154 ns before the clock-38 edge |
-| R9 | power row labelled as the transistors' power; the cells' power comes from the flow | open for the cells: the flow is not built (signoff/pending: flow) |
+| R9 | power row labelled as the transistors' power; the cells' power comes from the flow (flow/run.sh: the typical library with the switching of tb/seq_tb.sv on the routed netlist) | answered: 14.99 uW for 94 cells, against the 20 uW line of the budget; 161.05 uW for the column with its cells at tt (`signoff sim signoff/melcor.toml flow --corner tt`, 2026-12-23; docs/datasheet.md section 6) |
 | R10 | benches/column.sp dark rows at forced gain 1 and 8; melcor/rows.py reads every row from its clock-60 sample less the dark row of its own gain and gives the range step from the two dark strobe samples; tests/test_rows.py checks both, with the offsets in both orders | answered; full run: column error 0.026 % FS worst (ff_hot, VDDA 3.6 V) |
 | R11 | seven ls_up instances (TX and RS included) in circuits/column.spice; only RST stays on the bench's boosted driver; inl and column benches at every corner | answered; see R7 and R10 |
 
@@ -114,12 +114,12 @@ Each case of the plan reviews (R1 to R11), with its severity, its fix and the te
 |---|---|---|---|---|
 | R1 | With the CDS reset open, VG has no DC path but an off switch, so junction leakage at 125 C puts OUT at a rail and .ac and .noise read a saturated OTA; FD likewise after reset. At t = 0 the sequencer's outputs are 0, so active-high phases would leave VG, F7 and FD floating. | high | Bench-only noiseless holds in the .ac and .noise decks, whose operating points are printed and bounded to 10 mV; every sequencer output at 0 is the safe state. | loop and noise benches at every corner; every transient starts from the all-zero word and discards a warm-up row |
 | R2 | The strobe, RS off and the next reset all sat at clocks 60 to 64, so the settling error had no settled reference and read the static gain error as settling. | high | RS off at 62, nothing else at 60; the settle bench holds the clock after the strobe for 8 us and compares OUT 2 us after the flip with OUT at the end. | settle bench, every corner |
-| R3 | Near the threshold the model and the transistors trip a few mV apart, and a ramp point between them differs by a whole range. | high | The model decides itself outside +-25 mV of the threshold and takes the transistors' gain inside it. | model bench (not built yet; listed in signoff/pending) |
+| R3 | Near the threshold the model and the transistors trip a few mV apart, and a ramp point between them differs by a whole range. | high | The model decides itself outside +-25 mV of the threshold and takes the transistors' gain inside it. | model bench at tt (model_agree) |
 | R4 | The CDS does not cancel the OTA's offset and 1/f at gain 8: the OTA reaches the pixel as 2.2 v(strobe) - 1.2 v(reset). The plain CDS weight would read the noise low, and 7/8 of the offset steps the output between the ranges. | high | The noise estimate weights each source by its own reset-sample and strobe densities (the charge weights at low frequency); the range step is printed. | tests/test_noise.py (white source, offset-like source); ratio and column benches print range_step_mV |
 | R5 | A count of wrong decisions cannot show mismatch: 30 passing seeds cover about 2 sigma. | medium | The trip point less the threshold is a figure, held to +-25 mV at mean +- 3 sigma. | decide bench, 30 seeds at tt |
 | R6 | The gain ratio was never checked with corner and mismatch together (ss_hot with a -3 sigma column falls below 7.88). | high | Mismatch samples at every corner on a short two-row ratio bench. | ratio bench, 30 seeds at each of the five corners |
 | R7 | A row select in triode bends the low-gain transfer by about 2 % FS. | high | Row select wide (30 um, 50 times the follower) and sized for a gate at VDDA; it is a line of the nonlinearity budget. | inl bench, every corner |
 | R8 | The up-shifters' worst contention (slow NMOS at VDDD 1.08 V against fast PMOS at VDDA 3.6 V, cold) lay at no listed corner. | high | sf_cold is a corner; the shifters are sized for it. | column bench at sf_cold and both VDDA; shifter check decks at sf_cold |
-| R9 | The sequencer runs in Icarus and draws nothing, so the power row leaves the cells out. | medium | The row is the transistors' power; the flow's report gives the cells' power. | column bench power at tt; flow report (not built yet; listed in signoff/pending) |
+| R9 | The sequencer runs in Icarus and draws nothing, so the power row leaves the cells out. | medium | The row is the transistors' power; the flow's report gives the cells' power. | column bench power at tt; the flow bench's power report |
 | R10 | The ADC samples once a row, at clock 60. Correcting gain 8 by a forced-gain-8 dark row while taking the gain-1 offset as zero misreads a gain-1 pixel by the whole offset (10 mV for a 10 mV OTA offset), a step between the ranges that a bench reading OUT_reset would never see. | high | A dark row in each forced gain, subtracted from samples of that gain; the column error and the range step come from clock-60 samples alone. | column bench (rows 1 and 2 dark at forced gain 1 and 8); melcor.rows reconstruction tests |
 | R11 | TX and RS had no level shifters, and a boosted bench source on RS hid its nonlinearity: with RS at VDDA, a 3x row select bends the transfer by about 1.3 % FS. | high | ls_up instances on VDDA for TX and RS (seven in all); RS sized for a gate at VDDA; only RST stays on the boosted bench driver. | inl and column benches at every corner |
