@@ -5,19 +5,12 @@
 * at forced gain 1 and rows 6..10 at forced gain 8, each group at the same five VINJ levels, with no
 * pixel charge. The injection procedure (melcor.gain_ratio) sees only VINJ, the gain and the strobe
 * sample; the direct ratio uses the measured column steps of the same rows.
-* The bench photodiode starts emptied (qstart 1 aC): this bench has no light, and a real sensor's dark
-* pixel, reset and read row after row, holds no start charge. 1 aC is what a dark row's transfer
-* leaves (PD 1.32 V after TX falls, tt, this bench with v(pd) saved, 2026-12-23); with the 1.5 fC
-* start charge of the lit benches the charge drained over several injected rows, gain-1 rows first,
-* and read as a ratio error of 3.9 % at tt. The 0.3 fF floor is kept, and so is the lit benches'
-* start charge, so the lag that a lit row leaves still shows there (inl.lag_mV).
-
+* The bench photodiode starts emptied (benches/lib/testbed.spice), as every bench does.
 .param trow=6.4u nclk=1e6 vboost={vdd + 1.3} qgain=3.8f
 .param vinj1=0.03 vinj2=0.06 vinj3=0.09 vinj4=0.12 vinj5=0.15
 .include circuits/column.spice
 .include benches/lib/drivers.spice
 .include benches/lib/testbed.spice
-.param qstart=0.001f
 
 VVINJ   VINJ_SET 0 pwl(0 0  {trow} 0  {trow+10n} {vinj1}  {2*trow} {vinj1}  {2*trow+10n} {vinj2}
 +   {3*trow} {vinj2}  {3*trow+10n} {vinj3}  {4*trow} {vinj3}  {4*trow+10n} {vinj4}  {5*trow} {vinj4}  {5*trow+10n} {vinj5}

@@ -26,18 +26,28 @@ CRST  OUT  VSS  100f
 
 * ---- pinned photodiode ----
 * A charge store with its own pinning level vpin (not VDDA's). Its stored electrons qe give it cpd
-* below vpin: qe = cpd w ln(1 + exp((vpin - v(PD)) / w)). At vpin it is fully depleted: qe is 0 and
-* its storage capacitance vanishes; 0.3 fF of depleted silicon to its pinning layer remains (CPD),
-* so TX's rising edge lifts the bare node towards TX's channel, not above FD. The charge sits on
-* CQE, whose voltage BQE sets to -qe / cpd; FQE returns CQE's current to PD, so PD carries
-* d(-qe)/dt, integrated as any capacitor. The row's light, qgain times QSET (C/V times V), arrives
-* while RST is high (the pixel's reset, TX low). Charge leaves only through the pixel's transfer
-* transistor on PD; what it cannot pass stays for the next row. The operating point leaves qstart
-* in the diode (1 TOhm to the level that holds exactly that charge, the inverse of qe: a time
-* constant of 5 ms), as a pixel's first read after power-up finds it; a bench without light sets
-* qstart to what a transfer leaves (see benches/lib/testbed.spice).
-.subckt photodiode PD RST QSET VSS vpin=1.2 cpd=5f cfloor=0.3f qstart=1.5f qgain=4f tlight=0.8u w=0.025
+* below vpin: qe = cpd w ln(1 + exp((vpin - v(PD)) / w)). At vpin it is fully depleted and holds no
+* electrons. An empty well that TX's fringe field lifts above vpin gives up the donor charge of its
+* edge instead: qedge = cedge w (ln(1 + exp((v(PD) - vpin) / w)) - ln(1 + exp((v(PD) - vpin - vedge)
+* / w))), cedge over the first vedge, 2 fC in all, more than TX's edge couples in at 3.6 V. So TX's
+* rising edge lifts an empty well by tens of millivolts, not to its channel (a bare node rode the edge
+* above the channel and kept small charges, docs/design-notes.md 2.8). Past vedge only a trace is left
+* (CPD), so the transistor lifts the emptied node to its barrier with almost no charge; what it emits
+* over the barrier afterwards is the transistor's own source-side charge (the emission lag). The edge
+* charge is no store: it returns on TX's fall and no transistor current carries it. The two charges sit
+* on CQE, whose voltage BQE sets to (qedge - qe) / cpd; FQE returns CQE's current to PD, so PD
+* carries d(qedge - qe)/dt, integrated as any capacitor. The row's light, qgain times QSET (C/V times
+* V), arrives while RST is high (the pixel's reset, TX low). Charge leaves only through the pixel's
+* transfer transistor on PD; what it cannot pass stays for the next row. The operating point leaves
+* qstart in the diode (1 TOhm to the level that holds exactly that charge, the inverse of qe: a time
+* constant of 5 ms), as a pixel's first read after power-up finds it (see benches/lib/testbed.spice).
+* A clamp of PD at vpin (a junction that conducts once the well is empty) was tried and is not used:
+* it is an electron source, and an open TX drains it into FD (a 1.7 V step every dark row at tt).
+.subckt photodiode PD RST QSET VSS vpin=1.2 cpd=5f cedge=5f vedge=0.4 cfloor=0.03f qstart=1a qgain=4f
++ tlight=0.8u w=0.025
 BQE   QE   VSS  v = -{w} * ln(1 + exp(({vpin} - v(PD, VSS)) / {w}))
++               + {cedge / cpd * w} * (ln(1 + exp((v(PD, VSS) - {vpin}) / {w}))
++               - ln(1 + exp((v(PD, VSS) - {vpin} - {vedge}) / {w})))
 VQE   QE   QES  0
 CQE   QES  VSS  {cpd}
 FQE   PD   VSS  VQE 1

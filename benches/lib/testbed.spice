@@ -73,9 +73,10 @@ XBINJ   INJ_S     INJ_L     VDDL 0 lv_cell
 XROW    PIXRSTN_L RST       0    row_driver vboost={vboost} vlogic={vddd}
 
 * ---- pixel charge and ADC load ----
-* qstart: the charge the operating point leaves in the bench photodiode. A bench without light sets
-* it after including this file (the last .param of a name holds for the whole deck).
-.param qstart=1.5f
+* qstart: the charge the operating point leaves in the bench photodiode. Every bench starts it
+* emptied, as a dark pixel read row after row is: 1 aC puts PD 0.12 V above its pinning level, in the
+* edge charge, and the warm-up row carries the rest of that edge charge out.
+.param qstart=1a
 XPD     PD RST QSET 0 photodiode qgain={qgain} qstart={qstart}
 XCADC   OUT 0 cap_cmim w=25.75u l=25.75u
 
