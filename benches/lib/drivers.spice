@@ -47,7 +47,7 @@ CRST  OUT  VSS  100f
 + tlight=0.8u w=0.025
 BQE   QE   VSS  v = -{w} * ln(1 + exp(({vpin} - v(PD, VSS)) / {w}))
 +               + {cedge / cpd * w} * (ln(1 + exp((v(PD, VSS) - {vpin}) / {w}))
-+               - ln(1 + exp((v(PD, VSS) - {vpin} - {vedge}) / {w})))
++               - ln(1 + exp((v(PD, VSS) - {vpin} - {vedge}) / {w})) - {vedge / w})
 VQE   QE   QES  0
 CQE   QES  VSS  {cpd}
 FQE   PD   VSS  VQE 1
