@@ -5,12 +5,17 @@
 * at forced gain 1 and rows 6..10 at forced gain 8, each group at the same five VINJ levels, with no
 * pixel charge. The injection procedure (melcor.gain_ratio) sees only VINJ, the gain and the strobe
 * sample; the direct ratio uses the measured column steps of the same rows.
-* The bench photodiode starts emptied (benches/lib/testbed.spice), as every bench does.
+* The bench photodiode starts emptied with its edge charge spent (vstart 1.8 V, above the edge band of
+* benches/lib/drivers.spice): TX's edge then lifts the empty node past the transistor's channel, so the
+* diode gives and takes nothing in any row. From the lit benches' start (1 aC, 1.32 V) the transistor
+* would emit its own source-side charge over the first rows (7 aC in the first dark row at tt, falling as
+* ln((N+1)/N)), gain-1 rows first: a ratio error of 2.17 % at tt.
 .param trow=6.4u nclk=1e6 vboost={vdd + 1.3} qgain=3.8f
 .param vinj1=0.03 vinj2=0.06 vinj3=0.09 vinj4=0.12 vinj5=0.15
 .include circuits/column.spice
 .include benches/lib/drivers.spice
 .include benches/lib/testbed.spice
+.param vstart=1.8
 
 VVINJ   VINJ_SET 0 pwl(0 0  {trow} 0  {trow+10n} {vinj1}  {2*trow} {vinj1}  {2*trow+10n} {vinj2}
 +   {3*trow} {vinj2}  {3*trow+10n} {vinj3}  {4*trow} {vinj3}  {4*trow+10n} {vinj4}  {5*trow} {vinj4}  {5*trow+10n} {vinj5}

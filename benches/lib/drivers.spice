@@ -43,8 +43,8 @@ CRST  OUT  VSS  100f
 * constant of 5 ms), as a pixel's first read after power-up finds it (see benches/lib/testbed.spice).
 * A clamp of PD at vpin (a junction that conducts once the well is empty) was tried and is not used:
 * it is an electron source, and an open TX drains it into FD (a 1.7 V step every dark row at tt).
-.subckt photodiode PD RST QSET VSS vpin=1.2 cpd=5f cedge=5f vedge=0.4 cfloor=0.03f qstart=1a qgain=4f
-+ tlight=0.8u w=0.025
+.subckt photodiode PD RST QSET VSS vpin=1.2 cpd=5f cedge=5f vedge=0.4 cfloor=0.03f qstart=1a vstart=0
++ qgain=4f tlight=0.8u w=0.025
 BQE   QE   VSS  v = -{w} * ln(1 + exp(({vpin} - v(PD, VSS)) / {w}))
 +               + {cedge / cpd * w} * (ln(1 + exp((v(PD, VSS) - {vpin}) / {w}))
 +               - ln(1 + exp((v(PD, VSS) - {vpin} - {vedge}) / {w})) - {vedge / w})
@@ -53,6 +53,6 @@ CQE   QES  VSS  {cpd}
 FQE   PD   VSS  VQE 1
 BLIT  PD   VSS  i = {qgain / tlight} * max(v(QSET, VSS), 0) * 0.5 * (1 + tanh((v(RST, VSS) - 1.5) / 0.05))
 CPD   PD   VSS  {cfloor}
-VHOLD HOLD VSS  {vpin - w * ln(exp(qstart / (cpd * w)) - 1)}
+VHOLD HOLD VSS  {vstart > 0 ? vstart : vpin - w * ln(exp(qstart / (cpd * w)) - 1)}
 RHOLD PD   HOLD 1T
 .ends photodiode

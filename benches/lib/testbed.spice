@@ -76,8 +76,8 @@ XROW    PIXRSTN_L RST       0    row_driver vboost={vboost} vlogic={vddd}
 * qstart: the charge the operating point leaves in the bench photodiode. Every bench starts it
 * emptied, as a dark pixel read row after row is: 1 aC puts PD 0.12 V above its pinning level, in the
 * edge charge, and the warm-up row carries the rest of that edge charge out.
-.param qstart=1a
-XPD     PD RST QSET 0 photodiode qgain={qgain} qstart={qstart}
+.param qstart=1a vstart=0
+XPD     PD RST QSET 0 photodiode qgain={qgain} qstart={qstart} vstart={vstart}
 XCADC   OUT 0 cap_cmim w=25.75u l=25.75u
 
 * ---- the column ----
