@@ -26,33 +26,36 @@ CRST  OUT  VSS  100f
 
 * ---- pinned photodiode ----
 * A charge store with its own pinning level vpin (not VDDA's). Its stored electrons qe give it cpd
-* below vpin: qe = cpd w ln(1 + exp((vpin - v(PD)) / w)). At vpin it is fully depleted and holds no
-* electrons. An empty well that TX's fringe field lifts above vpin gives up the donor charge of its
-* edge instead: qedge = cedge w (ln(1 + exp((v(PD) - vpin) / w)) - ln(1 + exp((v(PD) - vpin - vedge)
-* / w))), cedge over the first vedge, 2 fC in all, more than TX's edge couples in at 3.6 V. So TX's
-* rising edge lifts an empty well by tens of millivolts, not to its channel (a bare node rode the edge
-* above the channel and kept small charges, docs/design-notes.md 2.8). Past vedge only a trace is left
-* (CPD), so the transistor lifts the emptied node to its barrier with almost no charge; what it emits
-* over the barrier afterwards is the transistor's own source-side charge (the emission lag). The edge
-* charge is no store: it returns on TX's fall and no transistor current carries it. The two charges sit
-* on CQE, whose voltage BQE sets to (qedge - qe) / cpd; FQE returns CQE's current to PD, so PD
-* carries d(qedge - qe)/dt, integrated as any capacitor. The row's light, qgain times QSET (C/V times
-* V), arrives while RST is high (the pixel's reset, TX low). Charge leaves only through the pixel's
-* transfer transistor on PD; what it cannot pass stays for the next row. The operating point leaves
-* qstart in the diode (1 TOhm to the level that holds exactly that charge, the inverse of qe: a time
-* constant of 5 ms), as a pixel's first read after power-up finds it (see benches/lib/testbed.spice).
-* A clamp of PD at vpin (a junction that conducts once the well is empty) was tried and is not used:
-* it is an electron source, and an open TX drains it into FD (a 1.7 V step every dark row at tt).
+* below vpin: qe = cpd w ln(1 + exp((vpin - v(PD)) / w)); at vpin it is empty. An empty well lifted
+* above vpin gives up the donor charge of its edge, no electrons: qedge = cedge w (ln(1 + exp((v(PD) -
+* vpin) / w)) - ln(1 + exp((v(PD) - vpin - vedge) / w))), cedge over the first vedge, 2 fC in all.
+* TX's edge couples at most 1.3 fC (3.6 V), so an emptied well keeps enough of it that the edge leaves
+* the node below the transfer transistor's barrier and the transistor drains it to the barrier: small
+* charges transfer. A bare node rode the edge past the barrier and kept them (docs/design-notes.md 2.8).
+* The edge charge returns on TX's fall, so after a transfer the well holds no electrons. Past vedge
+* only a trace is left (CPD) beside the transistor's own 0.41 fF source side, which it emits over its
+* barrier while TX is high: C nVt ln((N + 1) / N) in the N-th dark row after a lit one (7 aC at tt).
+* Both charges sit on CQE, whose voltage BQE sets to (qedge - qe) / cpd, less its value when empty;
+* FQE returns CQE's current to PD, so PD carries d(qedge - qe)/dt, integrated as any capacitor. The
+* row's light, qgain times QSET (C/V times V), arrives while RST is high (the pixel's reset, TX low);
+* charge leaves only through the transfer transistor. The operating point leaves qstart in the diode,
+* or holds PD at vstart if given (1 TOhm to HOLD: a time constant of 5 ms).
+* A clamp of PD at vpin (a junction that conducts once the well is empty) is no pinned diode: it is an
+* electron source that an open TX drains into FD (a 1.7 V step every dark row at tt).
 .subckt photodiode PD RST QSET VSS vpin=1.2 cpd=5f cedge=5f vedge=0.4 cfloor=0.03f qstart=1a vstart=0
 + qgain=4f tlight=0.8u w=0.025
+* store and edge charge, over cpd
 BQE   QE   VSS  v = -{w} * ln(1 + exp(({vpin} - v(PD, VSS)) / {w}))
 +               + {cedge / cpd * w} * (ln(1 + exp((v(PD, VSS) - {vpin}) / {w}))
 +               - ln(1 + exp((v(PD, VSS) - {vpin} - {vedge}) / {w})) - {vedge / w})
 VQE   QE   QES  0
 CQE   QES  VSS  {cpd}
 FQE   PD   VSS  VQE 1
+* light while RST is high
 BLIT  PD   VSS  i = {qgain / tlight} * max(v(QSET, VSS), 0) * 0.5 * (1 + tanh((v(RST, VSS) - 1.5) / 0.05))
+* trace past the edge
 CPD   PD   VSS  {cfloor}
+* start level
 VHOLD HOLD VSS  {vstart > 0 ? vstart : vpin - w * ln(exp(qstart / (cpd * w)) - 1)}
 RHOLD PD   HOLD 1T
 .ends photodiode
