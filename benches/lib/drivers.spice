@@ -29,9 +29,10 @@ CRST  OUT  VSS  100f
 * below vpin: qe = cpd w ln(1 + exp((vpin - v(PD)) / w)); at vpin it is empty. An empty well lifted
 * above vpin gives up the donor charge of its edge, no electrons: qedge = cedge w (ln(1 + exp((v(PD) -
 * vpin) / w)) - ln(1 + exp((v(PD) - vpin - vedge) / w))), cedge over the first vedge, 2 fC in all.
-* TX's edge couples at most 1.3 fC (3.6 V), so an emptied well keeps enough of it that the edge leaves
-* the node below the transfer transistor's barrier and the transistor drains it to the barrier: small
-* charges transfer. A bare node rode the edge past the barrier and kept them (docs/design-notes.md 2.8).
+* TX's edge couples at most about 1.3 fC (3.6 V), so it lifts an emptied node no higher than the
+* transfer transistor's barrier, where its last fall found it, and any charge on it drains through the
+* transistor: small charges transfer. A bare node rode the edge past the barrier and kept them
+* (docs/design-notes.md 2.8).
 * The edge charge returns on TX's fall, so after a transfer the well holds no electrons. Past vedge
 * only a trace is left (CPD) beside the transistor's own 0.41 fF source side, which it emits over its
 * barrier while TX is high: C nVt ln((N + 1) / N) in the N-th dark row after a lit one (7 aC at tt).
