@@ -35,7 +35,8 @@ CRST  OUT  VSS  100f
 * (docs/design-notes.md 2.8).
 * The edge charge returns on TX's fall, so after a transfer the well holds no electrons. Past vedge
 * only a trace is left (CPD) beside the transistor's own 0.41 fF source side, which it emits over its
-* barrier while TX is high: C nVt ln((N + 1) / N) in the N-th dark row after a lit one (7 aC at tt).
+* barrier while TX is high: C nVt ln((N + 1) / N) in the N-th dark row after a lit or the warm-up
+* row (7 aC in the first at tt).
 * Both charges sit on CQE, whose voltage BQE sets to (qedge - qe) / cpd, less its value when empty;
 * FQE returns CQE's current to PD, so PD carries d(qedge - qe)/dt, integrated as any capacitor. The
 * row's light, qgain times QSET (C/V times V), arrives while RST is high (the pixel's reset, TX low);

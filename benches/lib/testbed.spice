@@ -76,7 +76,8 @@ XROW    PIXRSTN_L RST       0    row_driver vboost={vboost} vlogic={vddd}
 * qstart: the charge the operating point leaves in the bench photodiode; vstart, if above 0, the level
 * it holds PD at instead. The benches start it emptied, as a dark pixel read row after row is: 1 aC
 * holds PD 0.12 V above its pinning level, and the warm-up row carries out the edge charge below the
-* level at which TX's fall leaves an emptied well (about 0.6 fC; 1.44 V at tt).
+* level at which TX's fall leaves an emptied well (about 0.6 fC; 1.44 V at tt). A bench sets them
+* after including this file (the last .param of a name holds for the whole deck).
 .param qstart=1a vstart=0
 XPD     PD RST QSET 0 photodiode qgain={qgain} qstart={qstart} vstart={vstart}
 XCADC   OUT 0 cap_cmim w=25.75u l=25.75u
