@@ -6,9 +6,8 @@
 * pixel charge. The injection procedure (melcor.gain_ratio) sees only VINJ, the gain and the strobe
 * sample; the direct ratio uses the measured column steps of the same rows.
 * The bench photodiode starts emptied with its edge charge spent (vstart 1.8 V, above the edge band of
-* benches/lib/drivers.spice): TX's edge lifts the empty node past the transistor's barrier (to about
-* 4.7 V at tt, a check deck of the pixel alone), where the transistor stays off, so the diode gives and
-* takes nothing in any row. From the lit benches' start (1 aC) the transistor emits its own source-side
+* benches/lib/drivers.spice): TX's edge lifts the empty node past the transistor's barrier and above
+* FD, where the transistor stays off, so the diode gives and takes nothing in any row. From the lit benches' start (1 aC) the transistor emits its own source-side
 * charge over the first rows (7 aC in the first dark row at tt, falling as ln((N + 1) / N)), gain-1
 * rows first: a ratio error of 2.17 % at tt (`signoff sim signoff/melcor.toml inject --corner tt
 * --samples 0`, 2026-12-23).
