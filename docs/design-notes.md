@@ -225,8 +225,8 @@ CPU-minutes) was already exceeded before; these decks added to it (met since the
 Open: the lit benches (inl, ramp, column, ratio, settle, decide) still start with 1.5 fC in the
 diode, and the inject bench showed that this charge drains over several rows (2.1, 0.9, 0.5 mV ...),
 not in the warm-up row alone; in inl its tail lands in the dark row and the low rows, and a tail as
-in inject (0.9 mV in the second row) would be 0.11 % FS of the fit: not measured. Starting them emptied as well needs a check that a 30 mV level still transfers
-after dark rows (2.8, "No transfer at all for small charges"); not run.
+in inject (0.9 mV in the second row) would be 0.11 % FS of the fit: not measured. Closed in 2.16:
+the lit benches now start emptied, and small levels transfer after dark rows.
 ### 2.11 The column on the extracted core
 
 signoff/melcor.toml lists core (with its layout) in place of ota, caparray and comparator, so every
@@ -378,6 +378,46 @@ Both timing corners use one extraction of the wiring (OpenRCX has one rule set f
 they differ in the cells' Liberty alone. Icarus ignores the cells' timing blocks, so the routed
 netlist's run of tb/seq_tb.sv, which gives the switching for the power report, is a zero-delay check.
 
+### 2.16 Bench photodiode started emptied
+
+An empty pinned diode is fully depleted: the doping, not a floating capacitance, sets its potential.
+The bench photodiode (benches/lib/drivers.spice) now keeps an edge charge above its pinning level:
+an empty well lifted above vpin gives up the donor charge of its edge (cedge 5 fF over the first
+vedge 0.4 V, 2 fC in all), no electrons, while TX's rising edge couples at most about 1.3 fC. An
+emptied node is therefore lifted no higher than the transfer transistor's barrier, and a small charge
+on it drains through the transistor. Past the edge only 0.03 fF of trace is left. Every lit bench
+starts emptied (qstart 1 aC, benches/lib/testbed.spice). Figures are from `signoff sim
+signoff/melcor.toml BENCH --corner C --samples 0`, 2026-12-23 and 24, unless a row says otherwise.
+
+| failure | cause | fix |
+|---|---|---|
+| An emptied bench photodiode transferred nothing at 10, 20 and 30 mV after two dark rows: column steps of 0.84, 0.84 and 0.88 mV against 0.78 mV dark, and 84.2 mV at 90 mV (the column deck at tt with those levels in rows 3 to 6 and qstart 1 aC, rerun with ngspice, 2026-12-23) | TX's rising edge lifted the bare 0.3 fF node past the transistor's barrier (to 3.1 V in a check deck of the pixel alone); a charge smaller than the edge's coupled charge only lowered that ride and stayed in the diode | the edge charge above: the same deck reads 10.06, 23.19, 34.30 and 100.80 mV, dark rows 2.48 and 1.81 mV |
+| The diode kept 280 to 316 aC after each transfer, which the decide bench's dark row carried as lag | TX's fall coupled into the bare node below vpin, and the model counted that coupled charge as stored electrons | the fall's coupled charge returns to the edge charge; after a transfer PD rests at 1.44 V at tt with no electrons. inl lag_mV 16.9 (tt), 17.1 (ss_hot), 25.5 (ff_hot), against 25.1, 25.9 and 49.9 |
+| A clamp of the empty well at vpin (a junction to the pinning level), tried first, gave a 1.70 V column step in every dark row at tt (pixel check deck) | a junction to a fixed level is an electron source, and an open TX drains it into FD | not used |
+| With the emptied start, inject read 2.17 % at tt (`signoff sim signoff/melcor.toml inject --corner tt --samples 0`, 2026-12-23) | while TX is high the transistor emits its own 0.41 fF source-side charge over its barrier, C nVt ln((N + 1)/N) in the N-th dark row after the warm-up row (7 aC, then 4 aC at tt); the gain-1 rows come first and read more | inject, which has no light, starts the diode at vstart 1.8 V, above its edge band: the empty node rides above FD (4.47 V at ss_hot), where the transistor stays off. 0.195 (tt), 0.066 (ss_cold), 0.027 (ss_hot), 0.226 (sf_cold), 0.191 (ff_hot) %, as before |
+
+That emission is the one difference left between dark and lit rows, and no physical bench model
+removes it: cancelling it would take a negative capacitance or an electron supply of about 35 aC a
+row. Its size was measured. The column bench's two dark rows read 2.48 and 1.81 mV at tt, so its
+range_step_mV reads -0.47 to -0.96 mV over the corners and both VDDA extremes (-0.88 to -1.79 with the
+1.5 fC start), against -0.16 to +0.23 mV from the ratio bench, whose rows share one start. The decide
+bench's dark row holds about 7 aC that the lit rows lack, which puts its trip error about 1.4 mV low at
+tt, a conservative error. The benches with the new diode:
+
+| bench | figures | CPU s |
+|---|---|---|
+| decide tt, ss_cold, ss_hot, sf_cold, ff_hot | trip_err_mV -4.94, -4.47, -5.01, -5.96, -8.50 (dark_mV 2.48, 1.58, 3.87, 1.80, 4.06); -7.58 at tt before | 30 at tt |
+| column tt at VDDA 3.3 / 3.0 / 3.6 V | err_pct_fs 0.0252 / 0.0245 / 0.0258 | 87 |
+| column ss_hot, ff_hot, ss_cold, sf_cold (3.0 and 3.6 V) | err_pct_fs 0.0510, 0.0589 / 0.0297, 0.0308 / 0.0213, 0.0221 / 0.0233, 0.0242 | 427 |
+| inl tt, ss_hot, ff_hot, ss_cold, sf_cold | inl_pct_fs 0.113, 0.098, 0.144, 0.083, 0.108 | 363 |
+| ramp tt, ss_hot, ff_hot | clipped 0, wrong 0; g8_dev_mV 0.080, 0.079, 0.215 | 287 |
+| ratio tt, ss_hot, ff_hot | gain_ratio 7.9909, 7.9959, 7.9931 | 19 at tt |
+| settle tt, ss_hot, ff_hot | err_pct 2.7e-13, 0.00163, 0.00151 | 10 at tt |
+
+The stored timepoints of every bench stay within 0.7 % of those with the old diode, so the CI time
+does not change. Not run by hand: the mismatch samples, ramp at ss_cold and sf_cold and at VDDA
+3.0 V, and the crossings (docs/crossings.md describes the diode of 2.8).
+
 ## 3 Speed
 
 ### 3.1 First runs
@@ -452,13 +492,14 @@ one `signoff sim signoff/melcor.toml BENCH --corner C --samples 0` run or its de
 
 The decide bench's move with its rows is larger than its reltol move: the bisection reads the trip
 to within 0.55 mV (8 rows) or 0.81 mV (7 rows), and the rows before the last differ in level, so the
-bench photodiode's start charge drains into different rows (2.10, open). inject keeps reltol 1e-4
+bench photodiode's start charge drained into different rows (2.10; the lit benches start emptied since 2.16). inject keeps reltol 1e-4
 (0.56 % at sf_cold at 1e-3 with an earlier photodiode).
 
 A bench photodiode that starts emptied in the decide bench (as in inject) was tried and not kept:
 with no charge in the diode the lit rows after the two dark rows transferred nothing at some levels
 (column steps of 1 mV at 90 mV of level) and the trip error read -24.5 mV, the same lack of transfer
-as 2.8's "No transfer at all for small charges", which the 1.5 fC start charge works round (open).
+as 2.8's "No transfer at all for small charges", which the 1.5 fC start charge worked round. The
+photodiode of 2.16 transfers small charges from an emptied start, and every lit bench starts emptied.
 
 The CPU seconds of every bench of the clean-clone CI run are printed at the end of `signoff run`
 (`python3 -m melcor.runtime build/signoff/melcor/spec`: wall seconds of each run, ngspice on one
