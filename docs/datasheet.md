@@ -140,32 +140,32 @@ copied from signoff's spec/table.md of the run that it names (melcor/results_tab
 
 <!-- results: written by python3 -m melcor.results_table; do not edit by hand -->
 
-Figures of the clean-clone CI run of ae780c6, 2026-12-23.
+Figures of the clean-clone CI run of 5d20a77, 2026-12-24.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | high-gain input-referred noise at the pixel output, whole column with the extracted core; an estimate from .noise per phase plus sampled kT/C over the CDS band | at most 300 | 216.29 | uV rms | ff_hot | 143.64 | 216.29 | met on the schematic |
 | stretch: high-gain input-referred noise | at most 200 | 216.29 | uV rms | ff_hot | 143.64 | 216.29 | missed on the schematic (stretch) |
-| high-to-low gain ratio, untrimmed: 8 within 1.5%, over corners | at least 7.88, at most 8.12 | 7.9866 |  | ff_hot | 7.9866 | 7.9917 | met on the schematic |
-| high-to-low gain ratio, untrimmed: 8 within 1.5%, mean and 3 sigma over mismatch at every corner | at least 7.88, at most 8.12 | 7.9644 |  | ss_hot, 3sigma of 30 samples | 7.9644 | 8.0244 | met on the schematic |
-| high-gain settling error 2 us after the gain flip, % of the high-gain output, extracted core | at most 0.1 | 0.0017746 | % | ss_hot | 6.5743e-14 | 0.0017746 | met on the schematic |
-| low-gain nonlinearity from floating diffusion to output, endpoint fit over the 0.8 V swing | at most 1 | 0.14637 | % FS | ff_hot | 0.083011 | 0.14637 | met on the schematic |
-| stretch: low-gain nonlinearity | at most 0.5 | 0.14637 | % FS | ff_hot | 0.083011 | 0.14637 | met on the schematic (stretch) |
+| high-to-low gain ratio, untrimmed: 8 within 1.5%, over corners | at least 7.88, at most 8.12 | 7.9901 |  | sf_cold | 7.9901 | 7.9959 | met on the schematic |
+| high-to-low gain ratio, untrimmed: 8 within 1.5%, mean and 3 sigma over mismatch at every corner | at least 7.88, at most 8.12 | 7.9671 |  | ss_hot, 3sigma of 30 samples | 7.9671 | 8.0287 | met on the schematic |
+| high-gain settling error 2 us after the gain flip, % of the high-gain output, extracted core | at most 0.1 | 0.0016349 | % | ss_hot | 2.7459e-13 | 0.0016349 | met on the schematic |
+| low-gain nonlinearity from floating diffusion to output, endpoint fit over the 0.8 V swing | at most 1 | 0.14386 | % FS | ff_hot | 0.082648 | 0.14386 | met on the schematic |
+| stretch: low-gain nonlinearity | at most 0.5 | 0.14386 | % FS | ff_hot | 0.082648 | 0.14386 | met on the schematic (stretch) |
 | ramp points clipped at either gain across the full input ramp, whole column | at most 0 | 0 | points | tt | 0 | 0 | met on the schematic |
 | ramp points outside +-25 mV of the threshold whose gain is wrong, whole column | at most 0 | 0 | points | tt | 0 | 0 | met on the schematic |
-| trip point of the range decision less the threshold, pixel-referred: mean and 3 sigma over mismatch within +-25 mV | at least -25, at most 25 | -14.288 | mV | tt, 3sigma of 30 samples | -14.288 | 0.94266 | met on the schematic |
-| gain ratio from the injection procedure against the ratio measured directly with forced gain | at most 0.5 | 0.22582 | % | sf_cold | 0.026115 | 0.22582 | met on the schematic |
+| trip point of the range decision less the threshold, pixel-referred: mean and 3 sigma over mismatch within +-25 mV | at least -25, at most 25 | -13.112 | mV | tt, 3sigma of 30 samples | -13.112 | 2.6193 | met on the schematic |
+| gain ratio from the injection procedure against the ratio measured directly with forced gain | at most 0.5 | 0.2263 | % | sf_cold | 0.027029 | 0.2263 | met on the schematic |
 | mean power of the column's transistors from VDDA and VDDD over one 6.4 us row; the sequencer's standard cells are reported by the flow | at most 250 | 146.06 | uW | tt | 146.06 | 146.06 | met on the schematic |
-| worst error of the reconstructed column step (output over chosen gain) on four rows, with the right exponent flag | at most 1 | 0.023566 | % FS | tt | 0.023566 | 0.023566 | met on the schematic |
-| the whole column at every corner and at both VDDA extremes | at most 1 | 0.05711 | % FS | ss_hot vdd=3.6 | 0.020354 | 0.05711 | met on the schematic |
+| worst error of the reconstructed column step (output over chosen gain) on four rows, with the right exponent flag | at most 1 | 0.025191 | % FS | tt | 0.025191 | 0.025191 | met on the schematic |
+| the whole column at every corner and at both VDDA extremes | at most 1 | 0.058875 | % FS | ss_hot vdd=3.6 | 0.021307 | 0.058875 | met on the schematic |
 | worst phase margin of the CDS amplifier at unity, gain-1 and gain-8 feedback | at least 60 | 61.17 | deg | ff_hot temp=-40 | 61.17 | 68.56 | met |
-| largest difference at the output, model with noise off against transistors, full input ramp | at most 4 |  | mV |  |  |  | not measured |
-| dynamic range reported by the model: full scale over high-gain noise | at least 68 |  | dB |  |  |  | not measured |
-| failures of the self-checking sequencer bench around the model | at most 0 |  |  |  |  |  | not measured |
-| outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| router violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| largest difference at the output, model with noise off against transistors, full input ramp | at most 4 | 0.918 | mV | tt | 0.918 | 0.918 | met on the schematic |
+| dynamic range reported by the model: full scale over high-gain noise | at least 68 | 71.174 | dB | ff_hot | 71.174 | 74.729 | met on the schematic |
+| failures of the self-checking sequencer bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack, slow and fast, 5% derate | at least 0 | 78.975 | ns | tt | 78.975 | 78.975 | met |
+| worst hold slack, slow and fast, 5% derate | at least 0 | 0.168 | ns | tt | 0.168 | 0.168 | met |
+| router violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 
 <!-- results: end -->
 
@@ -181,12 +181,12 @@ pixel, bias, load, injection and shifters have no layout. The core alone settles
 OUT - VREF at the strobe against the pixel level (the column step less the dark row's step of the same
 gain) is shown below at tt. Gain 1 comes from the inl bench's forced-gain-1 rows and gain 8 from the
 ramp bench's forced-gain-8 rows; the crosses are the ramp's automatic rows, each at the gain that it
-chose. The ratio bench reads slopes of 1.0005 and 7.9906 from COL to OUT at tt, a ratio of 7.987.
+chose. The ratio bench reads slopes of 1.00046 and 7.99453 from COL to OUT at tt, a ratio of 7.9909.
 
 ![Transfer at both gains](plots/transfer.png)
 
-Whole column with the extracted core, inl and ramp benches at tt, clean-clone CI run of ae780c6,
-2026-12-23 (`make datasheet`).
+Whole column with the extracted core, inl, ramp and ratio benches at tt, clean-clone CI run of 5d20a77, 2026-12-24
+(`make datasheet`).
 
 ### 4.2 Low-gain nonlinearity
 
@@ -195,8 +195,7 @@ column step, is shown below at the five corners.
 
 ![Low-gain INL](plots/inl.png)
 
-Whole column with the extracted core, inl bench at every corner, clean-clone CI run of ae780c6,
-2026-12-23 (`make datasheet`).
+Whole column with the extracted core, inl bench at every corner, clean-clone CI run of 5d20a77, 2026-12-24 (`make datasheet`).
 
 ### 4.3 Noise by block
 
@@ -206,20 +205,21 @@ cosine ripples with a period of 1/T = 227 kHz; each integral ends at that block'
 
 ![Noise density and integral by block](plots/noise.png)
 
-An estimate from .noise per phase, whole column with the extracted core, noise bench at tt, clean-clone
-CI run of ae780c6, 2026-12-23 (`make datasheet`).
+An estimate from .noise per phase, whole column with the extracted core, noise bench at tt, clean-clone CI run of 5d20a77, 2026-12-24
+(`make datasheet`).
 
 ### 4.4 High-gain settling
 
 OUT after G8 closes, at forced gain 8 near the top of its range (0.73 V of gain-8 swing), its error
 against the settled value and VREF over the flip are shown below. The error takes out eight times the
 column line's own drift, as the settle bench does; read from the written waveform it is 0.0002 % at
-2 us, and the bench's own measure in the same run reads 0.0004 %, both far below the 0.1 % limit.
+2 us, and the bench's own measure in the same run reads 3e-13 %, both at the simulator's resolution
+and far below the 0.1 % limit (0.0016 % at ss_hot, the worst corner).
 
 ![High-gain settling](plots/settling.png)
 
-Extracted core in the whole column, the settle deck at tt of the clean-clone CI run of ae780c6 rerun
-with ngspice with OUT, COL, VREF and the reference current written (`make datasheet`, 2026-12-23).
+Extracted core in the whole column, the settle deck at tt of the clean-clone CI run of 5d20a77, 2026-12-24, rerun with ngspice with OUT,
+COL, VREF and the reference current written (`make datasheet`, 2026-12-24).
 
 ### 4.5 Core layout
 
@@ -232,34 +232,35 @@ layout/core.py (`make layout-plot`).
 
 OUT at the strobe less VREF, referred to the pixel, differs between the two gains by a constant of
 each column, the range step. The ratio bench prints it from the intercepts of its gain-1 line (OUT just
-before G1 opens) and its gain-8 line (OUT at the strobe) on the same rows. In the clean-clone CI run of
-ae780c6 it reads -0.159 to +0.234 mV at the five corners (+0.234 mV at ss_hot), and -0.17 to +0.26 mV
-over the 30 mismatch samples of every corner.
+before G1 opens) and its gain-8 line (OUT at the strobe) on the same rows. In the clean-clone CI run of 5d20a77, 2026-12-24 it reads
+-0.174 to +0.216 mV at the five corners (+0.216 mV at ss_hot), and -0.19 to +0.24 mV over the 30
+mismatch samples of every corner.
 
-The column bench prints range_step_mV from its two dark rows' strobe samples alone: -0.88 to -1.79 mV
-over the corners and both VDDA extremes. Its two dark rows do not see the same input, because the bench
-photodiode still drains its start charge over the first rows: at tt the gain-1 dark row's column step
-is 3.75 mV and the gain-8 dark row's 2.52 mV (the rows that melcor.rows printed in that run). That
-difference makes up almost all of the column bench's figure.
+The column bench prints range_step_mV from its two dark rows' strobe samples alone: -0.47 to -0.96 mV
+over the corners and both VDDA extremes in the same run. Its two dark rows do not see quite the same
+input: while TX is high, the bench pixel's transfer transistor emits a little of its own source-side
+charge in each dark row after the warm-up row, more in the first, so at tt the gain-1 dark row's column
+step is 2.48 mV and the gain-8 dark row's 1.81 mV (docs/design-notes.md 2.16). That difference makes up
+most of the column bench's figure.
 
 The ADC removes the range step together with each gain's offset. It reads one dark row in each forced
 gain (tm = 1 with force_g1, then with force_g8) and subtracts each from the samples of that gain, which
 the exponent flag identifies. Read this way, the column bench's four automatic rows (0, 30, 400 and
-820 mV) lie within 0.024 % FS of the column step at tt and within 0.057 % FS at every corner and both
+820 mV) lie within 0.025 % FS of the column step at tt and within 0.059 % FS at every corner and both
 VDDA extremes (rows column_tt and column).
 
 ## 6 Power
 
 The column's transistors draw 146.06 uW from VDDA and VDDD at tt, the mean over the 30 mV row at gain 8
 of the column bench (the power row). The same bench reads 131.7 to 132.8 uW at VDDA 3.0 V and 159.7 to
-161.0 uW at VDDA 3.6 V over the corners (clean-clone CI run of ae780c6). The sequencer's standard cells
+161.0 uW at VDDA 3.6 V over the corners (clean-clone CI run of 5d20a77, 2026-12-24). The sequencer's standard cells
 add 14.99 uW at the typical library (1.2 V, 25 C), from the flow's power report with the switching of
 the sequencer bench on the routed netlist, so one column takes 161.05 uW at tt.
 
 The sequencer is 94 cells of sg13g2_stdcell with 1542.2 um2 of cell area, placed in a 100 um core. The
 kit's stock OpenROAD flow routes it with no violation; its worst setup slack is 78.98 ns (slow library,
 1.08 V, 125 C) and its worst hold slack 0.168 ns (fast library, 1.32 V, -40 C), both with a 5 % derate
-at the 10 MHz row clock (flow bench, `signoff sim signoff/melcor.toml flow --corner tt`, 2026-12-23).
+at the 10 MHz row clock (flow bench, clean-clone CI run of 5d20a77, 2026-12-24; the same figures in `signoff sim signoff/melcor.toml flow --corner tt`, 2026-12-23).
 Both corners share one extraction of the wiring, so they differ in the cells' timing alone.
 
 ![Routed sequencer](plots/seq_layout.png)
@@ -277,14 +278,14 @@ VREF at the strobe less VREF before the flip are given in the following table.
 |---|---|---|---|---|
 | dark, gain 8 (tt) | 15.3 to 15.7 fC | 30 pC | 5.2 mV | -2.5 uV |
 | 30 mV, gain 8 (tt) | 44.9 fC | 86 pC | 8.7 mV | -2.7 uV |
-| top of the gain-8 range, 0.73 V swing (tt) | 106.6 fC | 205 pC | 16.3 mV | -4 uV |
-| top of the gain-8 range, every corner | 101.8 to 110.0 fC | 211 pC (sf_cold) | 12.0 to 18.6 mV | -5 to +8 uV |
+| top of the gain-8 range, 0.73 V swing (tt) | 106.0 fC | 204 pC | 16.2 mV | -4 uV |
+| top of the gain-8 range, every corner | 101.3 to 109.5 fC | 210 pC (sf_cold) | 11.9 to 18.6 mV | -5 to +8 uV |
 
 The gain-8 rows of the column bench come from its deck at tt of the clean-clone CI run of ae780c6,
 rerun with ngspice with VVREF's current written (2026-12-23) and integrated over each row's window by
 melcor.datasheet_plots.flip_charge; the rows of that run without a flip read -2.5 to -3.7 uV at the
 strobe, so the flip itself leaves no residue that the run resolves. The top of the range is the settle
-bench's own figures in the clean-clone CI run of ae780c6. A column's flip charge is therefore about
+bench's own figures in the clean-clone CI run of 5d20a77, 2026-12-24. A column's flip charge is therefore about
 10 fC plus 0.13 fC for every millivolt of gain-8 output (OUT - VREF at the strobe), and the reference
 must take it and recover within the 2 us amplify phase; the settling of section 4.4 includes the
 reference line's recovery.
@@ -317,14 +318,34 @@ given in the following table.
 | total | 172.30 | 143.64 | 195.63 | 152.13 | 216.29 |
 
 An estimate, whole column with the extracted core, noise bench at every corner, clean-clone CI run of
-ae780c6, 2026-12-23. The 300 uV row is met with 84 uV of margin at ff_hot; the 200 uV stretch row is
+ae780c6, 2026-12-23, and the same in the clean-clone CI run of 5d20a77, 2026-12-24. The 300 uV row is
+met with 84 uV of margin at ff_hot; the 200 uV stretch row is
 missed at ff_hot alone.
 
 ## 9 Model
 
-A real-number SystemVerilog model of the column carries the source follower's curve, the closed-loop
-gains at gain 1 and gain 8, the output offset at each gain (and so the range step), the comparator's
-trip point, clipping at both gains and the noise, each taken from the block runs of the same CI run.
-With its noise off it is compared with the transistors on the full input ramp at tt (model.agree_mV),
-and it reports the dynamic range as the full scale over the high-gain noise (model.dr_db). Both figures
-are rows of the table of section 3.
+A real-number SystemVerilog model of one column (model/melcor_column.sv) reads like its equations:
+COL follows FD through the follower's table, the CDS takes COL at the reset sample, and OUT is
+VREF + offset + gain d + square d^2 for the column step d at each gain, clipped to the OTA's output
+range; the comparator decides OUT against the trip point at its clock; noise, when switched on with a
+fixed seed, is the high-gain estimate added to each sample at the pixel. The model bench makes its own
+block runs at each corner (the follower's DC curve, the extracted core's closed loop, clip levels and
+trip, two dark rows of the column for the offsets, the noise estimate) and writes the parameters into
+its run folder. The parameters and figures of the clean-clone CI run of 5d20a77, 2026-12-24, are given
+in the following table; the offsets are at OUT and the trip point is pixel-referred.
+
+| corner | follower slope | gain 1 | gain 8 | offset 1 (mV) | offset 8 (mV) | OUT range (V) | trip (mV) | noise estimate (uV) | model's noise (uV) | DR (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.8192 | 1.00018 | 7.9865 | 3.33 | 26.58 | 0.178 to 3.122 | 65.22 | 172.3 | 176.1 | 73.15 |
+| ss_cold | 0.8146 | 1.00016 | 7.9874 | 2.41 | 19.44 | 0.158 to 2.929 | 66.57 | 143.6 | 146.8 | 74.73 |
+| ss_hot | 0.7951 | 1.00016 | 7.9871 | 4.11 | 33.63 | 0.217 to 2.876 | 65.87 | 195.6 | 199.9 | 72.05 |
+| sf_cold | 0.8280 | 1.00018 | 7.9866 | 3.22 | 25.73 | 0.159 to 3.218 | 65.62 | 152.1 | 155.4 | 74.23 |
+| ff_hot | 0.8213 | 1.00021 | 7.9852 | 4.71 | 37.68 | 0.214 to 3.209 | 64.55 | 216.3 | 221.0 | 71.17 |
+
+The dynamic range is the full scale (0.8 V at every corner: the model clips no ramp level up to it)
+over the high-gain noise that the model shows with its noise on, 1000 rows at gain 8 (about 2 % above
+the estimate, the sampling error of 1000 rows). At tt the whole column runs the input ramp as
+transistors, and each row's FD levels drive the model with its noise off; the model decides outside
++-25 mV of the threshold and takes the transistors' gain inside it. Over the 19 rows, 5 of them in the
+band, OUT at the strobe agrees within 0.918 mV (the 55 mV row at gain 8), and no exponent flag differs
+outside the band. The model has no settling: COL and OUT follow their inputs at once.
