@@ -6,6 +6,7 @@ import pathlib
 import shutil
 
 import pytest
+from spectra import raw_text
 
 from melcor import datasheet_plots as plots
 from melcor import noise, rows
@@ -109,8 +110,31 @@ def test_settling_outside_the_run_fails(tmp_path):
 
 
 # ---- noise by block ----
-def test_noise_blocks_end_at_the_printed_parts():
-    grid, densities, running, printed = plots.noise_blocks(CASES / "noise_groups")
+# a pixel-side and an amplifier-side source, flat; the spectra are written here, not committed
+NOISE_RESET = [("onoise_spectrum", 1.6e-8),
+               ("onoise_n.xcol.xpixel.xfollow.nsg13_hv_nmos", 1e-8),
+               ("onoise_n.xcol.xpixel.xfollow.nsg13_hv_nmos_idid", 1e-8),
+               ("onoise_n.xcol.xcore.x12.nsg13_hv_pmos", 1.2e-8),
+               ("onoise_n.xcol.xcore.x12.nsg13_hv_pmos_idid", 1.2e-8)]
+NOISE_GAIN8 = [("onoise_spectrum", 1.9e-7),
+               ("onoise_n.xcol.xpixel.xfollow.nsg13_hv_nmos", 8e-8),
+               ("onoise_n.xcol.xpixel.xfollow.nsg13_hv_nmos_idid", 8e-8),
+               ("onoise_n.xcol.xcore.x12.nsg13_hv_pmos", 1.76e-7),
+               ("onoise_n.xcol.xcore.x12.nsg13_hv_pmos_idid", 1.76e-7)]
+
+
+@pytest.fixture
+def noise_folder(tmp_path):
+    """A noise bench's run folder: tests/cases/noise_groups with its two spectra written."""
+    folder = tmp_path / "noise"
+    shutil.copytree(CASES / "noise_groups", folder)
+    (folder / "noise_reset.raw").write_text(raw_text(NOISE_RESET))
+    (folder / "noise_gain8.raw").write_text(raw_text(NOISE_GAIN8))
+    return folder
+
+
+def test_noise_blocks_end_at_the_printed_parts(noise_folder):
+    grid, densities, running, printed = plots.noise_blocks(noise_folder)
     assert set(densities) == {"pixel", "core"}
     top = grid.index(1e6 * 10 ** 0.5) if 1e6 * 10 ** 0.5 in grid else len(grid) - 1
     # above 10/T the cross term is dropped: a^2 + b^2 (pixel 1 + 1, core 2.2^2 + 1.2^2, times 1e-16)
@@ -123,9 +147,8 @@ def test_noise_blocks_end_at_the_printed_parts():
     assert printed["hg_uV"] == 90.87
 
 
-def test_noise_blocks_refuse_a_run_that_disagrees(tmp_path):
-    folder = tmp_path / "noise"
-    shutil.copytree(CASES / "noise_groups", folder)
+def test_noise_blocks_refuse_a_run_that_disagrees(noise_folder):
+    folder = noise_folder
     log = folder / "post.log"
     log.write_text(log.read_text().replace("part_core_uV = 78.85", "part_core_uV = 157.70"))
     with pytest.raises(plots.PlotError, match="core: 78.85 uV from the spectra, 157.7 printed"):
@@ -142,8 +165,8 @@ def test_noise_blocks_refuse_a_run_that_disagrees(tmp_path):
         plots.noise_blocks(folder)
 
 
-def test_group_densities_integrate_to_the_estimate():
-    folder = CASES / "noise_groups"
+def test_group_densities_integrate_to_the_estimate(noise_folder):
+    folder = noise_folder
     grid, densities = noise.group_densities(folder / "noise_reset.raw", folder / "noise_gain8.raw", 8.0,
                                             4.4e-6, 30.0)
     total, parts = noise.estimate(folder / "noise_reset.raw", folder / "noise_gain8.raw", 8.0, 4.4e-6, 30.0,

@@ -10,6 +10,8 @@ import sys
 
 import pytest
 
+from spectra import raw_text
+
 from melcor.noise import (BOLTZMANN, SpectrumError, cds_weight, charge_weight, estimate, read_raw, sampled_variance,
                           source_totals)
 
@@ -91,25 +93,10 @@ def test_source_totals_keep_device_sums_only():
     assert source_totals(vectors) == {"r1": [2.0], "r10": [3.0], "n.xm1.nsg13_hv_nmos": [4.0]}
 
 
-GRID = [10 ** (index / 10) for index in range(71)]
 RESET = [("onoise_spectrum", 1.56e-8), ("onoise_r1", 1e-8), ("onoise_r1_thermal", 1e-8),
          ("onoise_n.xota.xm1.nsg13_hv_pmos", 1.2e-8), ("onoise_n.xota.xm1.nsg13_hv_pmos_flicker", 1e-9)]
 GAIN8 = [("onoise_spectrum", 1.9e-7), ("onoise_r1", 8e-8), ("onoise_r1_thermal", 8e-8),
          ("onoise_n.xota.xm1.nsg13_hv_pmos", 17.6e-8), ("onoise_n.xota.xm1.nsg13_hv_pmos_flicker", 1e-9)]
-
-
-def raw_text(columns, grid=GRID):
-    """An ngspice ASCII raw file of flat densities on the grid, as `write` gives it."""
-    lines = ["Title: test spectra", "Plotname: Noise Spectral Density Curves", "Flags: real",
-             f"No. Variables: {len(columns) + 1}", f"No. Points: {len(grid)}", "Variables:",
-             "\t0\tfrequency\tfrequency grid=3"]
-    lines += [f"\t{index}\t{name}\tvoltage-density" for index, (name, _) in enumerate(columns, start=1)]
-    lines.append("Values:")
-    for point, frequency in enumerate(grid):
-        lines.append(f" {point}\t{frequency:.15e}")
-        lines += [f"\t{value:.15e}" for _, value in columns]
-        lines.append("")
-    return "\n".join(lines) + "\n"
 
 
 @pytest.fixture
