@@ -12,12 +12,17 @@ from melcor import datasheet_plots as plots
 from melcor import noise, rows
 
 CASES = pathlib.Path(__file__).parent / "cases"
-TRACE = (CASES / "seq_row_trace.txt").read_text()
 
 
 # ---- row timing ----
-def test_trace_of_the_automatic_and_tester_rows():
-    trace = plots.read_trace(TRACE)
+@pytest.fixture(scope="module")
+def trace_text():
+    """tb/seq_row.sv's lines around rtl/seq.sv, run in Icarus here."""
+    return plots.run_sequencer()
+
+
+def test_trace_of_the_automatic_and_tester_rows(trace_text):
+    trace = plots.read_trace(trace_text)
     assert set(trace) == {"automatic", "tester"}
     automatic, tester = trace["automatic"], trace["tester"]
     assert plots.edges(automatic["g1_n"]) == [(39, 1), (63, 0)]
@@ -43,9 +48,9 @@ def test_edges_in_both_directions():
     (lambda text: text.replace(" exp_flag", "", 1), "lacks exp_flag"),
     (lambda text: text.splitlines()[0], "no row"),
 ])
-def test_garbled_traces_fail(change, message):
+def test_garbled_traces_fail(trace_text, change, message):
     with pytest.raises(plots.PlotError, match=message):
-        plots.read_trace(change(TRACE))
+        plots.read_trace(change(trace_text))
 
 
 # ---- transfer ----
