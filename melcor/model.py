@@ -158,35 +158,16 @@ def ngspice(run_dir, deck_name, outputs):
 
 
 # ---- waveform tables ----
-def read_table(path, needed):
-    """{name: [values]} of a wrdata file (wr_singlescale, wr_vecnames) with one run; its first column
-    is the sweep (time, or the swept source), named "time" here."""
+def read_table(path, needed, scale="time"):
+    """{name: [values]} of a wrdata file (wr_singlescale, wr_vecnames) that holds one run; scale names
+    its first column (v-sweep for a DC sweep)."""
     try:
-        with open(path) as handle:
-            lines = [(number, line.split()) for number, line in enumerate(handle, start=1) if line.strip()]
-    except OSError as error:
-        raise BenchError(f"{path}: cannot read ({error.strerror})") from None
-    if len(lines) < 3:
-        raise BenchError(f"{path}: no waveforms")
-    header = ["time"] + [name.lower() for name in lines[0][1][1:]]
-    missing = [name for name in needed if name not in header]
-    if missing:
-        raise BenchError(f"{path}: missing {', '.join(missing)}")
-    columns = {name: [] for name in header}
-    for number, fields in lines[1:]:
-        if len(fields) != len(header):
-            raise BenchError(f"{path}:{number}: {len(fields)} fields where {len(header)} are due")
-        for name, field in zip(header, fields):
-            try:
-                value = float(field)
-            except ValueError:
-                raise BenchError(f"{path}:{number}: '{field}' is not a number") from None
-            if not math.isfinite(value):
-                raise BenchError(f"{path}:{number}: {name} is not finite")
-            columns[name].append(value)
-    if any(later <= earlier for earlier, later in zip(columns["time"], columns["time"][1:])):
-        raise BenchError(f"{path}: the sweep does not rise")
-    return columns
+        runs = rowlib.read_runs(path, needed, scale)
+    except rowlib.WaveformError as error:
+        raise BenchError(str(error)) from None
+    if len(runs) != 1:
+        raise BenchError(f"{path}: {len(runs)} runs where one is due")
+    return runs[0]
 
 
 def at(columns, name, time):
@@ -511,7 +492,7 @@ def run(netlist, header, run_dir, corner, temp, vddd):
     # follower
     deck = assemble(os.path.join(ROOT, "benches/model_follower.sp"), header, netlist, run_dir, "follower.sp")
     ngspice(run_dir, os.path.basename(deck), ["follower.txt"])
-    table = follower_table(read_table(os.path.join(run_dir, "follower.txt"), ("v(fd)", "v(col)")))
+    table = follower_table(read_table(os.path.join(run_dir, "follower.txt"), ("v(fd)", "v(col)"), "v-sweep"))
 
     # core
     deck = assemble(os.path.join(ROOT, "benches/model_core.sp"), header, netlist, run_dir, "core.sp")

@@ -50,21 +50,22 @@ class WaveformError(ValueError):
     """Waveforms that cannot give a figure."""
 
 
-def read_runs(path, needed=NEEDED):
-    """[{name: [values]}] a run, from a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_runs(path, needed=NEEDED, scale="time"):
+    """[{name: [values]}] a run, from a wrdata file written with wr_singlescale and wr_vecnames; scale
+    names its first column (v-sweep for a DC sweep)."""
     try:
         with open(path) as handle:
             lines = [(number, line.split()) for number, line in enumerate(handle, start=1) if line.strip()]
     except OSError as error:
         raise WaveformError(f"{path}: cannot read waveforms ({error.strerror})") from error
-    starts = [index for index, (_, fields) in enumerate(lines) if fields[0].lower() == "time"]
+    starts = [index for index, (_, fields) in enumerate(lines) if fields[0].lower() == scale]
     if not starts or starts[0] != 0:
-        raise WaveformError(f"{path}: the first column is not time")
+        raise WaveformError(f"{path}: the first column is not {scale}")
     ends = starts[1:] + [len(lines)]
-    return [_read_run(path, lines[start:end], needed) for start, end in zip(starts, ends)]
+    return [_read_run(path, lines[start:end], needed, scale) for start, end in zip(starts, ends)]
 
 
-def _read_run(path, lines, needed):
+def _read_run(path, lines, needed, scale):
     if len(lines) < 3:
         raise WaveformError(f"{path}: no waveforms")
     header = [name.lower() for name in lines[0][1]]
@@ -83,9 +84,9 @@ def _read_run(path, lines, needed):
             if not math.isfinite(value):
                 raise WaveformError(f"{path}:{number}: {name} is not finite")
             columns[name].append(value)
-    times = columns["time"]
+    times = columns[scale]
     if any(later < earlier for earlier, later in zip(times, times[1:])):
-        raise WaveformError(f"{path}: time goes backwards")
+        raise WaveformError(f"{path}: {scale} goes backwards")
     return columns
 
 

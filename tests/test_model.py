@@ -56,7 +56,7 @@ def test_quadratic_fit_known_answer():
 
 
 def test_follower_table_and_inverse():
-    table = model.follower_table(model.read_table(CASES / "model_follower_known.txt", ("v(fd)", "v(col)")))
+    table = model.follower_table(model.read_table(CASES / "model_follower_known.txt", ("v(fd)", "v(col)"), "v-sweep"))
     assert table[0][0] == pytest.approx(1.6)
     assert table[-1][0] == pytest.approx(3.6)
     # slope 0.8 less the curvature's 0.02 (FD - 2.6): 0.8 at FD 2.6, about 0.789 at FD 3.13
@@ -67,8 +67,13 @@ def test_follower_table_and_inverse():
     assert fd < 3.18
 
 
+def test_sweep_read_as_a_transient_fails():
+    with pytest.raises(model.BenchError, match="first column is not time"):
+        model.read_table(CASES / "model_follower_known.txt", ("v(fd)", "v(col)"))
+
+
 def test_falling_follower_fails():
-    columns = model.read_table(CASES / "model_follower_falling.txt", ("v(fd)", "v(col)"))
+    columns = model.read_table(CASES / "model_follower_falling.txt", ("v(fd)", "v(col)"), "v-sweep")
     with pytest.raises(model.BenchError):
         model.follower_table(columns)
 
