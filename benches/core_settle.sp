@@ -2,9 +2,10 @@
 * core_settle.sp  core alone: high-gain settling 2 us after the flip
 * ==================================================================
 * The core (extracted under signoff run) in one row at forced gain 8 near the top of its range. COL
-* is the pixel follower's output: a step source behind the follower's output resistance (1/(gm+gmb)
-* at 5 uA, 21 kOhm at tt) onto the 2 pF column line. The switch lines come from the level shifters,
-* driven through the bench's lv_buffer cells by PWL logic lines with 1 ns edges, on the row timing of
+* is the pixel follower's output: a step source behind the pixel's output resistance at 5 uA (39 to
+* 40 kOhm for FD 2.3 to 3.1 V at tt, docs/design-notes.md 2.14) onto the 2 pF column line. The switch
+* lines come from the level shifters, driven through the bench's lv_buffer cells by PWL logic lines
+* with 1 ns edges, on the row timing of
 * the architecture (clock c at c x 100 ns): CDS reset until 16, the transfer over 17-22, the
 * comparator clock at 36-38, G1 opens at 39 and G8 closes at 40; then the switches hold for 6 us.
 * Bias from bias.spice on 1 uA; VREF and VTH through their reference lines; OUT drives the ADC's
@@ -12,7 +13,7 @@
 * end, as a share of the high-gain output. flip_ratio is the high-gain output over the gain-1 output
 * just before the flip (clock 38.5); vg_mv is VG's offset from VREF at the end.
 
-.param level=0.090 rsf=21k
+.param level=0.090 rsf=40k
 .param tflip=4.0u
 .include circuits/core.spice
 .include circuits/bias.spice

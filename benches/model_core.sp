@@ -5,20 +5,21 @@
 * listed cells (the core as its extraction) before this deck. The core with its switch lines driven
 * through ls_up from logic waveforms at the row timing (rtl/seq.sv: CDS reset opens at clock 16, G1
 * opens at 39, G8 closes at 40), the comparator through ls_down. COL comes from a source through
-* 7 kOhm (the follower's 1/gm at 5 uA) onto the column line's 2 pF; VREF and VTH come through the
-* shares of benches/lib/testbed.spice; OUT carries the ADC's 1 pF (cap_cmim) and 40 fF of wire.
+* 40 kOhm (the pixel's output resistance at 5 uA, 39 to 40 kOhm for FD 2.3 to 3.1 V at tt,
+* docs/design-notes.md 2.14) onto the column line's 2 pF; VREF and VTH come through the shares of
+* benches/lib/testbed.spice; OUT carries the ADC's 1 pF (cap_cmim) and 40 fF of wire.
 * Column steps (COL falling from col0) are held and OUT is read 10 ns before each stair's end:
 *   0 .. 13.9 us, gain 8: G1 opens at 3.9, G8 closes at 4.0; stairs 0 (1 us), 25, 50, 75, 100 and
 *     125 mV, 1.5 us each (at 0.6 us OUT still moved 0.36 mV in 50 ns, 0.5 % of a stair), then
 *     250 mV (OUT overdriven high, 0.6 us) and -150 mV (low, read at 13.78 us, before G8 opens at
 *     13.8 and G1 closes at 13.9) for the clip levels;
-*   14.0 .. 19.6 us, gain 1: CDS reset 14.0 to 15.6; stairs 0 (1 us), 0.2, 0.4, 0.6, 0.8, 1.0 V,
-*     0.6 us each;
-*   19.6 .. 33.6 us, trip: the step ramps from 40 to 85 mV over 13.5 us while the comparator
-*     clock (100 ns high) rises every 300 ns from 20.15 us; OUT is read 2 ns before each rise and
+*   14.0 .. 24.1 us, gain 1: CDS reset 14.0 to 15.6; stairs 0 (1 us), 0.2, 0.4, 0.6, 0.8, 1.0 V,
+*     1.5 us each (at 0.6 us COL, 80 ns behind its 40 kOhm, still moved and gain1 read 0.0009 low);
+*   24.1 .. 38.1 us, trip: the step ramps from 40 to 85 mV over 13.5 us while the comparator
+*     clock (100 ns high) rises every 300 ns from 24.65 us; OUT is read 2 ns before each rise and
 *     CMP 90 ns after it. OUT moves 0.33 mV between decisions.
 
-.param col0=1.75 rcol=7k
+.param col0=1.75 rcol=40k
 .include benches/lib/drivers.spice
 
 * ---- supplies, references and bias (as benches/lib/testbed.spice) ----
@@ -46,10 +47,10 @@ VCOL    COL_SRC 0 pwl(0 {col0}  4.99u {col0}
 +   8u {col0-0.075}  9.49u {col0-0.075}  9.5u {col0-0.1}  10.99u {col0-0.1}
 +   11u {col0-0.125}  12.49u {col0-0.125}  12.5u {col0-0.25}  13.09u {col0-0.25}
 +   13.1u {col0+0.15}  13.99u {col0+0.15}  14u {col0}  16.59u {col0}
-+   16.6u {col0-0.2}  17.19u {col0-0.2}  17.2u {col0-0.4}  17.79u {col0-0.4}
-+   17.8u {col0-0.6}  18.39u {col0-0.6}  18.4u {col0-0.8}  18.99u {col0-0.8}
-+   19u {col0-1.0}  19.59u {col0-1.0}  19.6u {col0-0.04}  20u {col0-0.04}
-+   33.5u {col0-0.085}  33.6u {col0-0.085})
++   16.6u {col0-0.2}  18.09u {col0-0.2}  18.1u {col0-0.4}  19.59u {col0-0.4}
++   19.6u {col0-0.6}  21.09u {col0-0.6}  21.1u {col0-0.8}  22.59u {col0-0.8}
++   22.6u {col0-1.0}  24.09u {col0-1.0}  24.1u {col0-0.04}  24.5u {col0-0.04}
++   38.0u {col0-0.085}  38.1u {col0-0.085})
 RCOL    COL_SRC COL {rcol}
 XWCOL   COL 0 cparasitic c=2p
 
@@ -57,7 +58,7 @@ XWCOL   COL 0 cparasitic c=2p
 VCDSRN  CDSRN_S 0 pwl(0 0  1.6u 0  1.601u {vddd}  14u {vddd}  14.001u 0  15.6u 0  15.601u {vddd})
 VG1N    G1N_S   0 pwl(0 0  3.9u 0  3.901u {vddd}  13.9u {vddd}  13.901u 0)
 VG8     G8_S    0 pwl(0 0  4.0u 0  4.001u {vddd}  13.8u {vddd}  13.801u 0)
-VCCLK   CCLK_S  0 pulse(0 {vddd} 20.15u 1n 1n 99n 300n)
+VCCLK   CCLK_S  0 pulse(0 {vddd} 24.65u 1n 1n 99n 300n)
 XBCDS   CDSRN_S CDSRSTN_L VDDL 0 lv_buffer
 XBG1    G1N_S   G1N_L     VDDL 0 lv_buffer
 XBG8    G8_S    G8_L      VDDL 0 lv_buffer
@@ -79,7 +80,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(col) v(out) v(vref) v(vth) v(cmp)
-tran 5n 33.6u 0 10n
+tran 5n 38.1u 0 10n
 wrdata core.txt v(col) v(out) v(vref) v(vth) v(cmp)
 .endc
 .end

@@ -43,9 +43,9 @@ GAIN8_READS = ((4.99e-6, 0.0), (6.49e-6, 0.025), (7.99e-6, 0.05), (9.49e-6, 0.07
                (12.49e-6, 0.125))
 CLIP_HIGH_READ = 13.08e-6
 CLIP_LOW_READ = 13.78e-6
-GAIN1_READS = ((16.59e-6, 0.0), (17.19e-6, 0.2), (17.79e-6, 0.4), (18.39e-6, 0.6), (18.99e-6, 0.8),
-               (19.59e-6, 1.0))
-TRIP_FIRST_CLOCK = 20.15e-6
+GAIN1_READS = ((16.59e-6, 0.0), (18.09e-6, 0.2), (19.59e-6, 0.4), (21.09e-6, 0.6), (22.59e-6, 0.8),
+               (24.09e-6, 1.0))
+TRIP_FIRST_CLOCK = 24.65e-6
 TRIP_PERIOD = 0.3e-6
 TRIP_CLOCKS = 45
 # every fifth point of the 5 mV sweep: 25 mV between follower points

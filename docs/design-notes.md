@@ -344,7 +344,7 @@ The column's real-number model (model/melcor_column.sv) takes its parameters at 
 block runs that the model bench makes itself (melcor/model.py): the follower's DC curve
 (benches/model_follower.sp: pixel, column load, bias and the 2 pF line), the extracted core's closed
 loop, clip levels and trip point (benches/model_core.sp: the core driven through its shifters at the
-row timing, COL through 7 kOhm and 2 pF, the bench's VREF and VTH shares, 1 pF and 40 fF on OUT), two
+row timing, COL through 40 kOhm and 2 pF, the bench's VREF and VTH shares, 1 pF and 40 fF on OUT), two
 dark rows of the whole column at forced gain 1 and 8 for the output offsets (benches/model_dark.sp),
 and the noise estimate of the noise row (benches/noise.sp and melcor.noise). At tt the whole column
 runs the input ramp as transistors (benches/model_ramp.sp) and the model is fed each row's FD levels.
@@ -358,6 +358,7 @@ Each figure below is one run of `signoff sim signoff/melcor.toml model --corner 
 | The core alone gives output offsets 0.3 to 16.5 mV (at OUT) below the column's dark rows; at tt its gain-8 offset is 21.4 mV against 26.6 mV, more than the whole 4 mV of model_agree | the pixel side moves the dark level (COL still settling at the reset sample, RST and TX feedthrough), which the core alone does not see | the offsets come from two dark rows of the whole column (benches/model_dark.sp); the core's own figures are printed beside them |
 | The model's row bench never released the sequencer from reset (its count stayed unknown) | in Icarus, a declaration's initial value gives no edge | the reset is driven from time 0 |
 | vvp exited 0 on a bad parameter file | in Icarus the argument of $finish is a verbosity level, not an exit code | errors use $fatal, which exits 1 |
+| model_core.sp fed COL through 7 kOhm, called the follower's 1/gm at 5 uA, and core_settle.sp through 21 kOhm, called 1/(gm + gmb); neither figure named a run | both were estimates. The pixel's output resistance at 5 uA reads 39.0 to 40.2 kOhm at tt: 40.2 mV (FD 3.1 V), 39.6 mV (2.7 V) and 39.0 mV (2.3 V) of COL for 1 uA (a copy of the model bench's follower deck at tt with a current source of -0.5 to +0.5 uA on COL, FD held, 2026-12-24) | both decks feed COL through 40 kOhm. The model bench reads every step on COL itself, but with 40 kOhm COL arrives with an 80 ns time constant, and the core deck's 0.6 us gain-1 stairs read gain1 0.99925 and square1 7.2e-4 /V at tt, OUT lagging COL; held 1.5 us, as the gain-8 stairs: gain1 1.00018, square1 1.0e-5 /V, agree_mV 0.933 (`signoff sim signoff/melcor.toml model --corner tt,ss_hot --samples 0 -j 2`, 2026-12-24). core_settle's COL step ends 1.8 us before the flip: core_settling_hg 0.00081 (tt) and 0.0019 % (ff_hot) (`signoff sim signoff/core.toml core_settle --corner tt,ff_hot --samples 0 -j 2`, 2026-12-24) |
 
 ### 2.15 Logic bench and flow
 
