@@ -383,10 +383,8 @@ def main(argv=None):
         trace = read_trace(run_sequencer())
         points = transfer(bench_rows(run / "inl/tt"), bench_rows(run / "ramp/tt"))
         curves = {}
+        # the datasheet shows every corner: a run without one of them draws nothing
         for corner in CORNERS:
-            if corner != "tt" and not (run / "inl" / corner / "rows.txt").exists():
-                print(f"datasheet_plots: no inl run at {corner}; not drawn", file=sys.stderr)
-                continue
             curves[corner] = rows.inl_curve(bench_rows(run / "inl" / corner))["residuals"]
         grid, densities, running, printed = noise_blocks(run / "noise/tt")
         settle_runs = rows.read_runs(args.settle, SETTLE_NEEDED)
