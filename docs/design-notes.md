@@ -387,7 +387,9 @@ an empty well lifted above vpin gives up the donor charge of its edge (cedge 5 f
 vedge 0.4 V, 2 fC in all), no electrons, while TX's rising edge couples at most about 1.3 fC. An
 emptied node is therefore lifted no higher than the transfer transistor's barrier, and a small charge
 on it drains through the transistor. Past the edge only 0.03 fF of trace is left. Every lit bench
-starts emptied (qstart 1 aC, benches/lib/testbed.spice). Figures are from `signoff sim
+starts emptied (qstart 1 aC, benches/lib/testbed.spice). The 1.3 fC, the transistor's 0.41 fF of
+source side, the 3.1 V ride and the clamp's 1.70 V step come from check decks of the pixel alone
+with the bench photodiode, run by hand on 2026-12-23 and not kept in the project. Other figures are from `signoff sim
 signoff/melcor.toml BENCH --corner C --samples 0`, 2026-12-23 and 24, unless a row says otherwise.
 
 | failure | cause | fix |
