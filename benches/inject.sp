@@ -1,16 +1,16 @@
 * ==================================================================
 * inject.sp  gain ratio by test injection against forced gain
 * ==================================================================
-* Figures come from the column with the extracted core; melcor.rows reads the rows. Tester mode with injection: rows 1..5
-* at forced gain 1 and rows 6..10 at forced gain 8, each group at the same five VINJ levels, with no
-* pixel charge. The injection procedure (melcor.gain_ratio) sees only VINJ, the gain and the strobe
-* sample; the direct ratio uses the measured column steps of the same rows.
+* Figures come from the column with the extracted core; melcor.rows reads the rows. Tester mode with
+* injection: rows 1..5 at forced gain 1 and rows 6..10 at forced gain 8, each group at the same five
+* VINJ levels, with no pixel charge. The injection procedure (melcor.gain_ratio) sees only VINJ, the
+* gain and the strobe sample; the direct ratio uses the measured column steps of the same rows.
 * The bench photodiode starts emptied with its edge charge spent (vstart 1.8 V, above the edge band of
 * benches/lib/drivers.spice): TX's edge lifts the empty node past the transistor's barrier and above
-* FD, where the transistor stays off, so the diode gives and takes nothing in any row. From the lit benches' start (1 aC) the transistor emits its own source-side
-* charge over the first rows (7 aC in the first dark row at tt, falling as ln((N + 1) / N)), gain-1
-* rows first: a ratio error of 2.17 % at tt (`signoff sim signoff/melcor.toml inject --corner tt
-* --samples 0`, 2026-12-23).
+* FD, where the transistor stays off, so the diode gives and takes nothing in any row. From the lit
+* benches' start (1 aC) the transistor emits its own source-side charge over the first rows (7 aC in
+* the first dark row at tt, falling as ln((N + 1) / N)), gain-1 rows first: a ratio error of 2.17 %
+* at tt (`signoff sim signoff/melcor.toml inject --corner tt --samples 0`, 2026-12-23).
 
 .param trow=6.4u nclk=1e6 vboost={vdd + 1.3} qgain=3.8f
 .param vinj1=0.03 vinj2=0.06 vinj3=0.09 vinj4=0.12 vinj5=0.15
