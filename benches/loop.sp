@@ -22,9 +22,12 @@
 * ---- supplies and references ----
 VVDDA   VDDA 0 {vdd}
 VVDDD   VDDD 0 {vddd}
+* VREF: the column's share of the line of 1920 columns, as in the transient benches: in a flat image
+* every column's loop moves the line alike (ff_hot at -40 C: 60.63 deg against 61.17 with 50 ohm and
+* 100 pF, docs/design-notes.md 2.13)
 VVREF   VREF_SRC 0 1.2
-RVREF   VREF_SRC VREF 50
-CVREF   VREF 0 100p
+RVREF   VREF_SRC VREF 960
+CVREF   VREF 0 2p
 VVTH    VTH_SRC 0 1.27
 RVTH    VTH_SRC VTH 10k
 CVTH    VTH 0 1p

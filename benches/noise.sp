@@ -45,9 +45,12 @@
 * ---- supplies and references ----
 VVDDA   VDDA 0 {vdd}
 VVDDD   VDDD 0 {vddd}
+* VREF: the column's share of the line of 1920 columns, as in the transient benches, without the
+* share's noise: the 960 ohm stands for the shared 0.5 ohm buffer's load, not for a resistor of the
+* column, and the buffer's own noise is the reference's, outside the column
 VVREF   VREF_SRC 0 1.2
-RVREF   VREF_SRC VREF 50
-CVREF   VREF 0 100p
+RVREF   VREF_SRC VREF 960 noisy=0
+CVREF   VREF 0 2p
 VVTH    VTH_SRC 0 1.27
 RVTH    VTH_SRC VTH 10k
 CVTH    VTH 0 1p

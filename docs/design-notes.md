@@ -334,6 +334,7 @@ qgain of 3.8 fF (below), the clean-clone CI run of 2026-12-23 (commit 2ec99b1) p
 | failure | cause | fix |
 |---|---|---|
 | The settle bench's row, said to lie near the top of the gain-8 range, swung OUT only 0.47 to 0.52 V at the crossings and 0.49 V at tt (docs/crossings.md), against the 0.9 V that the gain-8 range reaches at its 111.9 mV top | its 90 mV level was turned into charge by qgain 3.8 fF, 0.62 to 0.73 V of column step a volt, where the lit benches use 5.8 fF | qgain 5.8 fF: swing_V 0.732 (tt), 0.676 (ss_hot), 0.800 (ff_hot); err_pct 0.00041, 0.0018, 0.0011 %; flip_charge_fC 106.6, 101.8, 109.6; vref_kick_mV 16.3, 12.0, 17.4; vref_residue_uV -4, 8, 0 (`signoff sim signoff/melcor.toml settle --corner tt,ss_hot,ff_hot --samples 0 -j 2`, 2026-12-23). The figures above this table were made with 3.8 fF |
+| The loop and noise benches still gave VREF 50 ohm and 100 pF, the ideal reference that the transient benches had left (R15); no note said why | not carried over when the share came | both take the share, 960 ohm and 2 pF; in the noise bench the 960 ohm is noiseless, since it stands for the shared buffer's load and not for a resistor of the column. Phase margin at ff_hot and -40 C 60.63 deg (61.17 before), 63.40 at 125 C; noise_hg 216.41 (ff_hot) and 172.41 uV (tt), against 216.29 and 172.30 (`signoff sim signoff/melcor.toml loop --corner ff_hot,tt --samples 0 -j 2` and the same for noise, 2026-12-24) |
 
 The share recovers in 1.9 ns (960 ohm and 2 pF), so the residue at the strobe is set by the
 reference buffer's own loop, which is not modelled: the datasheet states the charge a flip returns.

@@ -30,7 +30,7 @@ are in the margins table below, in README.md and in docs/datasheet.md.
 | R12 | benches/noise.sp probes the charge frozen on VG over Cin, (VG - COL) + (VG - OUT)/8 + 7 (VG - F7)/8 + (Cp/Cin) VG, with VG and F7 nets of the core and Cp/Cin measured in the bench at each corner; tests/test_noise.py checks the reset kT/C term against sqrt(kT Cf)/Cin | answered: Cp/Cin is measured by the bench at every corner, a capacitive divider on VG at the reset phase's operating point (benches/noise.sp; tests/test_noise.py runs it on ideal circuits with known answers): 0.1154 (tt), 0.1065 (ss_cold), 0.1008 (ss_hot), 0.1206 (sf_cold), 0.1272 (ff_hot); noise_hg 172.3 / 143.6 / 195.6 / 152.1 / 216.3 uV on the extracted core (`signoff sim signoff/melcor.toml noise --corner tt,ss_cold,ss_hot,sf_cold,ff_hot --samples 0 -j 2`, 2026-12-23; docs/design-notes.md 2.9) |
 | R13 | benches/ramp.sp: six forced-gain-8 rows in 5 % steps up to at least the threshold + 25 mV + the worst trip error (111.9 mV since the 30 seeds at ff_hot of R16; 111.2 mV before), every gain-8 point judged against the gain-8 line within 1 mV pixel-referred (melcor.rows, tests/test_rows.py) | met at every corner and at VDDA 3.0 V: clean-clone CI run of 2026-12-23 (commit 2ec99b1): clipped 0, wrong decisions 0, g8_top_mV 112.2 (tt), 115.3 (ss_cold), 111.2 (ss_hot, 3.0 V), 114.3 (sf_cold), 119.7 (ff_hot), g8_dev_mV 0.20 at most (ff_hot); `make ramp-3v0` (tt, sf_cold and ff_hot at VDDA 3.0 V; ss_cold and ss_hot run at 3.0 V in CI), 2026-12-23: clipped 0, wrong 0, g8_top_mV 116.3 / 111.7 / 116.8, g8_dev_mV 0.073 / 0.066 / 0.161 |
 | R14 | circuits/pixel.spice on a stated 6.0 um pitch (reset 0.3/0.6, transfer 1.0/0.6, follower 0.5/1.2, row select 2.0/0.6 driven 0/VDDA by its ls_up, only RST boosted); benches/lib/drivers.spice: a charge store with its own 1.2 V pinning level that empties only through the transfer transistor and keeps what it cannot pass; the inject bench, which has no light, starts with the emptied diode (1 aC), the lit benches keep 1.5 fC and print the lag | met at every corner, clean-clone CI run of 2026-12-23 (commit 2ec99b1): inl 0.115 (tt), 0.083 (ss_cold), 0.097 (ss_hot), 0.110 (sf_cold), 0.146 (ff_hot) % FS against 1 % (and the 0.5 % stretch), lag 5.5 to 50.3 mV printed; inject 0.195 (tt), 0.066 (ss_cold), 0.026 (ss_hot), 0.226 (sf_cold), 0.191 (ff_hot) % against 0.5 %, with the column load on its own bias line (docs/design-notes.md 2.11). Since docs/design-notes.md 2.16 the bench photodiode keeps an edge charge above its pinning level, every lit bench starts emptied, small levels transfer after dark rows (10, 20, 30 mV read 10.06, 23.19, 34.30 mV of column step at tt) and no charge stays after a transfer; clean-clone CI run of 2026-12-24 (commit 5d20a77): inl 0.083 to 0.144 % FS, inject 0.027 to 0.226 %, column 0.059 % FS worst, clipped 0. What is left is measured, not open: the transfer transistor emits its own source-side charge while TX is high, so the column bench's two dark rows differ by 0.47 to 0.96 mV of range_step_mV, and the decide bench's trip error reads about 1.4 mV low at tt (conservative) |
-| R15 | benches/lib/testbed.spice and benches/core_settle.sp: VREF through 960 ohm (a 0.5 ohm buffer times 1920 columns) with 2 pF beside the column; benches/settle.sp prints the charge a flip returns, VREF's kick and its residue at the strobe | answered; clean-clone CI run of 2026-12-23 (commit 1a694ee), settle bench at 0.68 to 0.80 V of gain-8 swing: 101.8 to 110.0 fC a column (106.6 fC at tt, 205 pC for 1920 columns), kick 12.0 to 18.6 mV, residue -5 to 8 uV, settling 0.0018 % worst (ss_hot) (docs/design-notes.md, 2.13) |
+| R15 | benches/lib/testbed.spice, benches/core_settle.sp, benches/model_core.sp, and since 2026-12-24 benches/loop.sp and benches/noise.sp (the 960 ohm noiseless there; docs/design-notes.md 2.13): VREF through 960 ohm (a 0.5 ohm buffer times 1920 columns) with 2 pF beside the column; benches/settle.sp prints the charge a flip returns, VREF's kick and its residue at the strobe | answered; clean-clone CI run of 2026-12-23 (commit 1a694ee), settle bench at 0.68 to 0.80 V of gain-8 swing: 101.8 to 110.0 fC a column (106.6 fC at tt, 205 pC for 1920 columns), kick 12.0 to 18.6 mV, residue -5 to 8 uV, settling 0.0018 % worst (ss_hot) (docs/design-notes.md, 2.13) |
 | R16 | `make decide-corners` (every corner, no mismatch) and `make decide-seeds` (30 seeds at the worst of them, ff_hot); the margins table below | met. Nominal, `make decide-corners`, 2026-12-23, on the extracted core with the decide bench's reach mended (qgain 5.8 fF, 17.5 mV first step; docs/design-notes.md 2.5): -6.17 (tt), -5.37 (ss_cold), -6.45 (ss_hot), -6.88 (sf_cold), -10.08 (ff_hot) mV against +-25 mV; 30 seeds at ff_hot (`make decide-seeds`, 2026-12-23): mean -9.02 mV, sigma 2.63 mV, mean +- 3 sigma -16.91 to -1.13 mV. The bench before that mend read the top of its reach at ss_cold and ss_hot (-7.88 and -11.17 mV, and 30 seeds at ss_hot all at the same final level), so its earlier ss_hot figures were the reach, not the trip. With the bench photodiode of docs/design-notes.md 2.16 (every lit bench started emptied) the nominal trip errors read -4.94 (tt), -4.47 (ss_cold), -5.01 (ss_hot), -5.96 (sf_cold), -8.50 (ff_hot) mV (`signoff sim signoff/melcor.toml decide --corner C --samples 0`, 2026-12-24), ff_hot still the worst; the 30 seeds were not run again, and the ramp's gain-8 top keeps the 16.9 mV of the old bench, the larger |
 | R17 | cmp2.txt removed; one review table, here | answered |
 | R18 | inl, ramp and column run past 0.8 V and judge up to it, and print swing_V; melcor.rows fails a bench that falls short | met at every corner, clean-clone CI run of 2026-12-23 (commit 2ec99b1): swing_V 0.95/0.89/0.86/0.98/1.02 V (inl tt, ss_cold, ss_hot, sf_cold, ff_hot), 0.92/0.87/0.83/0.95/0.99 V (ramp), 0.80 to 0.93 V (column, every corner and VDDA; least 0.804 V at ss_hot, 3.0 V) |
