@@ -57,12 +57,12 @@ the margin of every row.
 
 <!-- results: written by python3 -m melcor.results_table; do not edit by hand -->
 
-Figures of bash .ci/run on a clean clone with an empty HOME on 2026-12-24 (commit 5d20a77; signoff run signoff/melcor.toml and signoff/core.toml, both SIGNOFF PASS), with the extracted core (its fingers joined, make extracted) and the other blocks' schematics at the corners tt, ss_cold, ss_hot, sf_cold and ff_hot.
+Figures of bash .ci/run on a clean clone with an empty HOME on 2026-12-24 (commit fd1eab6; signoff run signoff/melcor.toml and signoff/core.toml, both SIGNOFF PASS), with the extracted core (its fingers joined, make extracted) and the other blocks' schematics at the corners tt, ss_cold, ss_hot, sf_cold and ff_hot.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| high-gain input-referred noise at the pixel output, whole column with the extracted core; an estimate from .noise per phase plus sampled kT/C over the CDS band | at most 300 | 216.29 | uV rms | ff_hot | 143.64 | 216.29 | met on the schematic |
-| stretch: high-gain input-referred noise | at most 200 | 216.29 | uV rms | ff_hot | 143.64 | 216.29 | missed on the schematic (stretch) |
+| high-gain input-referred noise at the pixel output, whole column with the extracted core; an estimate from .noise per phase plus sampled kT/C over the CDS band | at most 300 | 216.41 | uV rms | ff_hot | 143.73 | 216.41 | met on the schematic |
+| stretch: high-gain input-referred noise | at most 200 | 216.41 | uV rms | ff_hot | 143.73 | 216.41 | missed on the schematic (stretch) |
 | high-to-low gain ratio, untrimmed: 8 within 1.5%, over corners | at least 7.88, at most 8.12 | 7.9901 |  | sf_cold | 7.9901 | 7.9959 | met on the schematic |
 | high-to-low gain ratio, untrimmed: 8 within 1.5%, mean and 3 sigma over mismatch at every corner | at least 7.88, at most 8.12 | 7.9671 |  | ss_hot, 3sigma of 30 samples | 7.9671 | 8.0287 | met on the schematic |
 | high-gain settling error 2 us after the gain flip, % of the high-gain output, extracted core | at most 0.1 | 0.0016349 | % | ss_hot | 2.7459e-13 | 0.0016349 | met on the schematic |
@@ -75,9 +75,9 @@ Figures of bash .ci/run on a clean clone with an empty HOME on 2026-12-24 (commi
 | mean power of the column's transistors from VDDA and VDDD over one 6.4 us row; the sequencer's standard cells are reported by the flow | at most 250 | 146.06 | uW | tt | 146.06 | 146.06 | met on the schematic |
 | worst error of the reconstructed column step (output over chosen gain) on four rows, with the right exponent flag | at most 1 | 0.025191 | % FS | tt | 0.025191 | 0.025191 | met on the schematic |
 | the whole column at every corner and at both VDDA extremes | at most 1 | 0.058875 | % FS | ss_hot vdd=3.6 | 0.021307 | 0.058875 | met on the schematic |
-| worst phase margin of the CDS amplifier at unity, gain-1 and gain-8 feedback | at least 60 | 61.17 | deg | ff_hot temp=-40 | 61.17 | 68.56 | met |
-| largest difference at the output, model with noise off against transistors, full input ramp | at most 4 | 0.918 | mV | tt | 0.918 | 0.918 | met on the schematic |
-| dynamic range reported by the model: full scale over high-gain noise | at least 68 | 71.174 | dB | ff_hot | 71.174 | 74.729 | met on the schematic |
+| worst phase margin of the CDS amplifier at unity, gain-1 and gain-8 feedback | at least 60 | 60.63 | deg | ff_hot temp=-40 | 60.63 | 68.31 | met |
+| largest difference at the output, model with noise off against transistors, full input ramp | at most 4 | 0.933 | mV | tt | 0.933 | 0.933 | met on the schematic |
+| dynamic range reported by the model: full scale over high-gain noise | at least 68 | 71.169 | dB | ff_hot | 71.169 | 74.724 | met on the schematic |
 | failures of the self-checking sequencer bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack, slow and fast, 5% derate | at least 0 | 78.975 | ns | tt | 78.975 | 78.975 | met |

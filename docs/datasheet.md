@@ -140,12 +140,12 @@ copied from signoff's spec/table.md of the run that it names (melcor/results_tab
 
 <!-- results: written by python3 -m melcor.results_table; do not edit by hand -->
 
-Figures of the clean-clone CI run of 5d20a77, 2026-12-24.
+Figures of the clean-clone CI run of fd1eab6, 2026-12-24.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| high-gain input-referred noise at the pixel output, whole column with the extracted core; an estimate from .noise per phase plus sampled kT/C over the CDS band | at most 300 | 216.29 | uV rms | ff_hot | 143.64 | 216.29 | met on the schematic |
-| stretch: high-gain input-referred noise | at most 200 | 216.29 | uV rms | ff_hot | 143.64 | 216.29 | missed on the schematic (stretch) |
+| high-gain input-referred noise at the pixel output, whole column with the extracted core; an estimate from .noise per phase plus sampled kT/C over the CDS band | at most 300 | 216.41 | uV rms | ff_hot | 143.73 | 216.41 | met on the schematic |
+| stretch: high-gain input-referred noise | at most 200 | 216.41 | uV rms | ff_hot | 143.73 | 216.41 | missed on the schematic (stretch) |
 | high-to-low gain ratio, untrimmed: 8 within 1.5%, over corners | at least 7.88, at most 8.12 | 7.9901 |  | sf_cold | 7.9901 | 7.9959 | met on the schematic |
 | high-to-low gain ratio, untrimmed: 8 within 1.5%, mean and 3 sigma over mismatch at every corner | at least 7.88, at most 8.12 | 7.9671 |  | ss_hot, 3sigma of 30 samples | 7.9671 | 8.0287 | met on the schematic |
 | high-gain settling error 2 us after the gain flip, % of the high-gain output, extracted core | at most 0.1 | 0.0016349 | % | ss_hot | 2.7459e-13 | 0.0016349 | met on the schematic |
@@ -158,9 +158,9 @@ Figures of the clean-clone CI run of 5d20a77, 2026-12-24.
 | mean power of the column's transistors from VDDA and VDDD over one 6.4 us row; the sequencer's standard cells are reported by the flow | at most 250 | 146.06 | uW | tt | 146.06 | 146.06 | met on the schematic |
 | worst error of the reconstructed column step (output over chosen gain) on four rows, with the right exponent flag | at most 1 | 0.025191 | % FS | tt | 0.025191 | 0.025191 | met on the schematic |
 | the whole column at every corner and at both VDDA extremes | at most 1 | 0.058875 | % FS | ss_hot vdd=3.6 | 0.021307 | 0.058875 | met on the schematic |
-| worst phase margin of the CDS amplifier at unity, gain-1 and gain-8 feedback | at least 60 | 61.17 | deg | ff_hot temp=-40 | 61.17 | 68.56 | met |
-| largest difference at the output, model with noise off against transistors, full input ramp | at most 4 | 0.918 | mV | tt | 0.918 | 0.918 | met on the schematic |
-| dynamic range reported by the model: full scale over high-gain noise | at least 68 | 71.174 | dB | ff_hot | 71.174 | 74.729 | met on the schematic |
+| worst phase margin of the CDS amplifier at unity, gain-1 and gain-8 feedback | at least 60 | 60.63 | deg | ff_hot temp=-40 | 60.63 | 68.31 | met |
+| largest difference at the output, model with noise off against transistors, full input ramp | at most 4 | 0.933 | mV | tt | 0.933 | 0.933 | met on the schematic |
+| dynamic range reported by the model: full scale over high-gain noise | at least 68 | 71.169 | dB | ff_hot | 71.169 | 74.724 | met on the schematic |
 | failures of the self-checking sequencer bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack, slow and fast, 5% derate | at least 0 | 78.975 | ns | tt | 78.975 | 78.975 | met |
@@ -171,7 +171,7 @@ Figures of the clean-clone CI run of 5d20a77, 2026-12-24.
 
 The column benches simulate the extracted core (devices as drawn and wiring capacitance, no wire
 resistance) with the other blocks' schematics; signoff labels their figures 'schematic' because the
-pixel, bias, load, injection and shifters have no layout. The core alone settles to 0.0020 % at 2 us
+pixel, bias, load, injection and shifters have no layout. The core alone settles to 0.0019 % at 2 us
 (core_settling_hg, ff_hot, signoff/core.toml in the same run), with zero DRC errors and an LVS match.
 
 ## 4 Curves
@@ -185,7 +185,7 @@ chose. The ratio bench reads slopes of 1.00046 and 7.99453 from COL to OUT at tt
 
 ![Transfer at both gains](plots/transfer.png)
 
-Whole column with the extracted core, inl, ramp and ratio benches at tt, clean-clone CI run of 5d20a77, 2026-12-24
+Whole column with the extracted core, inl, ramp and ratio benches at tt, clean-clone CI run of fd1eab6, 2026-12-24
 (`make datasheet`).
 
 ### 4.2 Low-gain nonlinearity
@@ -195,7 +195,7 @@ column step, is shown below at the five corners.
 
 ![Low-gain INL](plots/inl.png)
 
-Whole column with the extracted core, inl bench at every corner, clean-clone CI run of 5d20a77, 2026-12-24 (`make datasheet`).
+Whole column with the extracted core, inl bench at every corner, clean-clone CI run of fd1eab6, 2026-12-24 (`make datasheet`).
 
 ### 4.3 Noise by block
 
@@ -205,7 +205,7 @@ cosine ripples with a period of 1/T = 227 kHz; each integral ends at that block'
 
 ![Noise density and integral by block](plots/noise.png)
 
-An estimate from .noise per phase, whole column with the extracted core, noise bench at tt, clean-clone CI run of 5d20a77, 2026-12-24
+An estimate from .noise per phase, whole column with the extracted core, noise bench at tt, clean-clone CI run of fd1eab6, 2026-12-24
 (`make datasheet`).
 
 ### 4.4 High-gain settling
@@ -218,7 +218,7 @@ and far below the 0.1 % limit (0.0016 % at ss_hot, the worst corner).
 
 ![High-gain settling](plots/settling.png)
 
-Extracted core in the whole column, the settle deck at tt of the clean-clone CI run of 5d20a77, 2026-12-24, rerun with ngspice with OUT,
+Extracted core in the whole column, the settle deck at tt of the clean-clone CI run of fd1eab6, 2026-12-24, rerun with ngspice with OUT,
 COL, VREF and the reference current written (`make datasheet`, 2026-12-24).
 
 ### 4.5 Core layout
@@ -232,7 +232,7 @@ layout/core.py (`make layout-plot`).
 
 OUT at the strobe less VREF, referred to the pixel, differs between the two gains by a constant of
 each column, the range step. The ratio bench prints it from the intercepts of its gain-1 line (OUT just
-before G1 opens) and its gain-8 line (OUT at the strobe) on the same rows. In the clean-clone CI run of 5d20a77, 2026-12-24 it reads
+before G1 opens) and its gain-8 line (OUT at the strobe) on the same rows. In the clean-clone CI run of fd1eab6, 2026-12-24 it reads
 -0.174 to +0.216 mV at the five corners (+0.216 mV at ss_hot), and -0.19 to +0.24 mV over the 30
 mismatch samples of every corner.
 
@@ -253,14 +253,14 @@ VDDA extremes (rows column_tt and column).
 
 The column's transistors draw 146.06 uW from VDDA and VDDD at tt, the mean over the 30 mV row at gain 8
 of the column bench (the power row). The same bench reads 131.7 to 132.8 uW at VDDA 3.0 V and 159.7 to
-161.0 uW at VDDA 3.6 V over the corners (clean-clone CI run of 5d20a77, 2026-12-24). The sequencer's standard cells
+161.0 uW at VDDA 3.6 V over the corners (clean-clone CI run of fd1eab6, 2026-12-24). The sequencer's standard cells
 add 14.99 uW at the typical library (1.2 V, 25 C), from the flow's power report with the switching of
 the sequencer bench on the routed netlist, so one column takes 161.05 uW at tt.
 
 The sequencer is 94 cells of sg13g2_stdcell with 1542.2 um2 of cell area, placed in a 100 um core. The
 kit's stock OpenROAD flow routes it with no violation; its worst setup slack is 78.98 ns (slow library,
 1.08 V, 125 C) and its worst hold slack 0.168 ns (fast library, 1.32 V, -40 C), both with a 5 % derate
-at the 10 MHz row clock (flow bench, clean-clone CI run of 5d20a77, 2026-12-24; the same figures in `signoff sim signoff/melcor.toml flow --corner tt`, 2026-12-23).
+at the 10 MHz row clock (flow bench, clean-clone CI run of fd1eab6, 2026-12-24; the same figures in `signoff sim signoff/melcor.toml flow --corner tt`, 2026-12-23).
 Both corners share one extraction of the wiring, so they differ in the cells' timing alone.
 
 ![Routed sequencer](plots/seq_layout.png)
@@ -285,7 +285,7 @@ The gain-8 rows of the column bench come from its deck at tt of the clean-clone 
 rerun with ngspice with VVREF's current written (2026-12-23) and integrated over each row's window by
 melcor.datasheet_plots.flip_charge; the rows of that run without a flip read -2.5 to -3.7 uV at the
 strobe, so the flip itself leaves no residue that the run resolves. The top of the range is the settle
-bench's own figures in the clean-clone CI run of 5d20a77, 2026-12-24. A column's flip charge is therefore about
+bench's own figures in the clean-clone CI run of fd1eab6, 2026-12-24. A column's flip charge is therefore about
 10 fC plus 0.13 fC for every millivolt of gain-8 output (OUT - VREF at the strobe), and the reference
 must take it and recover within the 2 us amplify phase; the settling of section 4.4 includes the
 reference line's recovery.
@@ -308,18 +308,17 @@ given in the following table.
 
 | block | tt | ss_cold | ss_hot | sf_cold | ff_hot |
 |---|---|---|---|---|---|
-| pixel | 106.94 | 93.69 | 129.29 | 97.32 | 138.81 |
-| core (OTA, capacitor array, comparator) | 97.22 | 79.80 | 103.92 | 86.85 | 121.07 |
-| bias | 76.92 | 61.15 | 83.92 | 64.30 | 89.99 |
-| column load | 52.51 | 40.61 | 59.57 | 43.54 | 67.73 |
+| pixel | 106.96 | 93.71 | 129.30 | 97.34 | 138.83 |
+| core (OTA, capacitor array, comparator) | 97.40 | 79.96 | 104.05 | 87.06 | 121.29 |
+| bias | 76.93 | 61.16 | 83.94 | 64.31 | 90.01 |
+| column load | 52.53 | 40.63 | 59.59 | 43.56 | 67.76 |
 | ADC kT/C | 8.06 | 7.10 | 9.28 | 7.10 | 9.29 |
-| injection | 6.51 | 5.72 | 7.82 | 5.66 | 7.48 |
-| bench (reference line and bench sources) | 4.35 | 3.79 | 4.34 | 4.16 | 5.05 |
-| total | 172.30 | 143.64 | 195.63 | 152.13 | 216.29 |
+| injection | 6.51 | 5.72 | 7.83 | 5.66 | 7.48 |
+| bench sources (the reference share is noiseless) | 3.25 | 2.82 | 3.50 | 2.96 | 3.85 |
+| total | 172.41 | 143.73 | 195.71 | 152.25 | 216.41 |
 
 An estimate, whole column with the extracted core, noise bench at every corner, clean-clone CI run of
-ae780c6, 2026-12-23, and the same in the clean-clone CI run of 5d20a77, 2026-12-24. The 300 uV row is
-met with 84 uV of margin at ff_hot; the 200 uV stretch row is
+fd1eab6, 2026-12-24. The 300 uV row is met with 84 uV of margin at ff_hot; the 200 uV stretch row is
 missed at ff_hot alone.
 
 ## 9 Model
@@ -331,21 +330,21 @@ range; the comparator decides OUT against the trip point at its clock; noise, wh
 fixed seed, is the high-gain estimate added to each sample at the pixel. The model bench makes its own
 block runs at each corner (the follower's DC curve, the extracted core's closed loop, clip levels and
 trip, two dark rows of the column for the offsets, the noise estimate) and writes the parameters into
-its run folder. The parameters and figures of the clean-clone CI run of 5d20a77, 2026-12-24, are given
+its run folder. The parameters and figures of the clean-clone CI run of fd1eab6, 2026-12-24, are given
 in the following table; the offsets are at OUT and the trip point is pixel-referred.
 
 | corner | follower slope | gain 1 | gain 8 | offset 1 (mV) | offset 8 (mV) | OUT range (V) | trip (mV) | noise estimate (uV) | model's noise (uV) | DR (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.8192 | 1.00018 | 7.9865 | 3.33 | 26.58 | 0.178 to 3.122 | 65.22 | 172.3 | 176.1 | 73.15 |
-| ss_cold | 0.8146 | 1.00016 | 7.9874 | 2.41 | 19.44 | 0.158 to 2.929 | 66.57 | 143.6 | 146.8 | 74.73 |
-| ss_hot | 0.7951 | 1.00016 | 7.9871 | 4.11 | 33.63 | 0.217 to 2.876 | 65.87 | 195.6 | 199.9 | 72.05 |
-| sf_cold | 0.8280 | 1.00018 | 7.9866 | 3.22 | 25.73 | 0.159 to 3.218 | 65.62 | 152.1 | 155.4 | 74.23 |
-| ff_hot | 0.8213 | 1.00021 | 7.9852 | 4.71 | 37.68 | 0.214 to 3.209 | 64.55 | 216.3 | 221.0 | 71.17 |
+| tt | 0.8192 | 1.00018 | 7.9861 | 3.33 | 26.58 | 0.188 to 3.113 | 65.92 | 172.4 | 176.2 | 73.14 |
+| ss_cold | 0.8146 | 1.00015 | 7.9870 | 2.41 | 19.44 | 0.171 to 2.926 | 66.23 | 143.7 | 146.9 | 74.72 |
+| ss_hot | 0.7951 | 1.00016 | 7.9852 | 4.11 | 33.63 | 0.240 to 2.871 | 65.52 | 195.7 | 200.0 | 72.04 |
+| sf_cold | 0.8280 | 1.00017 | 7.9864 | 3.22 | 25.73 | 0.168 to 3.191 | 65.31 | 152.2 | 155.6 | 74.22 |
+| ff_hot | 0.8213 | 1.00021 | 7.9847 | 4.71 | 37.68 | 0.221 to 3.181 | 64.28 | 216.4 | 221.1 | 71.17 |
 
 The dynamic range is the full scale (0.8 V at every corner: the model clips no ramp level up to it)
 over the high-gain noise that the model shows with its noise on, 1000 rows at gain 8 (about 2 % above
 the estimate, the sampling error of 1000 rows). At tt the whole column runs the input ramp as
 transistors, and each row's FD levels drive the model with its noise off; the model decides outside
 +-25 mV of the threshold and takes the transistors' gain inside it. Over the 19 rows, 5 of them in the
-band, OUT at the strobe agrees within 0.918 mV (the 55 mV row at gain 8), and no exponent flag differs
+band, OUT at the strobe agrees within 0.933 mV (the 55 mV row at gain 8), and no exponent flag differs
 outside the band. The model has no settling: COL and OUT follow their inputs at once.
