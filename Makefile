@@ -20,10 +20,12 @@ all: cosim layout extracted
 	$(SIGNOFF) sim signoff/melcor.toml column --corner tt
 	$(MAKE) plot
 
+# the main job's own picture stays in build/: the datasheet's column_row.png comes from the run that
+# make datasheet names
 plot:
-	mkdir -p docs/plots
-	$(PYTHON) -m melcor.plot_row $(ROW_RUN)/rows.txt docs/plots/column_row.png \
-	  --title "column bench, tt, schematic (make): 30 mV row, gain 8"
+	mkdir -p build/plots
+	$(PYTHON) -m melcor.plot_row $(ROW_RUN)/rows.txt build/plots/column_row.png \
+	  --title "column bench, tt, extracted core (make): 30 mV row, gain 8"
 
 # ---- sequencer in d_cosim ----
 cosim: $(COSIM)
@@ -71,7 +73,10 @@ datasheet: cosim layout
 	cd $(SHEET_SETTLE) && PDK=ihp-sg13g2 /usr/bin/time -f "%U %S %e" -o time.txt ngspice -b run.sp > run.log 2>&1
 	$(PYTHON) -m melcor.datasheet_plots $(RUN)/spec docs/plots --name "$(NAME)" \
 	  --settle $(SHEET_SETTLE)/settle.txt \
-	  --settle-name "settle deck at tt of $(NAME), rerun with its waveforms written (make datasheet, $(SHEET_DATE))"
+	  --settle-name "settle deck at tt of $(NAME), rerun with its waveforms written (make datasheet, $(SHEET_DATE))" \
+	  --routed $(RUN)/spec/flow/tt/orfs/reports/ihp-sg13g2/seq/base/final_routing.webp.png
+	$(PYTHON) -m melcor.plot_row $(RUN)/spec/column/tt/rows.txt docs/plots/column_row.png \
+	  --title "column bench at tt, extracted core, $(NAME): 30 mV row, gain 8"
 	$(KLAYOUT_PYTHON) layout/core.py $(CORE_GDS) --png docs/plots/core_layout.png
 
 # ---- what CI runs ----

@@ -6,11 +6,16 @@
 * VINJ levels, with no pixel charge. The injection procedure (melcor.gain_ratio) sees only VINJ, the
 * gain and the strobe sample; the direct ratio uses the measured column steps of the same rows.
 * The bench photodiode starts emptied with its edge charge spent (vstart 1.8 V, above the edge band of
-* benches/lib/drivers.spice): TX's edge lifts the empty node past the transistor's barrier and above
-* FD, where the transistor stays off, so the diode gives and takes nothing in any row. From the lit
-* benches' start (1 aC) the transistor emits its own source-side charge over the first rows (7 aC in
-* the first dark row at tt, falling as ln((N + 1) / N)), gain-1 rows first: a ratio error of 2.17 %
-* at tt (`signoff sim signoff/melcor.toml inject --corner tt --samples 0`, 2026-12-23).
+* benches/lib/drivers.spice), so the diode gives and takes nothing in any row. That is the state of a
+* pixel in the array: in tester mode each injected row is another pixel row of the column, with the same
+* history as the row before it (read every frame, dark during the test), so every row of the record
+* starts from the same emptied diode, and none inherits the charge of the row read before it, as one
+* bench pixel read ten times in a row would. TX's edge lifts the empty node past the transistor's
+* barrier and above FD, where the transistor stays off. From the lit benches' start (1 aC) the
+* transistor would emit its own source-side charge over the first rows (7 aC in the first dark row at
+* tt, falling as ln((N + 1) / N)), gain-1 rows first: a ratio error of 2.17 % at tt (`signoff sim
+* signoff/melcor.toml inject --corner tt --samples 0`, 2026-12-23), the one bench pixel's history and
+* not the array's.
 
 .param trow=6.4u nclk=1e6 vboost={vdd + 1.3} qgain=3.8f
 .param vinj1=0.03 vinj2=0.06 vinj3=0.09 vinj4=0.12 vinj5=0.15

@@ -367,6 +367,35 @@ def draw_settling(result, charge, path, title):
     _save(figure, path)
 
 
+# ---- routed sequencer ----
+def read_picture(path):
+    """The flow's PNG of the routed block, as an image array."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import image
+
+    try:
+        picture = image.imread(path)
+    except (OSError, ValueError, SyntaxError) as error:
+        raise PlotError(f"{path}: no picture of the routed sequencer ({error})") from None
+    if picture.ndim != 3 or min(picture.shape[:2]) < 100:
+        raise PlotError(f"{path}: {picture.shape} is not a picture of the routed block")
+    return picture
+
+
+def draw_routed(picture, path):
+    """The flow's own picture, at half its size for the datasheet."""
+    from matplotlib import pyplot
+
+    height, width = picture.shape[:2]
+    figure = pyplot.figure(figsize=(width / 200, height / 200), dpi=100)
+    axis = figure.add_axes([0, 0, 1, 1])
+    axis.imshow(picture, interpolation="antialiased")
+    axis.set_axis_off()
+    figure.savefig(path, dpi=100)
+    pyplot.close(figure)
+
+
 # ---- command ----
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet's curves from a signoff run folder.")
@@ -375,6 +404,7 @@ def main(argv=None):
     parser.add_argument("--name", required=True, help="the run, in words, for the titles")
     parser.add_argument("--settle", required=True, help="waveforms of the settle deck rerun at tt (wrdata)")
     parser.add_argument("--settle-name", required=True, help="the settle rerun, in words")
+    parser.add_argument("--routed", required=True, help="the flow bench's picture of the routed sequencer")
     args = parser.parse_args(argv)
     run, output = pathlib.Path(args.run), pathlib.Path(args.output)
 
@@ -391,6 +421,7 @@ def main(argv=None):
         if len(settle_runs) != 1:
             raise PlotError(f"{args.settle}: {len(settle_runs)} runs where one is due")
         settled, charge = settling(settle_runs[0]), flip_charge(settle_runs[0])
+        routed = read_picture(args.routed)
     except (PlotError, rows.WaveformError, subprocess.CalledProcessError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 2
@@ -403,6 +434,7 @@ def main(argv=None):
                f"high-gain noise at tt by block, an estimate from .noise per phase\n{args.name}")
     draw_settling(settled, charge, output / "settling.png",
                   f"forced gain 8 at the top of its range, tt, extracted core\n{args.settle_name}")
+    draw_routed(routed, output / "seq_layout.png")
     return 0
 
 

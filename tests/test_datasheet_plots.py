@@ -193,7 +193,34 @@ def test_logic_level_from_the_deck(tmp_path):
 
 def test_command_fails_on_a_missing_run(tmp_path, capsys):
     status = plots.main([str(tmp_path / "absent"), str(tmp_path), "--name", "x", "--settle",
-                         str(CASES / "settle_known.txt"), "--settle-name", "y"])
+                         str(CASES / "settle_known.txt"), "--settle-name", "y", "--routed",
+                         str(tmp_path / "absent.png")])
     assert status == 2
     assert "cannot read" in capsys.readouterr().err
     assert not list(tmp_path.glob("*.png"))
+
+
+# ---- routed sequencer ----
+def test_routed_picture_is_halved(tmp_path):
+    from matplotlib import image
+    import numpy
+    source = tmp_path / "routed.png"
+    image.imsave(source, numpy.zeros((400, 300, 3)))
+    picture = plots.read_picture(source)
+    plots.draw_routed(picture, tmp_path / "seq_layout.png")
+    assert image.imread(tmp_path / "seq_layout.png").shape[:2] == (200, 150)
+
+
+def test_routed_picture_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(plots.PlotError, match="no picture"):
+        plots.read_picture(tmp_path / "absent.png")
+    garbled = tmp_path / "garbled.png"
+    garbled.write_text("not a picture")
+    with pytest.raises(plots.PlotError, match="no picture"):
+        plots.read_picture(garbled)
+    from matplotlib import image
+    import numpy
+    tiny = tmp_path / "tiny.png"
+    image.imsave(tiny, numpy.zeros((20, 20, 3)))
+    with pytest.raises(plots.PlotError, match="not a picture"):
+        plots.read_picture(tiny)

@@ -93,7 +93,7 @@ Two commands set up and run everything on a fresh machine of this project's kind
 | command | what it does |
 |---|---|
 | `bash .ci/run` | installs what the tests use and runs `make test`: the cosimulation build, pytest, `signoff run` on every configuration in `signoff/`, and the pending list |
-| `make` | the main job: the whole column at tt (`signoff sim signoff/melcor.toml column --corner tt`), its figures, and `docs/plots/column_row.png` |
+| `make` | the main job: the whole column at tt (`signoff sim signoff/melcor.toml column --corner tt`), its figures, and a picture of its 30 mV row in `build/plots/column_row.png` |
 
 `make sim BENCH=ratio CORNER=tt` runs one bench at one corner while working. `make crossings` runs each
 block's shortest bench once at the five crossings of the corner plan (outside CI, about 7.5 CPU-minutes)

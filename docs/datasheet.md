@@ -52,7 +52,7 @@ The column (circuits/column.spice) has the ports in the following table. The log
 | TX_L, RS_L | input | 0 / VDDD | transfer and row select (seq pix_tx, pix_sel) |
 | CDSRSTN_L, G1N_L, G8_L | input | 0 / VDDD | CDS reset, G1 open, G8 closed (seq cds_rst_n, g1_n, g8) |
 | CCLK_L, INJ_L | input | 0 / VDDD | comparator clock and injection (seq comp_clk, inj) |
-| OUT | output | VREF - 0.1 to VREF + 0.9 V | to the ADC's 1 pF sampling capacitor |
+| OUT | output | VREF - 0.1 to VREF + 0.9 V | to the ADC's 1 pF sampling capacitor; this is the OUT range of every section |
 | CMP | output | 0 / VDDD | range decision, 1 above the threshold (seq cmp) |
 | PD | bench | | photodiode node on the transfer gate (a bench model) |
 | COL, FD, TX | probe | | column line (2 pF inside the column), floating diffusion, transfer gate |
@@ -127,6 +127,12 @@ that starts clock n.
 | 60 | ADC strobe (sample); nothing else changes at 60 |
 | 62 | row select off, G8 opens |
 | 63 | G1 closes |
+
+One row of the whole column is shown below: COL, OUT and the exponent flag over the column bench's
+30 mV row, which chooses gain 8 (column bench at tt, whole column with the extracted core, in the run
+that section 3 names; `make datasheet`).
+
+![One row of the column at gain 8](plots/column_row.png)
 
 In tester mode (tm = 1), force_g1 or force_g8 sets the gain of every row regardless of the comparator,
 and inj_en raises inj from clock 4 to clock 16. When inj falls, as the transfer starts at clock 17, the
@@ -224,7 +230,7 @@ COL, VREF and the reference current written (`make datasheet`, 2026-12-24).
 ### 4.5 Core layout
 
 The drawn core (OTA, capacitor array and comparator) measures 196.1 x 200.2 um (39,263 um2), drawn by
-layout/core.py (`make layout-plot`).
+layout/core.py at the commit of the run that section 3 names (`make datasheet`, or `make layout-plot`).
 
 ![Core layout](plots/core_layout.png)
 
@@ -264,6 +270,9 @@ at the 10 MHz row clock (flow bench, clean-clone CI run of fd1eab6, 2026-12-24; 
 Both corners share one extraction of the wiring, so they differ in the cells' timing alone.
 
 ![Routed sequencer](plots/seq_layout.png)
+
+The flow's own picture of the routed sequencer, from the flow bench of the run that section 3 names
+(`make datasheet`).
 
 ## 7 Reference per gain flip
 
@@ -333,7 +342,7 @@ trip, two dark rows of the column for the offsets, the noise estimate) and write
 its run folder. The parameters and figures of the clean-clone CI run of fd1eab6, 2026-12-24, are given
 in the following table; the offsets are at OUT and the trip point is pixel-referred.
 
-| corner | follower slope | gain 1 | gain 8 | offset 1 (mV) | offset 8 (mV) | OUT range (V) | trip (mV) | noise estimate (uV) | model's noise (uV) | DR (dB) |
+| corner | follower slope | gain 1 | gain 8 | offset 1 (mV) | offset 8 (mV) | clip levels (V) | trip (mV) | noise estimate (uV) | model's noise (uV) | DR (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | 0.8192 | 1.00018 | 7.9861 | 3.33 | 26.58 | 0.188 to 3.113 | 65.92 | 172.4 | 176.2 | 73.14 |
 | ss_cold | 0.8146 | 1.00015 | 7.9870 | 2.41 | 19.44 | 0.171 to 2.926 | 66.23 | 143.7 | 146.9 | 74.72 |
@@ -348,3 +357,9 @@ transistors, and each row's FD levels drive the model with its noise off; the mo
 +-25 mV of the threshold and takes the transistors' gain inside it. Over the 19 rows, 5 of them in the
 band, OUT at the strobe agrees within 0.933 mV (the 55 mV row at gain 8), and no exponent flag differs
 outside the band. The model has no settling: COL and OUT follow their inputs at once.
+
+The agreement covers the column from the floating diffusion to OUT: the transistors' FD levels drive the
+model, so the pixel's charge-to-voltage step (the bench photodiode, the transfer and the conversion
+gain at FD) is outside the comparison. The clip levels are where the model's amplifier saturates (the
+OTA's rails in the core runs), not an operating range: the column uses OUT from VREF - 0.1 V to
+VREF + 0.9 V (section 1.2), where the 0.8 V full scale at gain 1 and the gain-8 ceiling both lie.
