@@ -361,8 +361,8 @@ def inject_figures(rows, records_path=None):
             for level, gain, sample in records:
                 handle.write(f"{level:.9g},{gain},{sample:.9g}\n")
     try:
-        procedure = gain_ratio(records)
-        direct = gain_ratio([(row["step"], row["forced"], row["out"]) for row in injected])
+        procedure = gain_ratio(records, source=records_path or "injection records")
+        direct = gain_ratio([(row["step"], row["forced"], row["out"]) for row in injected], source="column steps")
     except RecordError as error:
         raise WaveformError(str(error)) from None
     return {"ratio_proc": procedure, "ratio_direct": direct,

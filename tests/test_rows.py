@@ -334,6 +334,39 @@ def test_inject_sees_a_step_that_does_not_follow_vinj(tmp_path):
     assert figures(tmp_path, "inject", specs)["ratio_err_pct"] == pytest.approx(1.0, abs=1e-3)
 
 
+def inject_specs(slope8, step8_scale=1.0, stuck8=None):
+    """Five injected rows a gain: gain-1 slope 0.95 of the step, gain-8 slope8; the gain-8 steps
+    scaled by step8_scale, and the gain-8 output at VINJ stuck8 held at the row before."""
+    specs = [WARMUP]
+    for gain, slope in ((1, 0.95), (8, slope8)):
+        for vinj in (0.1, 0.2, 0.3, 0.4, 0.5):
+            step = 0.18 * vinj
+            out = VREF + 0.01 + slope * step
+            if gain == 8 and vinj == stuck8:
+                out = specs[-1]["out"]
+            specs.append({"forced": gain, "inject": True, "vinj": vinj, "gain": gain, "out_gain1": VREF + step,
+                          "out": out, "step": step * (step8_scale if gain == 8 else 1.0)})
+    return specs
+
+
+@pytest.mark.parametrize(
+    "specs, message",
+    [
+        (inject_specs(3.8), "injection records: ratio 4 "),
+        (inject_specs(7.6, stuck8=0.4), "injection records: gain 8: rms residual"),
+        (inject_specs(7.6, step8_scale=0.5), "column steps: ratio 16 "),
+    ],
+)
+def test_inject_fails_when_the_procedure_refuses(tmp_path, capsys, specs, message):
+    with pytest.raises(reader.WaveformError, match=message):
+        figures(tmp_path, "inject", specs)
+    path = write_rows(tmp_path / "rows.txt", specs)
+    assert reader.main(["inject", str(path), "--logic", "1.2"]) == 2
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert message in output.err
+
+
 def test_missing_dark_row_fails(tmp_path):
     with pytest.raises(reader.WaveformError, match="no dark row at forced gain 8"):
         figures(tmp_path, "column", [WARMUP, dark_rows()[0], FULL])
