@@ -125,7 +125,7 @@ for them and stops if one is missing.
 | rtl/ | sequencer and its d_cosim wrapper |
 | model/ | real-number SystemVerilog model of the column and its row-file bench with the sequencer |
 | benches/ | one ngspice deck a bench; bench models in benches/lib/ |
-| melcor/ | measurements: row reader, noise estimate, injection procedure, loop break, model bench, flow figures, crossings, margins and run-time tables, plots and datasheet curves; the extracted netlist's finger joiner |
+| melcor/ | measurements: row reader, noise estimate, injection procedure (gain_ratio.py, which returns no ratio, exits non-zero and names the file and line or gain when the records are not UTF-8 text, a row's field count differs from the header's, a column is missing or repeated, a value is not a finite number, a gain is neither 1 nor 8, a gain has fewer than three points or is absent, a fit's rms residual exceeds 5 % of its samples' rms spread, a slope is under 100 times its standard error, or the ratio lies outside 7.2 to 8.8), loop break, model bench, flow figures, crossings, margins and run-time tables, plots and datasheet curves; the extracted netlist's finger joiner |
 | tb/ | sequencer benches in Icarus: around the model, reset test, row trace, the sequencer alone |
 | flow/ | the sequencer through the kit's stock OpenROAD flow, and its timing script |
 | tests/ | pytest; cases/ holds the project's own test inputs, faults/ the planted faults |
