@@ -422,6 +422,18 @@ The stored timepoints of every bench stay within 0.7 % of those with the old dio
 does not change. Not run by hand: the mismatch samples, ramp at ss_cold and sf_cold and at VDDA
 3.0 V, and the crossings (docs/crossings.md describes the diode of 2.8).
 
+### 2.17 Injection procedure refusals
+
+The injection procedure (melcor/gain_ratio.py) fitted whatever records it was given. It now refuses
+before it returns a ratio, with bounds whose arithmetic stands beside them in the file: a ratio
+outside 7.2 to 8.8, a fit whose rms residual exceeds 5 % of its samples' rms spread, a slope under
+100 times its standard error, a row whose field count differs from the header's, a repeated column
+and text that is not UTF-8.
+
+| failure | cause | fix |
+|---|---|---|
+| Garbled records gave a ratio with exit 0 (swapped gains 0.126, a negated gain-8 column -7.92, a halved gain-8 slope 3.96, a gain-8 sample out of place 7.13, a flat gain-8 column 0, a sample with a decimal comma 3.51), and text that is not UTF-8 ended in a traceback | the procedure checked the fields it read, never the fit, the ratio, the row's length or the encoding | the refusals above, each with a garbled record in tests/cases/ and through the command line. The inject bench at tt reads ratio_proc 8.0061, ratio_direct 7.9905 and ratio_err_pct 0.195 % as before (`signoff sim signoff/melcor.toml inject --corner tt --samples 0`, 2026-12-24); its worst fit residual is 0.12 % of the spread and its least resolution 1450 |
+
 ## 3 Speed
 
 ### 3.1 First runs
