@@ -2,7 +2,7 @@
 * sequencer.spice  bench clock, reset and the sequencer in d_cosim
 * ==================================================================
 * The deck defines TM, INJEN, FG1, FG8 and CMP's source (the column's ls_down, or a bench line), the
-* parameters nclk (clock pulses) and vboost (pixel reset gate), and the logic supply VDDL.
+* parameter nclk (clock pulses), and the logic supply VDDL.
 
 * ---- clock and reset ----
 * Rising edges at k x 100 ns + 1 ns for k = 1 .. nclk, after the reset is released, so count c
@@ -35,12 +35,10 @@ ABROUT  [DPIXRSTN DTXB DSELB DCDSRSTNB DG1NB DG8B DCCLKB DINJB DSMP DEXP]
 +       [PIXRSTN_L TX_S RS_S CDSRSTN_S G1N_S G8_S CCLK_S INJ_S SMP EXP] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
 
-* ---- sequencer output cells ----
-XBTX    TX_S      TX_L      VDDL 0 lv_cell
-XBRS    RS_S      RS_L      VDDL 0 lv_cell
+* ---- sequencer output cells of the core's lines ----
+* The pixel's and the injection's cells (TX, RS, INJ) and the row driver are in testbed.spice: a
+* core bench has neither, and leaves TX_S, RS_S, INJ_S and PIXRSTN_L open.
 XBCDS   CDSRSTN_S CDSRSTN_L VDDL 0 lv_cell
 XBG1    G1N_S     G1N_L     VDDL 0 lv_cell
 XBG8    G8_S      G8_L      VDDL 0 lv_cell
 XBCLK   CCLK_S    CCLK_L    VDDL 0 lv_cell
-XBINJ   INJ_S     INJ_L     VDDL 0 lv_cell
-XROW    PIXRSTN_L RST       0    row_driver vboost={vboost} vlogic={vddd}

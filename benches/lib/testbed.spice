@@ -4,35 +4,21 @@
 * The deck defines the row levels and tester pins as sources on QSET, VINJ_SET, TM, INJEN, FG1 and
 * FG8 (0 / vddd), and the parameters nclk (clock pulses) and vboost (pixel reset gate).
 
-* ---- supplies ----
-VVDDA   VDDA_SRC 0     {vdd}
-RVDDA   VDDA_SRC VDDA  0.5
-CVDDA   VDDA     0     1n
-VVDDD   VDDD_SRC 0     {vddd}
-RVDDD   VDDD_SRC VDDD  0.5
-CVDDD   VDDD     0     1n
-* logic supply of the bench drivers, kept apart from the column's power
-VVDDL   VDDL     0     {vddd}
+* ---- supplies, references and bias current ----
+.include benches/lib/supplies.spice
 
-* ---- references and bias ----
-* VREF is this column's share of a reference line that 1920 columns share: the buffer's 0.5 ohm
-* output resistance times the column count, and the 2 pF of MIM decoupling that fits beside one
-* column (about 1,350 um2 of cap_cmim). Every column of a row flips at once in a flat image, so the
-* share's own flip charge stands for all of them.
-.param ref_columns=1920 ref_rout=0.5 ref_cap=2p
-VVREF   VREF_SRC 0     1.2
-RVREF   VREF_SRC VREF  {ref_rout * ref_columns}
-CVREF   VREF     0     {ref_cap}
-VVTH    VTH_SRC  0     1.27
-RVTH    VTH_SRC  VTH   10k
-CVTH    VTH      0     1p
-IIREF   VDDA     IREF  1u
-RIREF   VDDA     IREF  100meg
+* ---- injection level ----
 RVINJ   VINJ_SET VINJ  1k
 CVINJ   VINJ     0     1p
 
 * ---- clock, reset, sequencer and its output cells ----
 .include benches/lib/sequencer.spice
+
+* ---- the pixel's and the injection's output cells, and the row driver ----
+XBTX    TX_S      TX_L      VDDL 0 lv_cell
+XBRS    RS_S      RS_L      VDDL 0 lv_cell
+XBINJ   INJ_S     INJ_L     VDDL 0 lv_cell
+XROW    PIXRSTN_L RST       0    row_driver vboost={vboost} vlogic={vddd}
 
 * ---- pixel charge and ADC load ----
 * qstart: the charge the operating point leaves in the bench photodiode; vstart, if above 0, the level
