@@ -42,8 +42,10 @@ GAIN1_SAMPLE = 39 * CLOCK - 10e-9
 STROBE = 60 * CLOCK
 MODE_SAMPLE = 38 * CLOCK - 20e-9
 
-NEEDED = ("v(col)", "v(fd)", "v(out)", "v(exp)", "v(vref)", "v(qset)", "v(tm)", "v(fg1)", "v(fg8)",
-          "v(vinj)", "v(injen)")
+# every bench writes these; FD and the injection level only the whole column's benches, and only the
+# nonlinearity and the injection read them
+NEEDED = ("v(col)", "v(out)", "v(exp)", "v(vref)", "v(qset)", "v(tm)", "v(fg1)", "v(fg8)", "v(injen)")
+COLUMN_ONLY = {"inl": ("v(fd)",), "inject": ("v(vinj)",)}
 
 
 class WaveformError(ValueError):
@@ -112,11 +114,11 @@ def value_at(columns, name, time):
     return values[low] + share * (values[high] - values[low])
 
 
-def read_rows(columns, logic_high, run=0):
-    """One dict a complete row after the warm-up row."""
+def read_rows(columns, logic_high, run=0, first=1):
+    """One dict a complete row from row first on (1: after the warm-up row)."""
     count = int(math.floor((columns["time"][-1] - STROBE) / ROW + 1e-9)) + 1
     rows = []
-    for index in range(1, count):
+    for index in range(first, count):
         start = index * ROW
 
         def at(name, offset):
@@ -125,21 +127,26 @@ def read_rows(columns, logic_high, run=0):
         forced_g1 = at("v(tm)", MODE_SAMPLE) > logic_high / 2 and at("v(fg1)", MODE_SAMPLE) > logic_high / 2
         forced_g8 = at("v(tm)", MODE_SAMPLE) > logic_high / 2 and at("v(fg8)", MODE_SAMPLE) > logic_high / 2
         injecting = at("v(tm)", MODE_SAMPLE) > logic_high / 2 and at("v(injen)", MODE_SAMPLE) > logic_high / 2
-        rows.append({
+        row = {
             "run": run,
             "index": index,
             "forced": 1 if forced_g1 else 8 if forced_g8 else 0,
             "inject": injecting,
             "level": at("v(qset)", MODE_SAMPLE),
-            "previous_level": at("v(qset)", MODE_SAMPLE - ROW),
-            "vinj": at("v(vinj)", MODE_SAMPLE),
+            "previous_level": at("v(qset)", MODE_SAMPLE - ROW) if index else 0.0,
             "step": at("v(col)", RESET_SAMPLE) - at("v(col)", SIGNAL_SAMPLE),
-            "fd_step": at("v(fd)", RESET_SAMPLE) - at("v(fd)", SIGNAL_SAMPLE),
+            "step_strobe": at("v(col)", RESET_SAMPLE) - at("v(col)", STROBE),
+            "out_signal": at("v(out)", SIGNAL_SAMPLE) - at("v(vref)", SIGNAL_SAMPLE),
             "out_gain1": at("v(out)", GAIN1_SAMPLE),
             "out": at("v(out)", STROBE),
             "vref": at("v(vref)", STROBE),
             "gain": 8 if at("v(exp)", STROBE) > logic_high / 2 else 1,
-        })
+        }
+        if "v(vinj)" in columns:
+            row["vinj"] = at("v(vinj)", MODE_SAMPLE)
+        if "v(fd)" in columns:
+            row["fd_step"] = at("v(fd)", RESET_SAMPLE) - at("v(fd)", SIGNAL_SAMPLE)
+        rows.append(row)
     if not rows:
         raise WaveformError("the run holds no complete row after the warm-up row")
     return rows
@@ -296,7 +303,13 @@ def ratio_figures(rows):
     gain8, offset8 = _fit([(row["step"], row["out"]) for row in forced])
     vref = forced[-1]["vref"]
     step = ((offset8 - vref) / gain8 - (offset1 - vref) / gain1) * 1000
-    return {"gain1": gain1, "gain8": gain8, "gain_ratio": gain8 / gain1, "range_step_mV": step}
+    # the gain-8 slope over COL's step at the strobe: COL that still moves after the comparator's
+    # sample (clock 36) reaches the strobe, not the step
+    late8, _ = _fit([(row["step_strobe"], row["out"]) for row in forced])
+    # gain-1 output against VTH (VREF + 70 mV) at the comparator's clock
+    gap = min(abs(row["out_signal"] - THRESHOLD) for row in forced) * 1000
+    return {"gain1": gain1, "gain8": gain8, "gain_ratio": gain8 / gain1, "range_step_mV": step,
+            "gain_ratio_strobe": late8 / gain1, "vth_gap_mV": gap}
 
 
 def inl_curve(rows):
@@ -308,6 +321,8 @@ def inl_curve(rows):
     (column step less the dark step, residual in % FS) a judged row.
     """
     forced = [row for row in rows if row["forced"] == 1 and not row["inject"]]
+    if any("fd_step" not in row for row in forced):
+        raise WaveformError("the nonlinearity needs FD's waveform")
     if any(row["gain"] != 1 for row in forced):
         raise WaveformError("a forced-gain-1 row came out at gain 8")
     probes = [row for row in forced if row["level"] == 0 and row["previous_level"] > 0]
@@ -352,6 +367,8 @@ def inl_figures(rows):
 
 def inject_figures(rows, records_path=None):
     injected = [row for row in rows if row["inject"] and row["forced"] in (1, 8)]
+    if any("vinj" not in row for row in injected):
+        raise WaveformError("the injection procedure needs the injection level's waveform")
     if any(row["gain"] != row["forced"] for row in injected):
         raise WaveformError("an injected row came out at the other gain")
     records = [(row["vinj"], row["forced"], row["out"]) for row in injected]
@@ -381,15 +398,18 @@ def main(argv=None):
     parser.add_argument("--logic", type=float, default=os.environ.get("SIGNOFF_VDDD"),
                         help="logic supply, V (default: $SIGNOFF_VDDD)")
     parser.add_argument("--records", help="inject: write the procedure's records here")
+    parser.add_argument("--first-row", type=int, default=1, choices=(0, 1),
+                        help="first row judged: 1 after a warm-up row (default), 0 for a bench without one")
     args = parser.parse_args(argv)
     if args.logic is None:
         print("rows: no logic supply given (--logic or SIGNOFF_VDDD)", file=sys.stderr)
         return 2
     try:
-        runs = read_runs(args.waveforms)
+        runs = read_runs(args.waveforms, NEEDED + COLUMN_ONLY.get(args.bench, ()))
         if len(runs) > 1 and args.bench not in MULTI_RUN:
             raise WaveformError(f"{args.waveforms}: {len(runs)} runs where one is due")
-        rows = [row for run, columns in enumerate(runs) for row in read_rows(columns, args.logic, run)]
+        rows = [row for run, columns in enumerate(runs)
+                for row in read_rows(columns, args.logic, run, args.first_row)]
         if args.bench == "inject":
             figures = inject_figures(rows, args.records)
         else:
@@ -399,7 +419,8 @@ def main(argv=None):
         return 2
     for row in rows:
         print(f"# run {row['run']} row {row['index']}: forced {row['forced']} inject {int(row['inject'])} level "
-              f"{row['level']:.4f} step {row['step']:.5f} out {row['out']:.5f} gain {row['gain']}")
+              f"{row['level']:.4f} step {row['step']:.5f} out {row['out']:.5f} gain {row['gain']} "
+              f"col_late_uV {(row['step_strobe'] - row['step']) * 1e6:.1f}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

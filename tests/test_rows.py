@@ -28,16 +28,21 @@ def row_points(index, spec):
     fd_step = spec.get("fd_step", step / 0.85)
     before = {"v(col)": COL_RESET, "v(fd)": 3.3, "v(out)": VREF, "v(exp)": 0.0}
     signal = {"v(col)": COL_RESET - step, "v(fd)": 3.3 - fd_step, "v(out)": spec["out_gain1"], "v(exp)": 0.0}
-    late = dict(signal, **{"v(out)": spec["out"], "v(exp)": LOGIC if spec["gain"] == 8 else 0.0})
+    late = dict(signal, **{"v(col)": COL_RESET - step - spec.get("late", 0.0), "v(out)": spec["out"],
+                           "v(exp)": LOGIC if spec["gain"] == 8 else 0.0})
     points = [(start + 1e-9, before), (start + 16 * reader.CLOCK, before), (start + 16.5 * reader.CLOCK, signal),
               (start + 39 * reader.CLOCK, signal), (start + 39.5 * reader.CLOCK, late), (start + ROW - 1e-9, late)]
     return [(time, dict(control, **values)) for time, values in points]
 
 
-def write_runs(path, runs):
+COLUMN_NAMES = ["v(col)", "v(fd)", "v(out)", "v(exp)", "v(vref)", "v(qset)", "v(tm)", "v(fg1)", "v(fg8)",
+                "v(vinj)", "v(injen)"]
+# a core bench has no FD and no injection level
+CORE_NAMES = [name for name in COLUMN_NAMES if name not in ("v(fd)", "v(vinj)")]
+
+
+def write_runs(path, runs, names=COLUMN_NAMES):
     """One wrdata block a run, each with its header, as a deck with two transients appends them."""
-    names = ["v(col)", "v(fd)", "v(out)", "v(exp)", "v(vref)", "v(qset)", "v(tm)", "v(fg1)", "v(fg8)",
-             "v(vinj)", "v(injen)"]
     lines = []
     for specs in runs:
         lines.append("time " + " ".join(names))
@@ -231,6 +236,49 @@ def test_ratio_known_answer(tmp_path):
     assert result["gain8"] == pytest.approx(7.92, abs=1e-5)
     # intercepts 30 mV / 7.92 against 3 mV / 0.99, pixel-referred
     assert result["range_step_mV"] == pytest.approx((0.03 / 7.92 - 0.003 / 0.99) * 1000, abs=1e-3)
+
+
+def test_ratio_strobe_slope_takes_col_moving_after_the_comparator_sample(tmp_path):
+    # COL falls 0.1 and 0.3 mV further after clock 36; the outputs follow COL at the strobe
+    def forced8(step, late):
+        return {"forced": 8, "step": step, "late": late, "out_gain1": VREF + 0.003 + 0.99 * step,
+                "out": VREF + 0.03 + 7.92 * (step + late), "gain": 8}
+    for rows in ([forced8(0.02, 0.0001), forced8(0.08, 0.0003)], [forced8(0.08, 0.0003), forced8(0.02, 0.0001)]):
+        result = figures(tmp_path, "ratio", [WARMUP] + rows)
+        assert result["gain_ratio_strobe"] == pytest.approx(8.0, abs=1e-5)
+        # the slope over the clock-36 step reads the extra 0.2 mV over 60 mV
+        assert result["gain_ratio"] == pytest.approx(8.0 * (1 + 0.0002 / 0.06), abs=1e-5)
+
+
+def test_ratio_gap_to_vth_is_the_nearer_row_in_either_order(tmp_path):
+    # gain-1 outputs 10 and 103 mV above VREF at the comparator clock: 60 and 33 mV from VTH
+    def forced8(step):
+        return {"forced": 8, "step": step, "out_gain1": VREF + 0.003 + step, "out": VREF + 0.02 + 8 * step,
+                "gain": 8}
+    for rows in ([forced8(0.007), forced8(0.1)], [forced8(0.1), forced8(0.007)]):
+        assert figures(tmp_path, "ratio", [WARMUP] + rows)["vth_gap_mV"] == pytest.approx(33.0, abs=1e-6)
+
+
+def test_core_bench_rows_without_fd_and_injection_level(tmp_path, capsys):
+    # a core bench writes no FD and no VINJ, and judges from row 0 (no warm-up row)
+    def forced8(step):
+        return {"forced": 8, "step": step, "out_gain1": VREF + 0.003 + 0.99 * step,
+                "out": VREF + 0.03 + 7.92 * step, "gain": 8}
+    path = write_runs(tmp_path / "rows.txt", [[forced8(0.01), forced8(0.1)]], CORE_NAMES)
+    assert reader.main(["ratio", str(path), "--logic", "1.2", "--first-row", "0"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["gain_ratio"]) == pytest.approx(8.0, abs=1e-5)
+    # from row 1 on, one row is left
+    assert reader.main(["ratio", str(path), "--logic", "1.2"]) == 2
+    assert "needs two rows" in capsys.readouterr().err
+    # the nonlinearity and the injection need what a core bench does not write
+    assert reader.main(["inl", str(path), "--logic", "1.2", "--first-row", "0"]) == 2
+    assert "missing v(fd)" in capsys.readouterr().err
+    assert reader.main(["inject", str(path), "--logic", "1.2", "--first-row", "0"]) == 2
+    assert "missing v(vinj)" in capsys.readouterr().err
+    rows = reader.read_rows(reader.read_runs(path)[0], LOGIC, first=0)
+    with pytest.raises(reader.WaveformError, match="needs FD's waveform"):
+        reader.inl_curve([dict(row, forced=1, gain=1) for row in rows])
 
 
 def test_ratio_refuses_a_row_at_gain_1(tmp_path):
