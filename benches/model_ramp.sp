@@ -7,7 +7,7 @@
 * through 0, 10, 20 mV and benches/ramp.sp's automatic levels (30 to 840 mV, dense around the 70 mV
 * threshold) with 150, 200 and 450 mV added; the largest come last, so their lag reaches no other
 * row. No level is set at the tt trip (about 64 mV of column step): a row whose OUT lies within a
-* few mV of VTH stops ngspice in the latch's regeneration (benches/ratio.sp).
+* few mV of VTH stops ngspice in the latch's regeneration (benches/ratio_column.sp).
 
 .param trow=6.4u nclk=1e6 vboost={vdd + 1.3} qgain=5.8f
 .include circuits/column.spice
