@@ -13,7 +13,7 @@ CORE_GDS := build/gds/core.gds
 EXTRACTED := build/extracted/core_merged.spice
 ROW_RUN := build/signoff/melcor.sim.column/spec/column/tt
 
-.PHONY: all cosim layout extracted layout-plot test pytest signoff sim plot datasheet decide-corners decide-seeds ramp-3v0 crossings crossings-runs clean
+.PHONY: all cosim layout extracted layout-plot test pytest signoff sim plot datasheet decide-corners decide-seeds ramp-3v0 ratio-column decide-column equivalence equivalence-runs crossings crossings-runs clean
 
 # ---- main job: the whole column at tt, its figures and a row plot ----
 all: cosim layout extracted
@@ -95,7 +95,8 @@ signoff: cosim layout extracted
 sim: cosim layout extracted
 	$(SIGNOFF) sim signoff/melcor.toml $(BENCH) --corner $(CORNER)
 
-# ---- the range decision outside CI: every corner nominal, then 30 seeds at the worst ----
+# ---- the range decision outside CI, on the core's short bench: every corner nominal, then 30 seeds at
+# the worst ----
 DECIDE_WORST ?= ff_hot
 decide-corners: cosim layout extracted
 	$(SIGNOFF) sim signoff/melcor.toml decide --corner tt,ss_cold,ss_hot,sf_cold,ff_hot --samples 0 -j 2
@@ -106,6 +107,62 @@ decide-seeds: cosim layout extracted
 # ---- the ramp at VDDA 3.0 V at the corners whose rows run it at 3.3 or 3.6 V, outside CI ----
 ramp-3v0: cosim layout extracted
 	$(SIGNOFF) sim signoff/melcor.toml ramp --corner tt,sf_cold,ff_hot --at vdd=3.0 --samples 0 -j 2
+
+# ---- the whole column's ratio and decision, outside CI ----
+# CI's rows read the core's short benches; column/melcor_column.toml runs the whole column's decks
+# under the names the locked rows read, so the rows judge them, with SAMPLES mismatch samples where a
+# row has them (CORNER may list corners with commas).
+SAMPLES ?= 0
+COLUMN_CONFIG := column/melcor_column.toml
+
+ratio-column: cosim layout extracted
+	$(SIGNOFF) sim $(COLUMN_CONFIG) ratio --corner $(CORNER) --samples $(SAMPLES) -j 2
+
+decide-column: cosim layout extracted
+	$(SIGNOFF) sim $(COLUMN_CONFIG) decide --corner $(CORNER) --samples $(SAMPLES) -j 2
+
+# ---- equivalence: short benches of the core against the whole column ----
+# Each pair at tt and at the row's worst nominal corner (ratio: sf_cold; decide: ff_hot), --samples 0,
+# at three settings: tight (reltol 1e-4, chgtol 1e-16: the comparison), ci (reltol 1e-3) and step
+# (tight with half the deck's largest time step), which give each bench's numerical floor. decide runs
+# eight bisection rows; the whole column's ratio runs at bench levels that give it about the short
+# bench's 10 and 100 mV of column step. Each run is one `signoff sim` under /usr/bin/time (CPU
+# seconds) in its own folder, two at once; melcor.equivalence writes the table.
+EQ_DIR  := build/equivalence
+EQ_DATE ?= $(shell date -u +%Y-%m-%d)
+EQ_tight := -D reltol=1e-4 -D chgtol=1e-16
+EQ_ci    :=
+EQ_AT_ratio       := --at level1=0.0124 --at level2=0.135
+EQ_AT_ratio_core  :=
+EQ_AT_decide      := --at nbisect=8
+EQ_AT_decide_core := --at nbisect=8
+EQ_HALF_ratio       := 10n
+EQ_HALF_ratio_core  := 25n
+EQ_HALF_decide      := 10n
+EQ_HALF_decide_core := 25n
+eq_settings = $(if $(filter step,$(2)),$(EQ_tight) --at tmax=$(EQ_HALF_$(1)),$(EQ_$(2)))
+
+# one run: $(1) bench of column/melcor_column.toml, $(2) setting, $(3) corner
+define eqrun
+$(EQ_DIR)/$(1).$(2).$(3).log:
+	@mkdir -p $(EQ_DIR)
+	/usr/bin/time -f "%U %S %e" -o $(EQ_DIR)/$(1).$(2).$(3).time \
+	  $(SIGNOFF) sim $(COLUMN_CONFIG) $(1) --corner $(3) --samples 0 $(EQ_AT_$(1)) $(call eq_settings,$(1),$(2)) \
+	  --out $(EQ_DIR)/$(1).$(2).$(3) > $$@.part 2>&1; echo "exit $$$$?" >> $$@.part
+	mv $$@.part $$@
+endef
+
+EQ_RUNS :=
+$(foreach b,ratio ratio_core,$(foreach s,tight ci step,$(foreach c,tt sf_cold,$(eval $(call eqrun,$(b),$(s),$(c)))$(eval EQ_RUNS += $(EQ_DIR)/$(b).$(s).$(c).log))))
+$(foreach b,decide decide_core,$(foreach s,tight ci step,$(foreach c,tt ff_hot,$(eval $(call eqrun,$(b),$(s),$(c)))$(eval EQ_RUNS += $(EQ_DIR)/$(b).$(s).$(c).log))))
+
+equivalence: cosim layout extracted
+	rm -rf $(EQ_DIR)
+	mkdir -p $(EQ_DIR)
+	/usr/bin/time -f "%U %S %e" -o $(EQ_DIR)/all.time $(MAKE) -j 2 equivalence-runs
+	$(PYTHON) -m melcor.equivalence $(EQ_DIR) $(EQ_DIR)/table.md --date $(EQ_DATE)
+
+equivalence-runs: $(EQ_RUNS)
 
 # ---- crossings: each block's shortest bench at the five crossings, once, outside CI ----
 # The crossings are not corners of signoff/melcor.limits.toml: crossings/*.toml hold them and only
