@@ -37,15 +37,16 @@ def _decide_pixel(figures):
 
 
 def _decide_resolution(figures, rows):
-    """Last bisection step, pixel-referred: 17.5 mV halved at each row after the first."""
-    return 17.5 / 2 ** (rows - 1) * figures["col_per_level"]
+    """Last bisection step, pixel-referred: 17.5 mV of level halved at each row after the first, times
+    the column step a volt of level (trip_mV over the final level)."""
+    return 17.5 / 2 ** (rows - 1) * figures["trip_mV"] / (figures["final"] * 1000)
 
 
 # figure, whole deck, short deck, corners, pixel's part of the whole deck, bisection rows
 PAIRS = (
-    {"figure": "gain_ratio", "unit": "", "whole": "ratio", "short": "ratio_core",
+    {"figure": "gain_ratio", "whole": "ratio", "short": "ratio_core",
      "corners": ("tt", "sf_cold"), "pixel": _ratio_pixel, "rows": None},
-    {"figure": "trip_err_mV", "unit": "mV", "whole": "decide", "short": "decide_core",
+    {"figure": "trip_err_mV", "whole": "decide", "short": "decide_core",
      "corners": ("tt", "ff_hot"), "pixel": _decide_pixel, "rows": 8},
 )
 
@@ -149,7 +150,7 @@ def compare(folder, pair, corner):
     difference = raw(short["tight"]) - raw(whole["tight"])
     pixel = core(whole["tight"]) - raw(whole["tight"])
     residue = difference - pixel
-    return {"figure": figure, "unit": pair["unit"], "corner": corner, "whole": raw(whole["tight"]),
+    return {"figure": figure, "corner": corner, "whole": raw(whole["tight"]),
             "short": raw(short["tight"]), "difference": difference, "pixel": pixel, "residue": residue,
             "whole_floor": whole_floor, "short_floor": short_floor, "resolution": resolution,
             "tolerance": tolerance, "equal": abs(residue) <= tolerance,
@@ -171,12 +172,11 @@ def render(rows, date, command):
              "| floor whole (reltol, step) | floor short (reltol, step) | bisection steps | tolerance | equal |",
              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
-        unit = f" {row['unit']}" if row["unit"] else ""
         whole_floor = row["whole_floor"]
         short_floor = row["short_floor"]
         lines.append(
             f"| {row['figure']} | {row['corner']} | {_number(row['whole'])} | {_number(row['short'])} | "
-            f"{row['difference']:+.5f}{unit} | {row['pixel']:+.5f} | {row['residue']:+.5f} | "
+            f"{row['difference']:+.5f} | {row['pixel']:+.5f} | {row['residue']:+.5f} | "
             f"{whole_floor[2]:.5f} ({whole_floor[0]:.5f}, {whole_floor[1]:.5f}) | "
             f"{short_floor[2]:.5f} ({short_floor[0]:.5f}, {short_floor[1]:.5f}) | {row['resolution']:.5f} | "
             f"{row['tolerance']:.5f} | {'yes' if row['equal'] else 'no'} |")

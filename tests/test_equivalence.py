@@ -5,9 +5,9 @@ import pytest
 
 from melcor import equivalence
 
-RATIO = {"figure": "gain_ratio", "unit": "", "whole": "ratio", "short": "ratio_core", "corners": ("tt",),
+RATIO = {"figure": "gain_ratio", "whole": "ratio", "short": "ratio_core", "corners": ("tt",),
          "pixel": equivalence._ratio_pixel, "rows": None}
-DECIDE = {"figure": "trip_err_mV", "unit": "mV", "whole": "decide", "short": "decide_core",
+DECIDE = {"figure": "trip_err_mV", "whole": "decide", "short": "decide_core",
           "corners": ("ff_hot",), "pixel": equivalence._decide_pixel, "rows": 8}
 
 
@@ -59,9 +59,10 @@ def _decide_runs(folder, whole, short):
     """whole: {setting: (trip_err_mV, dark_mV)}, short: {setting: trip_err_mV}."""
     for setting, (trip, dark) in whole.items():
         _run(folder, "decide", setting, "ff_hot",
-             f"dark_mV = {dark}\ncol_per_level = 1.12\ntrip_err_mV = {trip}\n")
+             f"final = 0.0625\ndark_mV = {dark}\ntrip_mV = 70\ntrip_err_mV = {trip}\n")
     for setting, trip in short.items():
-        _run(folder, "decide_core", setting, "ff_hot", f"col_per_level = 1\ntrip_err_mV = {trip}\n")
+        _run(folder, "decide_core", setting, "ff_hot", f"final               =  7.000000e-02\ntrip_mV = 70\n"
+             f"trip_err_mV = {trip}\n")
 
 
 def test_decide_adds_the_dark_step_and_both_bisection_steps(tmp_path):
@@ -73,7 +74,7 @@ def test_decide_adds_the_dark_step_and_both_bisection_steps(tmp_path):
     assert row["residue"] == pytest.approx(0.1, abs=1e-9)
     # the whole's floor is that of trip plus dark: -9.5 against -9.6 and -9.6
     assert row["whole_floor"] == pytest.approx((0.1, 0.1, 0.1), abs=1e-9)
-    # 17.5 mV / 128 at 1.12 and at 1 of column step a volt of level
+    # 17.5 mV / 128 at 70 / 62.5 = 1.12 and at 1 of column step a volt of level
     assert row["resolution"] == pytest.approx(17.5 / 128 * 2.12, abs=1e-9)
     assert row["tolerance"] == pytest.approx(0.1 + 0.1 + 17.5 / 128 * 2.12, abs=1e-9)
     assert row["equal"]
@@ -91,14 +92,14 @@ def test_a_missing_failed_or_garbled_run_fails(tmp_path):
 def test_a_run_without_its_figure_or_time_fails(tmp_path):
     _decide_runs(tmp_path, {"tight": (-12.0, 2.5), "ci": (-12.1, 2.5), "step": (-12.0, 2.4)},
                  {"tight": -9.4, "ci": -9.4})
-    _run(tmp_path, "decide_core", "step", "ff_hot", "col_per_level = 1\ntrip_err_mV = nan?\n")
+    _run(tmp_path, "decide_core", "step", "ff_hot", "final = 0.07\ntrip_mV = 70\ntrip_err_mV = nan?\n")
     with pytest.raises(equivalence.EquivalenceError, match="no figure trip_err_mV"):
         equivalence.compare(tmp_path, DECIDE, "ff_hot")
     (tmp_path / "decide_core.step.ff_hot.log").unlink()
     (tmp_path / "decide_core.step.ff_hot.time").unlink()
     import shutil
     shutil.rmtree(tmp_path / "decide_core.step.ff_hot")
-    _run(tmp_path, "decide_core", "step", "ff_hot", "col_per_level = 1\ntrip_err_mV = -9.3\n", time="9.0\n")
+    _run(tmp_path, "decide_core", "step", "ff_hot", "final = 0.07\ntrip_mV = 70\ntrip_err_mV = -9.3\n", time="9.0\n")
     with pytest.raises(equivalence.EquivalenceError, match="not user, system and wall seconds"):
         equivalence.compare(tmp_path, DECIDE, "ff_hot")
 
@@ -111,7 +112,7 @@ def test_main_writes_the_table_and_fails_where_not_equal(tmp_path, capsys):
     rows = [equivalence.compare(tmp_path, RATIO, "tt"), equivalence.compare(tmp_path, DECIDE, "ff_hot")]
     text = equivalence.render(rows, "2026-12-24", "make equivalence")
     assert "| gain_ratio | tt | 7.9858 | 7.9829 | -0.00290 | -0.00080 | -0.00210 |" in text
-    assert "| trip_err_mV | ff_hot | -12 | -9.4 | +2.60000 mV | +2.50000 | +0.10000 |" in text
+    assert "| trip_err_mV | ff_hot | -12 | -9.4 | +2.60000 | +2.50000 | +0.10000 |" in text
     assert "| ratio.tight.tt | 6.0 | 6.2 |" in text
     assert "| all | 72.0 | |" in text
     assert equivalence.main([str(tmp_path / "missing"), str(tmp_path / "t.md"), "--date", "2026-12-24"]) == 2

@@ -95,11 +95,16 @@ Two commands set up and run everything on a fresh machine of this project's kind
 | `bash .ci/run` | installs what the tests use and runs `make test`: the cosimulation build, pytest, `signoff run` on every configuration in `signoff/`, and the pending list |
 | `make` | the main job: the whole column at tt (`signoff sim signoff/melcor.toml column --corner tt`), its figures, and `docs/plots/column_row.png` |
 
-`make sim BENCH=ratio CORNER=tt` runs one bench at one corner while working. `make crossings` runs each
+`make sim BENCH=ratio CORNER=tt` runs one bench at one corner while working. The gain ratio and the
+range decision run in CI on short benches of the core (benches/ratio.sp, benches/decide.sp: the core
+with the column's bias, references and switch lines, COL through the pixel's 40 kOhm onto the 2 pF
+line); `make ratio-column` and `make decide-column` (CORNER, SAMPLES) run the whole column's decks of
+the same figures from column/melcor_column.toml, outside CI, and `make equivalence` compares the two at
+tt and each row's worst corner (docs/design-notes.md 2.17). `make crossings` runs each
 block's shortest bench once at the five crossings of the corner plan (outside CI, about 7.5 CPU-minutes)
 and writes their figures into `docs/crossings.md`. `make decide-corners` runs the range decision at
 every corner without mismatch, and `make decide-seeds DECIDE_WORST=CORNER` its 30 seeds at one corner
-(both outside CI, figures in docs/review.md), and `make ramp-3v0` the ramp at VDDA 3.0 V at tt, sf_cold
+(both outside CI, on the core's short bench), and `make ramp-3v0` the ramp at VDDA 3.0 V at tt, sf_cold
 and ff_hot. `make extracted` writes the netlist of the drawn core that the column benches simulate:
 Magic's extraction (`signoff extract`) with each device's fingers joined (melcor/merge.py).
 `make sim BENCH=model CORNER=tt` makes the model's block runs at one corner, writes its parameters and
@@ -125,11 +130,12 @@ for them and stops if one is missing.
 | rtl/ | sequencer and its d_cosim wrapper |
 | model/ | real-number SystemVerilog model of the column and its row-file bench with the sequencer |
 | benches/ | one ngspice deck a bench; bench models in benches/lib/ |
-| melcor/ | measurements: row reader, noise estimate, injection procedure, loop break, model bench, flow figures, crossings, margins and run-time tables, plots and datasheet curves; the extracted netlist's finger joiner |
+| melcor/ | measurements: row reader, noise estimate, injection procedure, loop break, model bench, flow figures, crossings, equivalence of the short benches, margins and run-time tables, plots and datasheet curves; the extracted netlist's finger joiner |
 | tb/ | sequencer benches in Icarus: around the model, reset test, row trace, the sequencer alone |
 | flow/ | the sequencer through the kit's stock OpenROAD flow, and its timing script |
 | tests/ | pytest; cases/ holds the project's own test inputs, faults/ the planted faults |
 | signoff/ | configuration, the locked limits copy, the pending list |
 | crossings/ | configurations of the crossings, run by `make crossings`, not by CI |
+| column/ | configuration of the whole column's ratio and decision decks beside the core's short benches, run by `make ratio-column`, `make decide-column` and `make equivalence`, not by CI |
 | layout/ | klayout.db script of the core |
 | docs/ | datasheet, design notes, review table with the margins, crossings, plots |
