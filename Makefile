@@ -96,8 +96,8 @@ sim: cosim layout extracted
 	$(SIGNOFF) sim signoff/melcor.toml $(BENCH) --corner $(CORNER)
 
 # ---- the range decision outside CI, on the core's short bench: every corner nominal, then 30 seeds at
-# the worst ----
-DECIDE_WORST ?= ff_hot
+# the worst (sf_cold on the core: -5.47 mV, make decide-corners, 2026-12-24) ----
+DECIDE_WORST ?= sf_cold
 decide-corners: cosim layout extracted
 	$(SIGNOFF) sim signoff/melcor.toml decide --corner tt,ss_cold,ss_hot,sf_cold,ff_hot --samples 0 -j 2
 

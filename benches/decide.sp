@@ -7,15 +7,18 @@
 * pixel follower's stand-in (benches/lib/follower.spice: 40 kOhm onto the 2 pF line), so COL's step
 * is the pixel-referred level. One run of nbisect automatic rows (five unless set) whose level a bench
 * bisection sets, from the first row on: the operating point is the sequencer's reset word, the state
-* every row starts from (no warm-up row, docs/design-notes.md 2.17). After each of those rows' decision the level moves up (the sequencer's
-* exponent flag says gain 8: the level lies below the trip) or down by 17.5, 8.75 ... mV from 70 mV,
-* so the final level lies within 17.5 mV / 2^(nbisect - 1) of the trip (1.09 mV for five rows, 0.14
-* mV for eight); the reach is 70 +- 33.9 mV or more. The trip is the final level times the COL step
-* per volt of level read on the bisection rows at the comparator clock (1 once COL has settled), less
-* the 70 mV threshold. The whole column's deck of this figure is benches/decide_column.sp (make
-* decide-column): its trip is read less the pixel's own dark step, which this bench has not
-* (docs/design-notes.md 2.17). Solver tolerances come from the configuration; tmax is the transient's
-* largest step. The run ends after the last row's update: nothing later is read.
+* every row starts from (no warm-up row, docs/design-notes.md 2.17). After each row's decision the
+* level moves up (the sequencer's exponent flag says gain 8: the level lies below the trip) or down by
+* 17.5, 8.75 ... mV from 70 mV, so the final level lies within 17.5 mV / 2^(nbisect - 1) of the trip
+* (1.09 mV for five rows, 0.14 mV for eight); the reach is 70 +- 33.9 mV or more. The trip is the
+* final level times the COL step per volt of level read on the bisection rows at the comparator clock
+* (col_per_level, 1 once COL has settled), less the 70 mV threshold.
+* The whole column's deck of this figure is benches/decide_column.sp (make decide-column). It reads
+* its trip less the pixel's own dark step (2.5 mV at tt, 4.1 mV at ff_hot), which this bench has not:
+* its figure lies lower by that step, and the two agree within 0.11 mV once it is added
+* (make equivalence, docs/design-notes.md 2.17). Solver tolerances come from the configuration; tmax
+* is the transient's largest step, at most half the clock (ratio.sp). The run ends after the last
+* row's update: nothing later is read.
 
 .param trow=6.4u nclk=1e6 nbisect=5 tmax=50n
 .include circuits/core.spice

@@ -6,16 +6,18 @@
 * past full well, docs/design-notes.md 2.9), then nbisect automatic rows (five unless set) whose pixel
 * level is set by a bench bisection. After each of those rows' decision the level moves up (the row
 * chose gain 8: the level lies below the trip) or down by 17.5, 8.75 ... mV from 70 mV, so the final
-* level lies within 17.5 mV / 2^(nbisect - 1) of the trip (1.09 mV for five rows, 0.14 mV for eight). The column steps are read less the dark row's step, as the ADC reads a
-* signal; the final level, scaled by that step per volt of level, less the 70 mV threshold, is the
-* trip error referred to the pixel output. qgain 5.8 fF, as in the lit benches, gives 0.95 (ss_hot) to
-* 1.12 (ff_hot) V of column step a volt of level (`make decide-corners`, 2026-12-23), so the
-* bisection's reach of 70 +- 33.9 mV of level spans at least 70 +- 28 mV at the pixel at every
-* corner: a trip beyond it reads as the reach, outside the +-25 mV limit. (With 3.8 fF and a 13 mV first step, 0.62 to 0.73 V a volt, the trip lay
-* beyond the top of the reach at ss_cold and ss_hot and read as the reach, inside the limit.)
-* CI's figure comes from the core's short bench, benches/decide.sp; this deck runs outside CI (make
-* decide-column, column/melcor_column.toml). Solver tolerances come from the configuration; tmax is
-* the transient's largest step. The run ends after the last row's update: nothing later is read.
+* level lies within 17.5 mV / 2^(nbisect - 1) of the trip (1.09 mV for five rows, 0.14 mV for eight).
+* The column steps are read less the dark row's step, as the ADC reads a signal; the final level,
+* scaled by that step per volt of level, less the 70 mV threshold, is the trip error referred to the
+* pixel output. qgain 5.8 fF, as in the lit benches, gives 0.95 (ss_hot) to 1.12 (ff_hot) V of column
+* step a volt of level (`make decide-corners`, 2026-12-23), so the bisection's reach of 70 +- 33.9 mV
+* of level spans at least 70 +- 28 mV at the pixel at every corner: a trip beyond it reads as the
+* reach, outside the +-25 mV limit. (With 3.8 fF and a 13 mV first step, 0.62 to 0.73 V a volt, the
+* trip lay beyond the top of the reach at ss_cold and ss_hot and read as the reach, inside the limit.)
+* CI's figure comes from the core's short bench, benches/decide.sp, which has no pixel and so no dark
+* step; this deck runs outside CI (make decide-column, column/melcor_column.toml). Solver tolerances
+* come from the configuration; tmax is the transient's largest step. The run ends after the last row's
+* update: nothing later is read.
 
 .param trow=6.4u nclk=1e6 vboost={vdd + 1.3} qgain=5.8f nbisect=5 tmax=20n
 .include circuits/column.spice
@@ -54,8 +56,9 @@ VLIT    LIT   0 pwl(0 0  {2*trow} 0  {2*trow+10n} 1)
 BQSET   QSET  0 v = v(LEVEL) * v(LIT)
 
 * reltol 1e-3 (the configuration's): the stops with "timestep too small" at the first decision of a
-* row came from the down-shifter's bare latch nodes, now loaded by their wiring (circuits/ls_down.spice);
-* inl and ramp at tt read the same at reltol 1e-4 with chgtol 1e-16 (docs/design-notes.md, 3.3)
+* row came from the down-shifter's bare latch nodes, now loaded by their wiring
+* (circuits/ls_down.spice); inl and ramp at tt read the same at reltol 1e-4 with chgtol 1e-16
+* (docs/design-notes.md, 3.3)
 .option method=gear
 .csparam nbisect={nbisect}
 .csparam tmax={tmax}

@@ -11,17 +11,22 @@
 * gain-1 row nothing moves OUT between clock 39 and the strobe, so the clock-39 sample stands for it.
 * range_step_mV is the pixel-referred difference of the two gains' intercepts against VREF.
 * No warm-up row: the operating point is the sequencer's reset word (CDS reset closed, comparator in
-* reset), the state every row starts from, and the first row reads as a row (gain_ratio 7.98284 against
-* 7.98300 after a warm-up row at tt, docs/design-notes.md 2.17); melcor.rows judges from row 0.
-* The 100 mV row puts OUT about 0.8 V above VREF at the strobe, near the top of gain 8. Both levels
-* keep the gain-1 output 30 mV or more from VTH (VREF + 70 mV) at the comparator clock, where no
-* mismatch sample that meets the decision row can balance the comparator: on the whole column, a level
-* that put OUT within 3 mV of VTH (sf_cold, seed 4) started the latch from balance, and ngspice stopped
-* with "timestep too small" in its regeneration.
-* The whole column's deck of this figure is benches/ratio_column.sp (make ratio-column); the two
-* agree within the benches' numerical floor (docs/design-notes.md 2.17). Solver tolerances come from
-* the configuration; tmax is the transient's largest step. The run ends 50 ns after the second row's
-* strobe; nothing later is read.
+* reset), the state every row starts from, and the first row reads as a row (gain_ratio 7.98291 against
+* 7.98307 after a warm-up row at tt, 30 mismatch samples within 0.00017 of theirs, docs/design-notes.md
+* 2.17); melcor.rows judges from row 0. tmax is at most half the 100 ns clock: a longer step can
+* skip the clock's low half between two of the clock's breakpoints (sequencer.spice), and the
+* sequencer loses a clock (at 100 ns gain1 read -0.07).
+* The 100 mV row puts OUT 0.82 V above VREF at the strobe, near the top of gain 8. At the comparator
+* clock the gain-1 output lies 32 to 33 mV above VTH (VREF + 70 mV) at every corner (29.5 mV in the
+* nearest of 30 samples at tt; vth_gap_mV), the 10 mV row 57 mV below: far from the trip of any sample
+* that meets the decision row, where the comparator would start from balance. On the whole column, a
+* level that put OUT within 3 mV of VTH (sf_cold, seed 4) started the latch from balance, and ngspice
+* stopped with "timestep too small" in its regeneration.
+* The whole column's deck of this figure is benches/ratio_column.sp (make ratio-column). The two agree
+* within the benches' numerical floor once the column's COL, which still falls by about 0.1 mV after
+* the comparator's sample, is read at the strobe (make equivalence, docs/design-notes.md 2.17).
+* Solver tolerances come from the configuration; tmax is the transient's largest step. The run ends
+* 50 ns after the second row's strobe; nothing later is read.
 
 .param trow=6.4u nclk=1e6 level1=0.010 level2=0.100 tmax=50n
 .include circuits/core.spice
