@@ -422,6 +422,147 @@ The stored timepoints of every bench stay within 0.7 % of those with the old dio
 does not change. Not run by hand: the mismatch samples, ramp at ss_cold and sf_cold and at VDDA
 3.0 V, and the crossings (docs/crossings.md describes the diode of 2.8).
 
+### 2.17 Short benches of the core for the ratio and the decision
+
+The mismatch samples of the gain ratio (155 runs) and of the range decision (30) took 53.8 of CI's
+92.4 CPU-minutes on the whole column (docs/review.md, CPU table). benches/ratio.sp and
+benches/decide.sp, which the rows gain_ratio, gain_ratio_mismatch and decision_mismatch read, now
+simulate the core alone: the extracted core, its ls_down back to the sequencer, the ADC's cap_cmim and
+40 fF of wire on OUT, the column's lines from benches/lib/core_lines.spice, and COL from
+benches/lib/follower.spice. core_lines.spice includes supplies.spice (supplies, the VREF and VTH
+shares, the 1 uA reference: the block that the column's testbed.spice includes too) and sequencer.spice
+(the sequencer in d_cosim and the output cells of the core's four lines), and adds the bias block and
+the core's four ls_up as circuits/column.spice instantiates them. The testbed and a core bench differ
+only in the pixel, the column load and the injection, with their three output cells, shifters and row
+driver (now in testbed.spice); a column whose bias and common shifters move to the array's edge swaps
+core_lines.spice. The follower's stand-in is a source at VDDA - 1.55 V (1.750 V at tt against the
+whole column's 1.754 V at its reset sample; 2.050 against 2.029 at sf_cold, 2.004 at ff_hot) that
+falls by the row's level over the transfer (clocks 17 to 22) and returns over clock 61, behind the
+pixel's 40 kOhm (2.14) onto the 2 pF line, so COL's step is the pixel-referred level. The whole
+column's decks stay as benches/ratio_column.sp and benches/decide_column.sp; column/melcor_column.toml
+runs them under the names the locked rows read (`make ratio-column`, `make decide-column`, with
+CORNER and SAMPLES), beside the short benches as ratio_core and decide_core.
+
+The ratio's levels are 10 and 100 mV: at the strobe OUT stands 0.82 V above VREF, near the top of
+gain 8, and at the comparator clock the gain-1 output lies 32.1 (ss_cold) to 33.4 (ff_hot) mV above
+VTH, 29.5 mV in the nearest of 30 samples at tt (vth_gap_mV, which the reader now prints). The decision
+bisects by the sequencer's exponent flag through ls_down, as before, over five rows. Neither bench has
+a warm-up row: its operating point is the sequencer's reset word (CDS reset closed, comparator in
+reset), the state every row starts from. With one, the ratio reads 7.98307 against 7.98291 at tt, and
+its 30 mismatch samples lie within 0.00017 of those without (the same draws; 3 sigma 7.95314 against
+7.95298), so the warm-up row goes; the whole column needed it for the bench photodiode (3.4). The
+largest step is 50 ns, half the clock: two of the clock's breakpoints lie 100 ns apart, so any step
+of 50 ns or less puts a point in the clock's low half; at 100 ns the sequencer lost clocks and gain1
+read -0.07.
+
+Equivalence runs (`make equivalence`, 2026-12-24; column/melcor_column.toml, each pair at tt and at the
+row's worst nominal corner of the last CI run, --samples 0). Each bench runs at three settings: tight,
+reltol 1e-4 and chgtol 1e-16 (the comparison); ci, reltol 1e-3 as CI runs; and step, tight with half
+the bench's largest step (10 ns for the whole column, 25 ns for the core). A bench's numerical floor is
+the larger of its figure's two moves from tight at that corner; the tolerance is the two benches'
+floors added, and for the decision also each bench's last bisection step (17.5 mV / 2^7 times its
+column step a volt of level: 0.13672 x (1.0823 + 1.0000) = 0.28469 mV at tt), since each trip is known
+only to within it. The whole column runs eight bisection rows and, for the ratio, bench levels of
+12.4 and 135 mV, which gave 10.21 and 98.93 mV of column step at tt (9.88 and 100.04 at sf_cold). The
+pixel's part is what the whole column's figure holds that a core cannot: its COL still falls after the
+comparator's sample at clock 36, by 73.6 and 102.2 uV at tt (29.0 and 56.3 at sf_cold) at the two
+rows, so the gain-8 slope read over the clock-36 steps is 0.03 % high (gain_ratio_strobe, which the
+reader now prints, reads it over COL at the strobe); and the decision is read less the column's dark
+step (dark_mV). Short less whole less the pixel's part is judged; short less whole is shown beside it.
+Tolerance arithmetic: ratio at tt 0.00045 + 0.00054 = 0.00099; at sf_cold 0.00076 + 0.00081 = 0.00157;
+decision at tt 0.02177 + 0.01549 + 0.28469 = 0.32195 mV; at ff_hot 0.01979 + 0.01767 + 0.29367 =
+0.33113 mV.
+
+| figure | corner | whole | short | short - whole | pixel's part | short - whole - pixel | floor whole (reltol, step) | floor short (reltol, step) | bisection steps | tolerance | equal |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| gain_ratio | tt | 7.9852 | 7.9824 | -0.00288 | -0.00258 | -0.00030 | 0.00045 (0.00045, 0.00001) | 0.00054 (0.00054, 0.00002) | 0.00000 | 0.00099 | yes |
+| gain_ratio | sf_cold | 7.9853 | 7.9826 | -0.00262 | -0.00242 | -0.00020 | 0.00076 (0.00076, 0.00000) | 0.00081 (0.00081, 0.00000) | 0.00000 | 0.00157 | yes |
+| trip_err_mV | tt | -5.9398 | -3.4027 | +2.53716 | +2.51400 | +0.02316 | 0.02177 (0.02177, 0.00070) | 0.01549 (0.01549, 0.00000) | 0.28469 | 0.32195 | yes |
+| trip_err_mV | ff_hot | -7.3954 | -3.4003 | +3.99508 | +4.10100 | -0.10592 | 0.01979 (0.01979, 0.01194) | 0.01767 (0.01767, 0.00000) | 0.29367 | 0.33113 | yes |
+
+Short equals whole within the floor at all four: the core's ratio lies 0.00030 (tt) and 0.00020
+(sf_cold) below the whole column's read over COL at the strobe, against 0.00099 and 0.00157; the
+core's trip lies 0.02 mV above and 0.11 mV below the whole column's plus its dark step, against 0.32
+and 0.33 mV. The figures themselves are not equal, for two named physical reasons: the whole column's
+ratio reads 0.0029 (tt) and 0.0026 (sf_cold) higher, 0.0026 and 0.0024 of it from its COL still
+settling after the comparator's sample; its trip error reads 2.54 (tt) and 4.00 (ff_hot) mV lower,
+by its dark step, 2.51 and 4.10 mV (the transfer gate's feedthrough and the bench photodiode's
+emission, 2.7 and 2.16), which a core has not. CI's decision figure thus moves up by the dark step:
+the whole column's trip error is the core's less 1.58 (ss_cold) to 4.10 (ff_hot) mV. The whole
+column's trip plus its dark step is 66.57 (tt) and 66.71 (ff_hot) mV of column step, the core's 66.60
+and 66.60: the corner dependence of the old figure (-5.94 and -7.40 mV) was the dark step's. The step
+floor is nil for the core and at most 0.012 mV for the whole column: a halved largest step only adds
+points in the clocks where nothing moves.
+
+CPU seconds of every run (user and system of its `signoff sim`, /usr/bin/time; two runs at once; 1,433
+CPU-s and 720 s of wall time in all):
+
+| run | CPU s | wall s |
+|---|---|---|
+| ratio.tight.tt | 57.9 | 58.5 |
+| ratio.ci.tt | 23.4 | 23.7 |
+| ratio.step.tt | 56.1 | 56.6 |
+| ratio_core.tight.tt | 15.9 | 15.7 |
+| ratio_core.ci.tt | 8.7 | 8.3 |
+| ratio_core.step.tt | 18.5 | 18.4 |
+| ratio.tight.sf_cold | 77.4 | 78.2 |
+| ratio.ci.sf_cold | 25.7 | 25.9 |
+| ratio.step.sf_cold | 62.8 | 62.9 |
+| ratio_core.tight.sf_cold | 22.3 | 22.3 |
+| ratio_core.ci.sf_cold | 8.9 | 8.5 |
+| ratio_core.step.sf_cold | 20.9 | 20.7 |
+| decide.tight.tt | 160.3 | 161.0 |
+| decide.ci.tt | 52.6 | 52.6 |
+| decide.step.tt | 160.0 | 160.7 |
+| decide_core.tight.tt | 59.9 | 60.2 |
+| decide_core.ci.tt | 23.3 | 23.2 |
+| decide_core.step.tt | 66.5 | 66.8 |
+| decide.tight.ff_hot | 163.3 | 164.0 |
+| decide.ci.ff_hot | 48.5 | 48.4 |
+| decide.step.ff_hot | 161.7 | 162.4 |
+| decide_core.tight.ff_hot | 55.9 | 56.0 |
+| decide_core.ci.ff_hot | 23.0 | 22.9 |
+| decide_core.step.ff_hot | 58.7 | 58.8 |
+| all | 1432.4 | |
+
+Runs at tt with the short benches as CI runs them (2026-12-24):
+
+| run | figures | CPU s |
+|---|---|---|
+| `signoff sim signoff/melcor.toml ratio --corner tt -j 2` | gain_ratio 7.98291 (last CI, whole column, 10 and 40 mV: 7.9909); gain_ratio_mismatch 3 sigma 7.95298 (7.9686), mean 7.98222, sigma 0.00975, samples 7.9672 to 8.0062 | 189 for 31 runs, 5.9 s a run of ngspice (melcor.runtime) |
+| `signoff sim signoff/melcor.toml decide --corner tt -j 2` | decision_mismatch 3 sigma -10.247 to +4.268 mV (last CI, whole column: -13.11 to +2.62), mean -2.99, sigma 2.42 | 389 for 30 runs, 13.0 s a run |
+| `signoff sim signoff/melcor.toml ratio --corner tt,ss_cold,ss_hot,sf_cold,ff_hot --samples 0 -j 2` (as column/melcor_column.toml's ratio_core) | gain_ratio 7.98291, 7.98310, 7.98597, 7.98183, 7.98192; range_step_mV -0.215, -0.139, -0.046, -0.187, -0.337 | - |
+| `make decide-corners` | trip_err_mV -3.28 (tt), -3.28 (ss_cold), -1.09 (ss_hot), -5.47 (sf_cold), -3.28 (ff_hot), five rows (1.09 mV steps): the core's worst nominal corner is sf_cold, where make decide-seeds now starts | 73 |
+| one ratio run alone, tt, `/usr/bin/time signoff sim signoff/melcor.toml ratio --corner tt --samples 0`, twice | 7.98291 | 9.3 and 8.7 (5.9 and 6.2 s of ngspice); the whole column's deck the same hour: 16.4 (13.8) |
+| one decide run alone, tt, the same | -3.28 mV | 15.4 and 16.9 (12.7 and 13.8 s of ngspice); the whole column's deck the same hour: 34.7 (32.6) |
+| the planted fault tests/faults/cf1_two_units.patch on a scratch copy, `make layout extracted`, ratio at tt --samples 0 | gain_ratio 3.99447, row gain_ratio missed: caught | 8.9 |
+
+The 30 ratio samples spread wider on the core (sigma 0.00975; 0.0101 with --seed 2) than on the whole
+column at the same levels (0.00656; 0.00765 with --seed 2; `signoff sim column/melcor_column.toml
+ratio --corner tt -j 2 --at level1=0.0124 --at level2=0.135`, 3 sigma 7.96414). The two netlists list
+their devices in another order, so one seed draws other capacitor values in each. Each sample's deck,
+rerun by hand with an operating point and its cap_cmim values printed, gives the drawn ratio 1 +
+Cf7/Cf1: sigma 0.00987 over the core's 30 seeds and 0.00659 over the whole column's (Cf1's own spread
+0.135 and 0.085 %, against the kit's 0.110 % for one 82 um2 unit). The figure follows that drawn ratio
+with correlation 0.998 in both, and the rest spreads by sigma 0.00057 (core) and 0.00051 (whole
+column). The difference is the draw; the benches answer a capacitor ratio alike.
+
+Estimate of CI with the short benches: the ratio's 155 runs at 5.9 to 6.2 s of ngspice a run, the
+decision's 30 at 12.7 to 13.8 s, measured alone beside the whole column's decks at 13.8 and 32.6 s
+(the last CI's means were 14.6 and 31.9 s). Scaled by those ratios to the last CI's means, the ratio
+takes 155 x 6.4 s = 16.5 CPU-minutes (37.8 before) and the decision 30 x 13.1 s = 6.5 (16.0), so CI
+falls from 92.4 to about 61.6 CPU-minutes; with the seconds measured alone, 60.8. That is at the 60
+CPU-minute limit, not clearly under it, and the planted fault's five ratio runs (outside the table)
+fall from about 75 to 30 s. What is left in the short benches is the core and its lines: a row costs
+about 900 timepoints, three quarters of them in the clocks where a switch or the comparator moves
+(the comparator's clock alone about 220), each point about 3.7 Newton iterations over 93 PSP devices,
+of which the four shifters are 40.
+
+| failure | cause | fix |
+|---|---|---|
+| The first short ratio read 7.9830 at tt against the whole column's 7.9909 (-0.0079) | the whole column's rows spanned 8.5 to 30 mV of column step and the core's 10 to 100 mV, and the column's COL still falls after the comparator's sample, 73 uV at the 8.5 mV row and 100 uV at the 30 mV row, which the gain-8 slope over the clock-36 steps reads as 0.12 % more gain | the whole column runs at the core's steps for the comparison, and the reader prints gain_ratio_strobe, the gain-8 slope over COL at the strobe; the core's figure equals that within the floor |
+| The short ratio with a 100 ns largest step read gain1 -0.069 and gain_ratio 7.903 at tt | two of the clock's breakpoints lie 100 ns apart, and a step longer than the clock's 50 ns low half skipped it: the sequencer lost clocks | largest step 50 ns |
+
 ## 3 Speed
 
 ### 3.1 First runs
@@ -550,3 +691,12 @@ with the core configuration is in docs/review.md):
 | noise | noise_hg, noise_hg_stretch (5 corners) | 5 | 6.1 | 0.5 |
 | loop | stability (5 corners at -40 and 125 C) | 10 | 2.7 | 0.4 |
 | core_settle (signoff/core.toml) | core_settling_hg (4 corners) | 4 | 4.6 | 0.3 |
+
+### 3.5 The ratio and the decision on the core
+
+Since 2.17 the rows gain_ratio, gain_ratio_mismatch and decision_mismatch read short benches of the
+core: 5.9 to 6.2 s of ngspice a ratio run (two rows, 93 PSP devices, about 1,800 timepoints and 8,400
+Newton iterations at tt) against the whole column's 13.8 s (three rows, 137 devices, 3,700 and
+16,100), and 12.7 to 13.8 s a decide run (five rows) against 32.6 s (seven rows), each measured alone
+on 2026-12-24. The estimate of CI falls from 92.4 to about 61 CPU-minutes (2.17), at the 60-minute
+limit, not clearly under it.
