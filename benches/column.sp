@@ -28,18 +28,31 @@ VVINJ   VINJ_SET 0 0
 .option method=gear reltol=1e-3
 .csparam vdda_v={vdd}
 .csparam vddd_v={vddd}
+.csparam vboost_v={vboost}
+.csparam edge_columns_v={edge_columns}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(col) v(fd) v(out) v(exp) v(vref) v(qset) v(tm) v(fg1) v(fg8) v(vinj) v(injen) i(vvdda) i(vvddd)
+save v(col) v(fd) v(out) v(exp) v(vref) v(qset) v(tm) v(fg1) v(fg8) v(vinj) v(injen) i(vvdda) i(vvddd) i(vvddae)
+save i(vvddde) i(vvboost)
 tran 10n 44.8u 0 20n
 wrdata rows.txt v(col) v(fd) v(out) v(exp) v(vref) v(qset) v(tm) v(fg1) v(fg8) v(vinj) v(injen)
 
-* ---- power over the 30 mV row (gain 8) ----
+* ---- power over the 30 mV row (gain 8): the column's own and its share of the edge ----
+* The edge's blocks (almost all of it the bias generator's static current) serve 960 columns; its
+* drivers charge only this column's share of their lines here, whose whole lines would add about
+* 0.1 uW a column (CLK_H's 51.6 pF once a row).
 meas tran ia avg i(vvdda) from=25.6u to=32.0u
 meas tran id avg i(vvddd) from=25.6u to=32.0u
-let power = (-ia * vdda_v - id * vddd_v) * 1e6
+meas tran iae avg i(vvddae) from=25.6u to=32.0u
+meas tran ide avg i(vvddde) from=25.6u to=32.0u
+meas tran ib avg i(vvboost) from=25.6u to=32.0u
+let power_column = (-ia * vdda_v - id * vddd_v) * 1e6
+let power_edge = (-iae * vdda_v - ide * vddd_v - ib * vboost_v) * 1e6 / edge_columns_v
+let power = power_column + power_edge
+echo "power_column_uW = $&power_column"
+echo "power_edge_uW = $&power_edge"
 echo "power_uW = $&power"
 .endc
 .end

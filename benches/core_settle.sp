@@ -3,12 +3,14 @@
 * ==================================================================
 * The core (extracted under signoff run) in one row at forced gain 8 near the top of its range. COL
 * is the pixel follower's output: a step source behind the pixel's output resistance at 5 uA (39 to
-* 40 kOhm for FD 2.3 to 3.1 V at tt, docs/design-notes.md 2.14) onto the 2 pF column line. The switch
-* lines come from the level shifters, driven through the bench's lv_buffer cells by PWL logic lines
-* with 1 ns edges, on the row timing of
+* 40 kOhm for FD 2.3 to 3.1 V at tt, docs/design-notes.md 2.14) onto the 2 pF column line. The CDS
+* reset and the comparator clock come from the edge's control drivers, G1 and G8 from the column's own
+* shifters, all driven through the bench's lv_buffer cells by PWL logic lines with 1 ns edges (the
+* row driver's inputs held: no pixel here), on the row timing of
 * the architecture (clock c at c x 100 ns): CDS reset until 16, the transfer over 17-22, the
 * comparator clock at 36-38, G1 opens at 39 and G8 closes at 40; then the switches hold for 6 us.
-* Bias from bias.spice on 1 uA; VREF and VTH through their reference lines; OUT drives the ADC's
+* Bias, VREF and the controls as the column's shares of the edge's lines (benches/lib/edge.spice, with
+* the column's 0.3 pF on VREF); VTH through its bench line; OUT drives the ADC's
 * 1 pF and its wire. The settling error compares OUT at the clock-40 edge + 2 us with OUT at the
 * end, as a share of the high-gain output. flip_ratio is the high-gain output over the gain-1 output
 * just before the flip (clock 38.5); vg_mv is VG's offset from VREF at the end.
@@ -18,31 +20,30 @@
 .include circuits/core.spice
 .include circuits/bias.spice
 .include circuits/ls_up.spice
+.include circuits/ctrl_driver.spice
+.include circuits/row_driver.spice
 .include benches/lib/drivers.spice
 
-* ---- supplies, references, bias ----
-VVDDA   VDDA_SRC 0     {vdd}
-RVDDA   VDDA_SRC VDDA  0.5
-CVDDA   VDDA     0     1n
-VVDDD   VDDD     0     {vddd}
-VVDDL   VDDL     0     {vddd}
-* VREF: one column's share of a line of 1920 columns on a 0.5 ohm buffer, with 2 pF beside the column
-VVREF   VREF_SRC 0     1.2
-RVREF   VREF_SRC VREF  960
-CVREF   VREF     0     2p
-VVTH    VTH_SRC  0     1.27
-RVTH    VTH_SRC  VTH   10k
-CVTH    VTH      0     1p
-IIREF   VDDA     IREF  1u
-RIREF   VDDA     IREF  100meg
-XBIAS   IREF VBN VBNL VBNC VBP VBPC VDDA 0 bias
+* ---- supplies, references, the edge's blocks and this column's shares ----
+.param vboost={vdd + 1.3}
+.include benches/lib/supplies.spice
+.include benches/lib/edge.spice
+XEDGE   IREF VREF_SRC CDS_L CCLK_L 0 VDDL 0 VDDL VDDAE VDDDE VBOOST 0
++       VBN_LN VBNL_LN VBNC_LN VBP_LN VBPC_LN VREF_LN RST_H_LN CLK_H_LN INJ_H_LN INJ_HB_LN RST_LN TX_LN RS_LN
++       edge_blocks
+XSHARE  VBN_LN VBNL_LN VBNC_LN VBP_LN VBPC_LN VREF_LN RST_H_LN CLK_H_LN INJ_H_LN INJ_HB_LN RST_LN TX_LN RS_LN
++       VBN VBNL VBNC VBP VBPC VREF RST_H CLK_H INJ_H INJ_HB RST TX RS 0
++       edge_share
+* the column's own decoupling of VREF (circuits/column.spice)
+XCVREF  VREF     0     cap_cmim w=11u l=18u
+XCVREFM    0 VREF 0 0 sg13_hv_nmos w=66u l=2.5u ng=6
 
 * ---- column line: follower output resistance and 2 pF ----
 VPIX    PIX      0     pwl(0 {vdd - 1.45}  1.7u {vdd - 1.45}  2.2u {vdd - 1.45 - level})
 RSF     PIX      COL   {rsf}
 XWCOL   COL      0     cparasitic c=2p
 
-* ---- logic lines, sequencer output cells, level shifters ----
+* ---- logic lines, sequencer output cells, the column's own gain shifters ----
 VCDS    CDS_S    0     pwl(0 0  1.6u 0  1.601u {vddd})
 VG1N    G1N_S    0     pwl(0 0  3.9u 0  3.901u {vddd})
 VG8     G8_S     0     pwl(0 0  {tflip} 0  {tflip + 1n} {vddd})
@@ -51,10 +52,8 @@ XBCDS   CDS_S    CDS_L   VDDL 0 lv_buffer
 XBG1    G1N_S    G1N_L   VDDL 0 lv_buffer
 XBG8    G8_S     G8_L    VDDL 0 lv_buffer
 XBCLK   CCLK_S   CCLK_L  VDDL 0 lv_buffer
-XLSCDS  CDS_L    CDS_H   RST_H   VDDD VDDA 0 ls_up
 XLSG1   G1N_L    G1_HB   G1_H    VDDD VDDA 0 ls_up
 XLSG8   G8_L     G8_H    G8_HB   VDDD VDDA 0 ls_up
-XLSCLK  CCLK_L   CLK_H   CLK_HB  VDDD VDDA 0 ls_up
 
 * ---- the core and its loads ----
 XCORE   COL OUT VREF VTH RST_H G1_H G1_HB G8_H CLK_H CMPP CMPN VBN VBNC VBP VBPC VDDA 0 core

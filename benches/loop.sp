@@ -5,8 +5,8 @@
 * core_loop: the core as signoff gives it, its extraction (every device as drawn, the wiring
 * capacitance of every net and between nets: VG, F7, OUT, the folding nodes and the rest) or with
 * --schematic its schematic, with the gates on VG (the input pair's VG half) moved to a port VGO.
-* Not extracted: wire resistance inside the core, and the neighbours (pixel, column load, bias,
-* injection), which are schematics with the column line's 2 pF and the 40 fF wire to the ADC.
+* Not extracted: wire resistance inside the core, and the neighbours (pixel, column load, injection,
+* the edge), which are schematics with the column line's 2 pF and the 40 fF wire to the ADC.
 * The amplifier keeps its real neighbours: the capacitor array, the ADC's 1 pF, the comparator's
 * input, the pixel and load on COL. The loop is broken between VG and the input pair's gates;
 * Middlebrook's voltage and current injections give T = (Tv Ti - 1) / (Tv + Ti + 2). With the CDS
@@ -18,37 +18,32 @@
 .include circuits/colload.spice
 .include circuits/pixel.spice
 .include circuits/inject.spice
+.include circuits/ls_up.spice
+.include circuits/ctrl_driver.spice
+.include circuits/row_driver.spice
+.include benches/lib/drivers.spice
 
-* ---- supplies and references ----
-VVDDA   VDDA 0 {vdd}
-VVDDD   VDDD 0 {vddd}
-* VREF: the column's share of the line of 1920 columns, as in the transient benches: in a flat image
-* every column's loop moves the line alike (ff_hot at -40 C: 60.63 deg against 61.17 with 50 ohm and
-* 100 pF, docs/design-notes.md 2.13)
-VVREF   VREF_SRC 0 1.2
-RVREF   VREF_SRC VREF 960
-CVREF   VREF 0 2p
-VVTH    VTH_SRC 0 1.27
-RVTH    VTH_SRC VTH 10k
-CVTH    VTH 0 1p
-IIREF   VDDA IREF 1u
-RIREF   VDDA IREF 100meg
-
-* ---- static switch lines ----
-VRSTH   RST_H 0 {vdd}
-VG1H    G1_H  0 {vdd}
-VG1HB   G1_HB 0 0
-VG8H    G8_H  0 0
-VCLKH   CLK_H 0 0
-VRS     RS    0 {vdd}
-VTX     TX    0 0
-VRST    RST   0 0
-VINJH   INJ_H 0 0
-VINJHB  INJ_HB 0 {vdd}
-VVINJ   VINJ  0 0
+* ---- supplies, references, the edge's blocks and this column's shares (as the testbed) ----
+* VREF is the column's share of the reference line: in a flat image every column's loop moves the
+* line alike. The row driver holds RS on, TX and RST off; the CDS reset (VCDSL, low: closed) is the
+* edge's, G1 and G8 are the column's own shifter outputs, held.
+.include benches/lib/supplies.spice
+.include benches/lib/edge.spice
+VCDSL   CDSRSTN_L 0 0
+XEDGE   IREF VREF_SRC CDSRSTN_L 0 0 VDDL 0 VDDL VDDAE VDDDE VBOOST 0
++       VBN_LN VBNL_LN VBNC_LN VBP_LN VBPC_LN VREF_LN RST_H_LN CLK_H_LN INJ_H_LN INJ_HB_LN RST_LN TX_LN RS_LN
++       edge_blocks
+XSHARE  VBN_LN VBNL_LN VBNC_LN VBP_LN VBPC_LN VREF_LN RST_H_LN CLK_H_LN INJ_H_LN INJ_HB_LN RST_LN TX_LN RS_LN
++       VBN VBNL VBNC VBP VBPC VREF RST_H CLK_H INJ_H INJ_HB RST TX RS 0
++       edge_share
+XCVREF     VREF 0 cap_cmim w=11u l=18u
+XCVREFM    0 VREF 0 0 sg13_hv_nmos w=66u l=2.5u ng=6
+VG1H       G1_H  0 {vdd}
+VG1HB      G1_HB 0 0
+VG8H       G8_H  0 0
+VVINJ      VINJ 0 0
 
 * ---- the amplifier and its neighbours ----
-XBIAS      IREF VBN VBNL VBNC VBP VBPC VDDA 0          bias
 XCOLLOAD   COL VBNL VBNC 0                             colload
 XPIXEL     VDDA 0 RST TX RS PD FD COL                  pixel
 XINJECT    FD VINJ INJ_H INJ_HB VDDA 0                 inject
@@ -68,16 +63,17 @@ LHOLDVG    VG  OUT  1e12
 LHOLDFD    FD  VDDA 1e12
 
 .csparam vdda_v={vdd}
+.csparam vddd_v={vddd}
 .control
 set num_threads=1
 let worst = 180
 let config = 0
 while config < 3
   if config = 0
-    alter vrsth dc = vdda_v
+    alter vcdsl dc = 0
   end
   if config = 1
-    alter vrsth dc = 0
+    alter vcdsl dc = vddd_v
   end
   if config = 2
     alter vg1h dc = 0

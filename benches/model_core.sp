@@ -3,11 +3,13 @@
 * ==================================================================
 * Run by melcor.model (command bench model), which puts the corner's header and the netlist of the
 * listed cells (the core as its extraction) before this deck. The core with its switch lines driven
-* through ls_up from logic waveforms at the row timing (rtl/seq.sv: CDS reset opens at clock 16, G1
-* opens at 39, G8 closes at 40), the comparator through ls_down. COL comes from a source through
+* from logic waveforms at the row timing (rtl/seq.sv: CDS reset opens at clock 16, G1 opens at 39, G8
+* closes at 40): the CDS reset and the comparator clock through the edge's control drivers, G1 and G8
+* through the column's own shifters; the comparator through ls_down. COL comes from a source through
 * 40 kOhm (the pixel's output resistance at 5 uA, 39 to 40 kOhm for FD 2.3 to 3.1 V at tt,
-* docs/design-notes.md 2.14) onto the column line's 2 pF; VREF and VTH come through the shares of
-* benches/lib/testbed.spice; OUT carries the ADC's 1 pF (cap_cmim) and 40 fF of wire.
+* docs/design-notes.md 2.14) onto the column line's 2 pF; bias, VREF and the controls come as the
+* column's shares of the edge's lines (benches/lib/edge.spice, the column's 0.3 pF on VREF), VTH
+* through its bench line; OUT carries the ADC's 1 pF (cap_cmim) and 40 fF of wire.
 * Column steps (COL falling from col0) are held and OUT is read 10 ns before each stair's end:
 *   0 .. 13.9 us, gain 8: G1 opens at 3.9, G8 closes at 4.0; stairs 0 (1 us), 25, 50, 75, 100 and
 *     125 mV, 1.5 us each (at 0.6 us OUT still moved 0.36 mV in 50 ns, 0.5 % of a stair), then
@@ -22,24 +24,19 @@
 .param col0=1.75 rcol=40k
 .include benches/lib/drivers.spice
 
-* ---- supplies, references and bias (as benches/lib/testbed.spice) ----
-VVDDA   VDDA_SRC 0     {vdd}
-RVDDA   VDDA_SRC VDDA  0.5
-CVDDA   VDDA     0     1n
-VVDDD   VDDD_SRC 0     {vddd}
-RVDDD   VDDD_SRC VDDD  0.5
-CVDDD   VDDD     0     1n
-VVDDL   VDDL     0     {vddd}
-.param ref_columns=1920 ref_rout=0.5 ref_cap=2p
-VVREF   VREF_SRC 0     1.2
-RVREF   VREF_SRC VREF  {ref_rout * ref_columns}
-CVREF   VREF     0     {ref_cap}
-VVTH    VTH_SRC  0     1.27
-RVTH    VTH_SRC  VTH   10k
-CVTH    VTH      0     1p
-IIREF   VDDA     IREF  1u
-RIREF   VDDA     IREF  100meg
-XBIAS   IREF VBN VBNL VBNC VBP VBPC VDDA 0 bias
+* ---- supplies, references, the edge's blocks and this column's shares (as the testbed) ----
+.param vboost={vdd + 1.3}
+.include benches/lib/supplies.spice
+.include benches/lib/edge.spice
+XEDGE   IREF VREF_SRC CDSRSTN_L CCLK_L 0 VDDL 0 VDDL VDDAE VDDDE VBOOST 0
++       VBN_LN VBNL_LN VBNC_LN VBP_LN VBPC_LN VREF_LN RST_H_LN CLK_H_LN INJ_H_LN INJ_HB_LN RST_LN TX_LN RS_LN
++       edge_blocks
+XSHARE  VBN_LN VBNL_LN VBNC_LN VBP_LN VBPC_LN VREF_LN RST_H_LN CLK_H_LN INJ_H_LN INJ_HB_LN RST_LN TX_LN RS_LN
++       VBN VBNL VBNC VBP VBPC VREF RST_H CLK_H INJ_H INJ_HB RST TX RS 0
++       edge_share
+* the column's own decoupling of VREF (circuits/column.spice)
+XCVREF  VREF    0 cap_cmim w=11u l=18u
+XCVREFM    0 VREF 0 0 sg13_hv_nmos w=66u l=2.5u ng=6
 
 * ---- column: source, follower impedance, line ----
 VCOL    COL_SRC 0 pwl(0 {col0}  4.99u {col0}
@@ -63,10 +60,8 @@ XBCDS   CDSRN_S CDSRSTN_L VDDL 0 lv_buffer
 XBG1    G1N_S   G1N_L     VDDL 0 lv_buffer
 XBG8    G8_S    G8_L      VDDL 0 lv_buffer
 XBCLK   CCLK_S  CCLK_L    VDDL 0 lv_buffer
-XLSCDS  CDSRSTN_L CDSRSTN_H RST_H  VDDD VDDA 0 ls_up
 XLSG1   G1N_L     G1_HB     G1_H   VDDD VDDA 0 ls_up
 XLSG8   G8_L      G8_H      G8_HB  VDDD VDDA 0 ls_up
-XLSCLK  CCLK_L    CLK_H     CLK_HB VDDD VDDA 0 ls_up
 
 * ---- the core, its down-shifter and loads ----
 XCORE   COL OUT VREF VTH RST_H G1_H G1_HB G8_H CLK_H CMPP CMPN VBN VBNC VBP VBPC VDDA 0 core

@@ -2,23 +2,25 @@
 * model_follower.sp  follower transfer curve COL(FD) for the model
 * ==================================================================
 * Run by melcor.model (command bench model), which puts the corner's header and the netlist of the
-* listed cells before this deck. The pixel with its column load, bias and the column line's 2 pF;
-* RS on at VDDA, TX and RST off, FD driven by a source and swept over the whole range at DC. The
+* listed cells before this deck. The pixel with its column load and the column line's 2 pF, the
+* edge's bias and row driver through the column's shares; RS on at VDDA, TX and RST off, FD driven
+* by a source and swept over the whole range at DC. The
 * photodiode side of TX holds a bare 0.01 fF, as in benches/noise.sp.
 
-* ---- supplies and bias ----
-VVDDA   VDDA 0 {vdd}
-IIREF   VDDA IREF 1u
-RIREF   VDDA IREF 100meg
-
-* ---- pixel lines ----
-VRS     RS  0 {vdd}
-VTX     TX  0 0
-VRST    RST 0 0
+* ---- supplies, references, the edge's blocks and this column's shares (as the testbed) ----
+* The row driver holds RS on, TX and RST off; the bias comes through the column's shares.
+.param vboost={vdd + 1.3}
+.include benches/lib/supplies.spice
+.include benches/lib/edge.spice
+XEDGE   IREF VREF_SRC VDDL 0 0 VDDL 0 VDDL VDDAE VDDDE VBOOST 0
++       VBN_LN VBNL_LN VBNC_LN VBP_LN VBPC_LN VREF_LN RST_H_LN CLK_H_LN INJ_H_LN INJ_HB_LN RST_LN TX_LN RS_LN
++       edge_blocks
+XSHARE  VBN_LN VBNL_LN VBNC_LN VBP_LN VBPC_LN VREF_LN RST_H_LN CLK_H_LN INJ_H_LN INJ_HB_LN RST_LN TX_LN RS_LN
++       VBN VBNL VBNC VBP VBPC VREF RST_H CLK_H INJ_H INJ_HB RST TX RS 0
++       edge_share
 VFD     FD  0 {vdd}
 
 * ---- follower and its load ----
-XBIAS      IREF VBN VBNL VBNC VBP VBPC VDDA 0          bias
 XCOLLOAD   COL VBNL VBNC 0                             colload
 XPIXEL     VDDA 0 RST TX RS PD FD COL                  pixel
 XWCOL      COL 0 cparasitic c=2p

@@ -41,39 +41,69 @@
 * open from the frame rate up.
 
 .include circuits/column.spice
+.include benches/lib/drivers.spice
+.include benches/lib/edge.spice
 
-* ---- supplies and references ----
-VVDDA   VDDA 0 {vdd}
-VVDDD   VDDD 0 {vddd}
-* VREF: the column's share of the line of 1920 columns, as in the transient benches, without the
-* share's noise: the 960 ohm stands for the shared 0.5 ohm buffer's load, not for a resistor of the
-* column, and the buffer's own noise is the reference's, outside the column
-VVREF   VREF_SRC 0 1.2
-RVREF   VREF_SRC VREF 960 noisy=0
-CVREF   VREF 0 2p
-VVTH    VTH_SRC 0 1.27
-RVTH    VTH_SRC VTH 10k
-CVTH    VTH 0 1p
+* ---- supplies and references, with their noise ----
+* VDDA and VDDD carry 50 nV/rtHz each, white (a design input of the row-noise budget), behind the
+* transient testbed's supply network (0.5 ohm and 1 nF, benches/lib/supplies.spice), and feed the
+* column and the edge alike; IREF carries its shot noise. VTH and the holds are bench elements.
+.param vboost={vdd + 1.3}
+VVDDA   VDDA_SRC 0 {vdd}
+XVDDAN  VDDA_SRC VDDA_N 0 noise_v density=50n
+RVDDA   VDDA_N VDDA 0.5 noisy=0
+CVDDA   VDDA 0 1n
+VVDDD   VDDD_SRC 0 {vddd}
+XVDDDN  VDDD_SRC VDDD_N 0 noise_v density=50n
+RVDDD   VDDD_N VDDD 0.5 noisy=0
+CVDDD   VDDD 0 1n
+VVBOOST VBOOST 0 {vboost}
+VREFL   VREF_SRC 0 1.2
+VVTH    VTH 0 1.27
 IIREF   VDDA IREF 1u
-RIREF   VDDA IREF 100meg
+RIREF   VDDA IREF 100meg noisy=0
+XIREFN  VDDA IREF 0 noise_i density=0.566p
 VVINJ   VINJ_SRC 0 0 ac 1
-RVINJ   VINJ_SRC VINJ 1k
+RVINJ   VINJ_SRC VINJ 1k noisy=0
 
-* ---- static logic lines (reset phase) ----
+* ---- static logic lines (reset phase; injection off, as in imaging) ----
 VTXL    TX_L 0 0
 VRSL    RS_L 0 {vddd}
+VPRL    PIXRSTN_L 0 {vddd}
 VCDSL   CDSRSTN_L 0 0
 VG1NL   G1N_L 0 0
 VG8L    G8_L 0 0
 VCLKL   CCLK_L 0 0
-VINJL   INJ_L 0 {vddd}
-VRST    RST 0 0
+VINJL   INJ_L 0 0
 
-XCOL    VDDA VDDD 0 IREF VREF VTH VINJ PD RST TX_L RS_L CDSRSTN_L G1N_L G8_L CCLK_L INJ_L
-+       OUT CMP COL FD TX column
+* ---- the shared lines: the edge's blocks on their whole lines ----
+* Every shared element's noise is taken on its whole line (960 columns' or 1920 pixels' load,
+* benches/lib/edge.spice), and the line's far end drives this column's port through a noiseless
+* unity VCVS: the line's noise reaches the column as it is, and the column's own noise sees the line
+* as the stiff node that 960 columns' capacitance makes of it (a share's resistor, right for charge,
+* would give the column's own noise a line N times too soft).
+XLINES  IREF VREF_SRC CDSRSTN_L CCLK_L INJ_L PIXRSTN_L TX_L RS_L VDDA VDDD VBOOST 0
++       LVBN LVBNL LVBNC LVBP LVBPC LVREF LRSTH LCLKH LINJH LINJHB LRST LTX LRS
++       edge_lines
+EVBN    VBN    0 LVBN   0 1
+EVBNL   VBNL   0 LVBNL  0 1
+EVBNC   VBNC   0 LVBNC  0 1
+EVBP    VBP    0 LVBP   0 1
+EVBPC   VBPC   0 LVBPC  0 1
+EVREF   VREF   0 LVREF  0 1
+ERSTH   RST_H  0 LRSTH  0 1
+ECLKH   CLK_H  0 LCLKH  0 1
+EINJH   INJ_H  0 LINJH  0 1
+EINJHB  INJ_HB 0 LINJHB 0 1
+ERST    RST    0 LRST   0 1
+ETX     TX     0 LTX    0 1
+ERS     RS     0 LRS    0 1
+
+XCOL    VDDA VDDD 0 VREF VTH VINJ VBN VBNL VBNC VBP VBPC PD RST TX RS RST_H CLK_H INJ_H INJ_HB
++       G1N_L G8_L OUT CMP COL FD column
 XCADC   OUT 0 cap_cmim w=25.75u l=25.75u
 CPD     PD 0 0.01f
-RPD     PD 0 1e15
+RPD     PD 0 1e15 noisy=0
 
 * ---- bench-only holds and the reset-sample probe ----
 LHOLDVG xcol.xcore.vg OUT  1e12

@@ -1,42 +1,54 @@
 * ==============================================================
-* bias.spice  reference mirrors and cascode gate biases
+* bias.spice  edge bias generator: filtered references, line masters
 * ==============================================================
-* Units (mirror by W at the same L, one finger a unit):
-*   NMOS unit  w=2.5u l=10u at VBN carries 1 uA (the IREF current)
-*   PMOS unit  w=2u   l=4u  at VBP carries 1 uA
-* VBNC: sink unit with Vdsat + 0.10..0.15 V under a cascode of
-*   w=4u l=1u a uA. VBPC: the same for a PMOS load of w=0.8u l=2u
-*   a uA under a cascode of w=2u l=1u a uA.
-* Supply: IREF 1 uA plus three 1 uA branches from VDDA.
-* No start-up state: every branch is a mirror of IREF.
-* VBN feeds the OTA's folding sinks, VBNL the column load's sink: two lines from the same diode,
-* each with its own low-pass, so the OTA's folding nodes (about 14 fF each to VBN through the long
-* sink gates and their drain bars, drawn) cannot move the column current.
+* One generator at the array's edge for the 960 columns of a side. Each line is driven by a master,
+* a diode of the column devices' unit at their current density, fed from a long current source:
+*   VBN   OTA folding sinks   NMOS unit w=2.5u l=10u at 1 uA   2.89 pF a column
+*   VBNL  column load's sink  NMOS unit w=2.5u l=10u at 1 uA   0.39 pF a column
+*   VBNC  NMOS cascodes       NMOS unit w=1u   l=13u at 1 uA   0.08 pF a column
+*   VBP   OTA tail            PMOS unit w=2u   l=4u  at 1 uA   0.68 pF a column
+*   VBPC  PMOS cascodes       PMOS unit w=1u   l=8u  at 1 uA   0.03 pF a column
+* (the columns' gate capacitance on each line at tt, docs/design-notes.md 2.17). A master's 1/gm
+* and the line's metal drive the line's whole capacitance (960 columns, the master's own gate and
+* the wire) with a time constant of at most 0.2 us at the last column, so a row's kicks recover
+* within 0.2 us. A diode's noise on its line is about gamma kT/C of the whole line, whatever its gm.
+* The sources' gates come from 1 uA references through rhigh/cap_cmim low-passes near 70 Hz (IREF's
+* shot noise and the reference diodes' noise stop there); the PMOS sources' filter holds to VDDA and
+* the NMOS sources' to VSS, so a supply step moves neither source's gate-source voltage. The sources
+* are long (gm/Id 1.6 and 2.2 against the masters' 5 to 6): their noise adds about a quarter.
+* Nothing is self-biased: every branch is a mirror of IREF, so no start-up state exists.
 
 .subckt bias IREF VBN VBNL VBNC VBP VBPC VDDA VSS
 
-* reference diode
-XMref   IREF  IREF  VSS   VSS   sg13_hv_nmos w=2.5u  l=10u  ng=1  ; NMOS unit, 1 uA
+* ---- reference chain, 1 uA a branch ----
+XMref   IREF  IREF  VSS   VSS   sg13_hv_nmos w=2.5u  l=10u  ng=1    ; NMOS unit, IREF
+XMnp    PREF  IREF  VSS   VSS   sg13_hv_nmos w=2.5u  l=10u  ng=1    ; NMOS unit, 1 uA
+XMpdio  PREF  PREF  VDDA  VDDA  sg13_hv_pmos w=1u    l=20u  ng=1    ; PMOS source unit, diode
+XRpf    PREF  VPF   VSS         rhigh        w=0.5u  l=360u         ; 1.2 MOhm
+XCpf    VPF   VDDA              cap_cmim     w=36.5u l=36.5u        ; 2 pF to VDDA: 70 Hz
+XMpn    NREF  VPF   VDDA  VDDA  sg13_hv_pmos w=1u    l=20u  ng=1    ; PMOS source unit, 1 uA
+XMndio  NREF  NREF  VSS   VSS   sg13_hv_nmos w=0.5u  l=20u  ng=1    ; NMOS source unit, diode
+XRnf    NREF  VNF   VSS         rhigh        w=0.5u  l=360u         ; 1.2 MOhm
+XCnf    VNF   VSS               cap_cmim     w=36.5u l=36.5u        ; 2 pF to VSS: 70 Hz
 
-* VBN and VBNL low-pass, 800 kHz each
-* Outside the diode loop, so that loop keeps a single pole. The column load's gates kick VBNL when
-* the row select opens; the 0.2 us time constant lets it recover well inside one row. VBN takes the
-* folding nodes' kick at a gain-8 row's end, which VBNL no longer sees.
-XRvbn   IREF  VBN   VSS         rhigh        w=0.5u  l=30u        ; 100 kOhm, gates only: no drop
-XCvbn   VBN   VSS               cap_cmim     w=36.5u l=36.5u      ; 2 pF
-XRvbnl  IREF  VBNL  VSS         rhigh        w=0.5u  l=30u        ; 100 kOhm, the column load's gates
-XCvbnl  VBNL  VSS               cap_cmim     w=36.5u l=36.5u      ; 2 pF, as VBN: the load's own kick
+* ---- VBN: 2700 units, 2.7 mA; 1/gm 59 ohm into 2.98 nF ----
+XMbn    VBN   VBN   VSS   VSS   sg13_hv_nmos w=8100u l=10u  ng=3240 ; master
+XMsbn   VBN   VPF   VDDA  VDDA  sg13_hv_pmos w=3240u l=20u  ng=3240 ; source
 
-* VBP
-XMnp    VBP   VBN   VSS   VSS   sg13_hv_nmos w=2.5u  l=10u  ng=1  ; NMOS unit, 1 uA
-XMpdio  VBP   VBP   VDDA  VDDA  sg13_hv_pmos w=2u    l=4u   ng=1  ; PMOS unit diode
+* ---- VBNL: 360 units, 0.36 mA; 1/gm 450 ohm into 0.40 nF ----
+XMbnl   VBNL  VBNL  VSS   VSS   sg13_hv_nmos w=1080u l=10u  ng=432  ; master
+XMsbnl  VBNL  VPF   VDDA  VDDA  sg13_hv_pmos w=432u  l=20u  ng=432  ; source
 
-* VBPC
-XMnpc   VBPC  VBN   VSS   VSS   sg13_hv_nmos w=2.5u  l=10u  ng=1  ; NMOS unit, 1 uA
-XMpcdio VBPC  VBPC  VDDA  VDDA  sg13_hv_pmos w=1u    l=8u   ng=1  ; cascode Vsg + load Vdsat + 0.12 V
+* ---- VBNC: 130 units, 0.13 mA; 1/gm 2.1 kOhm into 86 pF ----
+XMbnc   VBNC  VBNC  VSS   VSS   sg13_hv_nmos w=156u  l=13u  ng=156  ; master: cascode Vgs + unit Vdsat + 0.12 V
+XMsbnc  VBNC  VPF   VDDA  VDDA  sg13_hv_pmos w=156u  l=20u  ng=156  ; source
 
-* VBNC
-XMpnc   VBNC  VBP   VDDA  VDDA  sg13_hv_pmos w=2u    l=4u   ng=1  ; PMOS unit, 1 uA
-XMncdio VBNC  VBNC  VSS   VSS   sg13_hv_nmos w=1u    l=13u  ng=1  ; cascode Vgs + unit Vdsat + 0.12 V
+* ---- VBP: 760 units, 0.76 mA; 1/gm 260 ohm into 0.68 nF ----
+XMbp    VBP   VBP   VDDA  VDDA  sg13_hv_pmos w=1824u l=4u   ng=912  ; master
+XMsbp   VBP   VNF   VSS   VSS   sg13_hv_nmos w=456u  l=20u  ng=912  ; source
+
+* ---- VBPC: 70 units, 70 uA; 1/gm 5.5 kOhm into 34 pF ----
+XMbpc   VBPC  VBPC  VDDA  VDDA  sg13_hv_pmos w=84u   l=8u   ng=84   ; master: cascode Vsg + load Vdsat + 0.12 V
+XMsbpc  VBPC  VNF   VSS   VSS   sg13_hv_nmos w=42u   l=20u  ng=84   ; source
 
 .ends bias

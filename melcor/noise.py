@@ -16,6 +16,12 @@ from the frame rate up. For an OTA-side source at low frequency a = 2.2 e and b 
 weights |2.2 - 1.2 exp(-j 2 pi f T)|^2, weight 1 at DC: the CDS does not cancel it); for a pixel-side
 source a = b (weight 4 sin^2(pi f T), 0 at DC). Above 10/T the cosine averages out and is dropped. The
 ADC's own kT/C on its 1 pF, referred by the high gain, is added.
+
+Each source is the column's own (the random part: every column has its own, independent) or a shared
+element's (the row part: every column of a row sees it alike). The shared elements are the edge's
+blocks on their whole lines and the bench sources that stand for the row's references and supplies,
+named as benches/noise.sp names them (ROW_GROUPS). A line source enters both samples through the
+column, so it is weighted as any other source from its own a and b. hg_uV is the total.
 """
 
 import argparse
@@ -244,8 +250,39 @@ def read_gain(path):
         raise SpectrumError(f"{path}: '{text[0]}' is not a number") from None
 
 
+# shared elements of benches/noise.sp, by instance path: the edge's blocks on their whole lines (xlines)
+# and their lines' metal (xlines.rl*), IREF's shot noise and the supplies' noise
+ROW_GROUPS = (
+    ("row_bias", r"^\w+\.xlines\.(xbias\.|rlvb)"),
+    ("row_vref", r"^\w+\.xlines\.(xvref\.|rlvref$)"),
+    ("row_driver", r"^\w+\.xlines\.(xrow\.|rl(rst|tx|rs)$)"),
+    ("row_controls", r"^\w+\.xlines\.(xctrl\.|rl(rsth|clkh|injh|injhb)$)"),
+    ("row_iref", r"^\w+\.xirefn\."),
+    ("row_supplies", r"^\w+\.xvdd[ad]n\."),
+)
+
+
+def row_group(name):
+    """The row part's group of a shared element's source, or None for a source of the column's own."""
+    for key, pattern in ROW_GROUPS:
+        if re.search(pattern, name):
+            return key
+    if re.search(r"^\w+\.xlines\.", name):
+        raise SpectrumError(f"source {name} on the shared lines belongs to no group of the row part")
+    return None
+
+
+def split_parts(parts):
+    """(random, row) variances of the estimate's parts: the row part is every shared element's."""
+    row = sum(variance for name, variance in parts.items() if name != "adc_ktc" and row_group(name))
+    return sum(parts.values()) - row, row
+
+
 def group(name):
-    """Block of a source from its instance path."""
+    """Block of a source from its instance path: a shared element's row group, or the column's block."""
+    shared = row_group(name)
+    if shared:
+        return shared
     match = re.search(r"x(pixel|colload|bias|ota|caparray|comparator|inject|ls_up\w*|ls_down)\w*", name)
     if match:
         return match.group(1)
@@ -271,9 +308,16 @@ def main(argv=None):
     except SpectrumError as error:
         print(f"noise: {error}", file=sys.stderr)
         return 2
-    blocks = group_parts(parts)
+    try:
+        blocks = group_parts(parts)
+        random, row = split_parts(parts)
+    except SpectrumError as error:
+        print(f"noise: {error}", file=sys.stderr)
+        return 2
     for key in sorted(blocks):
         print(f"part_{key}_uV = {math.sqrt(blocks[key]) * 1e6:.2f}")
+    print(f"random_uV = {math.sqrt(random) * 1e6:.2f}")
+    print(f"row_uV = {math.sqrt(row) * 1e6:.2f}")
     print(f"hg_uV = {total * 1e6:.2f}")
     return 0
 

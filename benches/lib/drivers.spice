@@ -1,5 +1,5 @@
 * ==================================================================
-* drivers.spice  bench models: logic drivers, row driver, photodiode
+* drivers.spice  bench models: logic drivers, reference buffer, noise, photodiode
 * ==================================================================
 
 * ---- sequencer output cell ----
@@ -15,14 +15,35 @@ X1    A    AB  VDDL VSS  lv_cell
 X2    AB   Y   VDDL VSS  lv_cell
 .ends lv_buffer
 
-* ---- boosted row driver for the pixel reset gate ----
-* A bench model of the array's row driver: RST = vboost while the sequencer's pix_rst_n is low.
-* It has an output resistance and the row line's capacitance, so the edges are real.
-.subckt row_driver CTL OUT VSS vboost=4.5 vlogic=1.2
-BRST  DRV  VSS  v = {vboost} * (1 - min(max(v(CTL, VSS) / {vlogic}, 0), 1))
-RRST  DRV  OUT  2k
-CRST  OUT  VSS  100f
-.ends row_driver
+* ---- reference buffer (bench model) ----
+* VREF's buffer at the array's edge: a closed loop of one pole, A0 a0 and unity-gain bandwidth fu (the
+* stated bandwidth), with an output resistance ro outside the loop, so its output impedance rises
+* from ro / a0 to ro over frequency, ro / (1 + A(f)). scale multiplies ro: a bench column that stands
+* for N columns sees N times the impedance. Input-referred white noise of the given density (V/rtHz).
+.subckt vref_buffer IN OUT VSS a0=1e4 fu=2meg ro=20 scale=1 density=5n
+XN    IN   INN  VSS  noise_v density={density}
+GA    VSS  P    INN  OUT  1m
+RA    P    VSS  {a0 / 1m}  noisy=0
+CA    P    VSS  {1m / (6.2831853 * fu)}
+EO    Q    VSS  P    VSS  1
+RO    Q    OUT  {ro * scale}  noisy=0
+.ends vref_buffer
+
+* ---- bench noise sources ----
+* White noise of a given density at every corner: a 1 kOhm resistor whose value rises with the absolute
+* temperature (tc1 = 1 / 300.15 K) keeps 4kT/R, 4.0714 pA/rtHz; a 0 V source reads it, and H turns it
+* into a voltage in series (noise_v, V/rtHz), F into a current from P to N (noise_i, A/rtHz). No DC.
+.subckt noise_v P N VSS density=5n
+VS    A    VSS  0
+RN    A    VSS  1k  tc1=3.33167e-3
+HN    P    N    VS  {density / 4.0714e-12}
+.ends noise_v
+
+.subckt noise_i P N VSS density=0.566p
+VS    A    VSS  0
+RN    A    VSS  1k  tc1=3.33167e-3
+FN    P    N    VS  {density / 4.0714e-12}
+.ends noise_i
 
 * ---- pinned photodiode ----
 * A charge store with its own pinning level vpin (not VDDA's). Its stored electrons qe give it cpd

@@ -2,7 +2,8 @@
 * sequencer.spice  bench clock, reset and the sequencer in d_cosim
 * ==================================================================
 * The deck defines TM, INJEN, FG1, FG8 and CMP's source (the column's ls_down, or a bench line), the
-* parameters nclk (clock pulses) and vboost (pixel reset gate), and the logic supply VDDL.
+* parameter nclk (clock pulses) and the logic supply VDDL. The outputs go to the column (G1N_L, G8_L),
+* the edge's control drivers (CDSRSTN_L, CCLK_L, INJ_L) and the row driver (PIXRSTN_L, TX_L, RS_L).
 
 * ---- clock and reset ----
 * Rising edges at k x 100 ns + 1 ns for k = 1 .. nclk, after the reset is released, so count c
@@ -43,4 +44,3 @@ XBG1    G1N_S     G1N_L     VDDL 0 lv_cell
 XBG8    G8_S      G8_L      VDDL 0 lv_cell
 XBCLK   CCLK_S    CCLK_L    VDDL 0 lv_cell
 XBINJ   INJ_S     INJ_L     VDDL 0 lv_cell
-XROW    PIXRSTN_L RST       0    row_driver vboost={vboost} vlogic={vddd}

@@ -2,34 +2,26 @@
 * testbed.spice  column with sequencer, sources and loads
 * ==================================================================
 * The deck defines the row levels and tester pins as sources on QSET, VINJ_SET, TM, INJEN, FG1 and
-* FG8 (0 / vddd), and the parameters nclk (clock pulses) and vboost (pixel reset gate).
+* FG8 (0 / vddd), and the parameters nclk (clock pulses) and vboost (pixel reset gate). The column's
+* supplies are VDDA and VDDD; the edge's blocks have their own (benches/lib/supplies.spice).
 
-* ---- supplies ----
-VVDDA   VDDA_SRC 0     {vdd}
-RVDDA   VDDA_SRC VDDA  0.5
-CVDDA   VDDA     0     1n
-VVDDD   VDDD_SRC 0     {vddd}
-RVDDD   VDDD_SRC VDDD  0.5
-CVDDD   VDDD     0     1n
-* logic supply of the bench drivers, kept apart from the column's power
-VVDDL   VDDL     0     {vddd}
+* ---- supplies and references ----
+.include benches/lib/supplies.spice
 
-* ---- references and bias ----
-* VREF is this column's share of a reference line that 1920 columns share: the buffer's 0.5 ohm
-* output resistance times the column count, and the 2 pF of MIM decoupling that fits beside one
-* column (about 1,350 um2 of cap_cmim). Every column of a row flips at once in a flat image, so the
-* share's own flip charge stands for all of them.
-.param ref_columns=1920 ref_rout=0.5 ref_cap=2p
-VVREF   VREF_SRC 0     1.2
-RVREF   VREF_SRC VREF  {ref_rout * ref_columns}
-CVREF   VREF     0     {ref_cap}
-VVTH    VTH_SRC  0     1.27
-RVTH    VTH_SRC  VTH   10k
-CVTH    VTH      0     1p
-IIREF   VDDA     IREF  1u
-RIREF   VDDA     IREF  100meg
-RVINJ   VINJ_SET VINJ  1k
+* ---- the tester's injection level ----
+RVINJ   VINJ_SET VINJ  1k noisy=0
 CVINJ   VINJ     0     1p
+
+* ---- the edge's blocks and this column's share of every shared line ----
+.include benches/lib/edge.spice
+XEDGE   IREF VREF_SRC CDSRSTN_L CCLK_L INJ_L PIXRSTN_L TX_L RS_L VDDAE VDDDE VBOOST 0
++       VBN_LN VBNL_LN VBNC_LN VBP_LN VBPC_LN VREF_LN RST_H_LN CLK_H_LN INJ_H_LN INJ_HB_LN RST_LN TX_LN RS_LN
++       edge_blocks
+XSHARE  VBN_LN VBNL_LN VBNC_LN VBP_LN VBPC_LN VREF_LN RST_H_LN CLK_H_LN INJ_H_LN INJ_HB_LN RST_LN TX_LN RS_LN
++       VBN VBNL VBNC VBP VBPC VREF_SH RST_H CLK_H INJ_H INJ_HB RST TX RS 0
++       edge_share
+* the current that the column returns to the reference line, positive into the line
+VVREF   VREF     VREF_SH 0
 
 * ---- clock, reset, sequencer and its output cells ----
 .include benches/lib/sequencer.spice
@@ -45,5 +37,5 @@ XPD     PD RST QSET 0 photodiode qgain={qgain} qstart={qstart} vstart={vstart}
 XCADC   OUT 0 cap_cmim w=25.75u l=25.75u
 
 * ---- the column ----
-XCOL    VDDA VDDD 0 IREF VREF VTH VINJ PD RST TX_L RS_L CDSRSTN_L G1N_L G8_L CCLK_L INJ_L
-+       OUT CMP COL FD TX column
+XCOL    VDDA VDDD 0 VREF VTH VINJ VBN VBNL VBNC VBP VBPC PD RST TX RS RST_H CLK_H INJ_H INJ_HB
++       G1N_L G8_L OUT CMP COL FD column
