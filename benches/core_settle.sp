@@ -5,8 +5,8 @@
 * is the pixel follower's output: a step source behind the pixel's output resistance at 5 uA (39 to
 * 40 kOhm for FD 2.3 to 3.1 V at tt, docs/design-notes.md 2.14) onto the 2 pF column line. The CDS
 * reset and the comparator clock come from the edge's control drivers, G1 and G8 from the column's own
-* shifters, all driven through the bench's lv_buffer cells by PWL logic lines with 1 ns edges (the
-* row driver's inputs held: no pixel here), on the row timing of
+* shifters, all driven through the bench's lv_buffer cells by PWL logic lines with 1 ns edges, on the
+* row timing of
 * the architecture (clock c at c x 100 ns): CDS reset until 16, the transfer over 17-22, the
 * comparator clock at 36-38, G1 opens at 39 and G8 closes at 40; then the switches hold for 6 us.
 * Bias, VREF and the controls as the column's shares of the edge's lines (benches/lib/edge.spice, with
@@ -21,19 +21,16 @@
 .include circuits/bias.spice
 .include circuits/ls_up.spice
 .include circuits/ctrl_driver.spice
-.include circuits/row_driver.spice
 .include benches/lib/drivers.spice
 
-* ---- supplies, references, the edge's blocks and this column's shares ----
+* ---- supplies, references, the edge's bias and controls and this column's shares ----
 .param vboost={vdd + 1.3}
 .include benches/lib/supplies.spice
 .include benches/lib/edge.spice
-XEDGE   IREF VREF_SRC CDS_L CCLK_L 0 VDDL 0 VDDL VDDAE VDDDE VBOOST 0
-+       VBN_LN VBNL_LN VBNC_LN VBP_LN VBPC_LN VREF_LN RST_H_LN CLK_H_LN INJ_H_LN INJ_HB_LN RST_LN TX_LN RS_LN
-+       edge_blocks
-XSHARE  VBN_LN VBNL_LN VBNC_LN VBP_LN VBPC_LN VREF_LN RST_H_LN CLK_H_LN INJ_H_LN INJ_HB_LN RST_LN TX_LN RS_LN
-+       VBN VBNL VBNC VBP VBPC VREF RST_H CLK_H INJ_H INJ_HB RST TX RS 0
-+       edge_share
+XEBIAS  IREF VREF_SRC VDDAE 0 VBN_LN VBNL_LN VBNC_LN VBP_LN VBPC_LN VREF_LN  edge_bias
+XECTRL  CDS_L CCLK_L 0 VDDAE VDDDE 0 RST_H_LN CLK_H_LN INJ_H_LN INJ_HB_LN  edge_controls
+XSBIAS  VBN_LN VBNL_LN VBNC_LN VBP_LN VBPC_LN VREF_LN VBN VBNL VBNC VBP VBPC VREF 0  share_bias
+XSCTRL  RST_H_LN CLK_H_LN INJ_H_LN INJ_HB_LN RST_H CLK_H INJ_H INJ_HB 0  share_controls
 * the column's own decoupling of VREF (circuits/column.spice)
 XCVREF  VREF     0     cap_cmim w=11u l=18u
 XCVREFM    0 VREF 0 0 sg13_hv_nmos w=66u l=2.5u ng=6

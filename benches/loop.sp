@@ -30,12 +30,12 @@
 .include benches/lib/supplies.spice
 .include benches/lib/edge.spice
 VCDSL   CDSRSTN_L 0 0
-XEDGE   IREF VREF_SRC CDSRSTN_L 0 0 VDDL 0 VDDL VDDAE VDDDE VBOOST 0
-+       VBN_LN VBNL_LN VBNC_LN VBP_LN VBPC_LN VREF_LN RST_H_LN CLK_H_LN INJ_H_LN INJ_HB_LN RST_LN TX_LN RS_LN
-+       edge_blocks
-XSHARE  VBN_LN VBNL_LN VBNC_LN VBP_LN VBPC_LN VREF_LN RST_H_LN CLK_H_LN INJ_H_LN INJ_HB_LN RST_LN TX_LN RS_LN
-+       VBN VBNL VBNC VBP VBPC VREF RST_H CLK_H INJ_H INJ_HB RST TX RS 0
-+       edge_share
+XEBIAS  IREF VREF_SRC VDDAE 0 VBN_LN VBNL_LN VBNC_LN VBP_LN VBPC_LN VREF_LN  edge_bias
+XECTRL  CDSRSTN_L 0 0 VDDAE VDDDE 0 RST_H_LN CLK_H_LN INJ_H_LN INJ_HB_LN  edge_controls
+XSBIAS  VBN_LN VBNL_LN VBNC_LN VBP_LN VBPC_LN VREF_LN VBN VBNL VBNC VBP VBPC VREF 0  share_bias
+XSCTRL  RST_H_LN CLK_H_LN INJ_H_LN INJ_HB_LN RST_H CLK_H INJ_H INJ_HB 0  share_controls
+XEROW   VDDL 0 VDDL VDDAE VDDDE VBOOST 0 RST_LN TX_LN RS_LN  edge_row
+XSROW   RST_LN TX_LN RS_LN RST TX RS 0  share_row
 XCVREF     VREF 0 cap_cmim w=11u l=18u
 XCVREFM    0 VREF 0 0 sg13_hv_nmos w=66u l=2.5u ng=6
 VG1H       G1_H  0 {vdd}

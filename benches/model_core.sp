@@ -28,12 +28,10 @@
 .param vboost={vdd + 1.3}
 .include benches/lib/supplies.spice
 .include benches/lib/edge.spice
-XEDGE   IREF VREF_SRC CDSRSTN_L CCLK_L 0 VDDL 0 VDDL VDDAE VDDDE VBOOST 0
-+       VBN_LN VBNL_LN VBNC_LN VBP_LN VBPC_LN VREF_LN RST_H_LN CLK_H_LN INJ_H_LN INJ_HB_LN RST_LN TX_LN RS_LN
-+       edge_blocks
-XSHARE  VBN_LN VBNL_LN VBNC_LN VBP_LN VBPC_LN VREF_LN RST_H_LN CLK_H_LN INJ_H_LN INJ_HB_LN RST_LN TX_LN RS_LN
-+       VBN VBNL VBNC VBP VBPC VREF RST_H CLK_H INJ_H INJ_HB RST TX RS 0
-+       edge_share
+XEBIAS  IREF VREF_SRC VDDAE 0 VBN_LN VBNL_LN VBNC_LN VBP_LN VBPC_LN VREF_LN  edge_bias
+XECTRL  CDSRSTN_L CCLK_L 0 VDDAE VDDDE 0 RST_H_LN CLK_H_LN INJ_H_LN INJ_HB_LN  edge_controls
+XSBIAS  VBN_LN VBNL_LN VBNC_LN VBP_LN VBPC_LN VREF_LN VBN VBNL VBNC VBP VBPC VREF 0  share_bias
+XSCTRL  RST_H_LN CLK_H_LN INJ_H_LN INJ_HB_LN RST_H CLK_H INJ_H INJ_HB 0  share_controls
 * the column's own decoupling of VREF (circuits/column.spice)
 XCVREF  VREF    0 cap_cmim w=11u l=18u
 XCVREFM    0 VREF 0 0 sg13_hv_nmos w=66u l=2.5u ng=6

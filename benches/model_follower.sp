@@ -10,14 +10,13 @@
 * ---- supplies, references, the edge's blocks and this column's shares (as the testbed) ----
 * The row driver holds RS on, TX and RST off; the bias comes through the column's shares.
 .param vboost={vdd + 1.3}
+.include benches/lib/drivers.spice
 .include benches/lib/supplies.spice
 .include benches/lib/edge.spice
-XEDGE   IREF VREF_SRC VDDL 0 0 VDDL 0 VDDL VDDAE VDDDE VBOOST 0
-+       VBN_LN VBNL_LN VBNC_LN VBP_LN VBPC_LN VREF_LN RST_H_LN CLK_H_LN INJ_H_LN INJ_HB_LN RST_LN TX_LN RS_LN
-+       edge_blocks
-XSHARE  VBN_LN VBNL_LN VBNC_LN VBP_LN VBPC_LN VREF_LN RST_H_LN CLK_H_LN INJ_H_LN INJ_HB_LN RST_LN TX_LN RS_LN
-+       VBN VBNL VBNC VBP VBPC VREF RST_H CLK_H INJ_H INJ_HB RST TX RS 0
-+       edge_share
+XEBIAS  IREF VREF_SRC VDDAE 0 VBN_LN VBNL_LN VBNC_LN VBP_LN VBPC_LN VREF_LN  edge_bias
+XSBIAS  VBN_LN VBNL_LN VBNC_LN VBP_LN VBPC_LN VREF_LN VBN VBNL VBNC VBP VBPC VREF 0  share_bias
+XEROW   VDDL 0 VDDL VDDAE VDDDE VBOOST 0 RST_LN TX_LN RS_LN  edge_row
+XSROW   RST_LN TX_LN RS_LN RST TX RS 0  share_row
 VFD     FD  0 {vdd}
 
 * ---- follower and its load ----

@@ -12,8 +12,8 @@ import pytest
 
 from spectra import raw_text
 
-from melcor.noise import (BOLTZMANN, SpectrumError, cds_weight, charge_weight, estimate, read_raw, sampled_variance,
-                          source_totals)
+from melcor.noise import (BOLTZMANN, SpectrumError, cds_weight, charge_weight, estimate, read_raw, row_group,
+                          sampled_variance, source_totals, split_parts)
 
 ROOT = pathlib.Path(__file__).parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -193,6 +193,98 @@ def test_extracted_core_devices_are_the_cores():
     assert group("xcol.xcore.x12.nsg13_hv_pmos") == "core"
     assert group("xcol.xcore.xota.xminn.nsg13_hv_pmos") == "ota"
     assert group("rvref") == "bench"
+
+
+# ---- the row part: shared elements on their whole lines ----
+LINE = "onoise_n.xlines.xbias.xmbnl.nsg13_hv_nmos"
+OWN = "onoise_n.xcol.xpixel.xfollow.nsg13_hv_nmos"
+
+
+def write_pair(tmp_path, reset, gain8):
+    paths = []
+    for name, columns in (("reset.raw", reset), ("gain8.raw", gain8)):
+        path = tmp_path / name
+        path.write_text(raw_text(columns))
+        paths.append(path)
+    return paths
+
+
+def test_row_part_of_a_white_line_source(tmp_path):
+    # VBNL's line noise, 3 nV/rtHz white, reaches both samples through the column load at 1.6 V/V
+    # (a pixel-side source: 4 sin^2, twice its variance above 1/T); the column's own follower, 10 nV/rtHz
+    # pixel-referred, is the random part. Gain 8: the strobe spectra are 8 times the pixel-referred ones.
+    density, transfer, own = 3e-9, 1.6, 10e-9
+    reset = [(LINE, density * transfer), (OWN, own)]
+    gain8 = [(LINE, 8 * density * transfer), (OWN, 8 * own)]
+    reset_path, gain8_path = write_pair(tmp_path, reset, gain8)
+    total, parts = estimate(reset_path, gain8_path, 8.0, PERIOD, 1.0, 27.0, 1e-12)
+    random, row = split_parts(parts)
+    band = 1e7 - 1.0
+    assert row == pytest.approx(2 * (density * transfer) ** 2 * band, rel=0.02)
+    ktc = BOLTZMANN * 300.15 / 1e-12 / 64
+    assert random == pytest.approx(2 * own ** 2 * band + ktc, rel=0.02)
+    assert random + row == pytest.approx(total ** 2)
+
+
+def test_row_part_of_an_ota_side_line_source(tmp_path):
+    # VREF's noise enters the strobe 1.24 times and the reset sample 1.12 times: (1.24^2 + 1.12^2) e^2 B,
+    # not the pixel side's 2 e^2 B; swapped, the same
+    density = 5e-9
+    name = "onoise_r.xlines.xvref.xn.rn"
+    for late, early in ((1.24, 1.12), (1.12, 1.24)):
+        reset_path, gain8_path = write_pair(tmp_path, [(name, early * density)], [(name, 8 * late * density)])
+        total, parts = estimate(reset_path, gain8_path, 8.0, PERIOD, 1.0, 27.0, 1e-12)
+        random, row = split_parts(parts)
+        assert row == pytest.approx((1.24 ** 2 + 1.12 ** 2) * density ** 2 * (1e7 - 1.0), rel=0.02)
+
+
+@pytest.mark.parametrize("name, key", [
+    ("n.xlines.xbias.xmbnl.nsg13_hv_nmos", "row_bias"),
+    ("r.xlines.rlvbnl", "row_bias"),
+    ("r.xlines.xvref.xn.rn", "row_vref"),
+    ("r.xlines.rlvref", "row_vref"),
+    ("n.xlines.xrow.xmsp.nsg13_hv_pmos", "row_driver"),
+    ("r.xlines.rlrs", "row_driver"),
+    ("n.xlines.xctrl.xmcn.nsg13_hv_nmos", "row_controls"),
+    ("r.xlines.rlrsth", "row_controls"),
+    ("r.xirefn.rn", "row_iref"),
+    ("r.xvddan.rn", "row_supplies"),
+    ("r.xvdddn.rn", "row_supplies"),
+    ("n.xcol.xcolload.xmsink.nsg13_hv_nmos", None),
+    ("n.xcol.xcore.x12.nsg13_hv_pmos", None),
+    ("r.xcadc.r1", None),
+])
+def test_row_groups(name, key):
+    assert row_group(name) == key
+
+
+def test_unknown_line_source_fails(tmp_path):
+    # a source on the shared lines that belongs to no group must not fall into the random part
+    name = "onoise_n.xlines.xspare.xm1.nsg13_hv_nmos"
+    reset_path, gain8_path = write_pair(tmp_path, [(name, 1e-9)], [(name, 8e-9)])
+    with pytest.raises(SpectrumError, match="no group of the row part"):
+        split_parts(estimate(reset_path, gain8_path, 8.0, PERIOD, 1.0, 27.0, 1e-12)[1])
+    run = subprocess.run([sys.executable, "-m", "melcor.noise", str(reset_path), str(gain8_path), "--gain", "8",
+                          "--period", str(PERIOD), "--start", "1", "--temp", "27"],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode != 0 and "row_uV" not in run.stdout
+
+
+def test_command_prints_the_split(tmp_path):
+    reset_path, gain8_path = write_pair(tmp_path, [(LINE, 4.8e-9), (OWN, 1e-8)], [(LINE, 8 * 4.8e-9), (OWN, 8e-8)])
+    run = subprocess.run([sys.executable, "-m", "melcor.noise", str(reset_path), str(gain8_path), "--gain", "8",
+                          "--period", str(PERIOD), "--start", "1", "--temp", "27"],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    figures = {key: float(value) for key, value in (line.split(" = ") for line in run.stdout.strip().splitlines())}
+    assert figures["row_uV"] == pytest.approx(1e6 * math.sqrt(2 * 4.8e-9 ** 2 * (1e7 - 1)), rel=0.02)
+    assert figures["part_row_bias_uV"] == pytest.approx(figures["row_uV"])
+    assert figures["hg_uV"] ** 2 == pytest.approx(figures["row_uV"] ** 2 + figures["random_uV"] ** 2, rel=1e-3)
+    # a missing spectrum fails and prints no split
+    missing = subprocess.run([sys.executable, "-m", "melcor.noise", str(tmp_path / "none.raw"), str(gain8_path),
+                              "--gain", "8", "--period", str(PERIOD), "--start", "1", "--temp", "27"],
+                             cwd=ROOT, capture_output=True, text=True)
+    assert missing.returncode != 0 and "row_uV" not in missing.stdout and "random_uV" not in missing.stdout
 
 
 # ---- the noise bench's Cp divider, on ideal circuits ----

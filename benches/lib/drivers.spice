@@ -16,17 +16,15 @@ X2    AB   Y   VDDL VSS  lv_cell
 .ends lv_buffer
 
 * ---- reference buffer (bench model) ----
-* VREF's buffer at the array's edge: a closed loop of one pole, A0 a0 and unity-gain bandwidth fu (the
-* stated bandwidth), with an output resistance ro outside the loop, so its output impedance rises
-* from ro / a0 to ro over frequency, ro / (1 + A(f)). scale multiplies ro: a bench column that stands
-* for N columns sees N times the impedance. Input-referred white noise of the given density (V/rtHz).
-.subckt vref_buffer IN OUT VSS a0=1e4 fu=2meg ro=20 scale=1 density=5n
+* VREF's buffer at the array's edge: a load-compensated transconductance amplifier in unity feedback,
+* whose line's capacitance sets its bandwidth. Its output impedance is 1/gm = rout, flat up to its own
+* second pole fp2 and rising above it (the series inductance rout / (2 pi fp2)); a line of C has the
+* bandwidth 1 / (2 pi rout C), with no peaking. scale multiplies the impedance: a bench column that
+* stands for N columns sees N times it. Input-referred white noise of the given density (V/rtHz).
+.subckt vref_buffer IN OUT VSS rout=83 fp2=50meg scale=1 density=5n
 XN    IN   INN  VSS  noise_v density={density}
-GA    VSS  P    INN  OUT  1m
-RA    P    VSS  {a0 / 1m}  noisy=0
-CA    P    VSS  {1m / (6.2831853 * fu)}
-EO    Q    VSS  P    VSS  1
-RO    Q    OUT  {ro * scale}  noisy=0
+RO    INN  Q    {rout * scale}  noisy=0
+LO    Q    OUT  {rout * scale / (6.2831853 * fp2)}
 .ends vref_buffer
 
 * ---- bench noise sources ----

@@ -14,12 +14,12 @@ CVINJ   VINJ     0     1p
 
 * ---- the edge's blocks and this column's share of every shared line ----
 .include benches/lib/edge.spice
-XEDGE   IREF VREF_SRC CDSRSTN_L CCLK_L INJ_L PIXRSTN_L TX_L RS_L VDDAE VDDDE VBOOST 0
-+       VBN_LN VBNL_LN VBNC_LN VBP_LN VBPC_LN VREF_LN RST_H_LN CLK_H_LN INJ_H_LN INJ_HB_LN RST_LN TX_LN RS_LN
-+       edge_blocks
-XSHARE  VBN_LN VBNL_LN VBNC_LN VBP_LN VBPC_LN VREF_LN RST_H_LN CLK_H_LN INJ_H_LN INJ_HB_LN RST_LN TX_LN RS_LN
-+       VBN VBNL VBNC VBP VBPC VREF_SH RST_H CLK_H INJ_H INJ_HB RST TX RS 0
-+       edge_share
+XEBIAS  IREF VREF_SRC VDDAE 0 VBN_LN VBNL_LN VBNC_LN VBP_LN VBPC_LN VREF_LN  edge_bias
+XECTRL  CDSRSTN_L CCLK_L INJ_L VDDAE VDDDE 0 RST_H_LN CLK_H_LN INJ_H_LN INJ_HB_LN  edge_controls
+XSBIAS  VBN_LN VBNL_LN VBNC_LN VBP_LN VBPC_LN VREF_LN VBN VBNL VBNC VBP VBPC VREF_SH 0  share_bias
+XSCTRL  RST_H_LN CLK_H_LN INJ_H_LN INJ_HB_LN RST_H CLK_H INJ_H INJ_HB 0  share_controls
+XEROW   PIXRSTN_L TX_L RS_L VDDAE VDDDE VBOOST 0 RST_LN TX_LN RS_LN  edge_row
+XSROW   RST_LN TX_LN RS_LN RST TX RS 0  share_row
 * the current that the column returns to the reference line, positive into the line
 VVREF   VREF     VREF_SH 0
 
