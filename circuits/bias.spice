@@ -11,7 +11,8 @@
 * (the columns' gate capacitance on each line at tt, docs/design-notes.md 2.17). A master's 1/gm
 * and the line's metal drive the line's whole capacitance (960 columns, the master's own gate and
 * the wire) with a time constant of at most 0.2 us at the last column, so a row's kicks recover
-* within 0.2 us. A diode's noise on its line is about gamma kT/C of the whole line, whatever its gm.
+* within 0.2 us (196 ns at ss_hot the longest). A diode's noise on its line is about gamma kT/C of
+* the whole line, whatever its gm. 4.85 mA from VDDA at tt: 17 uW a column.
 * The sources' gates come from 1 uA references through rhigh/cap_cmim low-passes near 70 Hz (IREF's
 * shot noise and the reference diodes' noise stop there); the PMOS sources' filter holds to VDDA and
 * the NMOS sources' to VSS, so a supply step moves neither source's gate-source voltage. The sources
@@ -31,23 +32,23 @@ XMndio  NREF  NREF  VSS   VSS   sg13_hv_nmos w=0.5u  l=20u  ng=1    ; NMOS sourc
 XRnf    NREF  VNF   VSS         rhigh        w=0.5u  l=360u         ; 1.2 MOhm
 XCnf    VNF   VSS               cap_cmim     w=36.5u l=36.5u        ; 2 pF to VSS: 70 Hz
 
-* ---- VBN: 2700 units, 2.7 mA; 1/gm 59 ohm into 2.98 nF ----
+* ---- VBN: 3240 units, 3.24 mA; 1/gm 49 ohm (61 at ss_hot) into 3.0 nF ----
 XMbn    VBN   VBN   VSS   VSS   sg13_hv_nmos w=8100u l=10u  ng=3240 ; master
 XMsbn   VBN   VPF   VDDA  VDDA  sg13_hv_pmos w=3240u l=20u  ng=3240 ; source
 
-* ---- VBNL: 360 units, 0.36 mA; 1/gm 450 ohm into 0.40 nF ----
+* ---- VBNL: 432 units, 0.43 mA; 1/gm 370 ohm (458) into 0.40 nF ----
 XMbnl   VBNL  VBNL  VSS   VSS   sg13_hv_nmos w=1080u l=10u  ng=432  ; master
 XMsbnl  VBNL  VPF   VDDA  VDDA  sg13_hv_pmos w=432u  l=20u  ng=432  ; source
 
-* ---- VBNC: 130 units, 0.13 mA; 1/gm 2.1 kOhm into 86 pF ----
+* ---- VBNC: 156 units, 0.16 mA; 1/gm 1.7 kOhm (2.2) into 86 pF ----
 XMbnc   VBNC  VBNC  VSS   VSS   sg13_hv_nmos w=156u  l=13u  ng=156  ; master: cascode Vgs + unit Vdsat + 0.12 V
 XMsbnc  VBNC  VPF   VDDA  VDDA  sg13_hv_pmos w=156u  l=20u  ng=156  ; source
 
-* ---- VBP: 760 units, 0.76 mA; 1/gm 260 ohm into 0.68 nF ----
+* ---- VBP: 912 units, 0.91 mA; 1/gm 214 ohm (266) into 0.68 nF ----
 XMbp    VBP   VBP   VDDA  VDDA  sg13_hv_pmos w=1824u l=4u   ng=912  ; master
 XMsbp   VBP   VNF   VSS   VSS   sg13_hv_nmos w=456u  l=20u  ng=912  ; source
 
-* ---- VBPC: 70 units, 70 uA; 1/gm 5.5 kOhm into 34 pF ----
+* ---- VBPC: 84 units, 84 uA; 1/gm 4.5 kOhm (5.6) into 34 pF ----
 XMbpc   VBPC  VBPC  VDDA  VDDA  sg13_hv_pmos w=84u   l=8u   ng=84   ; master: cascode Vsg + load Vdsat + 0.12 V
 XMsbpc  VBPC  VNF   VSS   VSS   sg13_hv_nmos w=42u   l=20u  ng=84   ; source
 

@@ -6,9 +6,9 @@
 * least 1.24 V above VDDA), TX and RS follow TX_L and RS_L at 0 / VDDA. Row lines are Metal3 0.5 um
 * wide inside the 6 um pixels, 11.52 mm long (2.37 kOhm), with one pixel's gate and about 1.5 fF of
 * wire a pixel:
-*   RS    row select 6.1 fF a pixel     13.6 pF   edges 80 ns at the last pixel (86 ns ss_hot)
-*   TX    transfer 1.1 fF               4.1 pF    25 ns (27 ns)
-*   RST   reset 0.55 fF                 3.0 pF    18 ns (19 ns), on VBOOST
+*   RS    row select 6.1 fF a pixel     14.6 pF   edges about 80 ns at the last pixel (86 ns ss_hot)
+*   TX    transfer 1.1 fF               5.0 pF    about 25 ns (27 ns)
+*   RST   reset 0.55 fF                 3.9 pF    about 18 ns (19 ns), on VBOOST
 * (10 to 90 %, the line lumped at its far end): the line's own resistance sets most of each edge.
 * RST's shifter and driver run on VBOOST: their PMOS see up to VBOOST (4.9 V at VDDA 3.6 V) across
 * their gates, beyond the kit's 3.3 V, as the pixel's reset gate itself does (architecture, Levels).
@@ -21,11 +21,11 @@ XLSTX   TX_L      TXS   TXSB   VDDD VDDA   VSS  ls_up
 XLSRS   RS_L      RSS   RSSB   VDDD VDDA   VSS  ls_up
 
 * ---- one stage a line ----
-XMrp    RST   PRH   VBOOST VBOOST sg13_hv_pmos w=20u  l=0.6u ng=4    ; 3.0 pF; PRH low while PIXRSTN_L
+XMrp    RST   PRH   VBOOST VBOOST sg13_hv_pmos w=20u  l=0.6u ng=4    ; 3.9 pF; PRH low while PIXRSTN_L
 XMrn    RST   PRH   VSS    VSS    sg13_hv_nmos w=8u   l=0.6u ng=2    ; is low
-XMtp    TX    TXSB  VDDA   VDDA   sg13_hv_pmos w=20u  l=0.6u ng=4    ; 4.1 pF
+XMtp    TX    TXSB  VDDA   VDDA   sg13_hv_pmos w=20u  l=0.6u ng=4    ; 5.0 pF
 XMtn    TX    TXSB  VSS    VSS    sg13_hv_nmos w=8u   l=0.6u ng=2
-XMsp    RS    RSSB  VDDA   VDDA   sg13_hv_pmos w=20u  l=0.6u ng=4    ; 13.6 pF
+XMsp    RS    RSSB  VDDA   VDDA   sg13_hv_pmos w=20u  l=0.6u ng=4    ; 14.6 pF
 XMsn    RS    RSSB  VSS    VSS    sg13_hv_nmos w=8u   l=0.6u ng=2
 
 .ends row_driver

@@ -17,25 +17,28 @@ Design", Enz and Vittoz, section 1.2.6.2). The full scale is 0.8 V at the pixel 
    (inject)               (VBNL, VBNC)      +--||Cf7--F7---+ G1 (TG)
                                             |          '-- G8 -- VREF
                                             +--CDS reset---+
-  IREF -> [bias] -> VBN VBNL VBNC VBP VBPC    OUT, VTH -> [comparator] -> ls_down -> seq
-  seq (1.2 V) -> ls_up x7 -> TX RS RST_H G1_H/G1_HB G8_H CLK_H INJ_H/INJ_HB
-  seq -> row driver (bench) -> RST (boosted)
+  edge: IREF -> [bias] -> VBN VBNL VBNC VBP VBPC; VREF buffer    OUT, VTH -> [comparator] -> ls_down -> seq
+  seq (1.2 V) -> ls_up -> G1_H/G1_HB G8_H (column); -> [ctrl_driver] -> RST_H CLK_H INJ_H/INJ_HB (edge)
+  seq -> [row_driver] -> RST (boosted) TX RS (array side)
 ```
 
 The blocks are hand-written SPICE subcircuits on sg13_hv devices and cap_cmim capacitors, one a file
-in `circuits/`; `circuits/column.spice` joins them. The sequencer is synthesisable SystemVerilog
+in `circuits/`; `circuits/column.spice` joins what one column owns, and every bench brings the shared
+lines in as the column's share of each (`benches/lib/edge.spice`, docs/design-notes.md 2.17). The sequencer is synthesisable SystemVerilog
 (`rtl/seq.sv`) and runs inside every transient bench through ngspice's d_cosim with Icarus Verilog.
 
 | block | file | function |
 |---|---|---|
 | pixel | circuits/pixel.spice | 4T pixel on a 6.0 um pitch: reset, transfer, source follower, row select |
 | colload | circuits/colload.spice | cascoded 5 uA column sink |
-| bias | circuits/bias.spice | mirrors of the 1 uA bench reference, cascode biases; VBN for the OTA's sinks and VBNL for the column load, each low-passed |
+| bias | circuits/bias.spice | at the array's edge: filtered 1 uA references and one master a line (VBN, VBNL, VBNC, VBP, VBPC) driving 960 columns within 0.2 us |
+| ctrl_driver | circuits/ctrl_driver.spice | at the array's edge: shifters and drivers of the column controls (CDS reset, comparator clock, injection) |
+| row_driver | circuits/row_driver.spice | at the array's side: RST (boosted), TX and RS of a pixel row |
 | ota | circuits/ota.spice | single-stage folded cascode, PMOS input, load-compensated |
 | caparray | circuits/caparray.spice | Cin 8, Cf1 1, Cf7 7 units of 125 fF; CDS reset, G1 and G8 switches |
 | comparator | circuits/comparator.spice | input pair and clocked regenerative latch |
 | inject | circuits/inject.spice | 2.2 fF test capacitor onto FD, bottom plate switched |
-| ls_up | circuits/ls_up.spice | cross-coupled 1.2 V to 3.3 V shifter, seven instances |
+| ls_up | circuits/ls_up.spice | cross-coupled 1.2 V to 3.3 V shifter: G1 and G8 in the column, the shared lines' at the edge |
 | ls_down | circuits/ls_down.spice | latch outputs back to 1.2 V |
 | core | circuits/core.spice | ota, caparray and comparator as one drawn cell (layout/core.py) |
 | seq | rtl/seq.sv | row timing, range decision, gain flip, exponent flag, tester mode |

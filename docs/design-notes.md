@@ -422,6 +422,208 @@ The stored timepoints of every bench stay within 0.7 % of those with the old dio
 does not change. Not run by hand: the mismatch samples, ramp at ss_cold and sf_cold and at VDDA
 3.0 V, and the crossings (docs/crossings.md describes the diode of 2.8).
 
+### 2.17 What each column owns and what the row shares
+
+The column (circuits/column.spice) now holds only what one column owns: the pixel, the column load,
+the drawn core, the test injection, the up-shifters of G1 and G8 (set by the column's own decision),
+the down-shifter and its VREF decoupling. The column's own bias devices are the mirror transistors
+whose gates take the shared lines: the OTA's tail (VBP), folding sinks (VBN) and cascodes (VBNC,
+VBPC) inside the core, and the load's sink (VBNL) and cascode (VBNC) inside colload; they keep their
+sizes and mirror the edge's masters at the same length, so no per-column bias block is needed. The
+rest sits at the array's edge, one block a file:
+
+| block | file | content |
+|---|---|---|
+| bias | circuits/bias.spice | 1 uA references through rhigh/cap_cmim low-passes near 70 Hz (PMOS sources' filter to VDDA, NMOS sources' to VSS); each line driven by a master, a diode of the column devices' unit at their density, fed by a long source (gm/Id 1.6 and 2.2 against the masters' 5 to 6): VBN 3240 units, VBNL 432, VBNC 156, VBP 912, VBPC 84; 4.85 mA from VDDA at tt |
+| ctrl_driver | circuits/ctrl_driver.spice | ls_up and one stage for RST_H (CDS reset) and CLK_H (comparator clock); INJ_H and INJ_HB from their shifter |
+| row_driver | circuits/row_driver.spice | RST's shifter and driver on VBOOST, TX's and RS's on VDDA, one stage each |
+
+VREF stays a bench buffer (benches/lib/drivers.spice, vref_buffer): a load-compensated
+transconductor in unity feedback, 1/gm = 83 ohm flat to its second pole at 50 MHz and rising above it,
+so the line's own capacitance sets its bandwidth (2.0 MHz on the whole line), with 5 nV/rtHz of
+input-referred white noise. IREF (1 uA) carries its shot noise, 0.566 pA/rtHz, and the noise bench's
+VDDA and VDDD 50 nV/rtHz each (bench noise sources whose density holds at every temperature).
+
+#### Lines and shares
+
+Every shared line reaches a bench column as its share (benches/lib/edge.spice, its figures as
+.params): the driver's resistance times the columns it serves (edge_bias, edge_controls, edge_row, one
+each a bench) and the line's resistance times the columns (share_bias, share_controls, share_row, one
+each a bench column), noiseless, into the wire that one column adds; the column's own gates are the
+column's. A bench of two columns sets edge_columns=480 and row_pixels=960 and gives each column its
+own shares. The lines along the edge are TopMetal2, 960 x 12 um = 11.52 mm: 14.5 mOhm/sq, the high
+corner of the kit's extraction deck (libs.tech/magic/ihp-sg13g2-extract.tech: "resist (allm7)/metal7"
+11 mOhm/sq typical, 15 with "actually 14.5" high, 7 low; libs.tech/parasitics/itf/sg13g2_typ.itf:
+TopMetal2 RPSQ 0.011, WMIN 2.0 um), 20 um wide for VBN and VREF (8.35 ohm), 4 um for the others
+(41.8 ohm). Their wire a column is TopMetal2 over TopMetal1 along the whole 12 um (the same deck:
+12.97 aF/um2 and 44.7 aF/um a side): 4.2 fF at 20 um, 1.7 fF at 4 um. The row lines run in the 6 um
+pixels in Metal3 0.5 um wide, 11.52 mm: 103 mOhm/sq high corner (88 typical), 2.37 kOhm, and 1.5 fF
+a pixel over Metal2 and beside its neighbours (67.2 aF/um2, 49.5 aF/um). The masters' resistance is
+their 1/gm at ss_hot, the slowest (circuits/bias.spice on its whole lines, op, 2026-12-24); a
+digital driver's is its simulated 10-90 % edge at ss_hot over 2.2 C, less the line (the driver on its
+whole line lumped at the far end, 2026-12-24). Elmore time at the last column: driver times the
+whole line's capacitance plus half the line's resistance times it.
+
+| line | driver resistance (ss_hot) | line | share a column | wire a column | whole line | Elmore at the last column, tt / ss_hot |
+|---|---|---|---|---|---|---|
+| VBN | 61 ohm (49 tt), master 1/gm | 8.35 ohm | 66.6 kOhm x 960 cols | 4.2 fF | 2.78 nF + 0.24 nF master | 161 / 196 ns |
+| VBNL | 458 ohm (370 tt) | 41.8 ohm | 480 kOhm | 1.7 fF | 0.37 nF + 0.03 nF | 158 / 193 ns |
+| VBNC | 2173 ohm (1717 tt) | 41.8 ohm | 2.13 MOhm | 1.7 fF | 80 pF + 6 pF | 148 / 187 ns |
+| VBP | 266 ohm (214 tt) | 41.8 ohm | 296 kOhm | 1.7 fF | 0.66 nF + 0.02 nF | 160 / 195 ns |
+| VBPC | 5627 ohm (4532 tt) | 41.8 ohm | 5.44 MOhm | 1.7 fF | 32 pF + 2 pF | 154 / 191 ns |
+| VREF | buffer 83 ohm (1/gm) | 8.35 ohm | 87.7 kOhm (the buffer scaled) | 4.2 fF + the column's 1.0 pF | 0.98 nF | 85 ns |
+| RST_H | 822 ohm | 41.8 ohm | 829 kOhm | 1.7 fF | 6.4 pF | 5.4 ns |
+| CLK_H | 153 ohm | 41.8 ohm | 187 kOhm | 1.7 fF | 51.6 pF | 9.0 ns |
+| INJ_H / INJ_HB | 8.1 kOhm | 41.8 ohm | 7.8 MOhm | 1.7 fF | 2.7 / 2.2 pF | 22 / 18 ns |
+| RST (VBOOST) | 475 ohm | 2.37 kOhm | 5.46 MOhm x 1920 pixels | 1.5 fF | 3.9 pF | 6.5 ns |
+| TX | 580 ohm | 2.37 kOhm | 5.66 MOhm | 1.5 fF | 5.0 pF | 8.8 ns |
+| RS | 494 ohm | 2.37 kOhm | 5.50 MOhm | 1.5 fF | 14.6 pF | 24.5 ns |
+
+The bias lines' time constants stay within 0.2 us at the last column at every corner (ss_hot 196 ns
+the longest), so a row's kicks recover within 0.2 us, as the per-column low-passes they replace
+(2.4). The masters' gate capacitance (the columns' gates on each line at tt: VBN 2.89, VBNL 0.387,
+VBNC 0.081, VBP 0.683, VBPC 0.031 pF a column, RST_H 5.0 and CLK_H 52 fF; from an .ac of the column
+at 100 kHz, 2026-12-24) sets the whole line. A master's noise on its line is about gamma kT/C of
+the whole line, whatever its gm, so a faster line costs power, not noise. The edge's static power
+is 17.1 uW a column at tt (column bench, power_edge_uW; the per-column bias it replaces drew 13 uW).
+
+The shared control lines arrive slower than the column's own shifters drove them (about 2 ns into
+100 fF): at the last column RST_H 8 ns, CLK_H 16 ns, TX 25 ns, RS 80 ns (10-90 %, tt). A second stage
+after each shifter, tried first, cost the column bench a further tenth of its time.
+
+#### VREF: one net in the core, and its decoupling
+
+The architecture's row-noise budget suggests the OTA's reference input filtered apart from the stiff
+line that F7 holds to at gain 8. Weighed first, on the column's transfers from VREF to the two
+samples (the extracted core at tt, the split tried on the schematic core; 5 nV/rtHz through a
+first-order buffer): with one net, 7.9 uV at 1 MHz of buffer bandwidth, 10.9 uV at 3 MHz, 14.1 uV at
+10 MHz; split, with the OTA's input filtered to 1 to 10 kHz, 4.3 to 7.0 uV. The split would take a
+new port and net in the drawn core (layout/core.py, its LVS and the planted layout fault) and a
+filtered reference whose capacitor a slice cannot hold: the input pair's gate charge kicks its own
+reference as the tail moves. Not split: one net, with the buffer's bandwidth stated at 2.0 MHz, gives
+8.6 to 10.0 uV over the corners against the 12 uV of the budget.
+
+| failure | cause | fix |
+|---|---|---|
+| Stability 54.28 deg at ff_hot, -40 C (CDS reset closed, unity feedback) with 0.3 pF of cap_cmim a column on VREF (`signoff sim signoff/melcor.toml loop --corner ff_hot --samples 0`, 2026-12-24; 60.63 with the old 960 ohm and 2 pF) | every column's loop moves the shared line alike, so a column sees the line's impedance times 960: about 27 kOhm at the loop's 18 MHz crossover against 0.32 pF, and VREF follows the tail through the input pair's gate | 0.3 pF of cap_cmim over 0.7 pF of hv NMOS gate (six 2.5 um fingers, inverted at 1.2 V) in the same 11 x 20 um: 61.60 deg. Tried on copies of that deck: 0.5 and 1.0 pF more at OUT, 56.4 and 58.5 deg; a buffer of 1 ohm on a line of 0.5 ohm, 60.5 deg, which no 11.5 mm line gives; 1.08 pF of MIM, 60.6 deg, which no slice holds |
+| The first reference buffer, a closed loop of one pole (A0 1e4, 2 MHz, 20 ohm outside the loop), rang with the line: the settle bench's VREF stood 1.7 mV low before the flip at tt | its rising output impedance is an inductance, 20 ohm / (2 pi 2 MHz) = 1.6 uH, against the whole line's 0.96 nF: 4.1 MHz, Q 1.4 | a load-compensated transconductor (1/gm 83 ohm): the line's capacitance is its compensation, first order, 2.0 MHz, no peaking |
+
+With it the settle bench at tt returns 102.4 fC a column to the line at the flip (960 columns:
+98 pC), VREF moves 48 mV and recovers with 85 ns (figures: table below).
+
+#### Random and row noise
+
+The noise bench (benches/noise.sp) runs the edge's blocks on their whole lines (edge_lines: 960
+columns' or 1920 pixels' gates, wire and decoupling at the far end, each element with its own noise,
+the line's metal too), and drives each of the column's ports from its line's far end through a
+noiseless unity VCVS: the line's noise arrives as the whole line makes it, and the column's own noise
+sees the stiff line that 960 columns' capacitance makes (a share's resistor would make it 960 times
+too soft). Each source enters both samples through the column and is weighted from its own strobe
+and reset densities as any other (melcor.noise; the line sources' transfers keep one sign from DC to
+the CDS band: VBNL 1.62 and 1.62, VREF 1.16 and 1.12, VDDA 0.097 and 0.052 V/V to strobe and reset
+sample at 10 kHz, tt). melcor.noise gives each source to the row part (ROW_GROUPS: the edge's blocks
+and line metal, IREF's and the supplies' noise sources) or the random part (the column's own and the
+ADC's kT/C), and prints part_row_*_uV, row_uV, random_uV and hg_uV, the total. The column is read in
+imaging: injection off (the old deck had it on, its VINJ line's 1 kOhm noisy). Each figure is one run
+of `signoff sim signoff/melcor.toml noise --corner C --samples 0`, 2026-12-24 (uV rms, pixel-referred):
+
+| corner | hg (total) | random | row | VREF | bias lines | IREF | supplies | row driver | controls |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 173.45 | 154.62 | 78.61 | 9.55 | 6.69 | 0.45 | 77.74 | 0.74 | 0.02 |
+| ss_cold | 147.87 | 130.26 | 69.98 | 9.61 | 5.29 | 0.30 | 69.11 | 0.64 | 0.02 |
+| ss_hot | 189.70 | 177.07 | 68.06 | 8.62 | 7.63 | 0.53 | 67.07 | 0.73 | 0.03 |
+| sf_cold | 160.63 | 138.27 | 81.75 | 9.99 | 5.57 | 0.34 | 80.94 | 0.68 | 0.02 |
+| ff_hot | 216.72 | 197.23 | 89.83 | 9.42 | 8.36 | 0.69 | 88.93 | 0.85 | 0.03 |
+| budget | | | 20 | 12 | 10 | 5 | 5 | 5 | |
+
+Against the last CI (README): noise_hg 216.72 uV at ff_hot against 216.41, 173.45 at tt against
+172.41. The bias generator's 77 uV (tt) left the random part; the supplies' noise came in.
+
+The supplies set the row part. VDDA's 50 nV/rtHz reaches FD through its coupling (both samples
+alike, 0.093 V/V up to 1 MHz) and the rest through the reset sample: at ff_hot the VDDA part
+accumulates 6.3 uV up to 1 MHz, 14.3 uV to 10 MHz, 35.5 uV to 100 MHz and 88.9 uV to 1 GHz; the strobe
+alone carries 12.7 uV, the reset sample alone 88.0 uV. Above the OTA's bandwidth the probe's
+(Cp/Cin) VG takes Cp's far side as still, while the tail follows VDDA there; the charge frozen on VG
+can change only through the CDS reset switch (22 kOhm), so the sampled part above about 7 MHz is
+overstated: the estimate is conservative there, as for every source. Even the part below 1 MHz
+(6.3 uV) exceeds the 5 uV of the budget: the pixel's own supply rejection, not the edge, sets it.
+
+| attempt | change | row_uV at tt | its largest part |
+|---|---|---|---|
+| 1 | the first deck: supplies stiff with white 50 nV/rtHz to 1 GHz, VREF's two-pole buffer (20 ohm, 2 MHz) | 135.70 | supplies 135.16 |
+| 2 | supplies behind the testbed's network (0.5 ohm, 1 nF) | 78.66 | supplies 77.74 |
+| 3 | VREF's buffer load-compensated (83 ohm, 2.0 MHz), the column's decoupling 1.0 pF | 78.61 (89.83 at ff_hot) | supplies 77.74 (88.93) |
+
+row_noise is missed (signoff/pending, melcor:spec:row_noise). The shared elements the edge designs
+meet their budgets at every corner: VREF 8.6 to 10.0 uV against 12, the bias lines 5.3 to 8.4 against
+10 (VBNL's master the largest, 5.6 uV at tt), IREF 0.3 to 0.7 against 5, the row driver 0.6 to 0.9
+against 5; together 11.0 to 12.6 uV.
+
+#### The locked rows after the split
+
+Each figure is one run of `signoff sim signoff/melcor.toml BENCH --corner C --samples 0 -j 1` (and
+`signoff sim signoff/core.toml core_settle ...`), 2026-12-24, at tt and at the corner where the row
+binds in README's results table, against that table (the last CI, commit fd1eab6):
+
+| row | bench, corner | after the split | last CI |
+|---|---|---|---|
+| noise_hg | noise, ff_hot | 216.72 uV | 216.41 |
+| gain_ratio | ratio, sf_cold / tt | 7.9843 / 7.9836 | 7.9901 (worst, sf_cold) |
+| settling_hg | settle, ss_hot / tt | 0.0011628 / 2.9e-14 % | 0.0016349 (ss_hot) |
+| inl_lg | inl, ff_hot / tt | 0.14547 / 0.11344 % FS | 0.14386 (ff_hot) |
+| no_clip, decision | ramp, tt | 0, 0 | 0, 0 |
+| decision_mismatch (nominal only) | decide, tt | trip_err_mV -11.09 | -4.94 nominal (2.16), 3 sigma edge -13.11 |
+| inject_ratio | inject, sf_cold / tt | 0.0116 / 0.140 % | 0.2263 (sf_cold) |
+| power | column, tt | 149.50 uW (the column 132.41, its edge share 17.09) | 146.06 |
+| column_tt | column, tt | 0.022286 % FS | 0.025191 |
+| column | column, ss_hot at 3.0 / 3.6 V | 0.04947 / 0.05577 % FS | 0.058875 (ss_hot, 3.6 V) |
+| stability | loop, ff_hot at -40 / 125 C | 61.60 / 63.53 deg | 60.63 (ff_hot, -40 C) |
+| stability | loop, tt / ss_cold / ss_hot / sf_cold at -40 C | 63.44 / 65.60 / 65.60 / 63.11 deg | - |
+| model_agree | model, tt | 0.121 mV | 0.933 |
+| model_dr | model, tt | 73.091 dB | 71.169 (ff_hot) |
+| core_settling_hg | core_settle, tt / ff_hot | 0.00081 / 0.00174 % | 0.00081 / 0.0019 (2.14) |
+
+The trip point moved 6 mV down at tt (-11.09 mV against -4.94): a run of that deck with CLK_H's share
+near zero read -8.67 mV, one with VREF's share near zero -6.91 mV (copies of the deck, ngspice,
+2026-12-24). The comparator's clock edges now move VREF by about 3 mV through the OTA's input pair
+(the share is 87.7 kOhm against the column's 1.0 pF), recovering by clock 45: the settle bench's VREF
+stands 3 mV low at clock 38.5, so vref_residue_uV (VREF at the strobe less VREF before the flip)
+reads 2951 uV at tt, and the ratio bench's clock-39 sample no longer stands exactly for a gain-1
+strobe: range_step_mV 3.70 at tt against -0.13. The mismatch samples of ratio and decide were not run.
+
+#### Run time
+
+CPU seconds (user, /usr/bin/time of the whole command), each pair of runs side by side on this
+machine, the old commit (3f45249) in a copy of the project:
+
+| bench, runs | before | after | |
+|---|---|---|---|
+| column, tt at three VDDA | 94.9 | 144.8 | +53 % |
+| ratio, tt | 18.2 | 23.6 | +30 % |
+| settle, tt | 11.8 | 16.5 | +40 % |
+| inl, tt | 77.9 | 117.6 | +51 % |
+| ramp, tt | 108.6 | 170.9 | +57 % |
+| inject, tt | 98.0 | 149.0 | +52 % |
+| decide, tt | 37.5 | 48.7 | +30 % |
+| noise, tt | 8.0 | 10.4 | +29 % |
+| loop, a run | 4.2 | 9.6 | +128 % |
+| core_settle, a run | 5.8 | 6.9 | +18 % |
+| model, tt | failed (below) | 197.6 | |
+
+The split makes the benches 30 to 57 % slower, not a few percent. The edge's blocks add 27 PSP devices
+to a column bench's 140 (15 in the bias generator; one shifter and one driver stage a line, where the
+column had seven shifters), so an iteration costs 17 % more, and their edges, which now reach the
+column through the shares in 5 to 80 ns, take 19 % more time points and 24 % more iterations (the
+column deck at tt alone: 48,497 iterations and 10,335 points against 39,223 and 8,702). Of the
+variants tried on that deck at 26 us, a second driver stage on every line cost 8 % more iterations,
+the transistor RST path 10 % against the old behavioural one, and loading the drivers with their
+whole lines changed nothing. Open: the CI budget with these benches.
+
+| failure | cause | fix |
+|---|---|---|
+| The model bench at the old commit stopped: "the dark row forced to gain 8 came out at gain 1" (`signoff sim signoff/melcor.toml model --corner tt --samples 0`, 2026-12-24, a copy of commit 3f45249) | melcor.model inlines each bench library file, but not the files that one includes: the testbed's include of benches/lib/sequencer.spice kept the cosimulation image's $ROOT path, which only signoff replaces | melcor.model inlines bench library files within bench library files the same way (_library); it runs again, model_agree 0.121 mV at tt |
+| core_settle read 100 % (OUT 0.3 V below VREF): its operating point failed on a floating VINJ_SET and became a transient one | supplies.spice carried the injection level's resistor, whose source only the testbed's decks define | VINJ's bench network back in benches/lib/testbed.spice |
+
 ## 3 Speed
 
 ### 3.1 First runs
