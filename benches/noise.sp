@@ -36,6 +36,8 @@
 * ideal circuits with known answers (tests/cases/cp_divider_*.sp).
 * melcor.noise weights the two over the 4.4 us from the reset sample to the strobe, from the 30 Hz
 * frame rate up, adds the ADC's kT/C, and refers the sum by the high gain measured here (COL to OUT).
+* It gives each source to the random part (the column's own) or the row part (the shared elements:
+* the edge's blocks on their whole lines, IREF, the supplies) and prints both and the total.
 * Bench-only holds keep VG and FD at their operating points, which are printed and must lie within
 * 10 mV. They are inductors of 1e12 H: noiseless, a short at DC whatever the junction leakage, and
 * open from the frame rate up.

@@ -580,7 +580,7 @@ binds in README's results table, against that table (the last CI, commit fd1eab6
 | stability | loop, ff_hot at -40 / 125 C | 61.60 / 63.53 deg | 60.63 (ff_hot, -40 C) |
 | stability | loop, tt / ss_cold / ss_hot / sf_cold at -40 C | 63.44 / 65.60 / 65.60 / 63.11 deg | - |
 | model_agree | model, tt | 0.121 mV | 0.933 |
-| model_dr | model, tt | 73.091 dB | 71.169 (ff_hot) |
+| model_dr | model, ff_hot / tt | 71.157 / 73.091 dB | 71.169 (ff_hot) |
 | core_settling_hg | core_settle, tt / ff_hot | 0.00081 / 0.00174 % | 0.00081 / 0.0019 (2.14) |
 
 The trip point moved 6 mV down at tt (-11.09 mV against -4.94): a run of that deck with CLK_H's share
@@ -589,7 +589,9 @@ near zero read -8.67 mV, one with VREF's share near zero -6.91 mV (copies of the
 (the share is 87.7 kOhm against the column's 1.0 pF), recovering by clock 45: the settle bench's VREF
 stands 3 mV low at clock 38.5, so vref_residue_uV (VREF at the strobe less VREF before the flip)
 reads 2951 uV at tt, and the ratio bench's clock-39 sample no longer stands exactly for a gain-1
-strobe: range_step_mV 3.70 at tt against -0.13. The mismatch samples of ratio and decide were not run.
+strobe: range_step_mV 3.70 at tt against -0.13. The planted fault model_vth_on_vref, its patch
+rewritten for the new column, is still caught: model_agree 262.42 mV at tt (a copy of the project with
+the patch, `signoff sim signoff/melcor.toml model --corner tt --samples 0`, 2026-12-24).
 
 #### Run time
 
