@@ -35,7 +35,7 @@
 
 * ---- column controls: each driver's equivalent resistance at ss_hot (its 10-90 % edge over 2.2 C,
 * less the line), TopMetal2 4 um ----
-.param rd_rsth=822 rd_clkh=153 rd_injh=8072 rd_injhb=8078 rl_ctrl=41.8 cw_ctrl=1.7f
+.param rd_rsth=822 rd_clkh=55 rd_injh=8072 rd_injhb=8078 rl_ctrl=41.8 cw_ctrl=1.7f
 
 * ---- pixel-row lines: driver at ss_hot, Metal3 0.5 um in the 6 um pixel, 103 mOhm/sq, 11.52 mm ----
 .param rd_rst=475 rd_tx=580 rd_rs=494 rl_row=2370 cw_row=1.5f
