@@ -1,28 +1,30 @@
 * ==================================================================
 * decide.sp  trip point of the range decision on the core, by bisection
 * ==================================================================
-* Figures come from the extracted core. The core with the column's lines (benches/lib/core_lines.spice:
-* supplies, VREF and VTH shares, bias, the sequencer in d_cosim through its output cells and the core's
-* ls_up), its ls_down back to the sequencer, the ADC's 1 pF and 40 fF of wire on OUT, and COL from the
-* pixel follower's stand-in (benches/lib/follower.spice: 40 kOhm onto the 2 pF line), so COL's step
-* is the pixel-referred level. One run of nbisect automatic rows (five unless set) whose level a bench
-* bisection sets, from the first row on: the operating point is the sequencer's reset word, the state
-* every row starts from (no warm-up row, docs/design-notes.md 2.18). After each row's decision the
-* level moves up (the sequencer's exponent flag says gain 8: the level lies below the trip) or down by
-* 17.5, 8.75 ... mV from 70 mV, so the final level lies within 17.5 mV / 2^(nbisect - 1) of the trip
-* (1.09 mV for five rows, 0.14 mV for eight); the reach is 70 +- 33.9 mV or more. The trip is the
-* final level times the COL step per volt of level read on the bisection rows at the comparator clock
-* (col_per_level, 1 once COL has settled), less the 70 mV threshold.
-* The whole column's deck of this figure is benches/decide_column.sp (make decide-column). It reads
-* its trip less the pixel's own dark step (2.5 mV at tt, 4.1 mV at ff_hot), which this bench has not:
-* its figure lies lower by that step, and the two agree within 0.11 mV once it is added
-* (make equivalence, docs/design-notes.md 2.18). Solver tolerances come from the configuration; tmax
-* is the transient's largest step, at most half the clock (ratio.sp). The run ends after the last
-* row's update: nothing later is read.
+* Figures come from the extracted core. The core with the column's lines
+* (benches/lib/core_lines.spice: supplies, the edge's bias, reference and controls with this column's
+* shares, the sequencer in d_cosim through its output cells, the column's own ls_up and VREF
+* decoupling), its ls_down back to the sequencer, the ADC's 1 pF and 40 fF of wire on OUT, and COL
+* from the pixel follower's stand-in (benches/lib/follower.spice: 40 kOhm onto the 2 pF line), so
+* COL's step is the pixel-referred level.
+* One run of nbisect automatic rows (five unless set) whose level a bench bisection sets, from the
+* first row on: the operating point is the sequencer's reset word, the state every row starts from (no
+* warm-up row, docs/design-notes.md 2.18). After each row's decision the level moves up (the
+* sequencer's exponent flag says gain 8: the level lies below the trip) or down by 17.5, 8.75 ... mV
+* from 70 mV, so the final level lies within 17.5 mV / 2^(nbisect - 1) of the trip (1.09 mV for five
+* rows, 0.14 mV for eight); the reach is 70 +- 33.9 mV or more. The trip is the final level times the
+* COL step per volt of level read on the bisection rows at the comparator clock (col_per_level, 1 once
+* COL has settled), less the 70 mV threshold. The whole column's deck of this figure is
+* benches/decide_column.sp (make decide-column). It reads its trip less the pixel's own dark step (2.5
+* mV at tt, 4.1 mV at ff_hot), which this bench has not: its figure lies lower by that step, and the
+* two agree within 0.11 mV once it is added (make equivalence, docs/design-notes.md 2.18). Solver
+* tolerances come from the configuration; tmax is the transient's largest step, at most half the clock
+* (ratio.sp). The run ends after the last row's update: nothing later is read.
 
-.param trow=6.4u nclk=1e6 nbisect=5 tmax=50n
+.param trow=6.4u nclk=1e6 vboost={vdd + 1.3} nbisect=5 tmax=50n
 .include circuits/core.spice
 .include circuits/bias.spice
+.include circuits/ctrl_driver.spice
 .include circuits/ls_up.spice
 .include circuits/ls_down.spice
 .include benches/lib/drivers.spice

@@ -2,23 +2,29 @@
 * testbed.spice  column with sequencer, sources and loads
 * ==================================================================
 * The deck defines the row levels and tester pins as sources on QSET, VINJ_SET, TM, INJEN, FG1 and
-* FG8 (0 / vddd), and the parameters nclk (clock pulses) and vboost (pixel reset gate).
+* FG8 (0 / vddd), and the parameters nclk (clock pulses) and vboost (pixel reset gate). The column's
+* supplies are VDDA and VDDD; the edge's blocks have their own (benches/lib/supplies.spice).
 
-* ---- supplies, references and bias current ----
+* ---- supplies and references ----
 .include benches/lib/supplies.spice
 
-* ---- injection level ----
-RVINJ   VINJ_SET VINJ  1k
+* ---- the tester's injection level ----
+RVINJ   VINJ_SET VINJ  1k noisy=0
 CVINJ   VINJ     0     1p
+
+* ---- the edge's blocks and this column's share of every shared line ----
+.include benches/lib/edge.spice
+XEBIAS  IREF VREF_SRC VDDAE 0 VBN_LN VBNL_LN VBNC_LN VBP_LN VBPC_LN VREF_LN  edge_bias
+XECTRL  CDSRSTN_L CCLK_L INJ_L VDDAE VDDDE 0 RST_H_LN CLK_H_LN INJ_H_LN INJ_HB_LN  edge_controls
+XSBIAS  VBN_LN VBNL_LN VBNC_LN VBP_LN VBPC_LN VREF_LN VBN VBNL VBNC VBP VBPC VREF_SH 0  share_bias
+XSCTRL  RST_H_LN CLK_H_LN INJ_H_LN INJ_HB_LN RST_H CLK_H INJ_H INJ_HB 0  share_controls
+XEROW   PIXRSTN_L TX_L RS_L VDDAE VDDDE VBOOST 0 RST_LN TX_LN RS_LN  edge_row
+XSROW   RST_LN TX_LN RS_LN RST TX RS 0  share_row
+* the current that the column returns to the reference line, positive into the line
+VVREF   VREF     VREF_SH 0
 
 * ---- clock, reset, sequencer and its output cells ----
 .include benches/lib/sequencer.spice
-
-* ---- the pixel's and the injection's output cells, and the row driver ----
-XBTX    TX_S      TX_L      VDDL 0 lv_cell
-XBRS    RS_S      RS_L      VDDL 0 lv_cell
-XBINJ   INJ_S     INJ_L     VDDL 0 lv_cell
-XROW    PIXRSTN_L RST       0    row_driver vboost={vboost} vlogic={vddd}
 
 * ---- pixel charge and ADC load ----
 * qstart: the charge the operating point leaves in the bench photodiode; vstart, if above 0, the level
@@ -31,5 +37,5 @@ XPD     PD RST QSET 0 photodiode qgain={qgain} qstart={qstart} vstart={vstart}
 XCADC   OUT 0 cap_cmim w=25.75u l=25.75u
 
 * ---- the column ----
-XCOL    VDDA VDDD 0 IREF VREF VTH VINJ PD RST TX_L RS_L CDSRSTN_L G1N_L G8_L CCLK_L INJ_L
-+       OUT CMP COL FD TX column
+XCOL    VDDA VDDD 0 VREF VTH VINJ VBN VBNL VBNC VBP VBPC PD RST TX RS RST_H CLK_H INJ_H INJ_HB
++       G1N_L G8_L OUT CMP COL FD column
