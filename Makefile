@@ -9,11 +9,12 @@ CORNER  ?= tt
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM   := build/cosim/seq_cosim.vvp
+COSIM_COLUMNS := build/cosim/seq_columns_cosim.vvp
 CORE_GDS := build/gds/core.gds
 EXTRACTED := build/extracted/core_merged.spice
 ROW_RUN := build/signoff/melcor.sim.column/spec/column/tt
 
-.PHONY: all cosim layout extracted layout-plot test pytest signoff sim plot datasheet decide-corners decide-seeds ramp-3v0 ratio-column decide-column equivalence equivalence-runs crossings crossings-runs clean
+.PHONY: all cosim layout extracted layout-plot test pytest signoff sim plot datasheet decide-corners decide-seeds banding-corners ramp-3v0 ratio-column decide-column equivalence equivalence-runs crossings crossings-runs clean
 
 # ---- main job: the whole column at tt, its figures and a row plot ----
 all: cosim layout extracted
@@ -28,9 +29,13 @@ plot:
 	  --title "column bench, tt, extracted core (make): 30 mV row, gain 8"
 
 # ---- sequencer in d_cosim ----
-cosim: $(COSIM)
+cosim: $(COSIM) $(COSIM_COLUMNS)
 
 $(COSIM): rtl/seq.sv rtl/seq_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+$(COSIM_COLUMNS): rtl/seq.sv rtl/seq_columns_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
@@ -108,6 +113,10 @@ decide-corners: cosim layout extracted
 
 decide-seeds: cosim layout extracted
 	$(SIGNOFF) sim signoff/melcor.toml decide --corner $(DECIDE_WORST) --samples 30 -j 2
+
+# ---- banding at every corner, outside CI (CI runs the corner where it binds) ----
+banding-corners: cosim layout extracted
+	$(SIGNOFF) sim signoff/melcor.toml banding --corner tt,ss_cold,ss_hot,sf_cold,ff_hot --samples 0 -j 2
 
 # ---- the ramp at VDDA 3.0 V at the corners whose rows run it at 3.3 or 3.6 V, outside CI ----
 ramp-3v0: cosim layout extracted
