@@ -435,7 +435,7 @@ rest sits at the array's edge, one block a file:
 | block | file | content |
 |---|---|---|
 | bias | circuits/bias.spice | 1 uA references through rhigh/cap_cmim low-passes near 70 Hz (PMOS sources' filter to VDDA, NMOS sources' to VSS); each line driven by a master, a diode of the column devices' unit at their density, fed by a long source (gm/Id 1.6 and 2.2 against the masters' 5 to 6): VBN 3240 units, VBNL 432, VBNC 156, VBP 912, VBPC 84; 4.85 mA from VDDA at tt |
-| ctrl_driver | circuits/ctrl_driver.spice | ls_up and one stage for RST_H (CDS reset) and CLK_H (comparator clock); INJ_H and INJ_HB from their shifter |
+| ctrl_driver | circuits/ctrl_driver.spice | ls_up and one stage for RST_H (CDS reset), two for CLK_H (comparator clock); INJ_H and INJ_HB from their shifter |
 | row_driver | circuits/row_driver.spice | RST's shifter and driver on VBOOST, TX's and RS's on VDDA, one stage each |
 
 VREF stays a bench buffer (benches/lib/drivers.spice, vref_buffer): a load-compensated
@@ -473,7 +473,7 @@ whole line's capacitance plus half the line's resistance times it.
 | VBPC | 5627 ohm (4532 tt) | 41.8 ohm | 5.44 MOhm | 1.7 fF | 32 pF + 2 pF | 154 / 191 ns |
 | VREF | buffer 83 ohm (1/gm) | 8.35 ohm | 87.7 kOhm (the buffer scaled) | 4.2 fF + the column's 1.0 pF | 0.98 nF | 85 ns |
 | RST_H | 822 ohm | 41.8 ohm | 829 kOhm | 1.7 fF | 6.4 pF | 5.4 ns |
-| CLK_H | 153 ohm | 41.8 ohm | 187 kOhm | 1.7 fF | 51.6 pF | 9.0 ns |
+| CLK_H | 55 ohm | 41.8 ohm | 92.9 kOhm | 1.7 fF | 51.6 pF | 3.9 ns |
 | INJ_H / INJ_HB | 8.1 kOhm | 41.8 ohm | 7.8 MOhm | 1.7 fF | 2.7 / 2.2 pF | 22 / 18 ns |
 | RST (VBOOST) | 475 ohm | 2.37 kOhm | 5.46 MOhm x 1920 pixels | 1.5 fF | 3.9 pF | 6.5 ns |
 | TX | 580 ohm | 2.37 kOhm | 5.66 MOhm | 1.5 fF | 5.0 pF | 8.8 ns |
@@ -488,8 +488,9 @@ the whole line, whatever its gm, so a faster line costs power, not noise. The ed
 is 17.1 uW a column at tt (column bench, power_edge_uW; the per-column bias it replaces drew 13 uW).
 
 The shared control lines arrive slower than the column's own shifters drove them (about 2 ns into
-100 fF): at the last column RST_H 8 ns, CLK_H 16 ns, TX 25 ns, RS 80 ns (10-90 %, tt). A second stage
-after each shifter, tried first, cost the column bench a further tenth of its time.
+100 fF): at the last column RST_H 8 ns, CLK_H 8.5 ns, TX 25 ns, RS 80 ns (10-90 %, tt). A second stage
+after each shifter, tried first, cost the column bench a further tenth of its time; CLK_H keeps two
+(below).
 
 #### VREF: one net in the core, and its decoupling
 
@@ -508,8 +509,8 @@ reference as the tail moves. Not split: one net, with the buffer's bandwidth sta
 | Stability 54.28 deg at ff_hot, -40 C (CDS reset closed, unity feedback) with 0.3 pF of cap_cmim a column on VREF (`signoff sim signoff/melcor.toml loop --corner ff_hot --samples 0`, 2026-12-24; 60.63 with the old 960 ohm and 2 pF) | every column's loop moves the shared line alike, so a column sees the line's impedance times 960: about 27 kOhm at the loop's 18 MHz crossover against 0.32 pF, and VREF follows the tail through the input pair's gate | 0.3 pF of cap_cmim over 0.7 pF of hv NMOS gate (six 2.5 um fingers, inverted at 1.2 V) in the same 11 x 20 um: 61.60 deg. Tried on copies of that deck: 0.5 and 1.0 pF more at OUT, 56.4 and 58.5 deg; a buffer of 1 ohm on a line of 0.5 ohm, 60.5 deg, which no 11.5 mm line gives; 1.08 pF of MIM, 60.6 deg, which no slice holds |
 | The first reference buffer, a closed loop of one pole (A0 1e4, 2 MHz, 20 ohm outside the loop), rang with the line: the settle bench's VREF stood 1.7 mV low before the flip at tt | its rising output impedance is an inductance, 20 ohm / (2 pi 2 MHz) = 1.6 uH, against the whole line's 0.96 nF: 4.1 MHz, Q 1.4 | a load-compensated transconductor (1/gm 83 ohm): the line's capacitance is its compensation, first order, 2.0 MHz, no peaking |
 
-With it the settle bench at tt returns 102.4 fC a column to the line at the flip (960 columns:
-98 pC), VREF moves 48 mV and recovers with 85 ns (figures: table below).
+With it the settle bench at tt returns 98.3 fC a column to the line at the flip (960 columns: 94 pC),
+VREF moves 46 mV and recovers with 85 ns (106.6 fC and 16.3 mV with the old 960 ohm and 2 pF, 2.13).
 
 #### Random and row noise
 
@@ -567,29 +568,29 @@ binds in README's results table, against that table (the last CI, commit fd1eab6
 
 | row | bench, corner | after the split | last CI |
 |---|---|---|---|
-| noise_hg | noise, ff_hot | 216.72 uV | 216.41 |
-| gain_ratio | ratio, sf_cold / tt | 7.9843 / 7.9836 | 7.9901 (worst, sf_cold) |
-| settling_hg | settle, ss_hot / tt | 0.0011628 / 2.9e-14 % | 0.0016349 (ss_hot) |
-| inl_lg | inl, ff_hot / tt | 0.14547 / 0.11344 % FS | 0.14386 (ff_hot) |
+| noise_hg | noise, ff_hot / tt | 216.72 / 173.45 uV | 216.41 (ff_hot) |
+| gain_ratio | ratio, sf_cold / tt | 7.9858 / 7.9847 | 7.9901 (worst, sf_cold) |
+| settling_hg | settle, ss_hot / tt | 0.0011631 / 0.00027776 % | 0.0016349 (ss_hot) |
+| inl_lg | inl, ff_hot / tt | 0.14518 / 0.11354 % FS | 0.14386 (ff_hot) |
 | no_clip, decision | ramp, tt | 0, 0 | 0, 0 |
-| decision_mismatch (nominal only) | decide, tt | trip_err_mV -11.09 | -4.94 nominal (2.16), 3 sigma edge -13.11 |
-| inject_ratio | inject, sf_cold / tt | 0.0116 / 0.140 % | 0.2263 (sf_cold) |
-| power | column, tt | 149.50 uW (the column 132.41, its edge share 17.09) | 146.06 |
-| column_tt | column, tt | 0.022286 % FS | 0.025191 |
-| column | column, ss_hot at 3.0 / 3.6 V | 0.04947 / 0.05577 % FS | 0.058875 (ss_hot, 3.6 V) |
+| decision_mismatch | decide, tt, 30 samples | mean -10.75, sigma 2.00, mean - 3 sigma -16.75 mV | -13.11 (3 sigma edge) |
+| inject_ratio | inject, sf_cold / tt | 0.011775 / 0.13879 % | 0.2263 (sf_cold) |
+| power | column, tt | 149.47 uW (the column 132.39, its edge share 17.09) | 146.06 |
+| column_tt | column, tt | 0.022348 % FS | 0.025191 |
+| column | column, ss_hot at 3.0 / 3.6 V | 0.049401 / 0.055713 % FS | 0.058875 (ss_hot, 3.6 V) |
 | stability | loop, ff_hot at -40 / 125 C | 61.60 / 63.53 deg | 60.63 (ff_hot, -40 C) |
-| stability | loop, tt / ss_cold / ss_hot / sf_cold at -40 C | 63.44 / 65.60 / 65.60 / 63.11 deg | - |
-| model_agree | model, tt | 0.121 mV | 0.933 |
+| stability | loop, tt / ss_cold / sf_cold at -40 C | 63.44 / 65.60 / 63.11 deg | - |
+| model_agree | model, tt | 0.117 mV | 0.933 |
 | model_dr | model, ff_hot / tt | 71.157 / 73.091 dB | 71.169 (ff_hot) |
 | core_settling_hg | core_settle, tt / ff_hot | 0.00081 / 0.00174 % | 0.00081 / 0.0019 (2.14) |
 
-The trip point moved 6 mV down at tt (-11.09 mV against -4.94): a run of that deck with CLK_H's share
-near zero read -8.67 mV, one with VREF's share near zero -6.91 mV (copies of the deck, ngspice,
-2026-12-24). The comparator's clock edges now move VREF by about 3 mV through the OTA's input pair
+The trip point moved about 6 mV down at tt (-11.09 mV nominal with CLK_H's first, one-stage driver,
+against -4.94): a run of that deck with CLK_H's share near zero read -8.67 mV, one with VREF's share
+near zero -6.91 mV (copies of the deck, ngspice, 2026-12-24). The comparator's clock edges now move VREF by about 3 mV through the OTA's input pair
 (the share is 87.7 kOhm against the column's 1.0 pF), recovering by clock 45: the settle bench's VREF
 stands 3 mV low at clock 38.5, so vref_residue_uV (VREF at the strobe less VREF before the flip)
-reads 2951 uV at tt, and the ratio bench's clock-39 sample no longer stands exactly for a gain-1
-strobe: range_step_mV 3.70 at tt against -0.13. The planted fault model_vth_on_vref, its patch
+reads 2902 uV at tt, and the ratio bench's clock-39 sample no longer stands exactly for a gain-1
+strobe: range_step_mV 3.51 at tt against -0.13. The planted fault model_vth_on_vref, its patch
 rewritten for the new column, is still caught: model_agree 262.42 mV at tt (a copy of the project with
 the patch, `signoff sim signoff/melcor.toml model --corner tt --samples 0`, 2026-12-24).
 
@@ -612,6 +613,12 @@ machine, the old commit (3f45249) in a copy of the project:
 | core_settle, a run | 5.8 | 6.9 | +18 % |
 | model, tt | failed (below) | 197.6 | |
 
+The runs of the design as committed (CLK_H by two stages), each command alone beside the decide
+bench's 30 samples: column tt 143.7 (three runs), ratio tt and sf_cold 42.7, settle tt and ss_hot
+30.3, inl tt and ff_hot 233.7, ramp tt 161.3, inject tt and sf_cold 327.6, decide's 30 samples 1452
+(48.4 a run), noise at five corners 37.3, loop at eight 58.2, core_settle tt and ff_hot 10.9, model
+tt 191.5 CPU seconds: the second stage on CLK_H did not move them beyond the machine's spread.
+
 The split makes the benches 30 to 57 % slower, not a few percent. The edge's blocks add 27 PSP devices
 to a column bench's 140 (15 in the bias generator; one shifter and one driver stage a line, where the
 column had seven shifters), so an iteration costs 17 % more, and their edges, which now reach the
@@ -624,6 +631,7 @@ whole lines changed nothing. Open: the CI budget with these benches.
 | failure | cause | fix |
 |---|---|---|
 | The model bench at the old commit stopped: "the dark row forced to gain 8 came out at gain 1" (`signoff sim signoff/melcor.toml model --corner tt --samples 0`, 2026-12-24, a copy of commit 3f45249) | melcor.model inlines each bench library file, but not the files that one includes: the testbed's include of benches/lib/sequencer.spice kept the cosimulation image's $ROOT path, which only signoff replaces | melcor.model inlines bench library files within bench library files the same way (_library); it runs again, model_agree 0.121 mV at tt |
+| decide's 30 mismatch samples at tt with CLK_H driven by one stage (153 ohm at ss_hot): sample 16 stopped with "timestep too small" at 3.656 us, the warm-up row's first decision; the other 29 read mean -10.99 mV, sigma 2.10 (`signoff sim signoff/melcor.toml decide --corner tt -j 2`, 2026-12-24) | a column's share of that clock line, 187 kOhm, let the comparator's regeneration kick its own clock above VDDA while it still rose, and the down-shifter flipped under the slow comparator output; that sample's deck passes with CLK_H's driver at 50 or 20 ohm, or with chgtol 1e-16 (copies of the deck, ngspice) | CLK_H by two stages, 55 ohm at ss_hot (8.5 ns at the last column at tt): all 30 samples run, mean - 3 sigma -16.75 mV |
 | core_settle read 100 % (OUT 0.3 V below VREF): its operating point failed on a floating VINJ_SET and became a transient one | supplies.spice carried the injection level's resistor, whose source only the testbed's decks define | VINJ's bench network back in benches/lib/testbed.spice |
 
 ## 3 Speed
