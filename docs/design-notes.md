@@ -787,6 +787,52 @@ whole lines changed nothing. Open: the CI budget with these benches.
 | decide's 30 mismatch samples at tt with CLK_H driven by one stage (153 ohm at ss_hot): sample 16 stopped with "timestep too small" at 3.656 us, the warm-up row's first decision; the other 29 read mean -10.99 mV, sigma 2.10 (`signoff sim signoff/melcor.toml decide --corner tt -j 2`, 2026-12-24) | a column's share of that clock line, 187 kOhm, let the comparator's regeneration kick its own clock above VDDA while it still rose, and the down-shifter flipped under the slow comparator output; that sample's deck passes with CLK_H's driver at 50 or 20 ohm, or with chgtol 1e-16 (copies of the deck, ngspice) | CLK_H by two stages, 55 ohm at ss_hot (8.5 ns at the last column at tt): all 30 samples run, mean - 3 sigma -16.75 mV |
 | core_settle read 100 % (OUT 0.3 V below VREF): its operating point failed on a floating VINJ_SET and became a transient one | supplies.spice carried the injection level's resistor, whose source only the testbed's decks define | VINJ's bench network back in benches/lib/testbed.spice |
 
+### 2.20 Banding: a bright half of the row
+
+A share makes every column do what this one does, so it shows a uniform shift, which the dark rows
+remove. The pattern comes from a row that is not uniform: benches/banding.sp runs two columns, each
+standing for half of a row of 960 on every shared line. The edge's blocks drive the node that both
+columns load through their resistance times 480 (edge_columns=480, row_pixels=960 in
+benches/lib/edge.spice), and each column adds its own share of the line beyond it. The victim reads
+dark rows at gain 8; the other column reads dark (row 1), the full scale (row 2: 820 mV of level, a
+column step of 0.90 V at tt) and dark again (row 3, the row after a bright one). A second pair on its
+own edge, supplies, bias current and reference lines reads dark in every row: the null run, in the same
+transient, so that both pairs see the same time steps. Each column has its own sequencer (its own
+decision and gain switches); one Icarus image serves a whole ngspice run, so the four run in one
+module (rtl/seq_columns_cosim.sv), column 0's common lines driving both edges.
+
+The victim's sample is OUT at the clock-60 strobe, referred to the pixel by the nominal high gain of 8.
+A row's shift is its sample less the sample of row 1. banding_uV is the largest difference between
+the two pairs' shifts in the same row: what the bright column makes. shift_uV and null_uV are the
+largest shifts of each pair alone: about 1 mV in both, the bench photodiode's own emission in the
+first dark rows after the warm-up row (2.16), which the null pair cancels. In row 1, where both pairs
+are dark, the two victims read the same to the last digit. The bench fails, printing no figure, if a
+victim is not at gain 8, the bright column not at gain 1 in its bright row, or its step short of 0.8 V.
+reltol 1e-4 and chgtol 1e-16.
+
+Each figure is one run of `signoff sim signoff/melcor.toml banding --corner C --samples 0`
+(2026-12-24; `make banding-corners` runs all five), uV at the pixel:
+
+| corner | banding_uV | bright in the same row | bright in the row before | CPU s |
+|---|---|---|---|---|
+| tt | 4.75 | 0.13 | 4.75 | 424 |
+| ss_cold | 5.63 | 0.13 | 5.63 | 434 (mean of four) |
+| ss_hot | 4.00 | 2.13 | 4.00 | 434 (mean of four) |
+| sf_cold | 6.25 | 0.38 | 6.25 | 434 (mean of four) |
+| ff_hot | 1.38 | 1.38 | 1.25 | 434 (mean of four) |
+
+Every corner is far inside the 20 uV of the row (banding, the project's own row). The row after a
+bright one carries most of it: the bright column's load and folding sinks kick the NMOS lines (VBN,
+VBNL, VBNC) as its column swings 0.9 V, and those lines recover through the edge's masters; with slow
+NMOS (sf_cold, ss_cold) they recover slowest. CI runs the row at sf_cold, the largest; the others are
+the make target's. In the same row, the bright column's missing flip (it stays at gain 1) changes
+VREF's flip charge by one column in two, which the victim reads as at most 2.1 uV (ss_hot). A first
+version on the edge before its final drivers read 6.6 to 10.0 uV, ss_hot the largest.
+
+| failure | cause | fix |
+|---|---|---|
+| The first deck ran each column's sequencer as its own d_cosim instance: three of four reported "mismatched XSPICE/co-simulator input counts: 7/0" and never ran | Icarus refuses a second simulation in one process ("This VVP simulation has already run and can not be reused") | one module with the four sequencers (rtl/seq_columns_cosim.sv) behind one d_cosim instance; benches/lib/clock.spice holds the clock and the bridges' models that it shares with benches/lib/sequencer.spice |
+
 ## 3 Speed
 
 ### 3.1 First runs
