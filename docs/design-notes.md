@@ -575,6 +575,56 @@ of which the four shifters are 40.
 | The first short ratio read 7.9830 at tt against the whole column's 7.9909 (-0.0079) | the whole column's rows spanned 8.5 to 30 mV of column step and the core's 10 to 100 mV, and the column's COL still falls after the comparator's sample, 73 uV at the 8.5 mV row and 100 uV at the 30 mV row, which the gain-8 slope over the clock-36 steps reads as 0.12 % more gain | the whole column runs at the core's steps for the comparison, and the reader prints gain_ratio_strobe, the gain-8 slope over COL at the strobe; the core's figure equals that within the floor |
 | The short ratio with a 100 ns largest step read gain1 -0.069 and gain_ratio 7.903 at tt | two of the clock's breakpoints lie 100 ns apart, and a step longer than the clock's 50 ns low half skipped it: the sequencer lost clocks | largest step 50 ns |
 
+After the split of 2.19 the core benches take the edge's lines (core_lines.spice: the edge's bias
+generator, reference buffer and control drivers with this column's shares, the column's own G1 and G8
+shifters and VREF decoupling), and both pairs ran again (`make equivalence`, 2026-12-24, the commit
+after 2.20's banding bench, two runs at once, 1,787 CPU-s):
+
+| figure | corner | whole | short | short - whole | pixel's part | short - whole - pixel | floor whole (reltol, step) | floor short (reltol, step) | bisection steps | tolerance | equal |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| gain_ratio | tt | 7.983 | 7.9821 | -0.00087 | -0.00020 | -0.00067 | 0.00095 (0.00095, 0.00001) | 0.00137 (0.00096, 0.00137) | 0.00000 | 0.00232 | yes |
+| gain_ratio | sf_cold | 7.9813 | 7.9805 | -0.00079 | -0.00006 | -0.00073 | 0.00035 (0.00035, 0.00014) | 0.00019 (0.00019, 0.00013) | 0.00000 | 0.00054 | no |
+| trip_err_mV | tt | -10.71 | -8.0534 | +2.65676 | +2.61600 | +0.04076 | 0.19682 (0.19682, 0.00730) | 0.01302 (0.01302, 0.00000) | 0.28535 | 0.49519 | yes |
+| trip_err_mV | ff_hot | -13.315 | -8.8721 | +4.44260 | +4.38000 | +0.06260 | 0.01660 (0.01660, 0.00720) | 0.01144 (0.01144, 0.00000) | 0.29381 | 0.32185 | yes |
+
+The decision holds: the core's trip lies 0.04 (tt) and 0.06 (ff_hot) mV from the whole column's plus
+its dark step (2.62 and 4.38 mV), against 0.50 and 0.32 mV. The ratio holds at tt (0.00067 against
+0.00232, where the core's own floor is its step floor: 0.00137 with half its largest step) and is
+missed at sf_cold: the core reads 0.00073 below the whole column read over COL at the strobe, against
+a tolerance of 0.00054 from floors of 0.00035 and 0.00019. That is 0.009 % of the ratio and about a
+hundred-and-fiftieth of the row's margin, so the rows are unchanged by it, but it is not inside the
+floor, and its cause is not found. The column's load on COL was tried on the core (the follower's
+stand-in raised by its 0.2 V drop, colload on the shared VBNL and VBNC): 7.9806 against 7.9805 at
+sf_cold, no change, so the load's kicks on VBNC are not it.
+
+| run | CPU s | wall s |
+|---|---|---|
+| ratio.tight.tt | 64.9 | 65.1 |
+| ratio.ci.tt | 21.4 | 21.3 |
+| ratio.step.tt | 60.8 | 61.0 |
+| ratio_core.tight.tt | 22.6 | 22.5 |
+| ratio_core.ci.tt | 9.7 | 9.4 |
+| ratio_core.step.tt | 26.5 | 26.5 |
+| ratio.tight.sf_cold | 70.9 | 71.2 |
+| ratio.ci.sf_cold | 22.8 | 22.6 |
+| ratio.step.sf_cold | 66.9 | 67.1 |
+| ratio_core.tight.sf_cold | 25.0 | 25.1 |
+| ratio_core.ci.sf_cold | 10.6 | 10.5 |
+| ratio_core.step.sf_cold | 30.8 | 30.8 |
+| decide.tight.tt | 199.0 | 199.7 |
+| decide.ci.tt | 75.5 | 75.3 |
+| decide.step.tt | 218.3 | 218.9 |
+| decide_core.tight.tt | 81.7 | 81.8 |
+| decide_core.ci.tt | 30.3 | 30.1 |
+| decide_core.step.tt | 80.8 | 80.8 |
+| decide.tight.ff_hot | 179.0 | 179.7 |
+| decide.ci.ff_hot | 77.7 | 77.5 |
+| decide.step.ff_hot | 207.5 | 208.0 |
+| decide_core.tight.ff_hot | 85.6 | 85.8 |
+| decide_core.ci.ff_hot | 35.6 | 35.3 |
+| decide_core.step.ff_hot | 83.1 | 83.1 |
+| all | 1786.8 | |
+
 ### 2.19 What each column owns and what the row shares
 
 The column (circuits/column.spice) now holds only what one column owns: the pixel, the column load,
