@@ -49,8 +49,13 @@ The core (OTA, capacitor array and comparator) is drawn by `layout/core.py` (`ma
 build/gds/core.gds; a picture is in docs/plots/core_layout.png). Every column bench simulates its
 extraction (devices as drawn and wiring capacitance, no wire resistance) with the other blocks'
 schematics; `signoff/core.toml` judges the core alone (DRC, LVS, settling on its extraction). The
-noise figure is an estimate from .noise per phase plus sampled kT/C. VREF reaches every transient
-bench as one column's share of a reference line of 1920 columns (docs/design-notes.md, 2.13). A
+noise figure is an estimate from .noise per phase plus sampled kT/C, reported as its random part (the
+column's own devices) and its row part (what every column of a row shares: the edge's bias generator
+and reference buffer, IREF, the supplies, the row and control drivers, each on its whole line). Every
+shared line reaches a bench as the column's share of it (docs/design-notes.md 2.19), and a bench of
+two columns, each half of the row, measures the banding that a bright half of a row makes in a dark
+one (docs/design-notes.md 2.20). Row noise and banding are rows of the project's own in
+signoff/melcor.toml, at 20 uV each. A
 real-number SystemVerilog model of the column (model/melcor_column.sv) takes its parameters from block
 runs that the model bench makes at each corner, and is compared with the transistors' input ramp at tt.
 The sequencer has a self-checking bench around the model and a reset test in Icarus (tb/), and goes
@@ -107,14 +112,16 @@ tt and each row's worst corner (docs/design-notes.md 2.18). `make crossings` run
 block's shortest bench once at the five crossings of the corner plan (outside CI, about 7.5 CPU-minutes)
 and writes their figures into `docs/crossings.md`. `make decide-corners` runs the range decision at
 every corner without mismatch, and `make decide-seeds DECIDE_WORST=CORNER` its 30 seeds at one corner
-(both outside CI, on the core's short bench), and `make ramp-3v0` the ramp at VDDA 3.0 V at tt, sf_cold
+(both outside CI, on the core's short bench), `make banding-corners` the banding bench at every corner
+(CI runs it at sf_cold, where it is largest), and `make ramp-3v0` the ramp at VDDA 3.0 V at tt, sf_cold
 and ff_hot. `make extracted` writes the netlist of the drawn core that the column benches simulate:
 Magic's extraction (`signoff extract`) with each device's fingers joined (melcor/merge.py).
 `make sim BENCH=model CORNER=tt` makes the model's block runs at one corner, writes its parameters and
 compares the model with the transistors' input ramp; `make sim BENCH=logic` and `make sim BENCH=flow`
 run the sequencer's benches and its OpenROAD flow. `make datasheet RUN=DIR NAME="..."` refills the rows
-table of docs/datasheet.md from DIR/spec/table.md and redraws its curves (melcor/datasheet_plots.py),
-rerunning DIR's settle deck at tt with its waveforms written.
+table of docs/datasheet.md from DIR/spec/table.md and redraws every picture in it from that run
+(melcor/datasheet_plots.py, melcor/plot_row.py, the flow bench's routed sequencer and the core's
+layout), rerunning DIR's settle deck at tt with its waveforms written.
 
 The project needs `signoff` (installed on the machine) as its sign-off tool: it runs the benches at
 every corner of `signoff/melcor.limits.toml`, with mismatch where a row asks for it, and holds each
@@ -130,7 +137,7 @@ for them and stops if one is missing.
 | folder | contents |
 |---|---|
 | circuits/ | one block a file, and the column |
-| rtl/ | sequencer and its d_cosim wrapper |
+| rtl/ | sequencer and its d_cosim wrappers (one column; four columns for the banding bench, since one Icarus image serves a run) |
 | model/ | real-number SystemVerilog model of the column and its row-file bench with the sequencer |
 | benches/ | one ngspice deck a bench; bench models in benches/lib/ |
 | melcor/ | measurements: row reader, noise estimate, injection procedure (gain_ratio.py, which returns no ratio, exits non-zero and names the file and line or gain when the records are not UTF-8 text, a row's field count differs from the header's, a column is missing or repeated, a value is not a finite number, a gain is neither 1 nor 8, a gain has fewer than three points or is absent, a fit's rms residual exceeds 5 % of its samples' rms spread, a slope is under 100 times its standard error, or the ratio lies outside 7.2 to 8.8), loop break, model bench, flow figures, crossings, equivalence of the short benches, margins and run-time tables, plots and datasheet curves; the extracted netlist's finger joiner |
