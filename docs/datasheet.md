@@ -16,18 +16,27 @@ made it and whether it comes from the schematic, the extracted core or a model.
 The analog blocks are SPICE subcircuits on sg13_hv devices and cap_cmim capacitors; the sequencer is
 synthesisable SystemVerilog for sg13g2_stdcell. The blocks are listed in the following table.
 
-| block | file | function |
-|---|---|---|
-| pixel | circuits/pixel.spice | 4T pixel on a 6.0 um pitch: reset 0.3/0.6 um, transfer 1.0/0.6 um, follower 0.5/1.2 um, row select 2.0/0.6 um |
-| colload | circuits/colload.spice | cascoded 5 uA column sink |
-| bias | circuits/bias.spice | mirrors of the 1 uA reference, cascode biases, low-passed VBN (OTA) and VBNL (column load) |
-| ota | circuits/ota.spice | single-stage folded cascode, PMOS input, compensated by its load |
-| caparray | circuits/caparray.spice | Cin 8, Cf1 1 and Cf7 7 units of 125 fF; CDS reset, G1 and G8 switches |
-| comparator | circuits/comparator.spice | input pair and clocked regenerative latch |
-| inject | circuits/inject.spice | 2.2 fF test capacitor onto the floating diffusion, bottom plate switched |
-| ls_up, ls_down | circuits/ls_up.spice, circuits/ls_down.spice | seven 1.2 V to VDDA shifters, one for the latch outputs back to 1.2 V |
-| core | circuits/core.spice, layout/core.py | ota, caparray and comparator drawn as one cell |
-| seq | rtl/seq.sv | row timing, range decision, gain flip, exponent flag, tester mode |
+| block | file | where | function |
+|---|---|---|---|
+| pixel | circuits/pixel.spice | array | 4T pixel on a 6.0 um pitch: reset 0.3/0.6 um, transfer 1.0/0.6 um, follower 0.5/1.2 um, row select 2.0/0.6 um |
+| inject | circuits/inject.spice | array | 2.2 fF test capacitor onto the floating diffusion, bottom plate switched |
+| colload | circuits/colload.spice | column | cascoded 5 uA column sink |
+| ota | circuits/ota.spice | column | single-stage folded cascode, PMOS input, compensated by its load |
+| caparray | circuits/caparray.spice | column | Cin 8, Cf1 1 and Cf7 7 units of 125 fF; CDS reset, G1 and G8 switches |
+| comparator | circuits/comparator.spice | column | input pair and clocked regenerative latch |
+| core | circuits/core.spice, layout/core.py | column | ota, caparray and comparator drawn as one cell |
+| ls_up, ls_down | circuits/ls_up.spice, circuits/ls_down.spice | column | the shifters of G1 and G8 (1.2 V to VDDA), and the latch outputs back to 1.2 V |
+| bias | circuits/bias.spice | edge | filtered 1 uA references and one master a line (VBN, VBNL, VBNC, VBP, VBPC) for 960 columns |
+| ctrl_driver | circuits/ctrl_driver.spice | edge | shifters and drivers of the CDS reset, comparator clock and injection lines for 960 columns |
+| row_driver | circuits/row_driver.spice | array side | RST (boosted), TX and RS of a pixel row of 1920 pixels |
+| seq | rtl/seq.sv | column | row timing, range decision, gain flip, exponent flag, tester mode |
+
+A column owns its load, its core, the shifters of its own gain switches and its down-shifter, and the
+mirror devices whose gates take the shared bias lines (the OTA's tail, sinks and cascodes, the load's
+sink and cascode). What every column of a side shares sits at the array's edge, and reaches each
+column through a line: the bias generator, the control drivers and the reference buffer (a bench
+model here, section 7); the row driver serves a pixel row. docs/design-notes.md 2.19 gives each
+line's driver, metal and edge time at the last column.
 
 At gain 1 all of Cf = Cf1 + Cf7 is in feedback. Below the threshold G1 opens and G8 closes, which puts
 the plates of Cf7 on VREF; the charge on the summing node is kept, so OUT - VREF becomes eight times its
@@ -36,26 +45,28 @@ of the inl bench in the run of section 3).
 
 ### 1.2 Column ports
 
-The column (circuits/column.spice) has the ports in the following table. The logic inputs (_L) are
-0 / VDDD lines from the sequencer's output cells; each reaches its switch through its own ls_up.
+The column (circuits/column.spice) has the ports in the following table. G1N_L and G8_L are 0 / VDDD
+lines from the sequencer's output cells, each through the column's own ls_up; the other controls arrive
+as 0 / VDDA lines from the edge's drivers or the row driver.
 
 | port | direction | level | function |
 |---|---|---|---|
-| VDDA | supply | 3.0 to 3.6 V | pixel, column load, bias, core, shifters' high side |
+| VDDA | supply | 3.0 to 3.6 V | pixel, column load, core, shifters' high side |
 | VDDD | supply | 1.08 to 1.32 V | shifters' low side, ls_down |
 | VSS | supply | 0 V | ground |
-| IREF | input | 1 uA | reference current into the bias block |
-| VREF | input | 1.2 V | amplifier reference and G8 plate level; takes the flip charge of section 7 |
+| VBN, VBNL, VBNC, VBP, VBPC | input | bias lines | the edge's bias lines: OTA folding sinks, column load's sink, NMOS cascodes, OTA tail, PMOS cascodes |
+| VREF | input | 1.2 V | amplifier reference and G8 plate level, 1.0 pF of decoupling inside the column; takes the flip charge of section 7 |
 | VTH | input | VREF + 70 mV | range threshold at OUT, gain 1 |
 | VINJ | input | 0 to 1 V | injection level in tester mode |
 | RST | input | 0 / VDDA + 1.24 V at least | pixel reset gate from the row driver (the benches boost by 1.3 V) |
-| TX_L, RS_L | input | 0 / VDDD | transfer and row select (seq pix_tx, pix_sel) |
-| CDSRSTN_L, G1N_L, G8_L | input | 0 / VDDD | CDS reset, G1 open, G8 closed (seq cds_rst_n, g1_n, g8) |
-| CCLK_L, INJ_L | input | 0 / VDDD | comparator clock and injection (seq comp_clk, inj) |
+| TX, RS | input | 0 / VDDA | transfer and row select from the row driver (seq pix_tx, pix_sel) |
+| RST_H, CLK_H | input | 0 / VDDA | CDS reset and comparator clock from the edge's drivers (seq cds_rst_n, comp_clk) |
+| INJ_H, INJ_HB | input | 0 / VDDA | injection switch and its complement from the edge's drivers (seq inj) |
+| G1N_L, G8_L | input | 0 / VDDD | G1 open, G8 closed (seq g1_n, g8) |
 | OUT | output | VREF - 0.1 to VREF + 0.9 V | to the ADC's 1 pF sampling capacitor; this is the OUT range of every section |
 | CMP | output | 0 / VDDD | range decision, 1 above the threshold (seq cmp) |
 | PD | bench | | photodiode node on the transfer gate (a bench model) |
-| COL, FD, TX | probe | | column line (2 pF inside the column), floating diffusion, transfer gate |
+| COL, FD | probe | | column line (2 pF inside the column), floating diffusion |
 
 ### 1.3 Sequencer ports
 
@@ -91,9 +102,9 @@ The column is specified over the conditions in the following table. The corners 
 | VDDA | 3.0 to 3.6 V, 3.3 V typical |
 | VDDD | 1.08 to 1.32 V, 1.2 V typical |
 | temperature | -40 to 125 C |
-| VREF | 1.2 V, one column's share of a line for 1920 columns (section 7) |
+| VREF | 1.2 V from a buffer at the edge, one line for 960 columns (section 7) |
 | VTH | VREF + 70 mV (1.27 V) |
-| IREF | 1 uA |
+| IREF | 1 uA into the edge's bias generator |
 | row clock | 10 MHz, 6.4 us a row |
 | column line | 2 pF |
 | ADC load at OUT | 1 pF |
