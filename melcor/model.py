@@ -119,17 +119,28 @@ def assemble(deck, header, netlist, run_dir, name):
             lines += [text for text in column if not re.match(r"\s*\.include\s+core\.spice", text, re.I)]
             continue
         if path.startswith("benches/lib/"):
-            # inlined: ngspice lowers the case of a path in sim_args, so the cosimulation image is
-            # linked into the run folder and named relatively
-            with open(os.path.join(ROOT, path)) as handle:
-                lines += [text.replace("$ROOT/build/cosim/seq_cosim.vvp", "./seq_cosim.vvp")
-                          for text in handle.read().splitlines()]
+            lines += _library(path)
             continue
         lines.append(".include " + os.path.join(ROOT, path))
     target = os.path.join(run_dir, name)
     with open(target, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     return target
+
+
+def _library(path):
+    """A bench library file's lines, its own includes of bench library files inlined the same way.
+    Inlined: ngspice lowers the case of a path in sim_args, so the cosimulation image is linked into
+    the run folder and named relatively."""
+    lines = []
+    with open(os.path.join(ROOT, path)) as handle:
+        for text in handle.read().splitlines():
+            match = re.match(r"\s*\.include\s+(benches/lib/\S+)", text, re.I)
+            if match:
+                lines += _library(match.group(1))
+            else:
+                lines.append(text.replace("$ROOT/build/cosim/seq_cosim.vvp", "./seq_cosim.vvp"))
+    return lines
 
 
 def ngspice(run_dir, deck_name, outputs):

@@ -251,3 +251,17 @@ def test_model_injection(image, tmp_path):
     assert strobes[2][1:] == (pytest.approx(1.2 + step, abs=1e-6), 0)
     assert strobes[3][1:] == (pytest.approx(1.2 + 8 * step, abs=1e-6), 1)
     assert strobes[4][1:] == (pytest.approx(1.2, abs=1e-9), 1)
+
+
+# ---- deck assembly ----
+def test_assemble_inlines_the_bench_library_it_includes(tmp_path):
+    """model_dark.sp includes testbed.spice, which includes sequencer.spice: every bench library file
+    is inlined, the cosimulation image named in the run folder."""
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    target = model.assemble(str(ROOT / "benches" / "model_dark.sp"), str(tmp_path / "header.spice"),
+                            str(tmp_path / "cells.spice"), str(tmp_path), "dark.sp")
+    text = pathlib.Path(target).read_text()
+    assert "benches/lib/" not in "\n".join(line for line in text.splitlines() if line.lower().startswith(".include"))
+    assert 'sim_args=["./seq_cosim.vvp"]' in text
+    assert "$ROOT" not in text
