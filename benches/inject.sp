@@ -41,7 +41,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(col) v(fd) v(out) v(exp) v(vref) v(qset) v(tm) v(fg1) v(fg8) v(vinj) v(injen)
-tran 10n 70.4u 0 20n
+* the run ends 10 ns after the strobe (clock 60) of its last row, row 10
+tran 10n 70.01u 0 20n
 wrdata rows.txt v(col) v(fd) v(out) v(exp) v(vref) v(qset) v(tm) v(fg1) v(fg8) v(vinj) v(injen)
 .endc
 .end

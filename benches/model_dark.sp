@@ -27,7 +27,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(col) v(fd) v(out) v(exp) v(vref) v(qset) v(tm) v(fg1) v(fg8) v(vinj) v(injen)
-tran 10n 19.2u 0 20n
+* the run ends 10 ns after the strobe (clock 60) of its last row, row 2
+tran 10n 18.81u 0 20n
 wrdata dark.txt v(col) v(fd) v(out) v(exp) v(vref) v(qset) v(tm) v(fg1) v(fg8) v(vinj) v(injen)
 .endc
 .end
