@@ -158,14 +158,21 @@ def ngspice(run_dir, deck_name, outputs):
     with open(os.path.join(run_dir, log_name), "w") as handle:
         handle.write(result.stdout + result.stderr)
     text = result.stdout + result.stderr
-    failed = [line for line in text.splitlines()
-              if re.match(r"\s*error", line, re.I) or "timestep too small" in line.lower()]
+    failed = failed_lines(text)
     missing = [output for output in outputs if not os.path.exists(os.path.join(run_dir, output))]
     if result.returncode != 0 or failed or missing:
         why = failed[0].strip() if failed else f"exit {result.returncode}" if result.returncode else \
             "no " + ", ".join(missing)
         raise BenchError(f"{deck_name} failed ({why}); see {log_name}")
     return text
+
+
+def failed_lines(text):
+    """The lines of an ngspice log that void a block run: errors, a step too small, and a co-simulation
+    whose image did not load (d_cosim then reports no ports and the sequencer stays silent)."""
+    return [line for line in text.splitlines()
+            if re.match(r"\s*error", line, re.I) or "timestep too small" in line.lower()
+            or "mismatched xspice/co-simulator" in line.lower()]
 
 
 # ---- waveform tables ----

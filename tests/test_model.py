@@ -265,3 +265,12 @@ def test_assemble_inlines_the_bench_library_it_includes(tmp_path):
     assert "benches/lib/" not in "\n".join(line for line in text.splitlines() if line.lower().startswith(".include"))
     assert 'sim_args=["./seq_cosim.vvp"]' in text
     assert "$ROOT" not in text
+
+
+def test_a_silent_cosimulation_voids_a_block_run():
+    log = ("Instance: aseq   Message: Warning: mismatched XSPICE/co-simulator input counts: 7/0.\n"
+           "No. of Data Rows : 8702\n")
+    assert len(model.failed_lines(log)) == 1
+    assert model.failed_lines("Error: no such vector\ndoAnalyses: TRAN:  Timestep too small\nok\n") == \
+        ["Error: no such vector", "doAnalyses: TRAN:  Timestep too small"]
+    assert model.failed_lines("Reducing trtol to 1 for xspice 'A' devices\n") == []
