@@ -26,7 +26,7 @@ import sys
 from melcor import rows as rowlib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CELLS = ("pixel", "colload", "bias", "core", "inject", "ls_up", "ls_down")
+CELLS = ("pixel", "colload", "bias", "core", "inject", "ls_up", "ls_down", "ctrl_driver", "row_driver")
 VREF = 1.2
 THRESHOLD = rowlib.THRESHOLD
 BAND = rowlib.BAND

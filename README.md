@@ -17,25 +17,28 @@ Design", Enz and Vittoz, section 1.2.6.2). The full scale is 0.8 V at the pixel 
    (inject)               (VBNL, VBNC)      +--||Cf7--F7---+ G1 (TG)
                                             |          '-- G8 -- VREF
                                             +--CDS reset---+
-  IREF -> [bias] -> VBN VBNL VBNC VBP VBPC    OUT, VTH -> [comparator] -> ls_down -> seq
-  seq (1.2 V) -> ls_up x7 -> TX RS RST_H G1_H/G1_HB G8_H CLK_H INJ_H/INJ_HB
-  seq -> row driver (bench) -> RST (boosted)
+  edge: IREF -> [bias] -> VBN VBNL VBNC VBP VBPC; VREF buffer    OUT, VTH -> [comparator] -> ls_down -> seq
+  seq (1.2 V) -> ls_up -> G1_H/G1_HB G8_H (column); -> [ctrl_driver] -> RST_H CLK_H INJ_H/INJ_HB (edge)
+  seq -> [row_driver] -> RST (boosted) TX RS (array side)
 ```
 
 The blocks are hand-written SPICE subcircuits on sg13_hv devices and cap_cmim capacitors, one a file
-in `circuits/`; `circuits/column.spice` joins them. The sequencer is synthesisable SystemVerilog
+in `circuits/`; `circuits/column.spice` joins what one column owns, and every bench brings the shared
+lines in as the column's share of each (`benches/lib/edge.spice`, docs/design-notes.md 2.19). The sequencer is synthesisable SystemVerilog
 (`rtl/seq.sv`) and runs inside every transient bench through ngspice's d_cosim with Icarus Verilog.
 
 | block | file | function |
 |---|---|---|
 | pixel | circuits/pixel.spice | 4T pixel on a 6.0 um pitch: reset, transfer, source follower, row select |
 | colload | circuits/colload.spice | cascoded 5 uA column sink |
-| bias | circuits/bias.spice | mirrors of the 1 uA bench reference, cascode biases; VBN for the OTA's sinks and VBNL for the column load, each low-passed |
+| bias | circuits/bias.spice | at the array's edge: filtered 1 uA references and one master a line (VBN, VBNL, VBNC, VBP, VBPC) driving 960 columns within 0.2 us |
+| ctrl_driver | circuits/ctrl_driver.spice | at the array's edge: shifters and drivers of the column controls (CDS reset, comparator clock, injection) |
+| row_driver | circuits/row_driver.spice | at the array's side: RST (boosted), TX and RS of a pixel row |
 | ota | circuits/ota.spice | single-stage folded cascode, PMOS input, load-compensated |
 | caparray | circuits/caparray.spice | Cin 8, Cf1 1, Cf7 7 units of 125 fF; CDS reset, G1 and G8 switches |
 | comparator | circuits/comparator.spice | input pair and clocked regenerative latch |
 | inject | circuits/inject.spice | 2.2 fF test capacitor onto FD, bottom plate switched |
-| ls_up | circuits/ls_up.spice | cross-coupled 1.2 V to 3.3 V shifter, seven instances |
+| ls_up | circuits/ls_up.spice | cross-coupled 1.2 V to 3.3 V shifter: G1 and G8 in the column, the shared lines' at the edge |
 | ls_down | circuits/ls_down.spice | latch outputs back to 1.2 V |
 | core | circuits/core.spice | ota, caparray and comparator as one drawn cell (layout/core.py) |
 | seq | rtl/seq.sv | row timing, range decision, gain flip, exponent flag, tester mode |
@@ -95,11 +98,16 @@ Two commands set up and run everything on a fresh machine of this project's kind
 | `bash .ci/run` | installs what the tests use and runs `make test`: the cosimulation build, pytest, `signoff run` on every configuration in `signoff/`, and the pending list |
 | `make` | the main job: the whole column at tt (`signoff sim signoff/melcor.toml column --corner tt`), its figures, and a picture of its 30 mV row in `build/plots/column_row.png` |
 
-`make sim BENCH=ratio CORNER=tt` runs one bench at one corner while working. `make crossings` runs each
+`make sim BENCH=ratio CORNER=tt` runs one bench at one corner while working. The gain ratio and the
+range decision run in CI on short benches of the core (benches/ratio.sp, benches/decide.sp: the core
+with the column's bias, references and switch lines, COL through the pixel's 40 kOhm onto the 2 pF
+line); `make ratio-column` and `make decide-column` (CORNER, SAMPLES) run the whole column's decks of
+the same figures from column/melcor_column.toml, outside CI, and `make equivalence` compares the two at
+tt and each row's worst corner (docs/design-notes.md 2.18). `make crossings` runs each
 block's shortest bench once at the five crossings of the corner plan (outside CI, about 7.5 CPU-minutes)
 and writes their figures into `docs/crossings.md`. `make decide-corners` runs the range decision at
 every corner without mismatch, and `make decide-seeds DECIDE_WORST=CORNER` its 30 seeds at one corner
-(both outside CI, figures in docs/review.md), and `make ramp-3v0` the ramp at VDDA 3.0 V at tt, sf_cold
+(both outside CI, on the core's short bench), and `make ramp-3v0` the ramp at VDDA 3.0 V at tt, sf_cold
 and ff_hot. `make extracted` writes the netlist of the drawn core that the column benches simulate:
 Magic's extraction (`signoff extract`) with each device's fingers joined (melcor/merge.py).
 `make sim BENCH=model CORNER=tt` makes the model's block runs at one corner, writes its parameters and
@@ -125,11 +133,12 @@ for them and stops if one is missing.
 | rtl/ | sequencer and its d_cosim wrapper |
 | model/ | real-number SystemVerilog model of the column and its row-file bench with the sequencer |
 | benches/ | one ngspice deck a bench; bench models in benches/lib/ |
-| melcor/ | measurements: row reader, noise estimate, injection procedure (gain_ratio.py, which returns no ratio, exits non-zero and names the file and line or gain when the records are not UTF-8 text, a row's field count differs from the header's, a column is missing or repeated, a value is not a finite number, a gain is neither 1 nor 8, a gain has fewer than three points or is absent, a fit's rms residual exceeds 5 % of its samples' rms spread, a slope is under 100 times its standard error, or the ratio lies outside 7.2 to 8.8), loop break, model bench, flow figures, crossings, margins and run-time tables, plots and datasheet curves; the extracted netlist's finger joiner |
+| melcor/ | measurements: row reader, noise estimate, injection procedure (gain_ratio.py, which returns no ratio, exits non-zero and names the file and line or gain when the records are not UTF-8 text, a row's field count differs from the header's, a column is missing or repeated, a value is not a finite number, a gain is neither 1 nor 8, a gain has fewer than three points or is absent, a fit's rms residual exceeds 5 % of its samples' rms spread, a slope is under 100 times its standard error, or the ratio lies outside 7.2 to 8.8), loop break, model bench, flow figures, crossings, equivalence of the short benches, margins and run-time tables, plots and datasheet curves; the extracted netlist's finger joiner |
 | tb/ | sequencer benches in Icarus: around the model, reset test, row trace, the sequencer alone |
 | flow/ | the sequencer through the kit's stock OpenROAD flow, and its timing script |
 | tests/ | pytest; cases/ holds the project's own test inputs, faults/ the planted faults |
 | signoff/ | configuration, the locked limits copy, the pending list |
 | crossings/ | configurations of the crossings, run by `make crossings`, not by CI |
+| column/ | configuration of the whole column's ratio and decision decks beside the core's short benches, run by `make ratio-column`, `make decide-column` and `make equivalence`, not by CI |
 | layout/ | klayout.db script of the core |
 | docs/ | datasheet, design notes, review table with the margins, crossings, plots |

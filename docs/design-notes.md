@@ -434,6 +434,455 @@ and text that is not UTF-8.
 |---|---|---|
 | Garbled records gave a ratio with exit 0 (swapped gains 0.126, a negated gain-8 column -7.92, a halved gain-8 slope 3.96, a gain-8 sample out of place 7.13, a flat gain-8 column 0, a sample with a decimal comma 3.51), and text that is not UTF-8 ended in a traceback | the procedure checked the fields it read, never the fit, the ratio, the row's length or the encoding | the refusals above, each with a garbled record in tests/cases/ and through the command line. The inject bench at tt reads ratio_proc 8.0061, ratio_direct 7.9905 and ratio_err_pct 0.195 % as before (`signoff sim signoff/melcor.toml inject --corner tt --samples 0`, 2026-12-24); its worst fit residual is 0.12 % of the spread and its least resolution 1450 |
 
+### 2.18 Short benches of the core for the ratio and the decision
+
+The mismatch samples of the gain ratio (155 runs) and of the range decision (30) took 53.8 of CI's
+92.4 CPU-minutes on the whole column (docs/review.md, CPU table). benches/ratio.sp and
+benches/decide.sp, which the rows gain_ratio, gain_ratio_mismatch and decision_mismatch read, now
+simulate the core alone: the extracted core, its ls_down back to the sequencer, the ADC's cap_cmim and
+40 fF of wire on OUT, the column's lines from benches/lib/core_lines.spice, and COL from
+benches/lib/follower.spice. core_lines.spice includes supplies.spice (supplies, the VREF and VTH
+shares, the 1 uA reference: the block that the column's testbed.spice includes too) and sequencer.spice
+(the sequencer in d_cosim and the output cells of the core's four lines), and adds the bias block and
+the core's four ls_up as circuits/column.spice instantiates them. The testbed and a core bench differ
+only in the pixel, the column load and the injection, with their three output cells, shifters and row
+driver (now in testbed.spice); a column whose bias and common shifters move to the array's edge swaps
+core_lines.spice. The follower's stand-in is a source at VDDA - 1.55 V (1.750 V at tt against the
+whole column's 1.754 V at its reset sample; 2.050 against 2.029 at sf_cold, 2.004 at ff_hot) that
+falls by the row's level over the transfer (clocks 17 to 22) and returns over clock 61, behind the
+pixel's 40 kOhm (2.14) onto the 2 pF line, so COL's step is the pixel-referred level. The whole
+column's decks stay as benches/ratio_column.sp and benches/decide_column.sp; column/melcor_column.toml
+runs them under the names the locked rows read (`make ratio-column`, `make decide-column`, with
+CORNER and SAMPLES), beside the short benches as ratio_core and decide_core.
+
+The ratio's levels are 10 and 100 mV: at the strobe OUT stands 0.82 V above VREF, near the top of
+gain 8, and at the comparator clock the gain-1 output lies 32.1 (ss_cold) to 33.4 (ff_hot) mV above
+VTH, 29.5 mV in the nearest of 30 samples at tt (vth_gap_mV, which the reader now prints). The decision
+bisects by the sequencer's exponent flag through ls_down, as before, over five rows. Neither bench has
+a warm-up row: its operating point is the sequencer's reset word (CDS reset closed, comparator in
+reset), the state every row starts from. With one, the ratio reads 7.98307 against 7.98291 at tt, and
+its 30 mismatch samples lie within 0.00017 of those without (the same draws; 3 sigma 7.95314 against
+7.95298), so the warm-up row goes; the whole column needed it for the bench photodiode (3.4). The
+largest step is 50 ns, half the clock: two of the clock's breakpoints lie 100 ns apart, so any step
+of 50 ns or less puts a point in the clock's low half; at 100 ns the sequencer lost clocks and gain1
+read -0.07.
+
+Equivalence runs (`make equivalence`, 2026-12-24; column/melcor_column.toml, each pair at tt and at the
+row's worst nominal corner of the last CI run, --samples 0). Each bench runs at three settings: tight,
+reltol 1e-4 and chgtol 1e-16 (the comparison); ci, reltol 1e-3 as CI runs; and step, tight with half
+the bench's largest step (10 ns for the whole column, 25 ns for the core). A bench's numerical floor is
+the larger of its figure's two moves from tight at that corner; the tolerance is the two benches'
+floors added, and for the decision also each bench's last bisection step (17.5 mV / 2^7 times its
+column step a volt of level: 0.13672 x (1.0823 + 1.0000) = 0.28469 mV at tt), since each trip is known
+only to within it. The whole column runs eight bisection rows and, for the ratio, bench levels of
+12.4 and 135 mV, which gave 10.21 and 98.93 mV of column step at tt (9.88 and 100.04 at sf_cold). The
+pixel's part is what the whole column's figure holds that a core cannot: its COL still falls after the
+comparator's sample at clock 36, by 73.6 and 102.2 uV at tt (29.0 and 56.3 at sf_cold) at the two
+rows, so the gain-8 slope read over the clock-36 steps is 0.03 % high (gain_ratio_strobe, which the
+reader now prints, reads it over COL at the strobe); and the decision is read less the column's dark
+step (dark_mV). Short less whole less the pixel's part is judged; short less whole is shown beside it.
+Tolerance arithmetic: ratio at tt 0.00045 + 0.00054 = 0.00099; at sf_cold 0.00076 + 0.00081 = 0.00157;
+decision at tt 0.02177 + 0.01549 + 0.28469 = 0.32195 mV; at ff_hot 0.01979 + 0.01767 + 0.29367 =
+0.33113 mV.
+
+| figure | corner | whole | short | short - whole | pixel's part | short - whole - pixel | floor whole (reltol, step) | floor short (reltol, step) | bisection steps | tolerance | equal |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| gain_ratio | tt | 7.9852 | 7.9824 | -0.00288 | -0.00258 | -0.00030 | 0.00045 (0.00045, 0.00001) | 0.00054 (0.00054, 0.00002) | 0.00000 | 0.00099 | yes |
+| gain_ratio | sf_cold | 7.9853 | 7.9826 | -0.00262 | -0.00242 | -0.00020 | 0.00076 (0.00076, 0.00000) | 0.00081 (0.00081, 0.00000) | 0.00000 | 0.00157 | yes |
+| trip_err_mV | tt | -5.9398 | -3.4027 | +2.53716 | +2.51400 | +0.02316 | 0.02177 (0.02177, 0.00070) | 0.01549 (0.01549, 0.00000) | 0.28469 | 0.32195 | yes |
+| trip_err_mV | ff_hot | -7.3954 | -3.4003 | +3.99508 | +4.10100 | -0.10592 | 0.01979 (0.01979, 0.01194) | 0.01767 (0.01767, 0.00000) | 0.29367 | 0.33113 | yes |
+
+Short equals whole within the floor at all four: the core's ratio lies 0.00030 (tt) and 0.00020
+(sf_cold) below the whole column's read over COL at the strobe, against 0.00099 and 0.00157; the
+core's trip lies 0.02 mV above and 0.11 mV below the whole column's plus its dark step, against 0.32
+and 0.33 mV. The figures themselves are not equal, for two named physical reasons: the whole column's
+ratio reads 0.0029 (tt) and 0.0026 (sf_cold) higher, 0.0026 and 0.0024 of it from its COL still
+settling after the comparator's sample; its trip error reads 2.54 (tt) and 4.00 (ff_hot) mV lower,
+by its dark step, 2.51 and 4.10 mV (the transfer gate's feedthrough and the bench photodiode's
+emission, 2.7 and 2.16), which a core has not. CI's decision figure thus moves up by the dark step:
+the whole column's trip error is the core's less 1.58 (ss_cold) to 4.10 (ff_hot) mV. The whole
+column's trip plus its dark step is 66.57 (tt) and 66.71 (ff_hot) mV of column step, the core's 66.60
+and 66.60: the corner dependence of the old figure (-5.94 and -7.40 mV) was the dark step's. The step
+floor is nil for the core and at most 0.012 mV for the whole column: a halved largest step only adds
+points in the clocks where nothing moves.
+
+CPU seconds of every run (user and system of its `signoff sim`, /usr/bin/time; two runs at once; 1,433
+CPU-s and 720 s of wall time in all):
+
+| run | CPU s | wall s |
+|---|---|---|
+| ratio.tight.tt | 57.9 | 58.5 |
+| ratio.ci.tt | 23.4 | 23.7 |
+| ratio.step.tt | 56.1 | 56.6 |
+| ratio_core.tight.tt | 15.9 | 15.7 |
+| ratio_core.ci.tt | 8.7 | 8.3 |
+| ratio_core.step.tt | 18.5 | 18.4 |
+| ratio.tight.sf_cold | 77.4 | 78.2 |
+| ratio.ci.sf_cold | 25.7 | 25.9 |
+| ratio.step.sf_cold | 62.8 | 62.9 |
+| ratio_core.tight.sf_cold | 22.3 | 22.3 |
+| ratio_core.ci.sf_cold | 8.9 | 8.5 |
+| ratio_core.step.sf_cold | 20.9 | 20.7 |
+| decide.tight.tt | 160.3 | 161.0 |
+| decide.ci.tt | 52.6 | 52.6 |
+| decide.step.tt | 160.0 | 160.7 |
+| decide_core.tight.tt | 59.9 | 60.2 |
+| decide_core.ci.tt | 23.3 | 23.2 |
+| decide_core.step.tt | 66.5 | 66.8 |
+| decide.tight.ff_hot | 163.3 | 164.0 |
+| decide.ci.ff_hot | 48.5 | 48.4 |
+| decide.step.ff_hot | 161.7 | 162.4 |
+| decide_core.tight.ff_hot | 55.9 | 56.0 |
+| decide_core.ci.ff_hot | 23.0 | 22.9 |
+| decide_core.step.ff_hot | 58.7 | 58.8 |
+| all | 1432.4 | |
+
+Runs at tt with the short benches as CI runs them (2026-12-24):
+
+| run | figures | CPU s |
+|---|---|---|
+| `signoff sim signoff/melcor.toml ratio --corner tt -j 2` | gain_ratio 7.98291 (last CI, whole column, 10 and 40 mV: 7.9909); gain_ratio_mismatch 3 sigma 7.95298 (7.9686), mean 7.98222, sigma 0.00975, samples 7.9672 to 8.0062 | 189 for 31 runs, 5.9 s a run of ngspice (melcor.runtime) |
+| `signoff sim signoff/melcor.toml decide --corner tt -j 2` | decision_mismatch 3 sigma -10.247 to +4.268 mV (last CI, whole column: -13.11 to +2.62), mean -2.99, sigma 2.42 | 389 for 30 runs, 13.0 s a run |
+| `signoff sim signoff/melcor.toml ratio --corner tt,ss_cold,ss_hot,sf_cold,ff_hot --samples 0 -j 2` (as column/melcor_column.toml's ratio_core) | gain_ratio 7.98291, 7.98310, 7.98597, 7.98183, 7.98192; range_step_mV -0.215, -0.139, -0.046, -0.187, -0.337 | - |
+| `make decide-corners` | trip_err_mV -3.28 (tt), -3.28 (ss_cold), -1.09 (ss_hot), -5.47 (sf_cold), -3.28 (ff_hot), five rows (1.09 mV steps): the core's worst nominal corner is sf_cold, where make decide-seeds now starts | 73 |
+| one ratio run alone, tt, `/usr/bin/time signoff sim signoff/melcor.toml ratio --corner tt --samples 0`, twice | 7.98291 | 9.3 and 8.7 (5.9 and 6.2 s of ngspice); the whole column's deck the same hour: 16.4 (13.8) |
+| one decide run alone, tt, the same | -3.28 mV | 15.4 and 16.9 (12.7 and 13.8 s of ngspice); the whole column's deck the same hour: 34.7 (32.6) |
+| the planted fault tests/faults/cf1_two_units.patch on a scratch copy, `make layout extracted`, ratio at tt --samples 0 | gain_ratio 3.99447, row gain_ratio missed: caught | 8.9 |
+
+The 30 ratio samples spread wider on the core (sigma 0.00975; 0.0101 with --seed 2) than on the whole
+column at the same levels (0.00656; 0.00765 with --seed 2; `signoff sim column/melcor_column.toml
+ratio --corner tt -j 2 --at level1=0.0124 --at level2=0.135`, 3 sigma 7.96414). The two netlists list
+their devices in another order, so one seed draws other capacitor values in each. Each sample's deck,
+rerun by hand with an operating point and its cap_cmim values printed, gives the drawn ratio 1 +
+Cf7/Cf1: sigma 0.00987 over the core's 30 seeds and 0.00659 over the whole column's (Cf1's own spread
+0.135 and 0.085 %, against the kit's 0.110 % for one 82 um2 unit). The figure follows that drawn ratio
+with correlation 0.998 in both, and the rest spreads by sigma 0.00057 (core) and 0.00051 (whole
+column). The difference is the draw; the benches answer a capacitor ratio alike.
+
+Estimate of CI with the short benches: the ratio's 155 runs at 5.9 to 6.2 s of ngspice a run, the
+decision's 30 at 12.7 to 13.8 s, measured alone beside the whole column's decks at 13.8 and 32.6 s
+(the last CI's means were 14.6 and 31.9 s). Scaled by those ratios to the last CI's means, the ratio
+takes 155 x 6.4 s = 16.5 CPU-minutes (37.8 before) and the decision 30 x 13.1 s = 6.5 (16.0), so CI
+falls from 92.4 to about 61.6 CPU-minutes; with the seconds measured alone, 60.8. That is at the 60
+CPU-minute limit, not clearly under it, and the planted fault's five ratio runs (outside the table)
+fall from about 75 to 30 s. What is left in the short benches is the core and its lines: a row costs
+about 900 timepoints, three quarters of them in the clocks where a switch or the comparator moves
+(the comparator's clock alone about 220), each point about 3.7 Newton iterations over 93 PSP devices,
+of which the four shifters are 40.
+
+| failure | cause | fix |
+|---|---|---|
+| The first short ratio read 7.9830 at tt against the whole column's 7.9909 (-0.0079) | the whole column's rows spanned 8.5 to 30 mV of column step and the core's 10 to 100 mV, and the column's COL still falls after the comparator's sample, 73 uV at the 8.5 mV row and 100 uV at the 30 mV row, which the gain-8 slope over the clock-36 steps reads as 0.12 % more gain | the whole column runs at the core's steps for the comparison, and the reader prints gain_ratio_strobe, the gain-8 slope over COL at the strobe; the core's figure equals that within the floor |
+| The short ratio with a 100 ns largest step read gain1 -0.069 and gain_ratio 7.903 at tt | two of the clock's breakpoints lie 100 ns apart, and a step longer than the clock's 50 ns low half skipped it: the sequencer lost clocks | largest step 50 ns |
+
+After the split of 2.19 the core benches take the edge's lines (core_lines.spice: the edge's bias
+generator, reference buffer and control drivers with this column's shares, the column's own G1 and G8
+shifters and VREF decoupling), and both pairs ran again (`make equivalence`, 2026-12-24, the commit
+after 2.20's banding bench, two runs at once, 1,787 CPU-s):
+
+| figure | corner | whole | short | short - whole | pixel's part | short - whole - pixel | floor whole (reltol, step) | floor short (reltol, step) | bisection steps | tolerance | equal |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| gain_ratio | tt | 7.983 | 7.9821 | -0.00087 | -0.00020 | -0.00067 | 0.00095 (0.00095, 0.00001) | 0.00137 (0.00096, 0.00137) | 0.00000 | 0.00232 | yes |
+| gain_ratio | sf_cold | 7.9813 | 7.9805 | -0.00079 | -0.00006 | -0.00073 | 0.00035 (0.00035, 0.00014) | 0.00019 (0.00019, 0.00013) | 0.00000 | 0.00054 | no |
+| trip_err_mV | tt | -10.71 | -8.0534 | +2.65676 | +2.61600 | +0.04076 | 0.19682 (0.19682, 0.00730) | 0.01302 (0.01302, 0.00000) | 0.28535 | 0.49519 | yes |
+| trip_err_mV | ff_hot | -13.315 | -8.8721 | +4.44260 | +4.38000 | +0.06260 | 0.01660 (0.01660, 0.00720) | 0.01144 (0.01144, 0.00000) | 0.29381 | 0.32185 | yes |
+
+The decision holds: the core's trip lies 0.04 (tt) and 0.06 (ff_hot) mV from the whole column's plus
+its dark step (2.62 and 4.38 mV), against 0.50 and 0.32 mV. The ratio holds at tt (0.00067 against
+0.00232, where the core's own floor is its step floor: 0.00137 with half its largest step) and is
+missed at sf_cold: the core reads 0.00073 below the whole column read over COL at the strobe, against
+a tolerance of 0.00054 from floors of 0.00035 and 0.00019. That is 0.009 % of the ratio and about a
+hundred-and-fiftieth of the row's margin, so the rows are unchanged by it, but it is not inside the
+floor, and its cause is not found. The column's load on COL was tried on the core (the follower's
+stand-in raised by its 0.2 V drop, colload on the shared VBNL and VBNC): 7.9806 against 7.9805 at
+sf_cold, no change, so the load's kicks on VBNC are not it.
+
+| run | CPU s | wall s |
+|---|---|---|
+| ratio.tight.tt | 64.9 | 65.1 |
+| ratio.ci.tt | 21.4 | 21.3 |
+| ratio.step.tt | 60.8 | 61.0 |
+| ratio_core.tight.tt | 22.6 | 22.5 |
+| ratio_core.ci.tt | 9.7 | 9.4 |
+| ratio_core.step.tt | 26.5 | 26.5 |
+| ratio.tight.sf_cold | 70.9 | 71.2 |
+| ratio.ci.sf_cold | 22.8 | 22.6 |
+| ratio.step.sf_cold | 66.9 | 67.1 |
+| ratio_core.tight.sf_cold | 25.0 | 25.1 |
+| ratio_core.ci.sf_cold | 10.6 | 10.5 |
+| ratio_core.step.sf_cold | 30.8 | 30.8 |
+| decide.tight.tt | 199.0 | 199.7 |
+| decide.ci.tt | 75.5 | 75.3 |
+| decide.step.tt | 218.3 | 218.9 |
+| decide_core.tight.tt | 81.7 | 81.8 |
+| decide_core.ci.tt | 30.3 | 30.1 |
+| decide_core.step.tt | 80.8 | 80.8 |
+| decide.tight.ff_hot | 179.0 | 179.7 |
+| decide.ci.ff_hot | 77.7 | 77.5 |
+| decide.step.ff_hot | 207.5 | 208.0 |
+| decide_core.tight.ff_hot | 85.6 | 85.8 |
+| decide_core.ci.ff_hot | 35.6 | 35.3 |
+| decide_core.step.ff_hot | 83.1 | 83.1 |
+| all | 1786.8 | |
+
+### 2.19 What each column owns and what the row shares
+
+The column (circuits/column.spice) now holds only what one column owns: the pixel, the column load,
+the drawn core, the test injection, the up-shifters of G1 and G8 (set by the column's own decision),
+the down-shifter and its VREF decoupling. The column's own bias devices are the mirror transistors
+whose gates take the shared lines: the OTA's tail (VBP), folding sinks (VBN) and cascodes (VBNC,
+VBPC) inside the core, and the load's sink (VBNL) and cascode (VBNC) inside colload; they keep their
+sizes and mirror the edge's masters at the same length, so no per-column bias block is needed. The
+rest sits at the array's edge, one block a file:
+
+| block | file | content |
+|---|---|---|
+| bias | circuits/bias.spice | 1 uA references through rhigh/cap_cmim low-passes near 70 Hz (PMOS sources' filter to VDDA, NMOS sources' to VSS); each line driven by a master, a diode of the column devices' unit at their density, fed by a long source (gm/Id 1.6 and 2.2 against the masters' 5 to 6): VBN 3240 units, VBNL 432, VBNC 156, VBP 912, VBPC 84; 4.85 mA from VDDA at tt |
+| ctrl_driver | circuits/ctrl_driver.spice | ls_up and one stage for RST_H (CDS reset), two for CLK_H (comparator clock); INJ_H and INJ_HB from their shifter |
+| row_driver | circuits/row_driver.spice | RST's shifter and driver on VBOOST, TX's and RS's on VDDA, one stage each |
+
+VREF stays a bench buffer (benches/lib/drivers.spice, vref_buffer): a load-compensated
+transconductor in unity feedback, 1/gm = 83 ohm flat to its second pole at 50 MHz and rising above it,
+so the line's own capacitance sets its bandwidth (2.0 MHz on the whole line), with 5 nV/rtHz of
+input-referred white noise. IREF (1 uA) carries its shot noise, 0.566 pA/rtHz, and the noise bench's
+VDDA and VDDD 50 nV/rtHz each (bench noise sources whose density holds at every temperature).
+
+#### Lines and shares
+
+Every shared line reaches a bench column as its share (benches/lib/edge.spice, its figures as
+.params): the driver's resistance times the columns it serves (edge_bias, edge_controls, edge_row, one
+each a bench) and the line's resistance times the columns (share_bias, share_controls, share_row, one
+each a bench column), noiseless, into the wire that one column adds; the column's own gates are the
+column's. A bench of two columns sets edge_columns=480 and row_pixels=960 and gives each column its
+own shares. The lines along the edge are TopMetal2, 960 x 12 um = 11.52 mm: 14.5 mOhm/sq, the high
+corner of the kit's extraction deck (libs.tech/magic/ihp-sg13g2-extract.tech: "resist (allm7)/metal7"
+11 mOhm/sq typical, 15 with "actually 14.5" high, 7 low; libs.tech/parasitics/itf/sg13g2_typ.itf:
+TopMetal2 RPSQ 0.011, WMIN 2.0 um), 20 um wide for VBN and VREF (8.35 ohm), 4 um for the others
+(41.8 ohm). Their wire a column is TopMetal2 over TopMetal1 along the whole 12 um (the same deck:
+12.97 aF/um2 and 44.7 aF/um a side): 4.2 fF at 20 um, 1.7 fF at 4 um. The row lines run in the 6 um
+pixels in Metal3 0.5 um wide, 11.52 mm: 103 mOhm/sq high corner (88 typical), 2.37 kOhm, and 1.5 fF
+a pixel over Metal2 and beside its neighbours (67.2 aF/um2, 49.5 aF/um). The masters' resistance is
+their 1/gm at ss_hot, the slowest (circuits/bias.spice on its whole lines, op, 2026-12-24); a
+digital driver's is its simulated 10-90 % edge at ss_hot over 2.2 C, less the line (the driver on its
+whole line lumped at the far end, 2026-12-24). Elmore time at the last column: driver times the
+whole line's capacitance plus half the line's resistance times it.
+
+| line | driver resistance (ss_hot) | line | share a column | wire a column | whole line | Elmore at the last column, tt / ss_hot |
+|---|---|---|---|---|---|---|
+| VBN | 61 ohm (49 tt), master 1/gm | 8.35 ohm | 66.6 kOhm x 960 cols | 4.2 fF | 2.78 nF + 0.24 nF master | 161 / 196 ns |
+| VBNL | 458 ohm (370 tt) | 41.8 ohm | 480 kOhm | 1.7 fF | 0.37 nF + 0.03 nF | 158 / 193 ns |
+| VBNC | 2173 ohm (1717 tt) | 41.8 ohm | 2.13 MOhm | 1.7 fF | 80 pF + 6 pF | 148 / 187 ns |
+| VBP | 266 ohm (214 tt) | 41.8 ohm | 296 kOhm | 1.7 fF | 0.66 nF + 0.02 nF | 160 / 195 ns |
+| VBPC | 5627 ohm (4532 tt) | 41.8 ohm | 5.44 MOhm | 1.7 fF | 32 pF + 2 pF | 154 / 191 ns |
+| VREF | buffer 83 ohm (1/gm) | 8.35 ohm | 87.7 kOhm (the buffer scaled) | 4.2 fF + the column's 1.0 pF | 0.98 nF | 85 ns |
+| RST_H | 822 ohm | 41.8 ohm | 829 kOhm | 1.7 fF | 6.4 pF | 5.4 ns |
+| CLK_H | 55 ohm | 41.8 ohm | 92.9 kOhm | 1.7 fF | 51.6 pF | 3.9 ns |
+| INJ_H / INJ_HB | 8.1 kOhm | 41.8 ohm | 7.8 MOhm | 1.7 fF | 2.7 / 2.2 pF | 22 / 18 ns |
+| RST (VBOOST) | 475 ohm | 2.37 kOhm | 5.46 MOhm x 1920 pixels | 1.5 fF | 3.9 pF | 6.5 ns |
+| TX | 580 ohm | 2.37 kOhm | 5.66 MOhm | 1.5 fF | 5.0 pF | 8.8 ns |
+| RS | 494 ohm | 2.37 kOhm | 5.50 MOhm | 1.5 fF | 14.6 pF | 24.5 ns |
+
+The bias lines' time constants stay within 0.2 us at the last column at every corner (ss_hot 196 ns
+the longest), so a row's kicks recover within 0.2 us, as the per-column low-passes they replace
+(2.4). The masters' gate capacitance (the columns' gates on each line at tt: VBN 2.89, VBNL 0.387,
+VBNC 0.081, VBP 0.683, VBPC 0.031 pF a column, RST_H 5.0 and CLK_H 52 fF; from an .ac of the column
+at 100 kHz, 2026-12-24) sets the whole line. A master's noise on its line is about gamma kT/C of
+the whole line, whatever its gm, so a faster line costs power, not noise. The edge's static power
+is 17.1 uW a column at tt (column bench, power_edge_uW; the per-column bias it replaces drew 13 uW).
+
+The shared control lines arrive slower than the column's own shifters drove them (about 2 ns into
+100 fF): at the last column RST_H 8 ns, CLK_H 8.5 ns, TX 25 ns, RS 80 ns (10-90 %, tt). A second stage
+after each shifter, tried first, cost the column bench a further tenth of its time; CLK_H keeps two
+(below).
+
+#### VREF: one net in the core, and its decoupling
+
+The architecture's row-noise budget suggests the OTA's reference input filtered apart from the stiff
+line that F7 holds to at gain 8. Weighed first, on the column's transfers from VREF to the two
+samples (the extracted core at tt, the split tried on the schematic core; 5 nV/rtHz through a
+first-order buffer): with one net, 7.9 uV at 1 MHz of buffer bandwidth, 10.9 uV at 3 MHz, 14.1 uV at
+10 MHz; split, with the OTA's input filtered to 1 to 10 kHz, 4.3 to 7.0 uV. The split would take a
+new port and net in the drawn core (layout/core.py, its LVS and the planted layout fault) and a
+filtered reference whose capacitor a slice cannot hold: the input pair's gate charge kicks its own
+reference as the tail moves. Not split: one net, with the buffer's bandwidth stated at 2.0 MHz, gives
+8.6 to 10.0 uV over the corners against the 12 uV of the budget.
+
+| failure | cause | fix |
+|---|---|---|
+| Stability 54.28 deg at ff_hot, -40 C (CDS reset closed, unity feedback) with 0.3 pF of cap_cmim a column on VREF (`signoff sim signoff/melcor.toml loop --corner ff_hot --samples 0`, 2026-12-24; 60.63 with the old 960 ohm and 2 pF) | every column's loop moves the shared line alike, so a column sees the line's impedance times 960: about 27 kOhm at the loop's 18 MHz crossover against 0.32 pF, and VREF follows the tail through the input pair's gate | 0.3 pF of cap_cmim over 0.7 pF of hv NMOS gate (six 2.5 um fingers, inverted at 1.2 V) in the same 11 x 20 um: 61.60 deg. Tried on copies of that deck: 0.5 and 1.0 pF more at OUT, 56.4 and 58.5 deg; a buffer of 1 ohm on a line of 0.5 ohm, 60.5 deg, which no 11.5 mm line gives; 1.08 pF of MIM, 60.6 deg, which no slice holds |
+| The first reference buffer, a closed loop of one pole (A0 1e4, 2 MHz, 20 ohm outside the loop), rang with the line: the settle bench's VREF stood 1.7 mV low before the flip at tt | its rising output impedance is an inductance, 20 ohm / (2 pi 2 MHz) = 1.6 uH, against the whole line's 0.96 nF: 4.1 MHz, Q 1.4 | a load-compensated transconductor (1/gm 83 ohm): the line's capacitance is its compensation, first order, 2.0 MHz, no peaking |
+
+With it the settle bench at tt returns 98.3 fC a column to the line at the flip (960 columns: 94 pC),
+VREF moves 46 mV and recovers with 85 ns (106.6 fC and 16.3 mV with the old 960 ohm and 2 pF, 2.13).
+
+#### Random and row noise
+
+The noise bench (benches/noise.sp) runs the edge's blocks on their whole lines (edge_lines: 960
+columns' or 1920 pixels' gates, wire and decoupling at the far end, each element with its own noise,
+the line's metal too), and drives each of the column's ports from its line's far end through a
+noiseless unity VCVS: the line's noise arrives as the whole line makes it, and the column's own noise
+sees the stiff line that 960 columns' capacitance makes (a share's resistor would make it 960 times
+too soft). Each source enters both samples through the column and is weighted from its own strobe
+and reset densities as any other (melcor.noise; the line sources' transfers keep one sign from DC to
+the CDS band: VBNL 1.62 and 1.62, VREF 1.16 and 1.12, VDDA 0.097 and 0.052 V/V to strobe and reset
+sample at 10 kHz, tt). melcor.noise gives each source to the row part (ROW_GROUPS: the edge's blocks
+and line metal, IREF's and the supplies' noise sources) or the random part (the column's own and the
+ADC's kT/C), and prints part_row_*_uV, row_uV, random_uV and hg_uV, the total. The column is read in
+imaging: injection off (the old deck had it on, its VINJ line's 1 kOhm noisy). Each figure is one run
+of `signoff sim signoff/melcor.toml noise --corner C --samples 0`, 2026-12-24 (uV rms, pixel-referred):
+
+| corner | hg (total) | random | row | VREF | bias lines | IREF | supplies | row driver | controls |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 173.45 | 154.62 | 78.61 | 9.55 | 6.69 | 0.45 | 77.74 | 0.74 | 0.02 |
+| ss_cold | 147.87 | 130.26 | 69.98 | 9.61 | 5.29 | 0.30 | 69.11 | 0.64 | 0.02 |
+| ss_hot | 189.70 | 177.07 | 68.06 | 8.62 | 7.63 | 0.53 | 67.07 | 0.73 | 0.03 |
+| sf_cold | 160.63 | 138.27 | 81.75 | 9.99 | 5.57 | 0.34 | 80.94 | 0.68 | 0.02 |
+| ff_hot | 216.72 | 197.23 | 89.83 | 9.42 | 8.36 | 0.69 | 88.93 | 0.85 | 0.03 |
+| budget | | | 20 | 12 | 10 | 5 | 5 | 5 | |
+
+Against the last CI (README): noise_hg 216.72 uV at ff_hot against 216.41, 173.45 at tt against
+172.41. The bias generator's 77 uV (tt) left the random part; the supplies' noise came in.
+
+The supplies set the row part. VDDA's 50 nV/rtHz reaches FD through its coupling (both samples
+alike, 0.093 V/V up to 1 MHz) and the rest through the reset sample: at ff_hot the VDDA part
+accumulates 6.3 uV up to 1 MHz, 14.3 uV to 10 MHz, 35.5 uV to 100 MHz and 88.9 uV to 1 GHz; the strobe
+alone carries 12.7 uV, the reset sample alone 88.0 uV. Above the OTA's bandwidth the probe's
+(Cp/Cin) VG takes Cp's far side as still, while the tail follows VDDA there; the charge frozen on VG
+can change only through the CDS reset switch (22 kOhm), so the sampled part above about 7 MHz is
+overstated: the estimate is conservative there, as for every source. Even the part below 1 MHz
+(6.3 uV) exceeds the 5 uV of the budget: the pixel's own supply rejection, not the edge, sets it.
+
+| attempt | change | row_uV at tt | its largest part |
+|---|---|---|---|
+| 1 | the first deck: supplies stiff with white 50 nV/rtHz to 1 GHz, VREF's two-pole buffer (20 ohm, 2 MHz) | 135.70 | supplies 135.16 |
+| 2 | supplies behind the testbed's network (0.5 ohm, 1 nF) | 78.66 | supplies 77.74 |
+| 3 | VREF's buffer load-compensated (83 ohm, 2.0 MHz), the column's decoupling 1.0 pF | 78.61 (89.83 at ff_hot) | supplies 77.74 (88.93) |
+
+row_noise is missed (signoff/pending, melcor:spec:row_noise). The shared elements the edge designs
+meet their budgets at every corner: VREF 8.6 to 10.0 uV against 12, the bias lines 5.3 to 8.4 against
+10 (VBNL's master the largest, 5.6 uV at tt), IREF 0.3 to 0.7 against 5, the row driver 0.6 to 0.9
+against 5; together 11.0 to 12.6 uV.
+
+#### The locked rows after the split
+
+Each figure is one run of `signoff sim signoff/melcor.toml BENCH --corner C --samples 0 -j 1` (and
+`signoff sim signoff/core.toml core_settle ...`), 2026-12-24, at tt and at the corner where the row
+binds in README's results table, against that table (the last CI, commit fd1eab6):
+
+| row | bench, corner | after the split | last CI |
+|---|---|---|---|
+| noise_hg | noise, ff_hot / tt | 216.72 / 173.45 uV | 216.41 (ff_hot) |
+| gain_ratio | ratio, sf_cold / tt | 7.9858 / 7.9847 | 7.9901 (worst, sf_cold) |
+| settling_hg | settle, ss_hot / tt | 0.0011631 / 0.00027776 % | 0.0016349 (ss_hot) |
+| inl_lg | inl, ff_hot / tt | 0.14518 / 0.11354 % FS | 0.14386 (ff_hot) |
+| no_clip, decision | ramp, tt | 0, 0 | 0, 0 |
+| decision_mismatch | decide, tt, 30 samples | mean -10.75, sigma 2.00, mean - 3 sigma -16.75 mV | -13.11 (3 sigma edge) |
+| inject_ratio | inject, sf_cold / tt | 0.011775 / 0.13879 % | 0.2263 (sf_cold) |
+| power | column, tt | 149.47 uW (the column 132.39, its edge share 17.09) | 146.06 |
+| column_tt | column, tt | 0.022348 % FS | 0.025191 |
+| column | column, ss_hot at 3.0 / 3.6 V | 0.049401 / 0.055713 % FS | 0.058875 (ss_hot, 3.6 V) |
+| stability | loop, ff_hot at -40 / 125 C | 61.60 / 63.53 deg | 60.63 (ff_hot, -40 C) |
+| stability | loop, tt / ss_cold / sf_cold at -40 C | 63.44 / 65.60 / 63.11 deg | - |
+| model_agree | model, tt | 0.117 mV | 0.933 |
+| model_dr | model, ff_hot / tt | 71.157 / 73.091 dB | 71.169 (ff_hot) |
+| core_settling_hg | core_settle, tt / ff_hot | 0.00081 / 0.00174 % | 0.00081 / 0.0019 (2.14) |
+
+The trip point moved about 6 mV down at tt (-11.09 mV nominal with CLK_H's first, one-stage driver,
+against -4.94): a run of that deck with CLK_H's share near zero read -8.67 mV, one with VREF's share
+near zero -6.91 mV (copies of the deck, ngspice, 2026-12-24). The comparator's clock edges now move VREF by about 3 mV through the OTA's input pair
+(the share is 87.7 kOhm against the column's 1.0 pF), recovering by clock 45: the settle bench's VREF
+stands 3 mV low at clock 38.5, so vref_residue_uV (VREF at the strobe less VREF before the flip)
+reads 2902 uV at tt, and the ratio bench's clock-39 sample no longer stands exactly for a gain-1
+strobe: range_step_mV 3.51 at tt against -0.13. The planted fault model_vth_on_vref, its patch
+rewritten for the new column, is still caught: model_agree 262.42 mV at tt (a copy of the project with
+the patch, `signoff sim signoff/melcor.toml model --corner tt --samples 0`, 2026-12-24).
+
+#### Run time
+
+CPU seconds (user, /usr/bin/time of the whole command), each pair of runs side by side on this
+machine, the old commit (3f45249) in a copy of the project:
+
+| bench, runs | before | after | |
+|---|---|---|---|
+| column, tt at three VDDA | 94.9 | 144.8 | +53 % |
+| ratio, tt | 18.2 | 23.6 | +30 % |
+| settle, tt | 11.8 | 16.5 | +40 % |
+| inl, tt | 77.9 | 117.6 | +51 % |
+| ramp, tt | 108.6 | 170.9 | +57 % |
+| inject, tt | 98.0 | 149.0 | +52 % |
+| decide, tt | 37.5 | 48.7 | +30 % |
+| noise, tt | 8.0 | 10.4 | +29 % |
+| loop, a run | 4.2 | 9.6 | +128 % |
+| core_settle, a run | 5.8 | 6.9 | +18 % |
+| model, tt | failed (below) | 197.6 | |
+
+The runs of the design as committed (CLK_H by two stages), each command alone beside the decide
+bench's 30 samples: column tt 143.7 (three runs), ratio tt and sf_cold 42.7, settle tt and ss_hot
+30.3, inl tt and ff_hot 233.7, ramp tt 161.3, inject tt and sf_cold 327.6, decide's 30 samples 1452
+(48.4 a run), noise at five corners 37.3, loop at eight 58.2, core_settle tt and ff_hot 10.9, model
+tt 191.5 CPU seconds: the second stage on CLK_H did not move them beyond the machine's spread.
+
+The split makes the benches 30 to 57 % slower, not a few percent. The edge's blocks add 27 PSP devices
+to a column bench's 140 (15 in the bias generator; one shifter and one driver stage a line, where the
+column had seven shifters), so an iteration costs 17 % more, and their edges, which now reach the
+column through the shares in 5 to 80 ns, take 19 % more time points and 24 % more iterations (the
+column deck at tt alone: 48,497 iterations and 10,335 points against 39,223 and 8,702). Of the
+variants tried on that deck at 26 us, a second driver stage on every line cost 8 % more iterations,
+the transistor RST path 10 % against the old behavioural one, and loading the drivers with their
+whole lines changed nothing. Open: the CI budget with these benches.
+
+| failure | cause | fix |
+|---|---|---|
+| The model bench at the old commit stopped: "the dark row forced to gain 8 came out at gain 1" (`signoff sim signoff/melcor.toml model --corner tt --samples 0`, 2026-12-24, a copy of commit 3f45249) | melcor.model inlines each bench library file, but not the files that one includes: the testbed's include of benches/lib/sequencer.spice kept the cosimulation image's $ROOT path, which only signoff replaces | melcor.model inlines bench library files within bench library files the same way (_library); it runs again, model_agree 0.121 mV at tt |
+| decide's 30 mismatch samples at tt with CLK_H driven by one stage (153 ohm at ss_hot): sample 16 stopped with "timestep too small" at 3.656 us, the warm-up row's first decision; the other 29 read mean -10.99 mV, sigma 2.10 (`signoff sim signoff/melcor.toml decide --corner tt -j 2`, 2026-12-24) | a column's share of that clock line, 187 kOhm, let the comparator's regeneration kick its own clock above VDDA while it still rose, and the down-shifter flipped under the slow comparator output; that sample's deck passes with CLK_H's driver at 50 or 20 ohm, or with chgtol 1e-16 (copies of the deck, ngspice) | CLK_H by two stages, 55 ohm at ss_hot (8.5 ns at the last column at tt): all 30 samples run, mean - 3 sigma -16.75 mV |
+| core_settle read 100 % (OUT 0.3 V below VREF): its operating point failed on a floating VINJ_SET and became a transient one | supplies.spice carried the injection level's resistor, whose source only the testbed's decks define | VINJ's bench network back in benches/lib/testbed.spice |
+
+### 2.20 Banding: a bright half of the row
+
+A share makes every column do what this one does, so it shows a uniform shift, which the dark rows
+remove. The pattern comes from a row that is not uniform: benches/banding.sp runs two columns, each
+standing for half of a row of 960 on every shared line. The edge's blocks drive the node that both
+columns load through their resistance times 480 (edge_columns=480, row_pixels=960 in
+benches/lib/edge.spice), and each column adds its own share of the line beyond it. The victim reads
+dark rows at gain 8; the other column reads dark (row 1), the full scale (row 2: 820 mV of level, a
+column step of 0.90 V at tt) and dark again (row 3, the row after a bright one). A second pair on its
+own edge, supplies, bias current and reference lines reads dark in every row: the null run, in the same
+transient, so that both pairs see the same time steps. Each column has its own sequencer (its own
+decision and gain switches); one Icarus image serves a whole ngspice run, so the four run in one
+module (rtl/seq_columns_cosim.sv), column 0's common lines driving both edges.
+
+The victim's sample is OUT at the clock-60 strobe, referred to the pixel by the nominal high gain of 8.
+A row's shift is its sample less the sample of row 1. banding_uV is the largest difference between
+the two pairs' shifts in the same row: what the bright column makes. shift_uV and null_uV are the
+largest shifts of each pair alone: about 1 mV in both, the bench photodiode's own emission in the
+first dark rows after the warm-up row (2.16), which the null pair cancels. In row 1, where both pairs
+are dark, the two victims read the same to the last digit. The bench fails, printing no figure, if a
+victim is not at gain 8, the bright column not at gain 1 in its bright row, or its step short of 0.8 V.
+reltol 1e-4 and chgtol 1e-16.
+
+Each figure is one run of `signoff sim signoff/melcor.toml banding --corner C --samples 0`
+(2026-12-24; `make banding-corners` runs all five), uV at the pixel:
+
+| corner | banding_uV | bright in the same row | bright in the row before | CPU s |
+|---|---|---|---|---|
+| tt | 4.75 | 0.13 | 4.75 | 424 |
+| ss_cold | 5.63 | 0.13 | 5.63 | 434 (mean of four) |
+| ss_hot | 4.00 | 2.13 | 4.00 | 434 (mean of four) |
+| sf_cold | 6.25 | 0.38 | 6.25 | 434 (mean of four) |
+| ff_hot | 1.38 | 1.38 | 1.25 | 434 (mean of four) |
+
+Every corner is far inside the 20 uV of the row (banding, the project's own row). The row after a
+bright one carries most of it: the bright column's load and folding sinks kick the NMOS lines (VBN,
+VBNL, VBNC) as its column swings 0.9 V, and those lines recover through the edge's masters; with slow
+NMOS (sf_cold, ss_cold) they recover slowest. CI runs the row at sf_cold, the largest; the others are
+the make target's. In the same row, the bright column's missing flip (it stays at gain 1) changes
+VREF's flip charge by one column in two, which the victim reads as at most 2.1 uV (ss_hot). A first
+version on the edge before its final drivers read 6.6 to 10.0 uV, ss_hot the largest.
+
+| failure | cause | fix |
+|---|---|---|
+| The first deck ran each column's sequencer as its own d_cosim instance: three of four reported "mismatched XSPICE/co-simulator input counts: 7/0" and never ran | Icarus refuses a second simulation in one process ("This VVP simulation has already run and can not be reused") | one module with the four sequencers (rtl/seq_columns_cosim.sv) behind one d_cosim instance; benches/lib/clock.spice holds the clock and the bridges' models that it shares with benches/lib/sequencer.spice |
+
 ## 3 Speed
 
 ### 3.1 First runs
@@ -562,3 +1011,12 @@ with the core configuration is in docs/review.md):
 | noise | noise_hg, noise_hg_stretch (5 corners) | 5 | 6.1 | 0.5 |
 | loop | stability (5 corners at -40 and 125 C) | 10 | 2.7 | 0.4 |
 | core_settle (signoff/core.toml) | core_settling_hg (4 corners) | 4 | 4.6 | 0.3 |
+
+### 3.5 The ratio and the decision on the core
+
+Since 2.18 the rows gain_ratio, gain_ratio_mismatch and decision_mismatch read short benches of the
+core: 5.9 to 6.2 s of ngspice a ratio run (two rows, 93 PSP devices, about 1,800 timepoints and 8,400
+Newton iterations at tt) against the whole column's 13.8 s (three rows, 137 devices, 3,700 and
+16,100), and 12.7 to 13.8 s a decide run (five rows) against 32.6 s (seven rows), each measured alone
+on 2026-12-24. The estimate of CI falls from 92.4 to about 61 CPU-minutes (2.18), at the 60-minute
+limit, not clearly under it.
