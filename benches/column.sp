@@ -36,7 +36,8 @@ set wr_singlescale
 set wr_vecnames
 save v(col) v(fd) v(out) v(exp) v(vref) v(qset) v(tm) v(fg1) v(fg8) v(vinj) v(injen) i(vvdda) i(vvddd) i(vvddae)
 save i(vvddde) i(vvboost)
-tran 10n 44.8u 0 20n
+* the run ends 10 ns after the strobe (clock 60) of its last row, row 6
+tran 10n 44.41u 0 20n
 wrdata rows.txt v(col) v(fd) v(out) v(exp) v(vref) v(qset) v(tm) v(fg1) v(fg8) v(vinj) v(injen)
 
 * ---- power over the 30 mV row (gain 8): the column's own and its share of the edge ----
