@@ -35,7 +35,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * truncation-error tolerance 2 (ngspice takes 1 when the deck holds XSPICE devices): the model's
-* figures move no more than at reltol 1e-4 or a 10 ns step (docs/design-notes.md 3.5)
+* figures move no more than at reltol 1e-4 or a 10 ns step (docs/design-notes.md 3.6)
 set xtrtol=2
 save v(col) v(fd) v(out) v(exp) v(vref) v(qset) v(tm) v(fg1) v(fg8) v(vinj) v(injen)
 * the run ends 10 ns after the strobe (clock 60) of its last row, row 19

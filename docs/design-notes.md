@@ -1020,3 +1020,119 @@ Newton iterations at tt) against the whole column's 13.8 s (three rows, 137 devi
 16,100), and 12.7 to 13.8 s a decide run (five rows) against 32.6 s (seven rows), each measured alone
 on 2026-12-24. The estimate of CI falls from 92.4 to about 61 CPU-minutes (2.18), at the 60-minute
 limit, not clearly under it.
+
+### 3.6 The long column benches against their numerical floor
+
+The benches of the whole column (ramp, inject, inl, column, model) measured on 2026-12-24, each alone
+and one ngspice at a time: `/usr/bin/time -f "%U %S %e" signoff sim signoff/melcor.toml BENCH --corner
+C --samples 0 -j 1` (the column at a corner runs at its own VDDA, 3.0 and 3.6 V; `--at vdd=3.0` runs
+one), and each run's deck rerun by hand with ngspice from its run folder with `rusage all` after
+`tran` for the statistics. A bench's numerical floor is how far each figure it prints moves when the
+deck runs at reltol 1e-4 (the inject deck, which runs at 1e-4: at 1e-5) or at half its largest step
+(`tran 10n T 0 10n`); a change is kept when every printed figure moves no more than the larger of the
+two, at tt and at the bench's slowest corner. The machine was shared with other runs: one deck's CPU
+seconds varied by up to 35 % between runs (the column deck at tt: 30.1 to 41.5 s for the same 38,073
+Newton iterations), so the tables give the transient's Newton iterations, which repeat to the last
+one, beside the seconds. The measurements before the edge split of 2.19 are on commit 9077130
+(219f4c8 with the model bench's nested includes inlined as in 2.17); the model's tolerance and the inl and column
+decks' ends were measured again after it.
+
+CPU seconds of the benches before any change (user + system, one bench at a time; the column's three
+runs a corner together, of which CI runs the two VDDA ends at the corners other than tt):
+
+| bench | tt | ss_cold | ss_hot | sf_cold | ff_hot |
+|---|---|---|---|---|---|
+| column (3 runs) | 96.5 | 131.9 | 122.5 | 150.9 | 105.2 |
+| inl | 84.8 | 96.1 | 74.8 | 101.1 | 69.4 |
+| inject | 97.4 | 118.4 | 90.5 | 125.7 | 93.6 |
+| ramp | 103.9 | 143.1 | 90.0 | 131.7 | 128.4 |
+| model | 148.2 | 48.8 | 44.5 | 48.8 | 44.6 |
+
+Where the time goes (each deck at tt, rerun with `rusage all`; matrix load is the PSP devices'
+evaluation):
+
+| deck | rows | timepoints accepted / rejected | Newton iterations | analysis s (matrix load) |
+|---|---|---|---|---|
+| column | 7 | 8,702 / 1,961 | 38,073 | 32.9 (28.3) |
+| inl | 18 | 20,619 / 4,359 | 89,191 | 92.4 (79.9) |
+| ramp | 23 | 28,743 / 6,565 | 126,089 | 87.9 (75.0) |
+| inject (reltol 1e-4) | 11 | 25,229 / 7,589 | 111,435 | 93.6 (79.8) |
+| model: core | - | 8,222 / 1,677 | 35,221 | 22.9 (20.4) |
+| model: dark | 3 | 3,654 / 814 | 15,956 | 15.7 (13.6) |
+| model: ramp (tt only) | 20 | 24,252 / 5,429 | 106,176 | 85.1 (72.6) |
+
+- A row of the column deck takes 1,262 accepted timepoints (rows 1 to 6 at tt): 30 % in the 46 clocks
+  where no sequencer output moves, 8 points each (the clock's mark restarts the step at 2 ns, then 4,
+  8, 16 and 20 ns); 19 % at the comparator's clocks 36 to 38; 17 % at clocks 16, 17 and 22 (CDS reset
+  opens, TX); 13 % at clocks 60 to 63 (select off, G1 closes); 12 % at clocks 0 to 2 (pixel reset,
+  select, CDS reset); 6 % at clocks 39 and 40 (the gain flip); 3 % at clock 8. The quiet clocks'
+  points converge in about 2.6 Newton iterations, the moving clocks' in 4.5 to 5.5.
+- At a moving clock the mark sits 0.5 ns after the crossing; d_cosim gives its outputs 1 ns later and
+  the bridge ramps them over 1 ns; the ramp's end restarts the step at about 30 ps, and the output
+  cells and up-shifters then take 40 to 50 points of 20 to 50 ps. Where a direct and an inverted line
+  switch at one clock, the inverted line's 1 ps d_inverter delay puts two breakpoints 1 ps apart (33
+  in the column run, about five points each).
+- Every rejected timepoint fails the truncation-error test: with itl4=30 (10 before) the column run is
+  the same to the last digit, so no step fails to converge.
+- The operating point takes 1,150 Newton iterations of dynamic gmin stepping (3 % of the column run).
+- ngspice takes trtol 1 in a deck with XSPICE devices ("Reducing trtol to 1 for xspice 'A' devices"),
+  whatever .option trtol says; `set xtrtol=N` before the analysis sets it.
+- Between the moving clocks the 20 ns largest step, not the truncation error, sets the step, and the
+  figures read its accuracy there: at 40 ns the dark rows' steps move 53 to 78 uV.
+
+Kept:
+
+| change | figures before / after | floor | Newton iterations before / after | CPU s before / after |
+|---|---|---|---|---|
+| inl, ramp, inject, column and the model's dark and ramp decks end 10 ns after the strobe (clock 60) of their last row, not at the row's end | the same to the last printed digit: inl, ramp and inject at all five corners, the column at tt | - | inl 89,191 / 88,727 (tt), 91,168 / 90,712 (sf_cold); ramp 126,089 / 125,613 (tt), 126,028 / 125,568 (ss_cold); inject 111,435 / 109,330 (tt), 110,329 / 108,256 (ss_cold); column 38,073 / 37,605 (tt); after 2.19: inl 121,887 / 121,297, column 50,236 / 49,597 (tt, figures the same) | see below |
+| the model's dark and ramp decks at `set xtrtol=2` | agree_mV 0.933 / 0.934 (tt); sf_slope, offset1_mV, offset8_mV and the other figures unchanged at tt, ss_cold and sf_cold; after 2.19: agree_mV 0.112 / 0.118 (floor 0.037), the other figures unchanged at tt and ss_cold | agree_mV 0.024, offset8_mV 0.016 (tt), 0.025 (ss_cold), 0.03 (sf_cold) | dark 15,956 / 14,221 (tt), 16,037 / 13,657 (ss_cold), 16,208 / 14,357 (sf_cold); ramp 106,176 / 92,993 (tt); after 2.19: dark 19,929 / 17,476 (tt), 19,841 / 16,991 (ss_cold), ramp 138,759 / 119,406 (tt) | see below |
+
+CPU seconds a run before / after both changes (user + system of `signoff sim ... -j 1`, each pair run
+one after the other, commit 9077130 against 1bb4ce7, before 2.19; the column's deck after 2.19, rerun
+by hand):
+
+| bench | corner | CPU s before / after | Newton iterations before / after |
+|---|---|---|---|
+| inl | tt | 73.8 / 84.6 | 89,191 / 88,727 |
+| inl | sf_cold | 89.5 / 87.8 | 91,168 / 90,712 |
+| ramp | tt | 120.0 / 101.9 | 126,089 / 125,613 |
+| ramp | ss_cold | 130.9 / 136.1 | 126,028 / 125,568 |
+| inject | tt | 89.5 / 80.0 | 111,435 / 109,330 |
+| inject | ss_cold | 92.6 / 86.7 | 110,329 / 108,256 |
+| model | tt | 101.8 / 109.4 | core 35,221 both; dark 15,956 / 13,313; ramp 106,176 / 92,580 |
+| model | ss_cold | 44.8 / 45.9 | core 36,131 both; dark 16,037 / 12,802 |
+| column | tt, VDDA 3.3 V | 43.1 / 47.8 | 50,236 / 49,597 |
+
+The machine's spread is larger than the changes; by their iterations they save 0.5 % of an inl run,
+0.4 % of a ramp run, 1.9 % of an inject run, 1.3 % of a column run, 10 % of the model's run at tt and
+6 % at the other corners: with the last CI run's seconds (docs/review.md) about 40 s of CPU, 0.7
+CPU-minutes.
+
+Tried and not kept (figure moves against the floor at the same corner; every run of 2026-12-24 before
+2.19):
+
+| change | Newton iterations | what moved past its floor |
+|---|---|---|
+| `set xtrtol=7` (SPICE's own trtol), column at tt | 38,073 to 26,929 | the 400 and 820 mV rows' steps by +17.3 and -15.3 mV (floor 0.21 mV): the photodiode's transfer |
+| `set xtrtol=2`, column, inl, ramp, inject | column -12 %, inl -12 %, ramp -12 %, inject -14 % (tt) | within the floor for the column and inl at tt; over for the column at sf_cold, VDDA 3.0 V (swing_V +0.50 mV against 0.14, err_pct_fs +0.000069 against 0.000056), ramp at tt (swing_V +0.047 mV against 0.015, g8_dev_mV +0.00057 against 0.00039), inl at sf_cold (lag_mV -0.078 against 0.072) and inject at tt, ss_cold and sf_cold (ratio_direct +0.00008 against 0.00007, ratio_err_pct +0.00072 against 0.00051, ratio_direct +0.00009 against 0.00006) |
+| clock marks only at the 14 clocks where an output can move (0, 4, 8, 16, 17, 22, 36, 38, 39, 40, 60 to 63), 20 ns largest step: 5 points a quiet clock, not 8 | column -4 %, inl -5 %, ramp -5 %, inject -3 % (tt) | column at tt: err_pct_fs -0.00036 (floor 0.000094: the 820 mV row's error 198.7 against 201.5 uV); ramp at tt: swing_V +0.000023 V (0.000015), g8_dev_mV +0.0019 (0.0004); inject: ratio_direct -0.00021 at tt (0.00007), ratio_err_pct -0.0015 at ss_cold (0.0005); inl at tt within |
+| largest step 40 ns, column at tt | -11 % | range_step_mV +0.0186 (floor 0.0179), err_pct_fs -0.00015 (0.000094); the dark rows' steps -53 to -78 uV (floor 28 uV) |
+| inject at reltol 1e-3 | -42 % (tt) | ratio_err_pct +0.00073 at ss_cold (0.00051) and +0.0021 at sf_cold (0.0019); ratio_proc +0.00032 and ratio_direct +0.00015 at sf_cold (0.00022 and 0.00006); within at tt |
+| inject at reltol 3e-4 | -24 % (tt) | ratio_err_pct -0.0018 at ss_cold (0.00051); ratio_proc +0.00030 and ratio_direct +0.00027 at sf_cold (0.00022, 0.00006) |
+| the model's core deck at a 20 ns largest step (10 ns) | 35,221 to 32,331 (tt) | gain8 +0.00009 (floor 0.00003), square8 -0.00013 (0.00006), out_min_V and out_max_V 0.2 mV (0.1), agree_mV -0.005 (0.002) |
+| the model's decks at `set xtrtol=3` / `7` | ramp -17 % at 3 (tt) | 3: sf_slope -0.00001 at tt (floor 0) in the dark deck; 7: the ramp deck stops before its end, and the dark deck moves sf_slope -0.00002 |
+| itl4=30, column at tt | the same | nothing: no step fails to converge |
+
+Not tried: a shorter warm-up row (the sequencer starts every row at count 0 after its reset and
+melcor.rows reads row r at r x 6.4 us; a row's cost is its moving clocks, which the warm-up row has as
+every row), fewer saved vectors (every saved vector is read by melcor.rows or the power measure), and
+the model's block runs merged (its dark rows inside the ramp deck at tt would save one warm-up row,
+about 5 s of the tt run, and change the ramp's history).
+
+| failure | cause | fix |
+|---|---|---|
+| The model bench's nested include (2.17) reached the figures as a forced-gain-8 dark row at gain 1, not as a failed block run | d_cosim that loads no image only warns ("mismatched XSPICE/co-simulator input counts: 7/0"), and the sequencer stays at its reset | melcor.model fails a block run whose log holds that warning (tests/test_model.py) |
+
+What is left is the circuit's own events at the truncation-error tolerance the figures need and the
+largest step between them: in the long benches every numerical change tried moved some printed figure
+by about its floor, and a few of them past it.
