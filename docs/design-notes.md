@@ -1034,8 +1034,8 @@ two, at tt and at the bench's slowest corner. The machine was shared with other 
 seconds varied by up to 35 % between runs (the column deck at tt: 30.1 to 41.5 s for the same 38,073
 Newton iterations), so the tables give the transient's Newton iterations, which repeat to the last
 one, beside the seconds. The measurements before the edge split of 2.19 are on commit 9077130
-(219f4c8 with the model bench's nested includes inlined as in 2.17); the model's tolerance and the inl and column
-decks' ends were measured again after it.
+(219f4c8 with the model bench's nested includes inlined as in 2.17); the model's tolerance and the
+inl and column decks' ends were measured again after it.
 
 CPU seconds of the benches before any change (user + system, one bench at a time; the column's three
 runs a corner together, of which CI runs the two VDDA ends at the corners other than tt):
