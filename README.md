@@ -65,32 +65,34 @@ the margin of every row.
 
 <!-- results: written by python3 -m melcor.results_table; do not edit by hand -->
 
-Figures of bash .ci/run on a clean clone with an empty HOME on 2026-12-24 (commit fd1eab6; signoff run signoff/melcor.toml and signoff/core.toml, both SIGNOFF PASS), with the extracted core (its fingers joined, make extracted) and the other blocks' schematics at the corners tt, ss_cold, ss_hot, sf_cold and ff_hot.
+Figures of bash .ci/run on a clean clone with an empty HOME on 2026-12-24 (commit 50e448c; signoff run signoff/core.toml SIGNOFF PASS, signoff/melcor.toml SIGNOFF OPEN with row_noise in signoff/pending), with the extracted core (its fingers joined, make extracted), the other column blocks' and the edge blocks' schematics, at the corners tt, ss_cold, ss_hot, sf_cold and ff_hot.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| high-gain input-referred noise at the pixel output, whole column with the extracted core; an estimate from .noise per phase plus sampled kT/C over the CDS band | at most 300 | 216.41 | uV rms | ff_hot | 143.73 | 216.41 | met on the schematic |
-| stretch: high-gain input-referred noise | at most 200 | 216.41 | uV rms | ff_hot | 143.73 | 216.41 | missed on the schematic (stretch) |
-| high-to-low gain ratio, untrimmed: 8 within 1.5%, over corners | at least 7.88, at most 8.12 | 7.9901 |  | sf_cold | 7.9901 | 7.9959 | met on the schematic |
-| high-to-low gain ratio, untrimmed: 8 within 1.5%, mean and 3 sigma over mismatch at every corner | at least 7.88, at most 8.12 | 7.9671 |  | ss_hot, 3sigma of 30 samples | 7.9671 | 8.0287 | met on the schematic |
-| high-gain settling error 2 us after the gain flip, % of the high-gain output, extracted core | at most 0.1 | 0.0016349 | % | ss_hot | 2.7459e-13 | 0.0016349 | met on the schematic |
-| low-gain nonlinearity from floating diffusion to output, endpoint fit over the 0.8 V swing | at most 1 | 0.14386 | % FS | ff_hot | 0.082648 | 0.14386 | met on the schematic |
-| stretch: low-gain nonlinearity | at most 0.5 | 0.14386 | % FS | ff_hot | 0.082648 | 0.14386 | met on the schematic (stretch) |
+| high-gain input-referred noise at the pixel output, whole column with the extracted core; an estimate from .noise per phase plus sampled kT/C over the CDS band | at most 300 | 216.72 | uV rms | ff_hot | 147.86 | 216.72 | met on the schematic |
+| stretch: high-gain input-referred noise | at most 200 | 216.72 | uV rms | ff_hot | 147.86 | 216.72 | missed on the schematic (stretch) |
+| high-to-low gain ratio, untrimmed: 8 within 1.5%, over corners | at least 7.88, at most 8.12 | 7.9787 |  | ff_hot | 7.9787 | 7.982 | met on the schematic |
+| high-to-low gain ratio, untrimmed: 8 within 1.5%, mean and 3 sigma over mismatch at every corner | at least 7.88, at most 8.12 | 7.9589 |  | ff_hot, 3sigma of 30 samples | 7.9589 | 7.9988 | met on the schematic |
+| high-gain settling error 2 us after the gain flip, % of the high-gain output, extracted core | at most 0.1 | 0.0011631 | % | ss_hot | 0.00014167 | 0.0011631 | met on the schematic |
+| low-gain nonlinearity from floating diffusion to output, endpoint fit over the 0.8 V swing | at most 1 | 0.14518 | % FS | ff_hot | 0.08477 | 0.14518 | met on the schematic |
+| stretch: low-gain nonlinearity | at most 0.5 | 0.14518 | % FS | ff_hot | 0.08477 | 0.14518 | met on the schematic (stretch) |
 | ramp points clipped at either gain across the full input ramp, whole column | at most 0 | 0 | points | tt | 0 | 0 | met on the schematic |
 | ramp points outside +-25 mV of the threshold whose gain is wrong, whole column | at most 0 | 0 | points | tt | 0 | 0 | met on the schematic |
-| trip point of the range decision less the threshold, pixel-referred: mean and 3 sigma over mismatch within +-25 mV | at least -25, at most 25 | -13.112 | mV | tt, 3sigma of 30 samples | -13.112 | 2.6193 | met on the schematic |
-| gain ratio from the injection procedure against the ratio measured directly with forced gain | at most 0.5 | 0.2263 | % | sf_cold | 0.027029 | 0.2263 | met on the schematic |
-| mean power of the column's transistors from VDDA and VDDD over one 6.4 us row; the sequencer's standard cells are reported by the flow | at most 250 | 146.06 | uW | tt | 146.06 | 146.06 | met on the schematic |
-| worst error of the reconstructed column step (output over chosen gain) on four rows, with the right exponent flag | at most 1 | 0.025191 | % FS | tt | 0.025191 | 0.025191 | met on the schematic |
-| the whole column at every corner and at both VDDA extremes | at most 1 | 0.058875 | % FS | ss_hot vdd=3.6 | 0.021307 | 0.058875 | met on the schematic |
-| worst phase margin of the CDS amplifier at unity, gain-1 and gain-8 feedback | at least 60 | 60.63 | deg | ff_hot temp=-40 | 60.63 | 68.31 | met |
-| largest difference at the output, model with noise off against transistors, full input ramp | at most 4 | 0.933 | mV | tt | 0.933 | 0.933 | met on the schematic |
-| dynamic range reported by the model: full scale over high-gain noise | at least 68 | 71.169 | dB | ff_hot | 71.169 | 74.724 | met on the schematic |
+| trip point of the range decision less the threshold, pixel-referred: mean and 3 sigma over mismatch within +-25 mV | at least -25, at most 25 | -13.501 | mV | tt, 3sigma of 30 samples | -13.501 | -2.1033 | met on the schematic |
+| gain ratio from the injection procedure against the ratio measured directly with forced gain | at most 0.5 | 0.13879 | % | tt | 0.0073799 | 0.13879 | met on the schematic |
+| mean power of the column's transistors from VDDA and VDDD over one 6.4 us row; the sequencer's standard cells are reported by the flow | at most 250 | 149.47 | uW | tt | 149.47 | 149.47 | met on the schematic |
+| worst error of the reconstructed column step (output over chosen gain) on four rows, with the right exponent flag | at most 1 | 0.022348 | % FS | tt | 0.022348 | 0.022348 | met on the schematic |
+| the whole column at every corner and at both VDDA extremes | at most 1 | 0.055713 | % FS | ss_hot vdd=3.6 | 0.018256 | 0.055713 | met on the schematic |
+| worst phase margin of the CDS amplifier at unity, gain-1 and gain-8 feedback | at least 60 | 61.6 | deg | ff_hot temp=-40 | 61.6 | 67.62 | met |
+| largest difference at the output, model with noise off against transistors, full input ramp | at most 4 | 0.118 | mV | tt | 0.118 | 0.118 | met on the schematic |
+| dynamic range reported by the model: full scale over high-gain noise | at least 68 | 71.157 | dB | ff_hot | 71.157 | 74.478 | met on the schematic |
 | failures of the self-checking sequencer bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack, slow and fast, 5% derate | at least 0 | 78.975 | ns | tt | 78.975 | 78.975 | met |
 | worst hold slack, slow and fast, 5% derate | at least 0 | 0.168 | ns | tt | 0.168 | 0.168 | met |
 | router violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
+| row noise at the pixel output, high gain: the part of the noise estimate that every column of a row shares (edge bias generator and line masters, VREF's buffer, IREF, supplies, row and control drivers), each element's noise taken on its whole line; an estimate from .noise per phase | at most 20 | 89.81 | uV rms | ff_hot | 68.04 | 89.81 | missed on the schematic |
+| banding: the largest shift of a dark column at gain 8 that a bright half of the row makes, in its row or in the next, pixel-referred, against a null run of the same rows all dark | at most 20 | 6.25 | uV | sf_cold | 6.25 | 6.25 | met on the schematic |
 
 <!-- results: end -->
 

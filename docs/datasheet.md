@@ -157,32 +157,34 @@ copied from signoff's spec/table.md of the run that it names (melcor/results_tab
 
 <!-- results: written by python3 -m melcor.results_table; do not edit by hand -->
 
-Figures of the clean-clone CI run of fd1eab6, 2026-12-24.
+Figures of clean-clone CI run of 50e448c, 2026-12-24.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| high-gain input-referred noise at the pixel output, whole column with the extracted core; an estimate from .noise per phase plus sampled kT/C over the CDS band | at most 300 | 216.41 | uV rms | ff_hot | 143.73 | 216.41 | met on the schematic |
-| stretch: high-gain input-referred noise | at most 200 | 216.41 | uV rms | ff_hot | 143.73 | 216.41 | missed on the schematic (stretch) |
-| high-to-low gain ratio, untrimmed: 8 within 1.5%, over corners | at least 7.88, at most 8.12 | 7.9901 |  | sf_cold | 7.9901 | 7.9959 | met on the schematic |
-| high-to-low gain ratio, untrimmed: 8 within 1.5%, mean and 3 sigma over mismatch at every corner | at least 7.88, at most 8.12 | 7.9671 |  | ss_hot, 3sigma of 30 samples | 7.9671 | 8.0287 | met on the schematic |
-| high-gain settling error 2 us after the gain flip, % of the high-gain output, extracted core | at most 0.1 | 0.0016349 | % | ss_hot | 2.7459e-13 | 0.0016349 | met on the schematic |
-| low-gain nonlinearity from floating diffusion to output, endpoint fit over the 0.8 V swing | at most 1 | 0.14386 | % FS | ff_hot | 0.082648 | 0.14386 | met on the schematic |
-| stretch: low-gain nonlinearity | at most 0.5 | 0.14386 | % FS | ff_hot | 0.082648 | 0.14386 | met on the schematic (stretch) |
+| high-gain input-referred noise at the pixel output, whole column with the extracted core; an estimate from .noise per phase plus sampled kT/C over the CDS band | at most 300 | 216.72 | uV rms | ff_hot | 147.86 | 216.72 | met on the schematic |
+| stretch: high-gain input-referred noise | at most 200 | 216.72 | uV rms | ff_hot | 147.86 | 216.72 | missed on the schematic (stretch) |
+| high-to-low gain ratio, untrimmed: 8 within 1.5%, over corners | at least 7.88, at most 8.12 | 7.9787 |  | ff_hot | 7.9787 | 7.982 | met on the schematic |
+| high-to-low gain ratio, untrimmed: 8 within 1.5%, mean and 3 sigma over mismatch at every corner | at least 7.88, at most 8.12 | 7.9589 |  | ff_hot, 3sigma of 30 samples | 7.9589 | 7.9988 | met on the schematic |
+| high-gain settling error 2 us after the gain flip, % of the high-gain output, extracted core | at most 0.1 | 0.0011631 | % | ss_hot | 0.00014167 | 0.0011631 | met on the schematic |
+| low-gain nonlinearity from floating diffusion to output, endpoint fit over the 0.8 V swing | at most 1 | 0.14518 | % FS | ff_hot | 0.08477 | 0.14518 | met on the schematic |
+| stretch: low-gain nonlinearity | at most 0.5 | 0.14518 | % FS | ff_hot | 0.08477 | 0.14518 | met on the schematic (stretch) |
 | ramp points clipped at either gain across the full input ramp, whole column | at most 0 | 0 | points | tt | 0 | 0 | met on the schematic |
 | ramp points outside +-25 mV of the threshold whose gain is wrong, whole column | at most 0 | 0 | points | tt | 0 | 0 | met on the schematic |
-| trip point of the range decision less the threshold, pixel-referred: mean and 3 sigma over mismatch within +-25 mV | at least -25, at most 25 | -13.112 | mV | tt, 3sigma of 30 samples | -13.112 | 2.6193 | met on the schematic |
-| gain ratio from the injection procedure against the ratio measured directly with forced gain | at most 0.5 | 0.2263 | % | sf_cold | 0.027029 | 0.2263 | met on the schematic |
-| mean power of the column's transistors from VDDA and VDDD over one 6.4 us row; the sequencer's standard cells are reported by the flow | at most 250 | 146.06 | uW | tt | 146.06 | 146.06 | met on the schematic |
-| worst error of the reconstructed column step (output over chosen gain) on four rows, with the right exponent flag | at most 1 | 0.025191 | % FS | tt | 0.025191 | 0.025191 | met on the schematic |
-| the whole column at every corner and at both VDDA extremes | at most 1 | 0.058875 | % FS | ss_hot vdd=3.6 | 0.021307 | 0.058875 | met on the schematic |
-| worst phase margin of the CDS amplifier at unity, gain-1 and gain-8 feedback | at least 60 | 60.63 | deg | ff_hot temp=-40 | 60.63 | 68.31 | met |
-| largest difference at the output, model with noise off against transistors, full input ramp | at most 4 | 0.933 | mV | tt | 0.933 | 0.933 | met on the schematic |
-| dynamic range reported by the model: full scale over high-gain noise | at least 68 | 71.169 | dB | ff_hot | 71.169 | 74.724 | met on the schematic |
+| trip point of the range decision less the threshold, pixel-referred: mean and 3 sigma over mismatch within +-25 mV | at least -25, at most 25 | -13.501 | mV | tt, 3sigma of 30 samples | -13.501 | -2.1033 | met on the schematic |
+| gain ratio from the injection procedure against the ratio measured directly with forced gain | at most 0.5 | 0.13879 | % | tt | 0.0073799 | 0.13879 | met on the schematic |
+| mean power of the column's transistors from VDDA and VDDD over one 6.4 us row; the sequencer's standard cells are reported by the flow | at most 250 | 149.47 | uW | tt | 149.47 | 149.47 | met on the schematic |
+| worst error of the reconstructed column step (output over chosen gain) on four rows, with the right exponent flag | at most 1 | 0.022348 | % FS | tt | 0.022348 | 0.022348 | met on the schematic |
+| the whole column at every corner and at both VDDA extremes | at most 1 | 0.055713 | % FS | ss_hot vdd=3.6 | 0.018256 | 0.055713 | met on the schematic |
+| worst phase margin of the CDS amplifier at unity, gain-1 and gain-8 feedback | at least 60 | 61.6 | deg | ff_hot temp=-40 | 61.6 | 67.62 | met |
+| largest difference at the output, model with noise off against transistors, full input ramp | at most 4 | 0.118 | mV | tt | 0.118 | 0.118 | met on the schematic |
+| dynamic range reported by the model: full scale over high-gain noise | at least 68 | 71.157 | dB | ff_hot | 71.157 | 74.478 | met on the schematic |
 | failures of the self-checking sequencer bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack, slow and fast, 5% derate | at least 0 | 78.975 | ns | tt | 78.975 | 78.975 | met |
 | worst hold slack, slow and fast, 5% derate | at least 0 | 0.168 | ns | tt | 0.168 | 0.168 | met |
 | router violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
+| row noise at the pixel output, high gain: the part of the noise estimate that every column of a row shares (edge bias generator and line masters, VREF's buffer, IREF, supplies, row and control drivers), each element's noise taken on its whole line; an estimate from .noise per phase | at most 20 | 89.81 | uV rms | ff_hot | 68.04 | 89.81 | missed on the schematic |
+| banding: the largest shift of a dark column at gain 8 that a bright half of the row makes, in its row or in the next, pixel-referred, against a null run of the same rows all dark | at most 20 | 6.25 | uV | sf_cold | 6.25 | 6.25 | met on the schematic |
 
 <!-- results: end -->
 
@@ -198,11 +200,12 @@ pixel, bias, load, injection and shifters have no layout. The core alone settles
 OUT - VREF at the strobe against the pixel level (the column step less the dark row's step of the same
 gain) is shown below at tt. Gain 1 comes from the inl bench's forced-gain-1 rows and gain 8 from the
 ramp bench's forced-gain-8 rows; the crosses are the ramp's automatic rows, each at the gain that it
-chose. The ratio bench reads slopes of 1.00046 and 7.99453 from COL to OUT at tt, a ratio of 7.9909.
+chose. The ratio bench (the core with the column's lines, COL through the pixel's 40 kOhm) reads
+slopes of 1.00072 and 7.9869 from COL to OUT at tt, a ratio of 7.9812.
 
 ![Transfer at both gains](plots/transfer.png)
 
-Whole column with the extracted core, inl, ramp and ratio benches at tt, clean-clone CI run of fd1eab6, 2026-12-24
+Whole column with the extracted core, inl, ramp and ratio benches at tt, clean-clone CI run of 50e448c, 2026-12-24
 (`make datasheet`).
 
 ### 4.2 Low-gain nonlinearity
@@ -212,7 +215,7 @@ column step, is shown below at the five corners.
 
 ![Low-gain INL](plots/inl.png)
 
-Whole column with the extracted core, inl bench at every corner, clean-clone CI run of fd1eab6, 2026-12-24 (`make datasheet`).
+Whole column with the extracted core, inl bench at every corner, clean-clone CI run of 50e448c, 2026-12-24 (`make datasheet`).
 
 ### 4.3 Noise by block
 
@@ -222,20 +225,19 @@ cosine ripples with a period of 1/T = 227 kHz; each integral ends at that block'
 
 ![Noise density and integral by block](plots/noise.png)
 
-An estimate from .noise per phase, whole column with the extracted core, noise bench at tt, clean-clone CI run of fd1eab6, 2026-12-24
+An estimate from .noise per phase, whole column with the extracted core, noise bench at tt, clean-clone CI run of 50e448c, 2026-12-24
 (`make datasheet`).
 
 ### 4.4 High-gain settling
 
-OUT after G8 closes, at forced gain 8 near the top of its range (0.73 V of gain-8 swing), its error
-against the settled value and VREF over the flip are shown below. The error takes out eight times the
-column line's own drift, as the settle bench does; read from the written waveform it is 0.0002 % at
-2 us, and the bench's own measure in the same run reads 3e-13 %, both at the simulator's resolution
-and far below the 0.1 % limit (0.0016 % at ss_hot, the worst corner).
+OUT after G8 closes, at forced gain 8 near the top of its range, its error against the settled value
+and VREF over the flip are shown below. The error takes out eight times the column line's own drift,
+as the settle bench does. The bench's own measure reads 0.00028 % at tt and 0.0012 % at ss_hot, the
+worst corner, far below the 0.1 % limit.
 
 ![High-gain settling](plots/settling.png)
 
-Extracted core in the whole column, the settle deck at tt of the clean-clone CI run of fd1eab6, 2026-12-24, rerun with ngspice with OUT,
+Extracted core in the whole column, the settle deck at tt of the clean-clone CI run of 50e448c, 2026-12-24, rerun with ngspice with OUT,
 COL, VREF and the reference current written (`make datasheet`, 2026-12-24).
 
 ### 4.5 Core layout
@@ -249,35 +251,39 @@ layout/core.py at the commit of the run that section 3 names (`make datasheet`, 
 
 OUT at the strobe less VREF, referred to the pixel, differs between the two gains by a constant of
 each column, the range step. The ratio bench prints it from the intercepts of its gain-1 line (OUT just
-before G1 opens) and its gain-8 line (OUT at the strobe) on the same rows. In the clean-clone CI run of fd1eab6, 2026-12-24 it reads
--0.174 to +0.216 mV at the five corners (+0.216 mV at ss_hot), and -0.19 to +0.24 mV over the 30
-mismatch samples of every corner.
+before G1 opens) and its gain-8 line (OUT at the strobe) on the same rows. With the edge's shared
+lines that figure reads 3.15 to 3.88 mV over the corners and the 30 mismatch samples of each (clean-clone
+CI run of 50e448c, 2026-12-24), because the comparator's clock moves VREF by about 3 mV just before the
+flip (section 7), so the gain-1 sample no longer stands for a gain-1 strobe; it is no longer a measure of
+the range step.
 
-The column bench prints range_step_mV from its two dark rows' strobe samples alone: -0.47 to -0.96 mV
-over the corners and both VDDA extremes in the same run. Its two dark rows do not see quite the same
-input: while TX is high, the bench pixel's transfer transistor emits a little of its own source-side
-charge in each dark row after the warm-up row, more in the first, so at tt the gain-1 dark row's column
-step is 2.48 mV and the gain-8 dark row's 1.81 mV (docs/design-notes.md 2.16). That difference makes up
-most of the column bench's figure.
+The column bench measures the range step from its two dark rows' strobe samples alone: -0.83 to
++0.11 mV over the corners and both VDDA extremes in the same run (+0.11 mV at tt). Its two dark rows do
+not see quite the same input: while TX is high, the bench pixel's transfer transistor emits a little of
+its own source-side charge in each dark row after the warm-up row, more in the first (at tt the gain-1
+dark row's column step is 1.18 mV and the gain-8 dark row's 1.30 mV; docs/design-notes.md 2.16).
 
 The ADC removes the range step together with each gain's offset. It reads one dark row in each forced
 gain (tm = 1 with force_g1, then with force_g8) and subtracts each from the samples of that gain, which
 the exponent flag identifies. Read this way, the column bench's four automatic rows (0, 30, 400 and
-820 mV) lie within 0.025 % FS of the column step at tt and within 0.059 % FS at every corner and both
+820 mV) lie within 0.022 % FS of the column step at tt and within 0.056 % FS at every corner and both
 VDDA extremes (rows column_tt and column).
 
 ## 6 Power
 
-The column's transistors draw 146.06 uW from VDDA and VDDD at tt, the mean over the 30 mV row at gain 8
-of the column bench (the power row). The same bench reads 131.7 to 132.8 uW at VDDA 3.0 V and 159.7 to
-161.0 uW at VDDA 3.6 V over the corners (clean-clone CI run of fd1eab6, 2026-12-24). The sequencer's standard cells
-add 14.99 uW at the typical library (1.2 V, 25 C), from the flow's power report with the switching of
-the sequencer bench on the routed netlist, so one column takes 161.05 uW at tt.
+One column draws 149.47 uW from VDDA and VDDD at tt, the mean over the 30 mV row at gain 8 of the
+column bench (the power row): 132.39 uW in the column's own transistors and 17.09 uW, its share of the
+edge's bias generator (4.85 mA for 960 columns, one master a line) and of the control and row
+drivers. The same bench reads 134.5 to 135.7 uW at VDDA 3.0 V and 163.6 to 164.9 uW at VDDA 3.6 V
+over the corners (clean-clone CI run of 50e448c, 2026-12-24). The sequencer's standard cells add
+14.99 uW at the typical library (1.2 V, 25 C), from the flow's power report with the switching of the
+sequencer bench on the routed netlist, so one column takes 164.46 uW at tt. The reference buffer is
+a bench model and its power is not counted.
 
 The sequencer is 94 cells of sg13g2_stdcell with 1542.2 um2 of cell area, placed in a 100 um core. The
 kit's stock OpenROAD flow routes it with no violation; its worst setup slack is 78.98 ns (slow library,
 1.08 V, 125 C) and its worst hold slack 0.168 ns (fast library, 1.32 V, -40 C), both with a 5 % derate
-at the 10 MHz row clock (flow bench, clean-clone CI run of fd1eab6, 2026-12-24; the same figures in `signoff sim signoff/melcor.toml flow --corner tt`, 2026-12-23).
+at the 10 MHz row clock (flow bench, clean-clone CI run of 50e448c, 2026-12-24).
 Both corners share one extraction of the wiring, so they differ in the cells' timing alone.
 
 ![Routed sequencer](plots/seq_layout.png)
@@ -287,28 +293,31 @@ The flow's own picture of the routed sequencer, from the flow bench of the run t
 
 ## 7 Reference per gain flip
 
-At the flip the plates of Cf7 move from OUT to VREF, and the column returns charge to the reference. The
-benches give VREF to each column as its share of a line that 1920 columns share: the buffer's 0.5 ohm
-output resistance times the column count (960 ohm) and 2 pF of decoupling beside the column. In a flat
-image every column of a row flips at once, so one column's share stands for all of them. The charge
-into the reference from G1 opening to 300 ns after G8 closes, VREF's largest move in that window and
-VREF at the strobe less VREF before the flip are given in the following table.
+At the flip the plates of Cf7 move from OUT to VREF, and the column returns charge to the reference.
+VREF comes from a buffer at the array's edge on a line for the 960 columns of a side (TopMetal2 20 um
+wide, 8.35 ohm), with 1.0 pF of decoupling in every column (0.3 pF of cap_cmim over 0.7 pF of MOS
+gate in 11 x 20 um). The benches model the buffer as a load-compensated transconductor, 83 ohm to its
+second pole at 50 MHz, with 5 nV/rtHz of white noise; on the whole line (0.98 nF) its bandwidth is
+2.0 MHz. Each column sees its share: the buffer scaled by 960 and the line's resistance times 960
+(87.7 kOhm) into its own decoupling. In a flat image every column of a row flips at once, so one
+column's share stands for all of them. The settle bench's figures at the top of the gain-8 range (its
+row at forced gain 8) are given in the following table: the charge into the reference from G1 opening
+to 300 ns after G8 closes, VREF's largest move in that window, and VREF at the strobe less VREF just
+before the flip.
 
-| row | charge a column | 1920 columns | VREF's largest move | VREF at the strobe |
+| corner | charge a column | 960 columns | VREF's largest move | VREF at the strobe less before the flip |
 |---|---|---|---|---|
-| dark, gain 8 (tt) | 15.3 to 15.7 fC | 30 pC | 5.2 mV | -2.5 uV |
-| 30 mV, gain 8 (tt) | 44.9 fC | 86 pC | 8.7 mV | -2.7 uV |
-| top of the gain-8 range, 0.73 V swing (tt) | 106.0 fC | 204 pC | 16.2 mV | -4 uV |
-| top of the gain-8 range, every corner | 101.3 to 109.5 fC | 210 pC (sf_cold) | 11.9 to 18.6 mV | -5 to +8 uV |
+| tt | 98.3 fC | 94 pC | 46.0 mV | 2.90 mV |
+| ss_cold | 98.3 fC | 94 pC | 45.2 mV | 2.61 mV |
+| ss_hot | 92.9 fC | 89 pC | 40.2 mV | 2.56 mV |
+| sf_cold | 100.3 fC | 96 pC | 49.1 mV | 3.16 mV |
+| ff_hot | 102.3 fC | 98 pC | 48.0 mV | 3.20 mV |
 
-The gain-8 rows of the column bench come from its deck at tt of the clean-clone CI run of ae780c6,
-rerun with ngspice with VVREF's current written (2026-12-23) and integrated over each row's window by
-melcor.datasheet_plots.flip_charge; the rows of that run without a flip read -2.5 to -3.7 uV at the
-strobe, so the flip itself leaves no residue that the run resolves. The top of the range is the settle
-bench's own figures in the clean-clone CI run of fd1eab6, 2026-12-24. A column's flip charge is therefore about
-10 fC plus 0.13 fC for every millivolt of gain-8 output (OUT - VREF at the strobe), and the reference
-must take it and recover within the 2 us amplify phase; the settling of section 4.4 includes the
-reference line's recovery.
+Settle bench, clean-clone CI run of 50e448c, 2026-12-24. The last column is not a residue of the flip:
+the comparator's clock (clocks 36 to 38) moves VREF by about 3 mV through the OTA's input pair just
+before the flip, and VREF recovers by clock 45 with the line's 85 ns (docs/design-notes.md 2.19), so the
+reference point, not the strobe, is displaced. The reference must take the flip charge and recover
+within the 2 us amplify phase; the settling of section 4.4 includes the line's recovery.
 
 ## 8 Noise estimate
 
@@ -324,22 +333,37 @@ which is 4 sin^2(pi f T) for a source that both samples see alike (pixel, column
 |2.2 - 1.2 exp(-j 2 pi f T)|^2 for the amplifier's own sources, whose offset and 1/f the CDS does not
 cancel at gain 8. Above 10/T the cosine is dropped. The ADC's sampled kT/C on 1 pF, over the high
 gain, is added (melcor/noise.py). The parts by block at each corner, in uV rms at the pixel output, are
-given in the following table.
+given in the following table. The random part is the column's own devices and the ADC's kT/C; the row
+part is what every column of a row shares, each shared element's noise taken on its whole line (960
+columns' or 1920 pixels' load) and entering through the column's transfer: the edge's bias generator
+and line masters, the reference buffer (5 nV/rtHz), IREF's shot noise (0.566 pA/rtHz), VDDA and VDDD
+(50 nV/rtHz each, white) and the row and control drivers.
 
-| block | tt | ss_cold | ss_hot | sf_cold | ff_hot |
+| part | tt | ss_cold | ss_hot | sf_cold | ff_hot |
 |---|---|---|---|---|---|
-| pixel | 106.96 | 93.71 | 129.30 | 97.34 | 138.83 |
-| core (OTA, capacitor array, comparator) | 97.40 | 79.96 | 104.05 | 87.06 | 121.29 |
-| bias | 76.93 | 61.16 | 83.94 | 64.31 | 90.01 |
-| column load | 52.53 | 40.63 | 59.59 | 43.56 | 67.76 |
+| pixel | 106.97 | 93.68 | 129.23 | 97.38 | 138.84 |
+| core (OTA, capacitor array, comparator) | 97.53 | 80.03 | 104.28 | 87.10 | 121.53 |
+| column load | 53.33 | 41.28 | 60.26 | 44.32 | 68.64 |
 | ADC kT/C | 8.06 | 7.10 | 9.28 | 7.10 | 9.29 |
-| injection | 6.51 | 5.72 | 7.83 | 5.66 | 7.48 |
-| bench sources (the reference share is noiseless) | 3.25 | 2.82 | 3.50 | 2.96 | 3.85 |
-| total | 172.41 | 143.73 | 195.71 | 152.25 | 216.41 |
+| injection | 6.51 | 5.72 | 7.82 | 5.66 | 7.48 |
+| bench sources | 0.15 | 0.12 | 0.15 | 0.14 | 0.20 |
+| random part | 154.62 | 130.26 | 177.07 | 138.27 | 197.23 |
+| row: supplies | 77.72 | 69.10 | 67.06 | 80.93 | 88.92 |
+| row: reference buffer | 9.55 | 9.61 | 8.62 | 9.99 | 9.42 |
+| row: bias generator and lines | 6.69 | 5.29 | 7.63 | 5.57 | 8.36 |
+| row: row driver | 0.74 | 0.64 | 0.73 | 0.68 | 0.85 |
+| row: IREF | 0.45 | 0.30 | 0.53 | 0.34 | 0.69 |
+| row: control drivers | 0.02 | 0.02 | 0.03 | 0.02 | 0.03 |
+| row part | 78.60 | 69.97 | 68.04 | 81.74 | 89.81 |
+| total | 173.45 | 147.86 | 189.69 | 160.62 | 216.72 |
 
 An estimate, whole column with the extracted core, noise bench at every corner, clean-clone CI run of
-fd1eab6, 2026-12-24. The 300 uV row is met with 84 uV of margin at ff_hot; the 200 uV stretch row is
-missed at ff_hot alone.
+50e448c, 2026-12-24. The 300 uV row is met with 83 uV of margin at ff_hot; the 200 uV stretch row is
+missed at ff_hot alone. The row part misses the project's own 20 uV (row_noise, signoff/pending): the
+supplies' white 50 nV/rtHz sets it, most of it in the reset sample above the amplifier's bandwidth,
+where the estimate's probe is conservative, and 6.3 uV below 1 MHz through the pixel's own coupling to
+VDDA (docs/design-notes.md 2.19). The edge's own elements come to 11.0 to 12.6 uV together. The
+random part is the column's own and differs from column to column; the row part moves a whole row.
 
 ## 9 Model
 
@@ -350,23 +374,23 @@ range; the comparator decides OUT against the trip point at its clock; noise, wh
 fixed seed, is the high-gain estimate added to each sample at the pixel. The model bench makes its own
 block runs at each corner (the follower's DC curve, the extracted core's closed loop, clip levels and
 trip, two dark rows of the column for the offsets, the noise estimate) and writes the parameters into
-its run folder. The parameters and figures of the clean-clone CI run of fd1eab6, 2026-12-24, are given
+its run folder. The parameters and figures of the clean-clone CI run of 50e448c, 2026-12-24, are given
 in the following table; the offsets are at OUT and the trip point is pixel-referred.
 
 | corner | follower slope | gain 1 | gain 8 | offset 1 (mV) | offset 8 (mV) | clip levels (V) | trip (mV) | noise estimate (uV) | model's noise (uV) | DR (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.8192 | 1.00018 | 7.9861 | 3.33 | 26.58 | 0.188 to 3.113 | 65.92 | 172.4 | 176.2 | 73.14 |
-| ss_cold | 0.8146 | 1.00015 | 7.9870 | 2.41 | 19.44 | 0.171 to 2.926 | 66.23 | 143.7 | 146.9 | 74.72 |
-| ss_hot | 0.7951 | 1.00016 | 7.9852 | 4.11 | 33.63 | 0.240 to 2.871 | 65.52 | 195.7 | 200.0 | 72.04 |
-| sf_cold | 0.8280 | 1.00017 | 7.9864 | 3.22 | 25.73 | 0.168 to 3.191 | 65.31 | 152.2 | 155.6 | 74.22 |
-| ff_hot | 0.8213 | 1.00021 | 7.9847 | 4.71 | 37.68 | 0.221 to 3.181 | 64.28 | 216.4 | 221.1 | 71.17 |
+| tt | 0.8191 | 1.00018 | 7.9893 | 3.27 | 26.09 | 0.174 to 3.117 | 60.98 | 173.4 | 177.2 | 73.09 |
+| ss_cold | 0.8145 | 1.00016 | 7.9892 | 2.41 | 19.27 | 0.155 to 2.923 | 61.35 | 147.9 | 151.1 | 74.48 |
+| ss_hot | 0.7950 | 1.00016 | 7.9920 | 4.19 | 33.62 | 0.210 to 2.868 | 61.49 | 189.7 | 193.8 | 72.31 |
+| sf_cold | 0.8279 | 1.00019 | 7.9882 | 3.14 | 25.10 | 0.155 to 3.219 | 59.32 | 160.6 | 164.1 | 73.76 |
+| ff_hot | 0.8210 | 1.00020 | 7.9902 | 4.59 | 36.68 | 0.208 to 3.212 | 59.24 | 216.7 | 221.4 | 71.16 |
 
 The dynamic range is the full scale (0.8 V at every corner: the model clips no ramp level up to it)
 over the high-gain noise that the model shows with its noise on, 1000 rows at gain 8 (about 2 % above
 the estimate, the sampling error of 1000 rows). At tt the whole column runs the input ramp as
 transistors, and each row's FD levels drive the model with its noise off; the model decides outside
-+-25 mV of the threshold and takes the transistors' gain inside it. Over the 19 rows, 5 of them in the
-band, OUT at the strobe agrees within 0.933 mV (the 55 mV row at gain 8), and no exponent flag differs
++-25 mV of the threshold and takes the transistors' gain inside it. Over the 19 rows, 4 of them in the
+band, OUT at the strobe agrees within 0.118 mV (row 5), and no exponent flag differs
 outside the band. The model has no settling: COL and OUT follow their inputs at once.
 
 The agreement covers the column from the floating diffusion to OUT: the transistors' FD levels drive the

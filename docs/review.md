@@ -1,7 +1,8 @@
 # MELCOR review table
 
-The findings of the plan's design review (R1 to R9), of its second review (R10, R11) and of the
-review of the first landing (R12 to R18), each with the test or run that answers it and its status,
+The findings of the plan's design review (R1 to R9), of its second review (R10, R11), of the
+review of the first landing (R12 to R18), of the review of the specification built (R19 to R28) and of
+the review of the plan beyond it (R29 to R33), each with the test or run that answers it and its status,
 then the margin of every row. The cases themselves, their severity and their fixes
 are in the last section. In R1 to R11, "full run" is
 `signoff run signoff/melcor.toml` inside `bash .ci/run` on a clean clone, on the schematic at the five
@@ -11,15 +12,15 @@ are in the margins table below, in README.md and in docs/datasheet.md.
 
 | id | answered by | status |
 |---|---|---|
-| R1 | benches/loop.sp and benches/noise.sp print VG - VREF and FD at each operating point and refuse a figure beyond 10 mV (loop: phase margin set to -1; noise: no spectra written); every transient bench starts from the all-zero sequencer word, in which the CDS reset and G1 are closed and the pixel is in reset, and discards a warm-up row | answered; full run: every loop and noise operating point held (phase margin 63.5 deg worst, ff_hot at -40 C; noise 201.6 uV worst, ff_hot) |
+| R1 | benches/loop.sp and benches/noise.sp print VG - VREF and FD at each operating point and refuse a figure beyond 10 mV (loop: phase margin set to -1; noise: no spectra written); every transient bench starts from the all-zero sequencer word, in which the CDS reset and G1 are closed and the pixel is in reset, and every whole-column bench discards a warm-up row (the short core benches of the ratio and the decision start their first row from that word and need none: docs/design-notes.md 2.18) | answered; full run: every loop and noise operating point held (phase margin 63.5 deg worst, ff_hot at -40 C; noise 201.6 uV worst, ff_hot) |
 | R2 | benches/settle.sp: RS off at clock 62, nothing else at 60; the clock stops after the strobe for 8 us and OUT at the flip + 2 us is compared with OUT at the end, less the input's own drift | answered; full run: 0.0016 % worst (ff_hot); uncorrected, the FD leakage drift over the hold reads 0.18 % there (docs/design-notes.md, 2.6) |
-| R3 | melcor/model.py (model bench): at tt the model decides itself outside +-25 mV of the threshold and takes the transistors' gain inside it, through the sequencer's tester pins; it prints flag_disagree, the rows outside the band whose exponent flags differ | met: clean-clone CI run of 2026-12-24 (commit fd1eab6): agree_mV 0.933 (row 6, the 55 mV row at gain 8), 5 of 19 rows in the band, flag_disagree 0; the model's trip 65.92 mV pixel-referred at tt (docs/design-notes.md 2.14, docs/datasheet.md section 9) |
+| R3 | melcor/model.py (model bench): at tt the model decides itself outside +-25 mV of the threshold and takes the transistors' gain inside it, through the sequencer's tester pins; it prints flag_disagree, the rows outside the band whose exponent flags differ | met: clean-clone CI run of 2026-12-24 (commit 50e448c): agree_mV 0.118 (row 5), 4 of 19 rows in the band, flag_disagree 0; the model's trip 60.98 mV pixel-referred at tt (65.92 mV before the split of docs/design-notes.md 2.19) (docs/design-notes.md 2.14, docs/datasheet.md section 9) |
 | R4 | melcor/noise.py weights every source by its reset-sample and strobe densities; tests/test_noise.py checks a white source (2.2^2 + 1.2^2), an offset-like source (weight 1) and a pixel-side source (cancelled at DC, doubled when white); benches/ratio.sp and benches/column.sp print range_step_mV | answered |
 | R5 | benches/decide.sp: trip point less the threshold, bisected inside one transient, 30 seeds at tt (decision_mismatch) | answered; full run: -16.2 to +2.5 mV (mean +- 3 sigma, the dark row's step taken out) against +-25 mV |
 | R6 | benches/ratio.sp (warm-up and two forced-gain-8 rows), 30 seeds at each of the five corners (gain_ratio_mismatch) | answered; full run: 7.951 to 8.018 (mean +- 3 sigma, worst corner ff_hot) against 7.88 to 8.12 |
 | R7 | benches/inl.sp at every corner; row select 2.0/0.6 um on the 6 um pitch with its gate at VDDA, the follower 0.5/1.2 um (R14) | answered for the first-cut pixel in the full run (0.132 % FS worst, ss_hot); with the 6 um pixel 0.145 % FS worst of the five corners (ff_hot, R14) |
 | R8 | column row at sf_cold at VDDA 3.0 and 3.6 V; ls_up checked at sf_cold (4.0 ns worst edge at ss_hot, 2.0 ns at sf_cold, block check decks) | answered: the corners in every CI run; the crossings ran on the current design (`make crossings`, docs/crossings.md, 2026-12-23), every block working and every nominal figure within its row; at x_fs_cold the comparator's output holds at least 154 ns before the clock-38 edge |
-| R9 | power row labelled as the transistors' power; the cells' power comes from the flow (flow/run.sh: the typical library with the switching of tb/seq_tb.sv on the routed netlist) | answered: 14.99 uW for 94 cells, against the 20 uW line of the budget; 161.05 uW for the column with its cells at tt (clean-clone CI run of 2026-12-24, commit fd1eab6; docs/datasheet.md section 6) |
+| R9 | power row labelled as the transistors' power; the cells' power comes from the flow (flow/run.sh: the typical library with the switching of tb/seq_tb.sv on the routed netlist) | answered: 14.99 uW for 94 cells, against the 20 uW line of the budget; 164.46 uW for the column with its cells and its share of the edge at tt (clean-clone CI run of 2026-12-24, commit 50e448c; docs/datasheet.md section 6) |
 | R10 | benches/column.sp dark rows at forced gain 1 and 8; melcor/rows.py reads every row from its clock-60 sample less the dark row of its own gain and gives the range step from the two dark strobe samples; tests/test_rows.py checks both, with the offsets in both orders | answered; full run: column error 0.026 % FS worst (ff_hot, VDDA 3.6 V) |
 | R11 | seven ls_up instances (TX and RS included) in circuits/column.spice; only RST stays on the bench's boosted driver; inl and column benches at every corner | answered; see R7 and R10 |
 
@@ -35,6 +36,40 @@ are in the margins table below, in README.md and in docs/datasheet.md.
 | R17 | cmp2.txt removed; one review table, here | answered |
 | R18 | inl, ramp and column run past 0.8 V and judge up to it, and print swing_V; melcor.rows fails a bench that falls short | met at every corner, clean-clone CI run of 2026-12-23 (commit 2ec99b1): swing_V 0.95/0.89/0.86/0.98/1.02 V (inl tt, ss_cold, ss_hot, sf_cold, ff_hot), 0.92/0.87/0.83/0.95/0.99 V (ramp), 0.80 to 0.93 V (column, every corner and VDDA; least 0.804 V at ss_hot, 3.0 V) |
 
+## Review of the specification built and of the plan beyond it (R19 to R33)
+
+The findings of the review of the specification built (R19 to R28) and of the review of the plan
+beyond it (R29 to R33), each with the test or run that answers it. Findings whose fix is the slice
+drawn at 12 um, the margins and modes, or the datasheet for a sensor team are marked "next" with the
+work that follows; the runs named here are in docs/design-notes.md and the margins table below.
+
+| id | answered by | status |
+|---|---|---|
+| R19 | the column slice 12 um wide, every per-column block drawn into it | next: the slice drawn at 12 um (core redrawn, load and shifters drawn, three slices side by side) |
+| R20 | circuits/column.spice holds the pixel, colload, core, inject, the up-shifters of G1 and G8, ls_down and the column's VREF decoupling; the bias generator (circuits/bias.spice, line masters for 960 columns), the control drivers (circuits/ctrl_driver.spice) and the row driver (circuits/row_driver.spice) sit at the edge; benches/lib/edge.spice gives every bench the column's share of each line, with its figures and sources in docs/design-notes.md 2.19; the noise bench reports the random and row parts | answered: the shares' figures and sources, and the edge time at the last column, in docs/design-notes.md 2.19 (bias lines 148 to 196 ns at ss_hot, within 0.2 us; RS 24.5 ns the slowest row line); the locked rows after the split there too, each met (`signoff sim signoff/melcor.toml BENCH --corner C --samples 0`, 2026-12-24) and in the margins table below |
+| R21 | VREF's bench buffer carries 5 nV/rtHz, IREF its shot noise, VDDA and VDDD 50 nV/rtHz each, in the noise bench at every corner (part_row_* figures) | answered: noise bench at every corner (`signoff sim signoff/melcor.toml noise --corner C --samples 0`, 2026-12-24, docs/design-notes.md 2.19): VREF 8.6 to 10.0 uV, IREF 0.3 to 0.7 uV, the supplies 67 to 89 uV at the pixel; the datasheet states the densities the figures assume |
+| R22 | common centroid of Cin, Cf1 and Cf7 along the slice | next: the slice drawn at 12 um |
+| R23 | the comparator as one compact, mirrored group | next: the slice drawn at 12 um |
+| R24 | MIM per column and for 1920 columns against MIM.gR | next: the slice drawn at 12 um (the bias filter MIMs have left the column: 2,664 um2 of the per-column MIM) |
+| R25 | melcor/gain_ratio.py refuses, before it returns a ratio, a ratio outside 7.2 to 8.8, a fit residual above 5 % of its samples' spread, a slope under 100 times its standard error, a row whose field count differs from the header's, a repeated column and text that is not UTF-8; each refusal names the file and line or gain, exits non-zero and writes nothing; tests/test_gain_ratio.py runs a garbled record of every kind (tests/cases/inject_*.csv) through the function and the command line, and the former tests that swapped, negated or halved gains return a number now require a refusal | answered: the inject bench reads ratio_proc 8.0061 and ratio_err_pct 0.195 % at tt as before (`signoff sim signoff/melcor.toml inject --corner tt --samples 0`, 2026-12-24; docs/design-notes.md 2.17) |
+| R26 | benches/ratio.sp and benches/decide.sp are benches of the core: COL from the follower's stand-in through 40 kOhm onto 2 pF (benches/lib/follower.spice), the lines as in the column (benches/lib/core_lines.spice: the edge's lines and shares, the column's own shifters and VREF decoupling), the real sequencer in d_cosim; the whole column's decks stay as `make ratio-column` and `make decide-column`; `make equivalence` compares them. Neither short bench has a warm-up row (R1's warm-up row stays in every whole-column bench): the first row reads as a row, within 0.00017 of the ratio after one | answered in part: 7.1 s a ratio run and 15.6 s a decide run in CI against 14.6 and 31.9 (CPU table below); CI as a whole at 81.8 CPU-minutes is still past the 60 of the budget (signoff/pending, ci:cpu_minutes) |
+| R27 | `make datasheet RUN=DIR NAME=...` redraws every plot of docs/datasheet.md from one run: the curves, the row plot docs/plots/column_row.png (the column bench at tt of that run; `make` writes its own to build/plots), the routed sequencer from that run's flow bench and the core layout at its commit; the datasheet says the model's agreement covers FD to OUT and gives one OUT range (VREF - 0.1 to VREF + 0.9 V), the model's limits named clip levels; benches/inject.sp gives the array argument for its start state | answered: docs/datasheet.md's table and every picture from the clean-clone CI run of 50e448c, 2026-12-24 (`make datasheet RUN=... NAME=...`) |
+| R28 | min / typ / max with conditions, gain-1 noise, column FPN, supply rejection, timing per mode, views | next: the datasheet for a sensor team |
+| R29 | benches/banding.sp: two columns, each half of the row on every shared line (the edge's drivers times 480 into the node both load, each column's own line share), the victim dark at gain 8 against the other column dark, at full scale in the same row and at full scale in the row before, with a null pair on its own edge in the same transient, reltol 1e-4 and chgtol 1e-16; VREF's bench buffer has its impedance over frequency (83 ohm to 50 MHz, 2.0 MHz on its whole line) and each column 1.0 pF of decoupling in 11 x 20 um (0.3 pF of MIM over 0.7 pF of MOS gate) | answered: banding_uV 4.75 (tt), 5.63 (ss_cold), 4.00 (ss_hot), 6.25 (sf_cold), 1.38 (ff_hot) against 20 (`make banding-corners`, 2026-12-24; docs/design-notes.md 2.20); the row banding runs at sf_cold in CI |
+| R30 | the architecture's row-noise budget; share resistors noiseless; each shared element's noise on its whole line (benches/lib/edge.spice edge_lines) added as a source; melcor.noise gives every source to the random or the row part; the row row_noise (20 uV, every corner) in signoff/melcor.toml | open: row_noise reads 68 to 90 uV (ff_hot the worst) against 20, set by the supplies' 50 nV/rtHz (67 to 89 uV, most of it in the reset sample above the OTA's bandwidth, where the probe is conservative, and 6.3 uV below 1 MHz through the pixel's own coupling to VDDA); the edge's own elements meet their budgets, 11.0 to 12.6 uV together (docs/design-notes.md 2.19, three attempts); signoff/pending holds it |
+| R31 | the fast row at 10 MHz, 44 clocks, at least 18 amplify clocks, with ratio and decision rows | next: margins and modes |
+| R32 | margins and modes before the slice, so that the slice is drawn once with final sizes | answered by the order of work: nothing is drawn anew here; the margins and modes come next, then the slice |
+| R33 | one CPU budget, 60 CPU-minutes on the measuring machine; the equivalence at reltol 1e-4 and chgtol 1e-16 with eight bisection rows, the tolerance the two benches' floors (the larger of the reltol and half-step moves) plus the last bisection steps | equivalence: the decision equal at tt and ff_hot, the ratio equal at tt and 0.0002 outside its floor at sf_cold (docs/design-notes.md 2.18, `make equivalence`, 2026-12-24); CPU: 81.8 CPU-minutes for the whole clean-clone CI run, against 60, open (CPU table below) |
+
+The lower findings of the review of the specification built are answered as in the following table.
+
+| finding | answered by | status |
+|---|---|---|
+| the ratio bench measured only the lower third of gain 8 | the short ratio bench's levels of 10 and 100 mV put OUT 0.82 V above VREF at the strobe, near the top of gain 8 | answered (docs/design-notes.md 2.18) |
+| the inject bench's start state was argued by mechanism only | benches/inject.sp: in tester mode each injected row is another pixel row of the column with the same history, so every row of the record starts from the same emptied diode | answered |
+| the model's agreement covers FD to OUT, not charge to FD | docs/datasheet.md section 9 says so | answered |
+| the extraction has no junction for the input pair's well (438 um2 on the tail) | the core redrawn in the slice | next: the slice drawn at 12 um |
+
 ## Margins
 
 The margin of every row of the specification to its nearest limit, from the values that signoff wrote
@@ -42,75 +77,88 @@ in the runs named in the last column. A negative margin is a miss; a row that no
 
 <!-- margins: written by python3 -m melcor.margins; do not edit by hand -->
 
-Margins of the clean-clone CI run of 2026-12-24 (commit fd1eab6), SIGNOFF PASS on signoff/melcor.toml and on signoff/core.toml. signoff labels every column figure 'schematic' because the pixel, bias, load, inject and shifters have no layout; the core inside every column bench and the model's block runs is its extraction (Magic's netlist, fingers joined), and signoff/core.toml's core_settling_hg runs on Magic's netlist as it stands. The model_agree and model_dr figures come from the model; the logic and flow figures from Icarus and OpenROAD ('configured').
+Margins of the clean-clone CI run of 2026-12-24 (commit 50e448c): SIGNOFF PASS on signoff/core.toml, SIGNOFF OPEN on signoff/melcor.toml with row_noise, the project's own row, in signoff/pending. signoff labels every column figure 'schematic' because the pixel, load, inject, shifters and the edge's blocks have no layout; the core inside every column bench, the short core benches and the model's block runs is its extraction (Magic's netlist, fingers joined), and signoff/core.toml's core_settling_hg runs on Magic's netlist as it stands. The model_agree and model_dr figures come from the model; the logic and flow figures from Icarus and OpenROAD ('configured'). row_noise and banding are the project's own rows (signoff/melcor.toml).
 
 | row | limit | nearest the limit | unit | where | margin | netlist | run |
 |---|---|---|---|---|---|---|---|
-| noise_hg | at most 300 | 216.41 | uV rms | ff_hot | 83.6 | schematic | CI, clean clone, fd1eab6 |
-| noise_hg_stretch (stretch) | at most 200 | 216.41 | uV rms | ff_hot | -16.4 | schematic | CI, clean clone, fd1eab6 |
-| gain_ratio | at least 7.88, at most 8.12 | 7.9901 |  | sf_cold | 0.11 | schematic | CI, clean clone, fd1eab6 |
-| gain_ratio_mismatch | at least 7.88, at most 8.12 | 7.9671 |  | ss_hot, 3sigma of 30 samples | 0.0871 | schematic | CI, clean clone, fd1eab6 |
-| settling_hg | at most 0.1 | 0.0016349 | % | ss_hot | 0.0984 | schematic | CI, clean clone, fd1eab6 |
-| inl_lg | at most 1 | 0.14386 | % FS | ff_hot | 0.856 | schematic | CI, clean clone, fd1eab6 |
-| inl_lg_stretch (stretch) | at most 0.5 | 0.14386 | % FS | ff_hot | 0.356 | schematic | CI, clean clone, fd1eab6 |
-| no_clip | at most 0 | 0 | points | tt | 0 | schematic | CI, clean clone, fd1eab6 |
-| decision | at most 0 | 0 | points | tt | 0 | schematic | CI, clean clone, fd1eab6 |
-| decision_mismatch | at least -25, at most 25 | -13.112 | mV | tt, 3sigma of 30 samples | 11.9 | schematic | CI, clean clone, fd1eab6 |
-| inject_ratio | at most 0.5 | 0.2263 | % | sf_cold | 0.274 | schematic | CI, clean clone, fd1eab6 |
-| power | at most 250 | 146.06 | uW | tt | 104 | schematic | CI, clean clone, fd1eab6 |
-| column_tt | at most 1 | 0.025191 | % FS | tt | 0.975 | schematic | CI, clean clone, fd1eab6 |
-| column | at most 1 | 0.058875 | % FS | ss_hot vdd=3.6 | 0.941 | schematic | CI, clean clone, fd1eab6 |
-| stability | at least 60 | 60.63 | deg | ff_hot temp=-40 | 0.63 | configured | CI, clean clone, fd1eab6 |
-| model_agree | at most 4 | 0.933 | mV | tt | 3.07 | schematic | CI, clean clone, fd1eab6 |
-| model_dr | at least 68 | 71.169 | dB | ff_hot | 3.17 | schematic | CI, clean clone, fd1eab6 |
-| logic_bench | at most 0 | 0 |  | tt | 0 | configured | CI, clean clone, fd1eab6 |
-| logic_reset | at most 0 | 0 |  | tt | 0 | configured | CI, clean clone, fd1eab6 |
-| flow_setup | at least 0 | 78.975 | ns | tt | 79 | configured | CI, clean clone, fd1eab6 |
-| flow_hold | at least 0 | 0.168 | ns | tt | 0.168 | configured | CI, clean clone, fd1eab6 |
-| flow_drc | at most 0 | 0 |  | tt | 0 | configured | CI, clean clone, fd1eab6 |
-| core_settling_hg | at most 0.1 | 0.0018775 | % | ff_hot | 0.0981 | layout | CI, clean clone, fd1eab6 |
+| noise_hg | at most 300 | 216.72 | uV rms | ff_hot | 83.3 | schematic | CI, clean clone, 50e448c |
+| noise_hg_stretch (stretch) | at most 200 | 216.72 | uV rms | ff_hot | -16.7 | schematic | CI, clean clone, 50e448c |
+| gain_ratio | at least 7.88, at most 8.12 | 7.9787 |  | ff_hot | 0.0987 | schematic | CI, clean clone, 50e448c |
+| gain_ratio_mismatch | at least 7.88, at most 8.12 | 7.9589 |  | ff_hot, 3sigma of 30 samples | 0.0789 | schematic | CI, clean clone, 50e448c |
+| settling_hg | at most 0.1 | 0.0011631 | % | ss_hot | 0.0988 | schematic | CI, clean clone, 50e448c |
+| inl_lg | at most 1 | 0.14518 | % FS | ff_hot | 0.855 | schematic | CI, clean clone, 50e448c |
+| inl_lg_stretch (stretch) | at most 0.5 | 0.14518 | % FS | ff_hot | 0.355 | schematic | CI, clean clone, 50e448c |
+| no_clip | at most 0 | 0 | points | tt | 0 | schematic | CI, clean clone, 50e448c |
+| decision | at most 0 | 0 | points | tt | 0 | schematic | CI, clean clone, 50e448c |
+| decision_mismatch | at least -25, at most 25 | -13.501 | mV | tt, 3sigma of 30 samples | 11.5 | schematic | CI, clean clone, 50e448c |
+| inject_ratio | at most 0.5 | 0.13879 | % | tt | 0.361 | schematic | CI, clean clone, 50e448c |
+| power | at most 250 | 149.47 | uW | tt | 101 | schematic | CI, clean clone, 50e448c |
+| column_tt | at most 1 | 0.022348 | % FS | tt | 0.978 | schematic | CI, clean clone, 50e448c |
+| column | at most 1 | 0.055713 | % FS | ss_hot vdd=3.6 | 0.944 | schematic | CI, clean clone, 50e448c |
+| stability | at least 60 | 61.6 | deg | ff_hot temp=-40 | 1.6 | configured | CI, clean clone, 50e448c |
+| model_agree | at most 4 | 0.118 | mV | tt | 3.88 | schematic | CI, clean clone, 50e448c |
+| model_dr | at least 68 | 71.157 | dB | ff_hot | 3.16 | schematic | CI, clean clone, 50e448c |
+| logic_bench | at most 0 | 0 |  | tt | 0 | configured | CI, clean clone, 50e448c |
+| logic_reset | at most 0 | 0 |  | tt | 0 | configured | CI, clean clone, 50e448c |
+| flow_setup | at least 0 | 78.975 | ns | tt | 79 | configured | CI, clean clone, 50e448c |
+| flow_hold | at least 0 | 0.168 | ns | tt | 0.168 | configured | CI, clean clone, 50e448c |
+| flow_drc | at most 0 | 0 |  | tt | 0 | configured | CI, clean clone, 50e448c |
+| core_settling_hg | at most 0.1 | 0.0017439 | % | ff_hot | 0.0983 | layout | CI, clean clone, 50e448c |
+| row_noise | at most 20 | 89.81 | uV rms | ff_hot | -69.8 | schematic | CI, clean clone, 50e448c |
+| banding | at most 20 | 6.25 | uV | sf_cold | 13.8 | schematic | CI, clean clone, 50e448c |
 
 <!-- margins: end -->
 
 ## CPU time of the CI run
 
-The seconds of every bench run in the clean-clone CI run named above, as `signoff run` prints them
-after each configuration (wall time of each run on one thread, with as many runs at once as cores;
-the flow runs OpenROAD on two threads), and the CPU time of the whole run.
+The seconds of every bench run in the clean-clone CI run named above (commit 50e448c, 2026-12-24), as
+`signoff run` prints them after each configuration (wall time of each run on one thread, with as many
+runs at once as cores; the flow runs OpenROAD on two threads), and the CPU time of the whole run.
 
-signoff/melcor.toml (the three planted faults' reruns, 120 s in all, are not in the table):
-
-| bench | runs | seconds a run, mean | seconds a run, most | minutes in all |
-|---|---|---|---|---|
-| ratio | 155 | 14.6 | 24.0 | 37.8 |
-| decide | 30 | 31.9 | 42.2 | 16.0 |
-| ramp | 5 | 114.9 | 139.1 | 9.6 |
-| inject | 5 | 93.5 | 108.6 | 7.8 |
-| inl | 5 | 81.4 | 96.1 | 6.8 |
-| column | 11 | 33.0 | 42.1 | 6.1 |
-| model | 5 | 64.3 | 132.2 | 5.4 |
-| settle | 5 | 12.2 | 14.7 | 1.0 |
-| flow | 1 | 60.5 | 60.5 | 1.0 |
-| loop | 10 | 3.2 | 4.2 | 0.5 |
-| noise | 5 | 6.3 | 7.2 | 0.5 |
-| logic | 1 | 0.2 | 0.2 | 0.0 |
-| all | 238 | | | 92.4 |
-
-signoff/core.toml (the planted layout fault's check, 3 s, is not in the table):
+signoff/melcor.toml (the three planted faults' reruns, 135 s in all, are not in the table):
 
 | bench | runs | seconds a run, mean | seconds a run, most | minutes in all |
 |---|---|---|---|---|
-| core_settle | 4 | 4.5 | 5.3 | 0.3 |
+| ratio | 155 | 7.1 | 9.4 | 18.2 |
+| ramp | 5 | 124.7 | 138.5 | 10.4 |
+| inject | 5 | 115.6 | 130.2 | 9.6 |
+| decide | 30 | 15.6 | 16.6 | 7.8 |
+| inl | 5 | 92.4 | 100.0 | 7.7 |
+| banding | 1 | 445.2 | 445.2 | 7.4 |
+| column | 11 | 39.0 | 42.8 | 7.2 |
+| model | 5 | 69.9 | 140.9 | 5.8 |
+| loop | 10 | 6.7 | 8.7 | 1.1 |
+| settle | 5 | 12.3 | 13.3 | 1.0 |
+| flow | 1 | 43.7 | 43.7 | 0.7 |
+| noise | 5 | 6.0 | 7.1 | 0.5 |
+| logic | 1 | 0.1 | 0.1 | 0.0 |
+| all | 239 | | | 77.5 |
+
+signoff/core.toml (the planted layout fault's check, 2 s, is not in the table):
+
+| bench | runs | seconds a run, mean | seconds a run, most | minutes in all |
+|---|---|---|---|---|
+| core_settle | 4 | 4.8 | 5.4 | 0.3 |
 | all | 4 | | | 0.3 |
 
-The whole `bash .ci/run` took 919 s of wall time and 97.3 CPU-minutes (user 5,754 s, sys 87 s, from
-/usr/bin/time around it) on 8 cores, with nothing else running on the machine, against the budget of
-165 CPU-minutes; on a machine with 2 cores that is about 49 minutes of wall time. The run of commit
-1a694ee, before the model, logic and flow benches, took 85.9, and the run of commit 5d20a77 90.9. The
-model bench costs about 130 s at tt, where it runs the transistor ramp, and about 45 s at each other
-corner. The run of commit 453a01c took 220.9 CPU-minutes: the core's extraction then gave ngspice each
-of its 118 MOS fingers as a device of its own; joined into the 30 devices drawn, every column run
-costs half (docs/design-notes.md 3.4).
+The whole `bash .ci/run` took 1,083 s of wall time and 81.8 CPU-minutes (user 4,841 s, sys 69 s, from
+/usr/bin/time around it) on 8 cores with nothing else running, against the budget of 60 CPU-minutes:
+the budget is missed by 21.8 minutes and stands in signoff/pending (ci:cpu_minutes). On a machine with
+2 cores that is about 41 minutes of wall time, about 65 on the slower machine. A clean-clone run of c26d990,
+the same benches while another run shared the machine, took 94.3 CPU-minutes; the run of fd1eab6,
+before this work, 97.3.
+
+Where the minutes went, against fd1eab6's run: the short core benches took the ratio from 37.8 to
+18.2 minutes and the decision from 16.0 to 7.8 (docs/design-notes.md 2.18); the split (2.19) made every
+whole-column bench dearer, the edge's 27 more PSP devices costing 17 % an iteration and the shares'
+slower edges 24 % more iterations (ramp 9.6 to 10.4, inject 7.8 to 9.6, inl 6.8 to 7.7, column 6.1 to
+7.2 minutes, against the ratio and decide savings of 27.8); the banding bench adds 7.4 minutes at one
+corner; the kept run-time changes of 3.6 saved about 0.7. What would still fit the budget and was not
+taken: inject at reltol 1e-3 (about 3.3 minutes; its figure moves 0.0007 % at ss_cold, past its
+numerical floor of 0.0005 %) and the transient decks at trtol 2 (about 3.5 minutes; column, ramp, inl
+and inject figures move past their floors at some corner); both are within a tenth of their rows'
+margins (3.6). The rest needs less simulation a run: the short core benches' 155 and 30 runs are 26
+minutes, four fifths of it in the clocks where a switch or the comparator moves.
 
 ## Cases of the plan reviews
 
