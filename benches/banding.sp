@@ -8,8 +8,8 @@
 * 820 mV of level, a column step above 0.8 V at every corner) and dark again (row 3, after the bright
 * row). A second pair of columns on its own edge, supplies and lines reads dark in every row: the null
 * run, in the same transient, so both pairs see the same time steps.
-* Each victim's sample is OUT at the clock-60 strobe against the bench's 1.2 V reference level,
-* referred to the pixel by the nominal high gain of 8. A row's shift is the victim's sample less its
+* Each victim's sample is OUT at the clock-60 strobe against ground, so a move of the shared VREF counts
+* in full, referred to the pixel by the nominal high gain of 8. A row's shift is the victim's sample less its
 * sample in row 1. shift_uV is the largest of the bright pair's, null_uV the largest of the null
 * pair's, and banding_uV the largest difference of the two pairs' shifts in the same row: the part
 * that the bright column makes.
