@@ -65,7 +65,7 @@ the margin of every row.
 
 <!-- results: written by python3 -m melcor.results_table; do not edit by hand -->
 
-Figures of bash .ci/run on a clean clone with an empty HOME on 2026-12-24 (commit 50e448c; signoff run signoff/core.toml SIGNOFF PASS, signoff/melcor.toml SIGNOFF OPEN with row_noise in signoff/pending), with the extracted core (its fingers joined, make extracted), the other column blocks' and the edge blocks' schematics, at the corners tt, ss_cold, ss_hot, sf_cold and ff_hot.
+Figures of bash .ci/run on a clean clone with an empty HOME on 2026-12-24 (commit 288fccf; signoff run signoff/core.toml SIGNOFF PASS, signoff/melcor.toml SIGNOFF OPEN with row_noise in signoff/pending), with the extracted core (its fingers joined, make extracted), the other column blocks' and the edge blocks' schematics, at the corners tt, ss_cold, ss_hot, sf_cold and ff_hot.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -157,7 +157,7 @@ copied from signoff's spec/table.md of the run that it names (melcor/results_tab
 
 <!-- results: written by python3 -m melcor.results_table; do not edit by hand -->
 
-Figures of clean-clone CI run of 50e448c, 2026-12-24.
+Figures of clean-clone CI run of 288fccf, 2026-12-24.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -205,7 +205,7 @@ slopes of 1.00072 and 7.9869 from COL to OUT at tt, a ratio of 7.9812.
 
 ![Transfer at both gains](plots/transfer.png)
 
-Whole column with the extracted core, inl, ramp and ratio benches at tt, clean-clone CI run of 50e448c, 2026-12-24
+Whole column with the extracted core, inl, ramp and ratio benches at tt, clean-clone CI run of 288fccf, 2026-12-24
 (`make datasheet`).
 
 ### 4.2 Low-gain nonlinearity
@@ -215,7 +215,7 @@ column step, is shown below at the five corners.
 
 ![Low-gain INL](plots/inl.png)
 
-Whole column with the extracted core, inl bench at every corner, clean-clone CI run of 50e448c, 2026-12-24 (`make datasheet`).
+Whole column with the extracted core, inl bench at every corner, clean-clone CI run of 288fccf, 2026-12-24 (`make datasheet`).
 
 ### 4.3 Noise by block
 
@@ -225,7 +225,7 @@ cosine ripples with a period of 1/T = 227 kHz; each integral ends at that block'
 
 ![Noise density and integral by block](plots/noise.png)
 
-An estimate from .noise per phase, whole column with the extracted core, noise bench at tt, clean-clone CI run of 50e448c, 2026-12-24
+An estimate from .noise per phase, whole column with the extracted core, noise bench at tt, clean-clone CI run of 288fccf, 2026-12-24
 (`make datasheet`).
 
 ### 4.4 High-gain settling
@@ -237,7 +237,7 @@ worst corner, far below the 0.1 % limit.
 
 ![High-gain settling](plots/settling.png)
 
-Extracted core in the whole column, the settle deck at tt of the clean-clone CI run of 50e448c, 2026-12-24, rerun with ngspice with OUT,
+Extracted core in the whole column, the settle deck at tt of the clean-clone CI run of 288fccf, 2026-12-24, rerun with ngspice with OUT,
 COL, VREF and the reference current written (`make datasheet`, 2026-12-24).
 
 ### 4.5 Core layout
@@ -253,7 +253,7 @@ OUT at the strobe less VREF, referred to the pixel, differs between the two gain
 each column, the range step. The ratio bench prints it from the intercepts of its gain-1 line (OUT just
 before G1 opens) and its gain-8 line (OUT at the strobe) on the same rows. With the edge's shared
 lines that figure reads 3.15 to 3.88 mV over the corners and the 30 mismatch samples of each (clean-clone
-CI run of 50e448c, 2026-12-24), because the comparator's clock moves VREF by about 3 mV just before the
+CI run of 288fccf, 2026-12-24), because the comparator's clock moves VREF by about 3 mV just before the
 flip (section 7), so the gain-1 sample no longer stands for a gain-1 strobe; it is no longer a measure of
 the range step.
 
@@ -275,7 +275,7 @@ One column draws 149.47 uW from VDDA and VDDD at tt, the mean over the 30 mV row
 column bench (the power row): 132.39 uW in the column's own transistors and 17.09 uW, its share of the
 edge's bias generator (4.85 mA for 960 columns, one master a line) and of the control and row
 drivers. The same bench reads 134.5 to 135.7 uW at VDDA 3.0 V and 163.6 to 164.9 uW at VDDA 3.6 V
-over the corners (clean-clone CI run of 50e448c, 2026-12-24). The sequencer's standard cells add
+over the corners (clean-clone CI run of 288fccf, 2026-12-24). The sequencer's standard cells add
 14.99 uW at the typical library (1.2 V, 25 C), from the flow's power report with the switching of the
 sequencer bench on the routed netlist, so one column takes 164.46 uW at tt. The reference buffer is
 a bench model and its power is not counted.
@@ -283,7 +283,7 @@ a bench model and its power is not counted.
 The sequencer is 94 cells of sg13g2_stdcell with 1542.2 um2 of cell area, placed in a 100 um core. The
 kit's stock OpenROAD flow routes it with no violation; its worst setup slack is 78.98 ns (slow library,
 1.08 V, 125 C) and its worst hold slack 0.168 ns (fast library, 1.32 V, -40 C), both with a 5 % derate
-at the 10 MHz row clock (flow bench, clean-clone CI run of 50e448c, 2026-12-24).
+at the 10 MHz row clock (flow bench, clean-clone CI run of 288fccf, 2026-12-24).
 Both corners share one extraction of the wiring, so they differ in the cells' timing alone.
 
 ![Routed sequencer](plots/seq_layout.png)
@@ -313,7 +313,7 @@ before the flip.
 | sf_cold | 100.3 fC | 96 pC | 49.1 mV | 3.16 mV |
 | ff_hot | 102.3 fC | 98 pC | 48.0 mV | 3.20 mV |
 
-Settle bench, clean-clone CI run of 50e448c, 2026-12-24. The last column is not a residue of the flip:
+Settle bench, clean-clone CI run of 288fccf, 2026-12-24. The last column is not a residue of the flip:
 the comparator's clock (clocks 36 to 38) moves VREF by about 3 mV through the OTA's input pair just
 before the flip, and VREF recovers by clock 45 with the line's 85 ns (docs/design-notes.md 2.19), so the
 reference point, not the strobe, is displaced. The reference must take the flip charge and recover
@@ -358,7 +358,7 @@ and line masters, the reference buffer (5 nV/rtHz), IREF's shot noise (0.566 pA/
 | total | 173.45 | 147.86 | 189.69 | 160.62 | 216.72 |
 
 An estimate, whole column with the extracted core, noise bench at every corner, clean-clone CI run of
-50e448c, 2026-12-24. The 300 uV row is met with 83 uV of margin at ff_hot; the 200 uV stretch row is
+288fccf, 2026-12-24. The 300 uV row is met with 83 uV of margin at ff_hot; the 200 uV stretch row is
 missed at ff_hot alone. The row part misses the project's own 20 uV (row_noise, signoff/pending): the
 supplies' white 50 nV/rtHz sets it, most of it in the reset sample above the amplifier's bandwidth,
 where the estimate's probe is conservative, and 6.3 uV below 1 MHz through the pixel's own coupling to
@@ -374,7 +374,7 @@ range; the comparator decides OUT against the trip point at its clock; noise, wh
 fixed seed, is the high-gain estimate added to each sample at the pixel. The model bench makes its own
 block runs at each corner (the follower's DC curve, the extracted core's closed loop, clip levels and
 trip, two dark rows of the column for the offsets, the noise estimate) and writes the parameters into
-its run folder. The parameters and figures of the clean-clone CI run of 50e448c, 2026-12-24, are given
+its run folder. The parameters and figures of the clean-clone CI run of 288fccf, 2026-12-24, are given
 in the following table; the offsets are at OUT and the trip point is pixel-referred.
 
 | corner | follower slope | gain 1 | gain 8 | offset 1 (mV) | offset 8 (mV) | clip levels (V) | trip (mV) | noise estimate (uV) | model's noise (uV) | DR (dB) |

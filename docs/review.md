@@ -14,13 +14,13 @@ are in the margins table below, in README.md and in docs/datasheet.md.
 |---|---|---|
 | R1 | benches/loop.sp and benches/noise.sp print VG - VREF and FD at each operating point and refuse a figure beyond 10 mV (loop: phase margin set to -1; noise: no spectra written); every transient bench starts from the all-zero sequencer word, in which the CDS reset and G1 are closed and the pixel is in reset, and every whole-column bench discards a warm-up row (the short core benches of the ratio and the decision start their first row from that word and need none: docs/design-notes.md 2.18) | answered; full run: every loop and noise operating point held (phase margin 63.5 deg worst, ff_hot at -40 C; noise 201.6 uV worst, ff_hot) |
 | R2 | benches/settle.sp: RS off at clock 62, nothing else at 60; the clock stops after the strobe for 8 us and OUT at the flip + 2 us is compared with OUT at the end, less the input's own drift | answered; full run: 0.0016 % worst (ff_hot); uncorrected, the FD leakage drift over the hold reads 0.18 % there (docs/design-notes.md, 2.6) |
-| R3 | melcor/model.py (model bench): at tt the model decides itself outside +-25 mV of the threshold and takes the transistors' gain inside it, through the sequencer's tester pins; it prints flag_disagree, the rows outside the band whose exponent flags differ | met: clean-clone CI run of 2026-12-24 (commit 50e448c): agree_mV 0.118 (row 5), 4 of 19 rows in the band, flag_disagree 0; the model's trip 60.98 mV pixel-referred at tt (65.92 mV before the split of docs/design-notes.md 2.19) (docs/design-notes.md 2.14, docs/datasheet.md section 9) |
+| R3 | melcor/model.py (model bench): at tt the model decides itself outside +-25 mV of the threshold and takes the transistors' gain inside it, through the sequencer's tester pins; it prints flag_disagree, the rows outside the band whose exponent flags differ | met: clean-clone CI run of 2026-12-24 (commit 288fccf): agree_mV 0.118 (row 5), 4 of 19 rows in the band, flag_disagree 0; the model's trip 60.98 mV pixel-referred at tt (65.92 mV before the split of docs/design-notes.md 2.19) (docs/design-notes.md 2.14, docs/datasheet.md section 9) |
 | R4 | melcor/noise.py weights every source by its reset-sample and strobe densities; tests/test_noise.py checks a white source (2.2^2 + 1.2^2), an offset-like source (weight 1) and a pixel-side source (cancelled at DC, doubled when white); benches/ratio.sp and benches/column.sp print range_step_mV | answered |
 | R5 | benches/decide.sp: trip point less the threshold, bisected inside one transient, 30 seeds at tt (decision_mismatch) | answered; full run: -16.2 to +2.5 mV (mean +- 3 sigma, the dark row's step taken out) against +-25 mV |
 | R6 | benches/ratio.sp (warm-up and two forced-gain-8 rows), 30 seeds at each of the five corners (gain_ratio_mismatch) | answered; full run: 7.951 to 8.018 (mean +- 3 sigma, worst corner ff_hot) against 7.88 to 8.12 |
 | R7 | benches/inl.sp at every corner; row select 2.0/0.6 um on the 6 um pitch with its gate at VDDA, the follower 0.5/1.2 um (R14) | answered for the first-cut pixel in the full run (0.132 % FS worst, ss_hot); with the 6 um pixel 0.145 % FS worst of the five corners (ff_hot, R14) |
 | R8 | column row at sf_cold at VDDA 3.0 and 3.6 V; ls_up checked at sf_cold (4.0 ns worst edge at ss_hot, 2.0 ns at sf_cold, block check decks) | answered: the corners in every CI run; the crossings ran on the current design (`make crossings`, docs/crossings.md, 2026-12-23), every block working and every nominal figure within its row; at x_fs_cold the comparator's output holds at least 154 ns before the clock-38 edge |
-| R9 | power row labelled as the transistors' power; the cells' power comes from the flow (flow/run.sh: the typical library with the switching of tb/seq_tb.sv on the routed netlist) | answered: 14.99 uW for 94 cells, against the 20 uW line of the budget; 164.46 uW for the column with its cells and its share of the edge at tt (clean-clone CI run of 2026-12-24, commit 50e448c; docs/datasheet.md section 6) |
+| R9 | power row labelled as the transistors' power; the cells' power comes from the flow (flow/run.sh: the typical library with the switching of tb/seq_tb.sv on the routed netlist) | answered: 14.99 uW for 94 cells, against the 20 uW line of the budget; 164.46 uW for the column with its cells and its share of the edge at tt (clean-clone CI run of 2026-12-24, commit 288fccf; docs/datasheet.md section 6) |
 | R10 | benches/column.sp dark rows at forced gain 1 and 8; melcor/rows.py reads every row from its clock-60 sample less the dark row of its own gain and gives the range step from the two dark strobe samples; tests/test_rows.py checks both, with the offsets in both orders | answered; full run: column error 0.026 % FS worst (ff_hot, VDDA 3.6 V) |
 | R11 | seven ls_up instances (TX and RS included) in circuits/column.spice; only RST stays on the bench's boosted driver; inl and column benches at every corner | answered; see R7 and R10 |
 
@@ -52,14 +52,14 @@ work that follows; the runs named here are in docs/design-notes.md and the margi
 | R23 | the comparator as one compact, mirrored group | next: the slice drawn at 12 um |
 | R24 | MIM per column and for 1920 columns against MIM.gR | next: the slice drawn at 12 um (the bias filter MIMs have left the column: 2,664 um2 of the per-column MIM) |
 | R25 | melcor/gain_ratio.py refuses, before it returns a ratio, a ratio outside 7.2 to 8.8, a fit residual above 5 % of its samples' spread, a slope under 100 times its standard error, a row whose field count differs from the header's, a repeated column and text that is not UTF-8; each refusal names the file and line or gain, exits non-zero and writes nothing; tests/test_gain_ratio.py runs a garbled record of every kind (tests/cases/inject_*.csv) through the function and the command line, and the former tests that swapped, negated or halved gains return a number now require a refusal | answered: the inject bench reads ratio_proc 8.0061 and ratio_err_pct 0.195 % at tt as before (`signoff sim signoff/melcor.toml inject --corner tt --samples 0`, 2026-12-24; docs/design-notes.md 2.17) |
-| R26 | benches/ratio.sp and benches/decide.sp are benches of the core: COL from the follower's stand-in through 40 kOhm onto 2 pF (benches/lib/follower.spice), the lines as in the column (benches/lib/core_lines.spice: the edge's lines and shares, the column's own shifters and VREF decoupling), the real sequencer in d_cosim; the whole column's decks stay as `make ratio-column` and `make decide-column`; `make equivalence` compares them. Neither short bench has a warm-up row (R1's warm-up row stays in every whole-column bench): the first row reads as a row, within 0.00017 of the ratio after one | answered in part: 7.1 s a ratio run and 15.6 s a decide run in CI against 14.6 and 31.9 (CPU table below); CI as a whole at 81.8 CPU-minutes is still past the 60 of the budget (signoff/pending, ci:cpu_minutes) |
-| R27 | `make datasheet RUN=DIR NAME=...` redraws every plot of docs/datasheet.md from one run: the curves, the row plot docs/plots/column_row.png (the column bench at tt of that run; `make` writes its own to build/plots), the routed sequencer from that run's flow bench and the core layout at its commit; the datasheet says the model's agreement covers FD to OUT and gives one OUT range (VREF - 0.1 to VREF + 0.9 V), the model's limits named clip levels; benches/inject.sp gives the array argument for its start state | answered: docs/datasheet.md's table and every picture from the clean-clone CI run of 50e448c, 2026-12-24 (`make datasheet RUN=... NAME=...`) |
+| R26 | benches/ratio.sp and benches/decide.sp are benches of the core: COL from the follower's stand-in through 40 kOhm onto 2 pF (benches/lib/follower.spice), the lines as in the column (benches/lib/core_lines.spice: the edge's lines and shares, the column's own shifters and VREF decoupling), the real sequencer in d_cosim; the whole column's decks stay as `make ratio-column` and `make decide-column`; `make equivalence` compares them. Neither short bench has a warm-up row (R1's warm-up row stays in every whole-column bench): the first row reads as a row, within 0.00017 of the ratio after one | answered in part: 7.3 s a ratio run and 17.9 s a decide run in CI against 14.6 and 31.9 (CPU table below); CI as a whole at 86.1 CPU-minutes is still past the 60 of the budget (signoff/pending, ci:cpu_minutes) |
+| R27 | `make datasheet RUN=DIR NAME=...` redraws every plot of docs/datasheet.md from one run: the curves, the row plot docs/plots/column_row.png (the column bench at tt of that run; `make` writes its own to build/plots), the routed sequencer from that run's flow bench and the core layout at its commit; the datasheet says the model's agreement covers FD to OUT and gives one OUT range (VREF - 0.1 to VREF + 0.9 V), the model's limits named clip levels; benches/inject.sp gives the array argument for its start state | answered: docs/datasheet.md's table and every picture from the clean-clone CI run of 288fccf, 2026-12-24 (`make datasheet RUN=... NAME=...`) |
 | R28 | min / typ / max with conditions, gain-1 noise, column FPN, supply rejection, timing per mode, views | next: the datasheet for a sensor team |
 | R29 | benches/banding.sp: two columns, each half of the row on every shared line (the edge's drivers times 480 into the node both load, each column's own line share), the victim dark at gain 8 against the other column dark, at full scale in the same row and at full scale in the row before, with a null pair on its own edge in the same transient, reltol 1e-4 and chgtol 1e-16; VREF's bench buffer has its impedance over frequency (83 ohm to 50 MHz, 2.0 MHz on its whole line) and each column 1.0 pF of decoupling in 11 x 20 um (0.3 pF of MIM over 0.7 pF of MOS gate) | answered: banding_uV 4.75 (tt), 5.63 (ss_cold), 4.00 (ss_hot), 6.25 (sf_cold), 1.38 (ff_hot) against 20 (`make banding-corners`, 2026-12-24; docs/design-notes.md 2.20); the row banding runs at sf_cold in CI |
 | R30 | the architecture's row-noise budget; share resistors noiseless; each shared element's noise on its whole line (benches/lib/edge.spice edge_lines) added as a source; melcor.noise gives every source to the random or the row part; the row row_noise (20 uV, every corner) in signoff/melcor.toml | open: row_noise reads 68 to 90 uV (ff_hot the worst) against 20, set by the supplies' 50 nV/rtHz (67 to 89 uV, most of it in the reset sample above the OTA's bandwidth, where the probe is conservative, and 6.3 uV below 1 MHz through the pixel's own coupling to VDDA); the edge's own elements meet their budgets, 11.0 to 12.6 uV together (docs/design-notes.md 2.19, three attempts); signoff/pending holds it |
 | R31 | the fast row at 10 MHz, 44 clocks, at least 18 amplify clocks, with ratio and decision rows | next: margins and modes |
 | R32 | margins and modes before the slice, so that the slice is drawn once with final sizes | answered by the order of work: nothing is drawn anew here; the margins and modes come next, then the slice |
-| R33 | one CPU budget, 60 CPU-minutes on the measuring machine; the equivalence at reltol 1e-4 and chgtol 1e-16 with eight bisection rows, the tolerance the two benches' floors (the larger of the reltol and half-step moves) plus the last bisection steps | equivalence: the decision equal at tt and ff_hot, the ratio equal at tt and 0.0002 outside its floor at sf_cold (docs/design-notes.md 2.18, `make equivalence`, 2026-12-24); CPU: 81.8 CPU-minutes for the whole clean-clone CI run, against 60, open (CPU table below) |
+| R33 | one CPU budget, 60 CPU-minutes on the measuring machine; the equivalence at reltol 1e-4 and chgtol 1e-16 with eight bisection rows, the tolerance the two benches' floors (the larger of the reltol and half-step moves) plus the last bisection steps | equivalence: the decision equal at tt and ff_hot, the ratio equal at tt and 0.0002 outside its floor at sf_cold (docs/design-notes.md 2.18, `make equivalence`, 2026-12-24); CPU: 86.1 CPU-minutes for the whole clean-clone CI run of 288fccf (81.8 for 50e448c), against 60, open (CPU table below) |
 
 The lower findings of the review of the specification built are answered as in the following table.
 
@@ -77,41 +77,41 @@ in the runs named in the last column. A negative margin is a miss; a row that no
 
 <!-- margins: written by python3 -m melcor.margins; do not edit by hand -->
 
-Margins of the clean-clone CI run of 2026-12-24 (commit 50e448c): SIGNOFF PASS on signoff/core.toml, SIGNOFF OPEN on signoff/melcor.toml with row_noise, the project's own row, in signoff/pending. signoff labels every column figure 'schematic' because the pixel, load, inject, shifters and the edge's blocks have no layout; the core inside every column bench, the short core benches and the model's block runs is its extraction (Magic's netlist, fingers joined), and signoff/core.toml's core_settling_hg runs on Magic's netlist as it stands. The model_agree and model_dr figures come from the model; the logic and flow figures from Icarus and OpenROAD ('configured'). row_noise and banding are the project's own rows (signoff/melcor.toml).
+Margins of the clean-clone CI run of 2026-12-24 (commit 288fccf): SIGNOFF PASS on signoff/core.toml, SIGNOFF OPEN on signoff/melcor.toml with row_noise, the project's own row, in signoff/pending. signoff labels every column figure 'schematic' because the pixel, load, inject, shifters and the edge's blocks have no layout; the core inside every column bench, the short core benches and the model's block runs is its extraction (Magic's netlist, fingers joined), and signoff/core.toml's core_settling_hg runs on Magic's netlist as it stands. The model_agree and model_dr figures come from the model; the logic and flow figures from Icarus and OpenROAD ('configured'). row_noise and banding are the project's own rows (signoff/melcor.toml).
 
 | row | limit | nearest the limit | unit | where | margin | netlist | run |
 |---|---|---|---|---|---|---|---|
-| noise_hg | at most 300 | 216.72 | uV rms | ff_hot | 83.3 | schematic | CI, clean clone, 50e448c |
-| noise_hg_stretch (stretch) | at most 200 | 216.72 | uV rms | ff_hot | -16.7 | schematic | CI, clean clone, 50e448c |
-| gain_ratio | at least 7.88, at most 8.12 | 7.9787 |  | ff_hot | 0.0987 | schematic | CI, clean clone, 50e448c |
-| gain_ratio_mismatch | at least 7.88, at most 8.12 | 7.9589 |  | ff_hot, 3sigma of 30 samples | 0.0789 | schematic | CI, clean clone, 50e448c |
-| settling_hg | at most 0.1 | 0.0011631 | % | ss_hot | 0.0988 | schematic | CI, clean clone, 50e448c |
-| inl_lg | at most 1 | 0.14518 | % FS | ff_hot | 0.855 | schematic | CI, clean clone, 50e448c |
-| inl_lg_stretch (stretch) | at most 0.5 | 0.14518 | % FS | ff_hot | 0.355 | schematic | CI, clean clone, 50e448c |
-| no_clip | at most 0 | 0 | points | tt | 0 | schematic | CI, clean clone, 50e448c |
-| decision | at most 0 | 0 | points | tt | 0 | schematic | CI, clean clone, 50e448c |
-| decision_mismatch | at least -25, at most 25 | -13.501 | mV | tt, 3sigma of 30 samples | 11.5 | schematic | CI, clean clone, 50e448c |
-| inject_ratio | at most 0.5 | 0.13879 | % | tt | 0.361 | schematic | CI, clean clone, 50e448c |
-| power | at most 250 | 149.47 | uW | tt | 101 | schematic | CI, clean clone, 50e448c |
-| column_tt | at most 1 | 0.022348 | % FS | tt | 0.978 | schematic | CI, clean clone, 50e448c |
-| column | at most 1 | 0.055713 | % FS | ss_hot vdd=3.6 | 0.944 | schematic | CI, clean clone, 50e448c |
-| stability | at least 60 | 61.6 | deg | ff_hot temp=-40 | 1.6 | configured | CI, clean clone, 50e448c |
-| model_agree | at most 4 | 0.118 | mV | tt | 3.88 | schematic | CI, clean clone, 50e448c |
-| model_dr | at least 68 | 71.157 | dB | ff_hot | 3.16 | schematic | CI, clean clone, 50e448c |
-| logic_bench | at most 0 | 0 |  | tt | 0 | configured | CI, clean clone, 50e448c |
-| logic_reset | at most 0 | 0 |  | tt | 0 | configured | CI, clean clone, 50e448c |
-| flow_setup | at least 0 | 78.975 | ns | tt | 79 | configured | CI, clean clone, 50e448c |
-| flow_hold | at least 0 | 0.168 | ns | tt | 0.168 | configured | CI, clean clone, 50e448c |
-| flow_drc | at most 0 | 0 |  | tt | 0 | configured | CI, clean clone, 50e448c |
-| core_settling_hg | at most 0.1 | 0.0017439 | % | ff_hot | 0.0983 | layout | CI, clean clone, 50e448c |
-| row_noise | at most 20 | 89.81 | uV rms | ff_hot | -69.8 | schematic | CI, clean clone, 50e448c |
-| banding | at most 20 | 6.25 | uV | sf_cold | 13.8 | schematic | CI, clean clone, 50e448c |
+| noise_hg | at most 300 | 216.72 | uV rms | ff_hot | 83.3 | schematic | CI, clean clone, 288fccf |
+| noise_hg_stretch (stretch) | at most 200 | 216.72 | uV rms | ff_hot | -16.7 | schematic | CI, clean clone, 288fccf |
+| gain_ratio | at least 7.88, at most 8.12 | 7.9787 |  | ff_hot | 0.0987 | schematic | CI, clean clone, 288fccf |
+| gain_ratio_mismatch | at least 7.88, at most 8.12 | 7.9589 |  | ff_hot, 3sigma of 30 samples | 0.0789 | schematic | CI, clean clone, 288fccf |
+| settling_hg | at most 0.1 | 0.0011631 | % | ss_hot | 0.0988 | schematic | CI, clean clone, 288fccf |
+| inl_lg | at most 1 | 0.14518 | % FS | ff_hot | 0.855 | schematic | CI, clean clone, 288fccf |
+| inl_lg_stretch (stretch) | at most 0.5 | 0.14518 | % FS | ff_hot | 0.355 | schematic | CI, clean clone, 288fccf |
+| no_clip | at most 0 | 0 | points | tt | 0 | schematic | CI, clean clone, 288fccf |
+| decision | at most 0 | 0 | points | tt | 0 | schematic | CI, clean clone, 288fccf |
+| decision_mismatch | at least -25, at most 25 | -13.501 | mV | tt, 3sigma of 30 samples | 11.5 | schematic | CI, clean clone, 288fccf |
+| inject_ratio | at most 0.5 | 0.13879 | % | tt | 0.361 | schematic | CI, clean clone, 288fccf |
+| power | at most 250 | 149.47 | uW | tt | 101 | schematic | CI, clean clone, 288fccf |
+| column_tt | at most 1 | 0.022348 | % FS | tt | 0.978 | schematic | CI, clean clone, 288fccf |
+| column | at most 1 | 0.055713 | % FS | ss_hot vdd=3.6 | 0.944 | schematic | CI, clean clone, 288fccf |
+| stability | at least 60 | 61.6 | deg | ff_hot temp=-40 | 1.6 | configured | CI, clean clone, 288fccf |
+| model_agree | at most 4 | 0.118 | mV | tt | 3.88 | schematic | CI, clean clone, 288fccf |
+| model_dr | at least 68 | 71.157 | dB | ff_hot | 3.16 | schematic | CI, clean clone, 288fccf |
+| logic_bench | at most 0 | 0 |  | tt | 0 | configured | CI, clean clone, 288fccf |
+| logic_reset | at most 0 | 0 |  | tt | 0 | configured | CI, clean clone, 288fccf |
+| flow_setup | at least 0 | 78.975 | ns | tt | 79 | configured | CI, clean clone, 288fccf |
+| flow_hold | at least 0 | 0.168 | ns | tt | 0.168 | configured | CI, clean clone, 288fccf |
+| flow_drc | at most 0 | 0 |  | tt | 0 | configured | CI, clean clone, 288fccf |
+| core_settling_hg | at most 0.1 | 0.0017439 | % | ff_hot | 0.0983 | layout | CI, clean clone, 288fccf |
+| row_noise | at most 20 | 89.81 | uV rms | ff_hot | -69.8 | schematic | CI, clean clone, 288fccf |
+| banding | at most 20 | 6.25 | uV | sf_cold | 13.8 | schematic | CI, clean clone, 288fccf |
 
 <!-- margins: end -->
 
 ## CPU time of the CI run
 
-The seconds of every bench run in the clean-clone CI run named above (commit 50e448c, 2026-12-24), as
+The seconds of every bench run in the clean-clone CI run named above (commit 288fccf, 2026-12-24), as
 `signoff run` prints them after each configuration (wall time of each run on one thread, with as many
 runs at once as cores; the flow runs OpenROAD on two threads), and the CPU time of the whole run.
 
@@ -119,36 +119,37 @@ signoff/melcor.toml (the three planted faults' reruns, 135 s in all, are not in 
 
 | bench | runs | seconds a run, mean | seconds a run, most | minutes in all |
 |---|---|---|---|---|
-| ratio | 155 | 7.1 | 9.4 | 18.2 |
-| ramp | 5 | 124.7 | 138.5 | 10.4 |
-| inject | 5 | 115.6 | 130.2 | 9.6 |
-| decide | 30 | 15.6 | 16.6 | 7.8 |
-| inl | 5 | 92.4 | 100.0 | 7.7 |
-| banding | 1 | 445.2 | 445.2 | 7.4 |
-| column | 11 | 39.0 | 42.8 | 7.2 |
-| model | 5 | 69.9 | 140.9 | 5.8 |
-| loop | 10 | 6.7 | 8.7 | 1.1 |
-| settle | 5 | 12.3 | 13.3 | 1.0 |
-| flow | 1 | 43.7 | 43.7 | 0.7 |
-| noise | 5 | 6.0 | 7.1 | 0.5 |
+| ratio | 155 | 7.3 | 10.0 | 18.8 |
+| ramp | 5 | 133.9 | 156.4 | 11.2 |
+| inject | 5 | 122.8 | 136.9 | 10.2 |
+| decide | 30 | 17.9 | 21.7 | 9.0 |
+| banding | 1 | 477.1 | 477.1 | 8.0 |
+| inl | 5 | 92.3 | 101.0 | 7.7 |
+| column | 11 | 41.5 | 45.9 | 7.6 |
+| model | 5 | 71.2 | 146.7 | 5.9 |
+| loop | 10 | 7.1 | 10.0 | 1.2 |
+| settle | 5 | 12.1 | 13.1 | 1.0 |
+| flow | 1 | 44.7 | 44.7 | 0.7 |
+| noise | 5 | 6.0 | 7.9 | 0.5 |
 | logic | 1 | 0.1 | 0.1 | 0.0 |
-| all | 239 | | | 77.5 |
+| all | 239 | | | 81.8 |
 
 signoff/core.toml (the planted layout fault's check, 2 s, is not in the table):
 
 | bench | runs | seconds a run, mean | seconds a run, most | minutes in all |
 |---|---|---|---|---|
-| core_settle | 4 | 4.8 | 5.4 | 0.3 |
+| core_settle | 4 | 4.1 | 4.6 | 0.3 |
 | all | 4 | | | 0.3 |
 
-The whole `bash .ci/run` took 1,083 s of wall time and 81.8 CPU-minutes (user 4,841 s, sys 69 s, from
+The whole `bash .ci/run` took 1,143 s of wall time and 86.1 CPU-minutes (user 5,093 s, sys 75 s, from
 /usr/bin/time around it) on 8 cores with nothing else running, against the budget of 60 CPU-minutes:
-the budget is missed by 21.8 minutes and stands in signoff/pending (ci:cpu_minutes). On a machine with
-2 cores that is about 41 minutes of wall time, about 65 on the slower machine. A clean-clone run of c26d990,
-the same benches while another run shared the machine, took 94.3 CPU-minutes; the run of fd1eab6,
-before this work, 97.3.
+the budget is missed by 26 minutes and stands in signoff/pending (ci:cpu_minutes). On a machine with
+2 cores that is about 43 minutes of wall time, about 68 on the slower machine. The clean-clone run of
+50e448c, with the same benches and figures, took 81.8 CPU-minutes (1,083 s): two runs of the same work
+differ by about 5 %. A run of c26d990 while another run shared the machine took 94.3; the run of
+fd1eab6, before this work, 97.3.
 
-Where the minutes went, against fd1eab6's run: the short core benches took the ratio from 37.8 to
+Where the minutes went, in the run of 50e448c against fd1eab6's run: the short core benches took the ratio from 37.8 to
 18.2 minutes and the decision from 16.0 to 7.8 (docs/design-notes.md 2.18); the split (2.19) made every
 whole-column bench dearer, the edge's 27 more PSP devices costing 17 % an iteration and the shares'
 slower edges 24 % more iterations (ramp 9.6 to 10.4, inject 7.8 to 9.6, inl 6.8 to 7.7, column 6.1 to
