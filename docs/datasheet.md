@@ -56,8 +56,8 @@ as 0 / VDDA lines from the edge's drivers or the row driver.
 | VSS | supply | 0 V | ground |
 | VBN, VBNL, VBNC, VBP, VBPC | input | bias lines | the edge's bias lines: OTA folding sinks, column load's sink, NMOS cascodes, OTA tail, PMOS cascodes |
 | VREF | input | 1.2 V | amplifier reference and G8 plate level, 1.0 pF of decoupling inside the column; takes the flip charge of section 7 |
-| VTH | input | VREF + 70 mV | range threshold at OUT, gain 1 |
-| VINJ | input | 0 to 1 V | injection level in tester mode |
+| VTH | input | VREF + 70 mV | range threshold at OUT, gain 1; through 10 kOhm into 1 pF at each column's VTH, as every bench feeds it (section 1.4) |
+| VINJ | input | 0 to 1 V | injection level in tester mode; the gain-ratio procedure takes levels of 0.03 to 0.15 V, the inject bench's, where gain 8 stays in its range (higher levels can clip gain 8, and a record that clips gives a wrong ratio or none) |
 | RST | input | 0 / VDDA + 1.24 V at least | pixel reset gate from the row driver (the benches boost by 1.3 V) |
 | TX, RS | input | 0 / VDDA | transfer and row select from the row driver (seq pix_tx, pix_sel) |
 | RST_H, CLK_H | input | 0 / VDDA | CDS reset and comparator clock from the edge's drivers (seq cds_rst_n, comp_clk) |
@@ -103,16 +103,29 @@ The column is specified over the conditions in the following table. The corners 
 | VDDD | 1.08 to 1.32 V, 1.2 V typical |
 | temperature | -40 to 125 C |
 | VREF | 1.2 V from a buffer at the edge, one line for 960 columns (section 7) |
-| VTH | VREF + 70 mV (1.27 V) |
+| VTH | VREF + 70 mV (1.27 V), through 10 kOhm into 1 pF at each column's VTH, as every bench feeds it |
 | IREF | 1 uA into the edge's bias generator |
 | row clock | 10 MHz, 6.4 us a row |
 | column line | 2 pF |
 | ADC load at OUT | 1 pF |
 | pixel pitch | 6.0 x 6.0 um |
 
-Note that VDDA at 3.6 V exceeds the kit's stated gate limit of 3.3 V for hv devices with L >= 0.6 um
-at 27 C. Every hv gate that sees the whole of VDDA has L >= 0.6 um, and the row select and transfer
-gates swing 0 to VDDA; the column is simulated up to 3.6 V, but the kit does not cover that stress.
+VTH needs its capacitance at each column because of the comparators' kickback. When the comparator's
+clock rises, the drains of its input pair fall from VDDA and pull the VTH input down through the
+gate-drain capacitance; in a flat image every column of a row does so at once. On a line shared
+without the 1 pF, VTH sags and the threshold with it, so dark samples can take gain 1. No bench runs
+VTH on a shared line without the 1 pF.
+
+Note that the kit states a gate limit of 3.3 V for hv devices with L >= 0.6 um at 27 C, and the
+column goes beyond it:
+- VDDA at 3.6 V exceeds it, and the row select and transfer gates swing 0 to VDDA.
+- The RST path (the pixel's reset gate, and the row driver's RST shifter and stage) works from VBOOST,
+  VDDA + 1.3 V in the benches, 4.9 V at VDDA 3.6 V; the row driver's PMOS see VBOOST across their
+  gates at every VDDA.
+- Every hv device but the shifters' pull-downs has L >= 0.6 um. The pull-downs (ls_up, L = 0.45 um,
+  gates on VDDD) see VDDA from gate to drain, and VBOOST in RST's shifter.
+
+The column is simulated up to VDDA 3.6 V with VBOOST 4.9 V, but the kit covers none of these stresses.
 
 ## 2 Row timing
 
