@@ -56,8 +56,8 @@ as 0 / VDDA lines from the edge's drivers or the row driver.
 | VSS | supply | 0 V | ground |
 | VBN, VBNL, VBNC, VBP, VBPC | input | bias lines | the edge's bias lines: OTA folding sinks, column load's sink, NMOS cascodes, OTA tail, PMOS cascodes |
 | VREF | input | 1.2 V | amplifier reference and G8 plate level, 1.0 pF of decoupling inside the column; takes the flip charge of section 7 |
-| VTH | input | VREF + 70 mV | range threshold at OUT, gain 1; through 10 kOhm into 1 pF at each column's VTH, as every bench feeds it (section 1.4) |
-| VINJ | input | 0 to 1 V | injection level in tester mode; the gain-ratio procedure takes levels of 0.03 to 0.15 V, the inject bench's, where gain 8 stays in its range (higher levels can clip gain 8, and a record that clips gives a wrong ratio or none) |
+| VTH | input | VREF + 70 mV | range threshold at OUT, gain 1; through 10 kOhm into 1 pF at each column's VTH, as every bench feeds it (benches/lib/supplies.spice; section 1.4) |
+| VINJ | input | 0 to 1 V | injection level in tester mode; the gain-ratio procedure takes levels of 0.03 to 0.15 V, those of benches/inject.sp, where gain 8 stays in its range (the inject_ratio row of section 3 is met at every corner with them; higher levels can clip gain 8, and a record that clips gives a wrong ratio or none) |
 | RST | input | 0 / VDDA + 1.24 V at least | pixel reset gate from the row driver (the benches boost by 1.3 V) |
 | TX, RS | input | 0 / VDDA | transfer and row select from the row driver (seq pix_tx, pix_sel) |
 | RST_H, CLK_H | input | 0 / VDDA | CDS reset and comparator clock from the edge's drivers (seq cds_rst_n, comp_clk) |
@@ -120,10 +120,10 @@ Note that the kit states a gate limit of 3.3 V for hv devices with L >= 0.6 um a
 column goes beyond it:
 - VDDA at 3.6 V exceeds it, and the row select and transfer gates swing 0 to VDDA.
 - The RST path (the pixel's reset gate, and the row driver's RST shifter and stage) works from VBOOST,
-  VDDA + 1.3 V in the benches, 4.9 V at VDDA 3.6 V; the row driver's PMOS see VBOOST across their
-  gates at every VDDA.
-- Every hv device but the shifters' pull-downs has L >= 0.6 um. The pull-downs (ls_up, L = 0.45 um,
-  gates on VDDD) see VDDA from gate to drain, and VBOOST in RST's shifter.
+  the RST level of section 1.2: 4.3 V at VDDA 3.0 V and 4.9 V at VDDA 3.6 V with the benches' boost
+  of 1.3 V, so the row driver's PMOS see more than 3.3 V across their gates at every VDDA.
+- Every hv device in circuits/ but the shifters' pull-downs has L >= 0.6 um. The pull-downs (ls_up,
+  L = 0.45 um, gates on VDDD) see VDDA from gate to drain, and VBOOST in RST's shifter.
 
 The column is simulated up to VDDA 3.6 V with VBOOST 4.9 V, but the kit covers none of these stresses.
 
