@@ -293,6 +293,7 @@ def stack(xs, ytop):
     for piece in "ABBA":                                     # M1 / M2, two units each
         a = piece == "A"
         row("n", 5.0, 2.0, 1, "drain_p" if a else "drain_n", "OUT" if a else "VTH", "ctail")
+    taps("p", "VSS", 95.0)                                   # LU.b: the pair's rows within 20 um of a tie
     row("n", 4.0, 1.0, 1, "latch_p", "latch_n", "drain_p")   # M3
     row("n", 4.0, 1.0, 1, "latch_n", "latch_p", "drain_n")   # M4
     taps("p", "VSS", 95.0)                                   # keeps M4's drain_n bar off M12's latch_p bar
