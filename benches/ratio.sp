@@ -52,6 +52,10 @@ XLSDOWN CMPP CMPN CMP VDDD 0 ls_down
 XWOUT   OUT 0 cparasitic c=40f
 XCADC   OUT 0 cap_cmim w=25.75u l=25.75u
 
+* the down-shifter holds its last decision, undefined at power-up: a nodeset at the state the
+* operating point finds (node_a low) spares Newton the choice; without it one of the 155 runs
+* (sf_cold, seed 25) reached the operating point only through ngspice's transient fallback
+.nodeset v(xlsdown.node_a)=0 v(xlsdown.node_b)={vddd}
 .option method=gear
 .csparam tmax={tmax}
 .control

@@ -255,7 +255,7 @@ COL, VREF and the reference current written (`make datasheet`, 2026-12-24).
 
 ### 4.5 Core layout
 
-The drawn core (OTA, capacitor array and comparator) measures 196.1 x 200.2 um (39,263 um2), drawn by
+The drawn core (OTA, capacitor array and comparator) measures 196.1 x 201.8 um (39,577 um2), drawn by
 layout/core.py at the commit of the run that section 3 names (`make datasheet`, or `make layout-plot`).
 
 ![Core layout](plots/core_layout.png)

@@ -48,6 +48,7 @@ of device rows (input pair A B B A, sinks as a 9 + 8 cross quad, comparator pair
 | Extracted core: 13.8 mV step on OUT when the CDS reset opened (0.8 mV on the schematic) | the VG bars of the reset switch and the input pair ran 30 um across the channel beside the RST_H and OUT bars: 4.0 fF RST_H-VG, 4.1 fF OUT-VG | VG's track beside the stack (its bars 2 um long); VG crosses the channel on its own wire |
 | OUT-VG 1.66 fF against 1.12 fF a Cf7 unit: 0.4 fF across Cf1 that no other unit has (budget 0.3 fF) | top-plate bridges cover a unit's rim on every side that faces another unit, so the central Cf1 had more plate edge over its own bottom plate than edge units; and the reset switch's VG and OUT bars ran 0.41 um apart | a TopMetal1 stub on every side that faces the ring, so each unit has four; a VSS bar between the reset switch's VG and OUT bars: OUT-VG 1.36 fF against 1.23 fF a Cf7 unit |
 | VG coupled 0.07 fF to each comparator track (0.4 fF in all, a 1.3 fC kick at 3.3 V) | VG crossed the channel on Metal4, straight over the Metal3 tracks | VG crosses on Metal5 over a Metal4 VSS plate; under the dummy ring it runs on Metal4 between VSS lines under the dummies' plates: 0.012 fF a comparator net |
+| LU.b: part of the comparator pair's third row lay 20.5 um from the nearest substrate tie (a check of every part of N+Activ outside NWell; the kit's deck, which signoff runs, tests whole Activ polygons and passed it) | the comparator's NMOS group (pair A B B A, M3, M4) spanned 41 um between two tie rows | a VSS tie row between the pair and M3: every part of N+Activ within 13.5 um of a tie, the core 196.1 x 201.8 um (39,577 um2; `signoff run signoff/core.toml`, 2026-12-25: DRC 0, LVS match) |
 
 Figures of the run `signoff run signoff/core.toml` of 2026-12-23 (layout as committed): area
 38,632 um2 (194.5 x 198.6 um); extracted wiring capacitance 790 fF in all, of which VG 61 fF
@@ -182,6 +183,8 @@ The decide bench's 72 mV dark step with this photodiode is answered in 2.9 (a da
 | inject read 2.6 to 5.6 % against 0.5 % at every corner with the pinned photodiode of 2.8 (clean-clone run, 2026-12-23); 3.87 % at tt with the deck at reltol 1e-4 (`signoff sim signoff/melcor.toml inject --corner tt`, 2026-12-23); the gain-1 rows' steps exceeded the gain-8 rows' at the same VINJ by 2.1, 0.9, 0.5, 0.3 and 0.2 mV | the 1.5 fC that the operating point leaves in the diode drains over several rows, not in the warm-up row, and the gain-1 rows come first; the bench has no light, so that charge stands for nothing a dark pixel holds | the photodiode's hold sets exactly the start charge qstart (the inverse of its charge law, not vpin - qstart / cpd, which is wrong below about 0.5 fC), and benches/lib/testbed.spice gives qstart = 1.5 fC unless the bench sets it after its includes; inject.sp sets 1 aC, what a dark row's transfer leaves: PD at 1.32 V after TX falls (the tt deck of this bench rerun with ngspice, v(pd) saved, 2026-12-23). The 0.3 fF floor stays, and the lit benches keep 1.5 fC, read out in their warm-up row, and print the lag a lit row leaves (inl.lag_mV) |
 | inl and ramp stopped at tt with "timestep too small" at 10.02 us (row 1, the dark row after the warm-up row's transfer of the start charge) at reltol 1e-3 (`signoff sim signoff/melcor.toml inl --corner tt` and `... ramp --corner tt`, 2026-12-23) | not isolated; the same decks had completed in the earlier run of 2.8. The inl tt deck completes with reltol 1e-4 (237 CPU-s) and with reltol 1e-3 and chgtol 1e-16 (251 CPU-s), with the same figures (0.1154 % FS, lag 25.1 and 25.1 mV) | inl at ss_hot then stopped the same way at 10.03 us at reltol 1e-4 (`signoff sim signoff/melcor.toml inl --corner ss_hot`); its deck, rerun with ngspice to 13 us with chgtol 1e-16 added, passed that point. inl, ramp, column and decide run at reltol 1e-4 with chgtol 1e-16: the bench diode holds 1 to 6 fC, under ngspice's default chgtol of 10 fC. settle.sp (reltol 1e-3, not changed here) shares the photodiode; it completes at tt (below), the other corners were not run |
 | The same stop, "timestep too small" at clock 36.2 of a row, in one of the 150 ratio runs of a clean-clone CI run (sf_cold, seed 4, reltol 1e-4) | the comparator resolved cleanly; the step was lost in the flip of the down-shifter's lv latch, whose bare nodes (about 0.5 fF) flip in tens of ps (the run's deck rerun with the comparator's and the down-shifter's nodes saved, 2026-12-23). The inl and ramp stops sat at the same clock | 2 fF of estimated wiring on each latch node of circuits/ls_down.spice: the same seed completes at reltol 1e-4 and 1e-3, and inl, ramp, column and decide return to reltol 1e-3 (3.3) |
+| With the core's tie row of 1.4 (LU.b), one of the 155 ratio runs stopped with "timestep too small" at 10.0495 us, 1.5 ns before the sequencer clock's falling crossing, with the 100 mV row's decision in the down-shifter's flip (tt, seed 4; clean-clone CI run of 6e789a4, 2026-12-25) | the input bridge sees the clock's falling crossing, which had no breakpoint: the step that crossed it during the flip collapsed (cause unrecorded, not truncation). The stop is not tied to one deck: with method=trap that seed completes and ss_cold seed 27 stops at 10.0465 us; rshunt=1e12 lets it through, 1e14 does not; itl4 100 does not help | benches/lib/clock.spice puts a breakpoint 0.5 ns after each falling crossing, as after each rising one: tt seed 4 completes with gear and ss_cold seed 27 with trap (copies of the two decks run with ngspice, 2026-12-25) |
+| In the same run, sf_cold seed 25 reached its operating point only through ngspice's transient fallback (dynamic gmin, true gmin and source stepping failed; signoff notes it); its deck with the core's extraction before the tie row converges directly | the down-shifter's latch holds its last decision and has no defined state at power-up: two solutions for Newton to choose between; both decks land on node_a low | benches/ratio.sp sets a nodeset at that state (node_a 0, node_b VDDD): the seed converges by dynamic gmin stepping (a copy of its deck run with ngspice, 2026-12-25) |
 | A first `signoff sim signoff/melcor.toml decide --corner tt` started the bench's 30 mismatch samples at once beside another run | the decide bench carries the decision_mismatch row (30 samples at tt), which `signoff sim` runs unless told `--samples 0` | stopped after about 2 minutes, no figure kept; rerun with `--samples 0 -j 1` (below) |
 | The noise bench on the extracted core put 96.9 uV under part_bench_uV | melcor.noise names a source's block from its instance path (xota, xcaparray, ...); the extracted core is flat, its devices xcol.xcore.x0 and on | sources under xcore that are in no leaf count as part_core_uV (96.8 uV at tt, against 98.5 uV for ota, caparray and comparator on the schematic) |
 | The planted fault cf1_two_units (one Cf7 unit on OUT in caparray.spice) would no longer move the ratio | with the core extracted, the ratio bench simulates the drawn array, which the schematic patch does not change | the fault is planted in caparray.spice and in the drawn plan alike, with build = "make layout": LVS matches and the ratio bench reads 3.995 at tt (a copy of the project, `signoff sim signoff/melcor.toml ratio --corner tt --samples 0`, 2026-12-23) |
