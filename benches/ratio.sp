@@ -25,9 +25,9 @@
 * with "timestep too small" in its regeneration. The whole column's deck of this figure is
 * benches/ratio_column.sp (make ratio-column). The two agree within the benches' numerical floor once
 * the column's COL, which still falls by about 0.1 mV after the comparator's sample, is read at the
-* strobe (make equivalence, docs/design-notes.md 2.18). Solver tolerances come from the configuration;
-* tmax is the transient's largest step. The run ends 50 ns after the second row's strobe; nothing
-* later is read.
+* strobe (make equivalence, docs/design-notes.md 2.18). reltol and abstol come from the
+* configuration, chgtol from this deck; tmax is the transient's largest step. The run ends 50 ns after
+* the second row's strobe; nothing later is read.
 
 .param trow=6.4u nclk=1e6 vboost={vdd + 1.3} level1=0.010 level2=0.100 tmax=50n
 .include circuits/core.spice
@@ -56,7 +56,10 @@ XCADC   OUT 0 cap_cmim w=25.75u l=25.75u
 * operating point finds (node_a low) spares Newton the choice; without it one of the 155 runs
 * (sf_cold, seed 25) reached the operating point only through ngspice's transient fallback
 .nodeset v(xlsdown.node_a)=0 v(xlsdown.node_b)={vddd}
-.option method=gear
+* chgtol 0.1 fC: the down-shifter's latch nodes swing about 2.5 fC, under ngspice's default of 10 fC,
+* so truncation error hardly bounds the step in their flip, and a step across it could stop ngspice
+* with "timestep too small" (docs/design-notes.md 2.10); a run takes about 1.4 times the CPU time
+.option method=gear chgtol=1e-16
 .csparam tmax={tmax}
 .control
 set num_threads=1

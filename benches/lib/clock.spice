@@ -6,14 +6,11 @@
 * ---- clock and reset ----
 * Rising edges at k x 100 ns + 1 ns for k = 1 .. nclk, after the reset is released, so count c
 * starts at c x 100 ns. The clock is a sine, gated off in the low half after the last edge: a pulse
-* source puts four breakpoints a cycle into every transient. VMARK's breakpoint 0.5 ns after each
-* rising crossing makes the input bridge see every edge at the same instant. VMARKF puts one 0.5 ns
-* after each falling crossing: a step across that crossing while the comparator's down-shifter
-* flipped could stop ngspice with "timestep too small" (docs/design-notes.md 2.10).
+* source puts four breakpoints a cycle into every transient. VMARK's one breakpoint a cycle, 0.5 ns
+* after each rising crossing, makes the input bridge see every edge at the same instant.
 VCLKEN  CLKEN    0     pwl(0 1  {nclk * 100n + 70n} 1  {nclk * 100n + 71n} 0)
 BCLK    CLK      0     v = {vddd} * v(CLKEN) * (0.5 + 0.5 * sin(2 * pi * 1e7 * (time - 1n)))
 VMARK   MARK     0     pwl(0 0  101.5n 0  201.5n 0) r=101.5n
-VMARKF  MARKF    0     pwl(0 0  51.5n 0  151.5n 0) r=51.5n
 VRSTN   RSTN     0     pwl(0 0 50n 0 52n {vddd})
 
 * ---- bridges between the analog lines and the sequencer ----
