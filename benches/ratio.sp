@@ -56,7 +56,7 @@ XCADC   OUT 0 cap_cmim w=25.75u l=25.75u
 * operating point finds (node_a low) spares Newton the choice; without it one of the 155 runs
 * (sf_cold, seed 25) reached the operating point only through ngspice's transient fallback
 .nodeset v(xlsdown.node_a)=0 v(xlsdown.node_b)={vddd}
-* chgtol 0.1 fC: the down-shifter's latch nodes swing about 2.5 fC, under ngspice's default of 10 fC,
+* chgtol 0.1 fC: the down-shifter's latch nodes (about 2.5 fF) swing about 3 fC, under the default 10 fC,
 * so truncation error hardly bounds the step in their flip, and a step across it could stop ngspice
 * with "timestep too small" (docs/design-notes.md 2.10); a run takes about 1.4 times the CPU time
 .option method=gear chgtol=1e-16

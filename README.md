@@ -65,34 +65,34 @@ the margin of every row.
 
 <!-- results: written by python3 -m melcor.results_table; do not edit by hand -->
 
-Figures of bash .ci/run on a clean clone with an empty HOME on 2026-12-24 (commit 288fccf; signoff run signoff/core.toml SIGNOFF PASS, signoff/melcor.toml SIGNOFF OPEN with row_noise in signoff/pending), with the extracted core (its fingers joined, make extracted), the other column blocks' and the edge blocks' schematics, at the corners tt, ss_cold, ss_hot, sf_cold and ff_hot.
+Figures of bash .ci/run on a clean clone with an empty HOME on 2026-12-25 (commit ddc3ed3; signoff run signoff/core.toml SIGNOFF PASS, signoff/melcor.toml SIGNOFF OPEN with row_noise in signoff/pending), with the extracted core (its fingers joined, make extracted), the other column blocks' and the edge blocks' schematics, at the corners tt, ss_cold, ss_hot, sf_cold and ff_hot.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| high-gain input-referred noise at the pixel output, whole column with the extracted core; an estimate from .noise per phase plus sampled kT/C over the CDS band | at most 300 | 216.72 | uV rms | ff_hot | 147.86 | 216.72 | met on the schematic |
-| stretch: high-gain input-referred noise | at most 200 | 216.72 | uV rms | ff_hot | 147.86 | 216.72 | missed on the schematic (stretch) |
-| high-to-low gain ratio, untrimmed: 8 within 1.5%, over corners | at least 7.88, at most 8.12 | 7.9787 |  | ff_hot | 7.9787 | 7.982 | met on the schematic |
-| high-to-low gain ratio, untrimmed: 8 within 1.5%, mean and 3 sigma over mismatch at every corner | at least 7.88, at most 8.12 | 7.9589 |  | ff_hot, 3sigma of 30 samples | 7.9589 | 7.9988 | met on the schematic |
-| high-gain settling error 2 us after the gain flip, % of the high-gain output, extracted core | at most 0.1 | 0.0011631 | % | ss_hot | 0.00014167 | 0.0011631 | met on the schematic |
-| low-gain nonlinearity from floating diffusion to output, endpoint fit over the 0.8 V swing | at most 1 | 0.14518 | % FS | ff_hot | 0.08477 | 0.14518 | met on the schematic |
-| stretch: low-gain nonlinearity | at most 0.5 | 0.14518 | % FS | ff_hot | 0.08477 | 0.14518 | met on the schematic (stretch) |
+| high-gain input-referred noise at the pixel output, whole column with the extracted core; an estimate from .noise per phase plus sampled kT/C over the CDS band | at most 300 | 216.71 | uV rms | ff_hot | 147.86 | 216.71 | met on the schematic |
+| stretch: high-gain input-referred noise | at most 200 | 216.71 | uV rms | ff_hot | 147.86 | 216.71 | missed on the schematic (stretch) |
+| high-to-low gain ratio, untrimmed: 8 within 1.5%, over corners | at least 7.88, at most 8.12 | 7.9794 |  | ff_hot | 7.9794 | 7.9829 | met on the schematic |
+| high-to-low gain ratio, untrimmed: 8 within 1.5%, mean and 3 sigma over mismatch at every corner | at least 7.88, at most 8.12 | 7.9581 |  | ff_hot, 3sigma of 30 samples | 7.9581 | 8.0018 | met on the schematic |
+| high-gain settling error 2 us after the gain flip, % of the high-gain output, extracted core | at most 0.1 | 0.0021812 | % | ss_hot | 0.00013742 | 0.0021812 | met on the schematic |
+| low-gain nonlinearity from floating diffusion to output, endpoint fit over the 0.8 V swing | at most 1 | 0.14523 | % FS | ff_hot | 0.084563 | 0.14523 | met on the schematic |
+| stretch: low-gain nonlinearity | at most 0.5 | 0.14523 | % FS | ff_hot | 0.084563 | 0.14523 | met on the schematic (stretch) |
 | ramp points clipped at either gain across the full input ramp, whole column | at most 0 | 0 | points | tt | 0 | 0 | met on the schematic |
 | ramp points outside +-25 mV of the threshold whose gain is wrong, whole column | at most 0 | 0 | points | tt | 0 | 0 | met on the schematic |
-| trip point of the range decision less the threshold, pixel-referred: mean and 3 sigma over mismatch within +-25 mV | at least -25, at most 25 | -13.501 | mV | tt, 3sigma of 30 samples | -13.501 | -2.1033 | met on the schematic |
-| gain ratio from the injection procedure against the ratio measured directly with forced gain | at most 0.5 | 0.13879 | % | tt | 0.0073799 | 0.13879 | met on the schematic |
-| mean power of the column's transistors from VDDA and VDDD over one 6.4 us row; the sequencer's standard cells are reported by the flow | at most 250 | 149.47 | uW | tt | 149.47 | 149.47 | met on the schematic |
-| worst error of the reconstructed column step (output over chosen gain) on four rows, with the right exponent flag | at most 1 | 0.022348 | % FS | tt | 0.022348 | 0.022348 | met on the schematic |
-| the whole column at every corner and at both VDDA extremes | at most 1 | 0.055713 | % FS | ss_hot vdd=3.6 | 0.018256 | 0.055713 | met on the schematic |
+| trip point of the range decision less the threshold, pixel-referred: mean and 3 sigma over mismatch within +-25 mV | at least -25, at most 25 | -15.414 | mV | tt, 3sigma of 30 samples | -15.414 | -0.91921 | met on the schematic |
+| gain ratio from the injection procedure against the ratio measured directly with forced gain | at most 0.5 | 0.13903 | % | tt | 0.008389 | 0.13903 | met on the schematic |
+| mean power of the column's transistors from VDDA and VDDD over one 6.4 us row; the sequencer's standard cells are reported by the flow | at most 250 | 149.48 | uW | tt | 149.48 | 149.48 | met on the schematic |
+| worst error of the reconstructed column step (output over chosen gain) on four rows, with the right exponent flag | at most 1 | 0.022368 | % FS | tt | 0.022368 | 0.022368 | met on the schematic |
+| the whole column at every corner and at both VDDA extremes | at most 1 | 0.05576 | % FS | ss_hot vdd=3.6 | 0.018274 | 0.05576 | met on the schematic |
 | worst phase margin of the CDS amplifier at unity, gain-1 and gain-8 feedback | at least 60 | 61.6 | deg | ff_hot temp=-40 | 61.6 | 67.62 | met |
-| largest difference at the output, model with noise off against transistors, full input ramp | at most 4 | 0.118 | mV | tt | 0.118 | 0.118 | met on the schematic |
+| largest difference at the output, model with noise off against transistors, full input ramp | at most 4 | 0.126 | mV | tt | 0.126 | 0.126 | met on the schematic |
 | dynamic range reported by the model: full scale over high-gain noise | at least 68 | 71.157 | dB | ff_hot | 71.157 | 74.478 | met on the schematic |
 | failures of the self-checking sequencer bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack, slow and fast, 5% derate | at least 0 | 78.975 | ns | tt | 78.975 | 78.975 | met |
 | worst hold slack, slow and fast, 5% derate | at least 0 | 0.168 | ns | tt | 0.168 | 0.168 | met |
 | router violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
-| row noise at the pixel output, high gain: the part of the noise estimate that every column of a row shares (edge bias generator and line masters, VREF's buffer, IREF, supplies, row and control drivers), each element's noise taken on its whole line; an estimate from .noise per phase | at most 20 | 89.81 | uV rms | ff_hot | 68.04 | 89.81 | missed on the schematic |
-| banding: the largest shift of a dark column at gain 8 that a bright half of the row makes, in its row or in the next, pixel-referred, against a null run of the same rows all dark | at most 20 | 6.25 | uV | sf_cold | 6.25 | 6.25 | met on the schematic |
+| row noise at the pixel output, high gain: the part of the noise estimate that every column of a row shares (edge bias generator and line masters, VREF's buffer, IREF, supplies, row and control drivers), each element's noise taken on its whole line; an estimate from .noise per phase | at most 20 | 89.8 | uV rms | ff_hot | 68.04 | 89.8 | missed on the schematic |
+| banding: the largest shift of a dark column at gain 8 that a bright half of the row makes, in its row or in the next, pixel-referred, against a null run of the same rows all dark | at most 20 | 6 | uV | sf_cold | 6 | 6 | met on the schematic |
 
 <!-- results: end -->
 

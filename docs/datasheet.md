@@ -40,7 +40,7 @@ line's driver, metal and edge time at the last column.
 
 At gain 1 all of Cf = Cf1 + Cf7 is in feedback. Below the threshold G1 opens and G8 closes, which puts
 the plates of Cf7 on VREF; the charge on the summing node is kept, so OUT - VREF becomes eight times its
-gain-1 value. The pixel's transfer from the floating diffusion to the column is 0.827 V/V at tt (fd_gain
+gain-1 value. The pixel's transfer from the floating diffusion to the column is 0.826 V/V at tt (fd_gain
 of the inl bench in the run of section 3).
 
 ### 1.2 Column ports
@@ -170,40 +170,40 @@ copied from signoff's spec/table.md of the run that it names (melcor/results_tab
 
 <!-- results: written by python3 -m melcor.results_table; do not edit by hand -->
 
-Figures of clean-clone CI run of 288fccf, 2026-12-24.
+Figures of clean-clone CI run of ddc3ed3, 2026-12-25.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| high-gain input-referred noise at the pixel output, whole column with the extracted core; an estimate from .noise per phase plus sampled kT/C over the CDS band | at most 300 | 216.72 | uV rms | ff_hot | 147.86 | 216.72 | met on the schematic |
-| stretch: high-gain input-referred noise | at most 200 | 216.72 | uV rms | ff_hot | 147.86 | 216.72 | missed on the schematic (stretch) |
-| high-to-low gain ratio, untrimmed: 8 within 1.5%, over corners | at least 7.88, at most 8.12 | 7.9787 |  | ff_hot | 7.9787 | 7.982 | met on the schematic |
-| high-to-low gain ratio, untrimmed: 8 within 1.5%, mean and 3 sigma over mismatch at every corner | at least 7.88, at most 8.12 | 7.9589 |  | ff_hot, 3sigma of 30 samples | 7.9589 | 7.9988 | met on the schematic |
-| high-gain settling error 2 us after the gain flip, % of the high-gain output, extracted core | at most 0.1 | 0.0011631 | % | ss_hot | 0.00014167 | 0.0011631 | met on the schematic |
-| low-gain nonlinearity from floating diffusion to output, endpoint fit over the 0.8 V swing | at most 1 | 0.14518 | % FS | ff_hot | 0.08477 | 0.14518 | met on the schematic |
-| stretch: low-gain nonlinearity | at most 0.5 | 0.14518 | % FS | ff_hot | 0.08477 | 0.14518 | met on the schematic (stretch) |
+| high-gain input-referred noise at the pixel output, whole column with the extracted core; an estimate from .noise per phase plus sampled kT/C over the CDS band | at most 300 | 216.71 | uV rms | ff_hot | 147.86 | 216.71 | met on the schematic |
+| stretch: high-gain input-referred noise | at most 200 | 216.71 | uV rms | ff_hot | 147.86 | 216.71 | missed on the schematic (stretch) |
+| high-to-low gain ratio, untrimmed: 8 within 1.5%, over corners | at least 7.88, at most 8.12 | 7.9794 |  | ff_hot | 7.9794 | 7.9829 | met on the schematic |
+| high-to-low gain ratio, untrimmed: 8 within 1.5%, mean and 3 sigma over mismatch at every corner | at least 7.88, at most 8.12 | 7.9581 |  | ff_hot, 3sigma of 30 samples | 7.9581 | 8.0018 | met on the schematic |
+| high-gain settling error 2 us after the gain flip, % of the high-gain output, extracted core | at most 0.1 | 0.0021812 | % | ss_hot | 0.00013742 | 0.0021812 | met on the schematic |
+| low-gain nonlinearity from floating diffusion to output, endpoint fit over the 0.8 V swing | at most 1 | 0.14523 | % FS | ff_hot | 0.084563 | 0.14523 | met on the schematic |
+| stretch: low-gain nonlinearity | at most 0.5 | 0.14523 | % FS | ff_hot | 0.084563 | 0.14523 | met on the schematic (stretch) |
 | ramp points clipped at either gain across the full input ramp, whole column | at most 0 | 0 | points | tt | 0 | 0 | met on the schematic |
 | ramp points outside +-25 mV of the threshold whose gain is wrong, whole column | at most 0 | 0 | points | tt | 0 | 0 | met on the schematic |
-| trip point of the range decision less the threshold, pixel-referred: mean and 3 sigma over mismatch within +-25 mV | at least -25, at most 25 | -13.501 | mV | tt, 3sigma of 30 samples | -13.501 | -2.1033 | met on the schematic |
-| gain ratio from the injection procedure against the ratio measured directly with forced gain | at most 0.5 | 0.13879 | % | tt | 0.0073799 | 0.13879 | met on the schematic |
-| mean power of the column's transistors from VDDA and VDDD over one 6.4 us row; the sequencer's standard cells are reported by the flow | at most 250 | 149.47 | uW | tt | 149.47 | 149.47 | met on the schematic |
-| worst error of the reconstructed column step (output over chosen gain) on four rows, with the right exponent flag | at most 1 | 0.022348 | % FS | tt | 0.022348 | 0.022348 | met on the schematic |
-| the whole column at every corner and at both VDDA extremes | at most 1 | 0.055713 | % FS | ss_hot vdd=3.6 | 0.018256 | 0.055713 | met on the schematic |
+| trip point of the range decision less the threshold, pixel-referred: mean and 3 sigma over mismatch within +-25 mV | at least -25, at most 25 | -15.414 | mV | tt, 3sigma of 30 samples | -15.414 | -0.91921 | met on the schematic |
+| gain ratio from the injection procedure against the ratio measured directly with forced gain | at most 0.5 | 0.13903 | % | tt | 0.008389 | 0.13903 | met on the schematic |
+| mean power of the column's transistors from VDDA and VDDD over one 6.4 us row; the sequencer's standard cells are reported by the flow | at most 250 | 149.48 | uW | tt | 149.48 | 149.48 | met on the schematic |
+| worst error of the reconstructed column step (output over chosen gain) on four rows, with the right exponent flag | at most 1 | 0.022368 | % FS | tt | 0.022368 | 0.022368 | met on the schematic |
+| the whole column at every corner and at both VDDA extremes | at most 1 | 0.05576 | % FS | ss_hot vdd=3.6 | 0.018274 | 0.05576 | met on the schematic |
 | worst phase margin of the CDS amplifier at unity, gain-1 and gain-8 feedback | at least 60 | 61.6 | deg | ff_hot temp=-40 | 61.6 | 67.62 | met |
-| largest difference at the output, model with noise off against transistors, full input ramp | at most 4 | 0.118 | mV | tt | 0.118 | 0.118 | met on the schematic |
+| largest difference at the output, model with noise off against transistors, full input ramp | at most 4 | 0.126 | mV | tt | 0.126 | 0.126 | met on the schematic |
 | dynamic range reported by the model: full scale over high-gain noise | at least 68 | 71.157 | dB | ff_hot | 71.157 | 74.478 | met on the schematic |
 | failures of the self-checking sequencer bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack, slow and fast, 5% derate | at least 0 | 78.975 | ns | tt | 78.975 | 78.975 | met |
 | worst hold slack, slow and fast, 5% derate | at least 0 | 0.168 | ns | tt | 0.168 | 0.168 | met |
 | router violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
-| row noise at the pixel output, high gain: the part of the noise estimate that every column of a row shares (edge bias generator and line masters, VREF's buffer, IREF, supplies, row and control drivers), each element's noise taken on its whole line; an estimate from .noise per phase | at most 20 | 89.81 | uV rms | ff_hot | 68.04 | 89.81 | missed on the schematic |
-| banding: the largest shift of a dark column at gain 8 that a bright half of the row makes, in its row or in the next, pixel-referred, against a null run of the same rows all dark | at most 20 | 6.25 | uV | sf_cold | 6.25 | 6.25 | met on the schematic |
+| row noise at the pixel output, high gain: the part of the noise estimate that every column of a row shares (edge bias generator and line masters, VREF's buffer, IREF, supplies, row and control drivers), each element's noise taken on its whole line; an estimate from .noise per phase | at most 20 | 89.8 | uV rms | ff_hot | 68.04 | 89.8 | missed on the schematic |
+| banding: the largest shift of a dark column at gain 8 that a bright half of the row makes, in its row or in the next, pixel-referred, against a null run of the same rows all dark | at most 20 | 6 | uV | sf_cold | 6 | 6 | met on the schematic |
 
 <!-- results: end -->
 
 The column benches simulate the extracted core (devices as drawn and wiring capacitance, no wire
 resistance) with the other blocks' schematics; signoff labels their figures 'schematic' because the
-pixel, bias, load, injection and shifters have no layout. The core alone settles to 0.0019 % at 2 us
+pixel, bias, load, injection and shifters have no layout. The core alone settles to 0.0017 % at 2 us
 (core_settling_hg, ff_hot, signoff/core.toml in the same run), with zero DRC errors and an LVS match.
 
 ## 4 Curves
@@ -214,11 +214,11 @@ OUT - VREF at the strobe against the pixel level (the column step less the dark 
 gain) is shown below at tt. Gain 1 comes from the inl bench's forced-gain-1 rows and gain 8 from the
 ramp bench's forced-gain-8 rows; the crosses are the ramp's automatic rows, each at the gain that it
 chose. The ratio bench (the core with the column's lines, COL through the pixel's 40 kOhm) reads
-slopes of 1.00072 and 7.9869 from COL to OUT at tt, a ratio of 7.9812.
+slopes of 1.00073 and 7.9870 from COL to OUT at tt, a ratio of 7.9812.
 
 ![Transfer at both gains](plots/transfer.png)
 
-Whole column with the extracted core, inl, ramp and ratio benches at tt, clean-clone CI run of 288fccf, 2026-12-24
+Whole column with the extracted core, inl, ramp and ratio benches at tt, clean-clone CI run of ddc3ed3, 2026-12-25
 (`make datasheet`).
 
 ### 4.2 Low-gain nonlinearity
@@ -228,7 +228,7 @@ column step, is shown below at the five corners.
 
 ![Low-gain INL](plots/inl.png)
 
-Whole column with the extracted core, inl bench at every corner, clean-clone CI run of 288fccf, 2026-12-24 (`make datasheet`).
+Whole column with the extracted core, inl bench at every corner, clean-clone CI run of ddc3ed3, 2026-12-25 (`make datasheet`).
 
 ### 4.3 Noise by block
 
@@ -238,20 +238,20 @@ cosine ripples with a period of 1/T = 227 kHz; each integral ends at that block'
 
 ![Noise density and integral by block](plots/noise.png)
 
-An estimate from .noise per phase, whole column with the extracted core, noise bench at tt, clean-clone CI run of 288fccf, 2026-12-24
+An estimate from .noise per phase, whole column with the extracted core, noise bench at tt, clean-clone CI run of ddc3ed3, 2026-12-25
 (`make datasheet`).
 
 ### 4.4 High-gain settling
 
 OUT after G8 closes, at forced gain 8 near the top of its range, its error against the settled value
 and VREF over the flip are shown below. The error takes out eight times the column line's own drift,
-as the settle bench does. The bench's own measure reads 0.00028 % at tt and 0.0012 % at ss_hot, the
+as the settle bench does. The bench's own measure reads 0.00014 % at tt and 0.0022 % at ss_hot, the
 worst corner, far below the 0.1 % limit.
 
 ![High-gain settling](plots/settling.png)
 
-Extracted core in the whole column, the settle deck at tt of the clean-clone CI run of 288fccf, 2026-12-24, rerun with ngspice with OUT,
-COL, VREF and the reference current written (`make datasheet`, 2026-12-24).
+Extracted core in the whole column, the settle deck at tt of the clean-clone CI run of ddc3ed3, 2026-12-25, rerun with ngspice with OUT,
+COL, VREF and the reference current written (`make datasheet`, 2026-12-25).
 
 ### 4.5 Core layout
 
@@ -265,13 +265,13 @@ layout/core.py at the commit of the run that section 3 names (`make datasheet`, 
 OUT at the strobe less VREF, referred to the pixel, differs between the two gains by a constant of
 each column, the range step. The ratio bench prints it from the intercepts of its gain-1 line (OUT just
 before G1 opens) and its gain-8 line (OUT at the strobe) on the same rows. With the edge's shared
-lines that figure reads 3.15 to 3.88 mV over the corners and the 30 mismatch samples of each (clean-clone
-CI run of 288fccf, 2026-12-24), because the comparator's clock moves VREF by about 3 mV just before the
+lines that figure reads 3.12 to 3.84 mV over the corners and the 30 mismatch samples of each (clean-clone
+CI run of ddc3ed3, 2026-12-25), because the comparator's clock moves VREF by about 3 mV just before the
 flip (section 7), so the gain-1 sample no longer stands for a gain-1 strobe; it is no longer a measure of
 the range step.
 
 The column bench measures the range step from its two dark rows' strobe samples alone: -0.83 to
-+0.11 mV over the corners and both VDDA extremes in the same run (+0.11 mV at tt). Its two dark rows do
++0.10 mV over the corners and both VDDA extremes in the same run (+0.10 mV at tt). Its two dark rows do
 not see quite the same input: while TX is high, the bench pixel's transfer transistor emits a little of
 its own source-side charge in each dark row after the warm-up row, more in the first (at tt the gain-1
 dark row's column step is 1.18 mV and the gain-8 dark row's 1.30 mV; docs/design-notes.md 2.16).
@@ -284,19 +284,19 @@ VDDA extremes (rows column_tt and column).
 
 ## 6 Power
 
-One column draws 149.47 uW from VDDA and VDDD at tt, the mean over the 30 mV row at gain 8 of the
+One column draws 149.48 uW from VDDA and VDDD at tt, the mean over the 30 mV row at gain 8 of the
 column bench (the power row): 132.39 uW in the column's own transistors and 17.09 uW, its share of the
 edge's bias generator (4.85 mA for 960 columns, one master a line) and of the control and row
 drivers. The same bench reads 134.5 to 135.7 uW at VDDA 3.0 V and 163.6 to 164.9 uW at VDDA 3.6 V
-over the corners (clean-clone CI run of 288fccf, 2026-12-24). The sequencer's standard cells add
+over the corners (clean-clone CI run of ddc3ed3, 2026-12-25). The sequencer's standard cells add
 14.99 uW at the typical library (1.2 V, 25 C), from the flow's power report with the switching of the
-sequencer bench on the routed netlist, so one column takes 164.46 uW at tt. The reference buffer is
+sequencer bench on the routed netlist, so one column takes 164.47 uW at tt. The reference buffer is
 a bench model and its power is not counted.
 
 The sequencer is 94 cells of sg13g2_stdcell with 1542.2 um2 of cell area, placed in a 100 um core. The
 kit's stock OpenROAD flow routes it with no violation; its worst setup slack is 78.98 ns (slow library,
 1.08 V, 125 C) and its worst hold slack 0.168 ns (fast library, 1.32 V, -40 C), both with a 5 % derate
-at the 10 MHz row clock (flow bench, clean-clone CI run of 288fccf, 2026-12-24).
+at the 10 MHz row clock (flow bench, clean-clone CI run of ddc3ed3, 2026-12-25).
 Both corners share one extraction of the wiring, so they differ in the cells' timing alone.
 
 ![Routed sequencer](plots/seq_layout.png)
@@ -320,13 +320,13 @@ before the flip.
 
 | corner | charge a column | 960 columns | VREF's largest move | VREF at the strobe less before the flip |
 |---|---|---|---|---|
-| tt | 98.3 fC | 94 pC | 46.0 mV | 2.90 mV |
-| ss_cold | 98.3 fC | 94 pC | 45.2 mV | 2.61 mV |
-| ss_hot | 92.9 fC | 89 pC | 40.2 mV | 2.56 mV |
-| sf_cold | 100.3 fC | 96 pC | 49.1 mV | 3.16 mV |
+| tt | 99.0 fC | 95 pC | 46.2 mV | 2.90 mV |
+| ss_cold | 97.9 fC | 94 pC | 45.0 mV | 2.61 mV |
+| ss_hot | 92.9 fC | 89 pC | 40.1 mV | 2.56 mV |
+| sf_cold | 103.1 fC | 99 pC | 50.1 mV | 3.16 mV |
 | ff_hot | 102.3 fC | 98 pC | 48.0 mV | 3.20 mV |
 
-Settle bench, clean-clone CI run of 288fccf, 2026-12-24. The last column is not a residue of the flip:
+Settle bench, clean-clone CI run of ddc3ed3, 2026-12-25. The last column is not a residue of the flip:
 the comparator's clock (clocks 36 to 38) moves VREF by about 3 mV through the OTA's input pair just
 before the flip, and VREF recovers by clock 45 with the line's 85 ns (docs/design-notes.md 2.19), so the
 reference point, not the strobe, is displaced. The reference must take the flip charge and recover
@@ -361,17 +361,17 @@ and line masters, the reference buffer (5 nV/rtHz), IREF's shot noise (0.566 pA/
 | injection | 6.51 | 5.72 | 7.82 | 5.66 | 7.48 |
 | bench sources | 0.15 | 0.12 | 0.15 | 0.14 | 0.20 |
 | random part | 154.62 | 130.26 | 177.07 | 138.27 | 197.23 |
-| row: supplies | 77.72 | 69.10 | 67.06 | 80.93 | 88.92 |
+| row: supplies | 77.72 | 69.10 | 67.05 | 80.92 | 88.91 |
 | row: reference buffer | 9.55 | 9.61 | 8.62 | 9.99 | 9.42 |
 | row: bias generator and lines | 6.69 | 5.29 | 7.63 | 5.57 | 8.36 |
 | row: row driver | 0.74 | 0.64 | 0.73 | 0.68 | 0.85 |
 | row: IREF | 0.45 | 0.30 | 0.53 | 0.34 | 0.69 |
 | row: control drivers | 0.02 | 0.02 | 0.03 | 0.02 | 0.03 |
-| row part | 78.60 | 69.97 | 68.04 | 81.74 | 89.81 |
-| total | 173.45 | 147.86 | 189.69 | 160.62 | 216.72 |
+| row part | 78.59 | 69.96 | 68.04 | 81.73 | 89.80 |
+| total | 173.45 | 147.86 | 189.69 | 160.61 | 216.71 |
 
 An estimate, whole column with the extracted core, noise bench at every corner, clean-clone CI run of
-288fccf, 2026-12-24. The 300 uV row is met with 83 uV of margin at ff_hot; the 200 uV stretch row is
+ddc3ed3, 2026-12-25. The 300 uV row is met with 83 uV of margin at ff_hot; the 200 uV stretch row is
 missed at ff_hot alone. The row part misses the project's own 20 uV (row_noise, signoff/pending): the
 supplies' white 50 nV/rtHz sets it, most of it in the reset sample above the amplifier's bandwidth,
 where the estimate's probe is conservative, and 6.3 uV below 1 MHz through the pixel's own coupling to
@@ -387,15 +387,15 @@ range; the comparator decides OUT against the trip point at its clock; noise, wh
 fixed seed, is the high-gain estimate added to each sample at the pixel. The model bench makes its own
 block runs at each corner (the follower's DC curve, the extracted core's closed loop, clip levels and
 trip, two dark rows of the column for the offsets, the noise estimate) and writes the parameters into
-its run folder. The parameters and figures of the clean-clone CI run of 288fccf, 2026-12-24, are given
+its run folder. The parameters and figures of the clean-clone CI run of ddc3ed3, 2026-12-25, are given
 in the following table; the offsets are at OUT and the trip point is pixel-referred.
 
 | corner | follower slope | gain 1 | gain 8 | offset 1 (mV) | offset 8 (mV) | clip levels (V) | trip (mV) | noise estimate (uV) | model's noise (uV) | DR (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.8191 | 1.00018 | 7.9893 | 3.27 | 26.09 | 0.174 to 3.117 | 60.98 | 173.4 | 177.2 | 73.09 |
+| tt | 0.8191 | 1.00018 | 7.9893 | 3.27 | 26.08 | 0.174 to 3.117 | 60.98 | 173.4 | 177.2 | 73.09 |
 | ss_cold | 0.8145 | 1.00016 | 7.9892 | 2.41 | 19.27 | 0.155 to 2.923 | 61.35 | 147.9 | 151.1 | 74.48 |
-| ss_hot | 0.7950 | 1.00016 | 7.9920 | 4.19 | 33.62 | 0.210 to 2.868 | 61.49 | 189.7 | 193.8 | 72.31 |
-| sf_cold | 0.8279 | 1.00019 | 7.9882 | 3.14 | 25.10 | 0.155 to 3.219 | 59.32 | 160.6 | 164.1 | 73.76 |
+| ss_hot | 0.7950 | 1.00016 | 7.9920 | 4.19 | 33.62 | 0.210 to 2.868 | 60.49 | 189.7 | 193.8 | 72.31 |
+| sf_cold | 0.8279 | 1.00019 | 7.9882 | 3.14 | 25.10 | 0.155 to 3.219 | 60.32 | 160.6 | 164.1 | 73.76 |
 | ff_hot | 0.8210 | 1.00020 | 7.9902 | 4.59 | 36.68 | 0.208 to 3.212 | 59.24 | 216.7 | 221.4 | 71.16 |
 
 The dynamic range is the full scale (0.8 V at every corner: the model clips no ramp level up to it)
@@ -403,7 +403,7 @@ over the high-gain noise that the model shows with its noise on, 1000 rows at ga
 the estimate, the sampling error of 1000 rows). At tt the whole column runs the input ramp as
 transistors, and each row's FD levels drive the model with its noise off; the model decides outside
 +-25 mV of the threshold and takes the transistors' gain inside it. Over the 19 rows, 4 of them in the
-band, OUT at the strobe agrees within 0.118 mV (row 5), and no exponent flag differs
+band, OUT at the strobe agrees within 0.126 mV (row 5), and no exponent flag differs
 outside the band. The model has no settling: COL and OUT follow their inputs at once.
 
 The agreement covers the column from the floating diffusion to OUT: the transistors' FD levels drive the

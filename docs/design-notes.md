@@ -183,7 +183,7 @@ The decide bench's 72 mV dark step with this photodiode is answered in 2.9 (a da
 | inject read 2.6 to 5.6 % against 0.5 % at every corner with the pinned photodiode of 2.8 (clean-clone run, 2026-12-23); 3.87 % at tt with the deck at reltol 1e-4 (`signoff sim signoff/melcor.toml inject --corner tt`, 2026-12-23); the gain-1 rows' steps exceeded the gain-8 rows' at the same VINJ by 2.1, 0.9, 0.5, 0.3 and 0.2 mV | the 1.5 fC that the operating point leaves in the diode drains over several rows, not in the warm-up row, and the gain-1 rows come first; the bench has no light, so that charge stands for nothing a dark pixel holds | the photodiode's hold sets exactly the start charge qstart (the inverse of its charge law, not vpin - qstart / cpd, which is wrong below about 0.5 fC), and benches/lib/testbed.spice gives qstart = 1.5 fC unless the bench sets it after its includes; inject.sp sets 1 aC, what a dark row's transfer leaves: PD at 1.32 V after TX falls (the tt deck of this bench rerun with ngspice, v(pd) saved, 2026-12-23). The 0.3 fF floor stays, and the lit benches keep 1.5 fC, read out in their warm-up row, and print the lag a lit row leaves (inl.lag_mV) |
 | inl and ramp stopped at tt with "timestep too small" at 10.02 us (row 1, the dark row after the warm-up row's transfer of the start charge) at reltol 1e-3 (`signoff sim signoff/melcor.toml inl --corner tt` and `... ramp --corner tt`, 2026-12-23) | not isolated; the same decks had completed in the earlier run of 2.8. The inl tt deck completes with reltol 1e-4 (237 CPU-s) and with reltol 1e-3 and chgtol 1e-16 (251 CPU-s), with the same figures (0.1154 % FS, lag 25.1 and 25.1 mV) | inl at ss_hot then stopped the same way at 10.03 us at reltol 1e-4 (`signoff sim signoff/melcor.toml inl --corner ss_hot`); its deck, rerun with ngspice to 13 us with chgtol 1e-16 added, passed that point. inl, ramp, column and decide run at reltol 1e-4 with chgtol 1e-16: the bench diode holds 1 to 6 fC, under ngspice's default chgtol of 10 fC. settle.sp (reltol 1e-3, not changed here) shares the photodiode; it completes at tt (below), the other corners were not run |
 | The same stop, "timestep too small" at clock 36.2 of a row, in one of the 150 ratio runs of a clean-clone CI run (sf_cold, seed 4, reltol 1e-4) | the comparator resolved cleanly; the step was lost in the flip of the down-shifter's lv latch, whose bare nodes (about 0.5 fF) flip in tens of ps (the run's deck rerun with the comparator's and the down-shifter's nodes saved, 2026-12-23). The inl and ramp stops sat at the same clock | 2 fF of estimated wiring on each latch node of circuits/ls_down.spice: the same seed completes at reltol 1e-4 and 1e-3, and inl, ramp, column and decide return to reltol 1e-3 (3.3) |
-| With the core's tie row of 1.4 (LU.b), one of the 155 ratio runs stopped with "timestep too small" at 10.0495 us, in the down-shifter's flip after the 100 mV row's decision (tt, seed 4; clean-clone CI run of 6e789a4, 2026-12-25) | the flip's nodes swing about 2.5 fC, under ngspice's default chgtol of 10 fC, so truncation error hardly bounds the step there, and the step across the flip collapsed (cause unrecorded, not a truncation cut). Tried on copies of the decks with ngspice: method=trap passes that seed and stops ss_cold seed 27 (10.0465 us); rshunt=1e12 passes it, 1e14 does not; itl4 100 does not help; a bench-clock breakpoint after each falling crossing passed all 155 runs, and with the nodeset below sf_cold seed 14 stopped the same way (10.0439 us, 7 ns before that crossing); chgtol 1e-15 stops seed 14 too | benches/ratio.sp at chgtol 1e-16 (0.1 fC): all 155 runs complete at the five corners, 27.3 CPU-s a run against 19.1 at the default chgtol in the breakpoint survey (`signoff sim signoff/melcor.toml ratio --corner tt,ss_cold,ss_hot,sf_cold,ff_hot -j 8`, a copy of the project, 2026-12-25) |
+| With the core's tie row of 1.4 (LU.b), one of the 155 ratio runs stopped with "timestep too small" at 10.0495 us, in the down-shifter's flip after the 100 mV row's decision (tt, seed 4; clean-clone CI run of 6e789a4, 2026-12-25) | the flip's nodes (about 2.5 fF) swing about 3 fC, under ngspice's default chgtol of 10 fC, so truncation error hardly bounds the step there, and the step across the flip collapsed (cause unrecorded, not a truncation cut). Tried on copies of the decks with ngspice: method=trap passes that seed and stops ss_cold seed 27 (10.0465 us); rshunt=1e12 passes it, 1e14 does not; itl4 100 does not help; a bench-clock breakpoint after each falling crossing passed all 155 runs, and with the nodeset below sf_cold seed 14 stopped the same way (10.0439 us, 7 ns before that crossing); chgtol 1e-15 stops seed 14 too | benches/ratio.sp at chgtol 1e-16 (0.1 fC): all 155 runs complete at the five corners, 27.3 CPU-s a run against 19.1 at the default chgtol in the breakpoint survey (`signoff sim signoff/melcor.toml ratio --corner tt,ss_cold,ss_hot,sf_cold,ff_hot -j 8`, a copy of the project, 2026-12-25) |
 | In the same run, sf_cold seed 25 reached its operating point only through ngspice's transient fallback (dynamic gmin, true gmin and source stepping failed; signoff notes it); its deck with the core's extraction before the tie row converges directly | the down-shifter's latch holds its last decision and has no defined state at power-up: two solutions for Newton to choose between; both decks land on node_a low | benches/ratio.sp sets a nodeset at that state (node_a 0, node_b VDDD): the seed converges by dynamic gmin stepping (a copy of its deck run with ngspice, 2026-12-25) |
 | A first `signoff sim signoff/melcor.toml decide --corner tt` started the bench's 30 mismatch samples at once beside another run | the decide bench carries the decision_mismatch row (30 samples at tt), which `signoff sim` runs unless told `--samples 0` | stopped after about 2 minutes, no figure kept; rerun with `--samples 0 -j 1` (below) |
 | The noise bench on the extracted core put 96.9 uV under part_bench_uV | melcor.noise names a source's block from its instance path (xota, xcaparray, ...); the extracted core is flat, its devices xcol.xcore.x0 and on | sources under xcore that are in no leaf count as part_core_uV (96.8 uV at tt, against 98.5 uV for ota, caparray and comparator on the schematic) |

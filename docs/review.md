@@ -79,77 +79,78 @@ in the runs named in the last column. A negative margin is a miss; a row that no
 
 <!-- margins: written by python3 -m melcor.margins; do not edit by hand -->
 
-Margins of the clean-clone CI run of 2026-12-24 (commit 288fccf): SIGNOFF PASS on signoff/core.toml, SIGNOFF OPEN on signoff/melcor.toml with row_noise, the project's own row, in signoff/pending. signoff labels every column figure 'schematic' because the pixel, load, inject, shifters and the edge's blocks have no layout; the core inside every column bench, the short core benches and the model's block runs is its extraction (Magic's netlist, fingers joined), and signoff/core.toml's core_settling_hg runs on Magic's netlist as it stands. The model_agree and model_dr figures come from the model; the logic and flow figures from Icarus and OpenROAD ('configured'). row_noise and banding are the project's own rows (signoff/melcor.toml).
+Margins of the clean-clone CI run of 2026-12-25 (commit ddc3ed3): SIGNOFF PASS on signoff/core.toml, SIGNOFF OPEN on signoff/melcor.toml with row_noise, the project's own row, in signoff/pending. signoff labels every column figure 'schematic' because the pixel, load, inject, shifters and the edge's blocks have no layout; the core inside every column bench, the short core benches and the model's block runs is its extraction (Magic's netlist, fingers joined), and signoff/core.toml's core_settling_hg runs on Magic's netlist as it stands. The model_agree and model_dr figures come from the model; the logic and flow figures from Icarus and OpenROAD ('configured'). row_noise and banding are the project's own rows (signoff/melcor.toml).
 
 | row | limit | nearest the limit | unit | where | margin | netlist | run |
 |---|---|---|---|---|---|---|---|
-| noise_hg | at most 300 | 216.72 | uV rms | ff_hot | 83.3 | schematic | CI, clean clone, 288fccf |
-| noise_hg_stretch (stretch) | at most 200 | 216.72 | uV rms | ff_hot | -16.7 | schematic | CI, clean clone, 288fccf |
-| gain_ratio | at least 7.88, at most 8.12 | 7.9787 |  | ff_hot | 0.0987 | schematic | CI, clean clone, 288fccf |
-| gain_ratio_mismatch | at least 7.88, at most 8.12 | 7.9589 |  | ff_hot, 3sigma of 30 samples | 0.0789 | schematic | CI, clean clone, 288fccf |
-| settling_hg | at most 0.1 | 0.0011631 | % | ss_hot | 0.0988 | schematic | CI, clean clone, 288fccf |
-| inl_lg | at most 1 | 0.14518 | % FS | ff_hot | 0.855 | schematic | CI, clean clone, 288fccf |
-| inl_lg_stretch (stretch) | at most 0.5 | 0.14518 | % FS | ff_hot | 0.355 | schematic | CI, clean clone, 288fccf |
-| no_clip | at most 0 | 0 | points | tt | 0 | schematic | CI, clean clone, 288fccf |
-| decision | at most 0 | 0 | points | tt | 0 | schematic | CI, clean clone, 288fccf |
-| decision_mismatch | at least -25, at most 25 | -13.501 | mV | tt, 3sigma of 30 samples | 11.5 | schematic | CI, clean clone, 288fccf |
-| inject_ratio | at most 0.5 | 0.13879 | % | tt | 0.361 | schematic | CI, clean clone, 288fccf |
-| power | at most 250 | 149.47 | uW | tt | 101 | schematic | CI, clean clone, 288fccf |
-| column_tt | at most 1 | 0.022348 | % FS | tt | 0.978 | schematic | CI, clean clone, 288fccf |
-| column | at most 1 | 0.055713 | % FS | ss_hot vdd=3.6 | 0.944 | schematic | CI, clean clone, 288fccf |
-| stability | at least 60 | 61.6 | deg | ff_hot temp=-40 | 1.6 | configured | CI, clean clone, 288fccf |
-| model_agree | at most 4 | 0.118 | mV | tt | 3.88 | schematic | CI, clean clone, 288fccf |
-| model_dr | at least 68 | 71.157 | dB | ff_hot | 3.16 | schematic | CI, clean clone, 288fccf |
-| logic_bench | at most 0 | 0 |  | tt | 0 | configured | CI, clean clone, 288fccf |
-| logic_reset | at most 0 | 0 |  | tt | 0 | configured | CI, clean clone, 288fccf |
-| flow_setup | at least 0 | 78.975 | ns | tt | 79 | configured | CI, clean clone, 288fccf |
-| flow_hold | at least 0 | 0.168 | ns | tt | 0.168 | configured | CI, clean clone, 288fccf |
-| flow_drc | at most 0 | 0 |  | tt | 0 | configured | CI, clean clone, 288fccf |
-| core_settling_hg | at most 0.1 | 0.0017439 | % | ff_hot | 0.0983 | layout | CI, clean clone, 288fccf |
-| row_noise | at most 20 | 89.81 | uV rms | ff_hot | -69.8 | schematic | CI, clean clone, 288fccf |
-| banding | at most 20 | 6.25 | uV | sf_cold | 13.8 | schematic | CI, clean clone, 288fccf |
+| noise_hg | at most 300 | 216.71 | uV rms | ff_hot | 83.3 | schematic | CI, clean clone, ddc3ed3 |
+| noise_hg_stretch (stretch) | at most 200 | 216.71 | uV rms | ff_hot | -16.7 | schematic | CI, clean clone, ddc3ed3 |
+| gain_ratio | at least 7.88, at most 8.12 | 7.9794 |  | ff_hot | 0.0994 | schematic | CI, clean clone, ddc3ed3 |
+| gain_ratio_mismatch | at least 7.88, at most 8.12 | 7.9581 |  | ff_hot, 3sigma of 30 samples | 0.0781 | schematic | CI, clean clone, ddc3ed3 |
+| settling_hg | at most 0.1 | 0.0021812 | % | ss_hot | 0.0978 | schematic | CI, clean clone, ddc3ed3 |
+| inl_lg | at most 1 | 0.14523 | % FS | ff_hot | 0.855 | schematic | CI, clean clone, ddc3ed3 |
+| inl_lg_stretch (stretch) | at most 0.5 | 0.14523 | % FS | ff_hot | 0.355 | schematic | CI, clean clone, ddc3ed3 |
+| no_clip | at most 0 | 0 | points | tt | 0 | schematic | CI, clean clone, ddc3ed3 |
+| decision | at most 0 | 0 | points | tt | 0 | schematic | CI, clean clone, ddc3ed3 |
+| decision_mismatch | at least -25, at most 25 | -15.414 | mV | tt, 3sigma of 30 samples | 9.59 | schematic | CI, clean clone, ddc3ed3 |
+| inject_ratio | at most 0.5 | 0.13903 | % | tt | 0.361 | schematic | CI, clean clone, ddc3ed3 |
+| power | at most 250 | 149.48 | uW | tt | 101 | schematic | CI, clean clone, ddc3ed3 |
+| column_tt | at most 1 | 0.022368 | % FS | tt | 0.978 | schematic | CI, clean clone, ddc3ed3 |
+| column | at most 1 | 0.05576 | % FS | ss_hot vdd=3.6 | 0.944 | schematic | CI, clean clone, ddc3ed3 |
+| stability | at least 60 | 61.6 | deg | ff_hot temp=-40 | 1.6 | configured | CI, clean clone, ddc3ed3 |
+| model_agree | at most 4 | 0.126 | mV | tt | 3.87 | schematic | CI, clean clone, ddc3ed3 |
+| model_dr | at least 68 | 71.157 | dB | ff_hot | 3.16 | schematic | CI, clean clone, ddc3ed3 |
+| logic_bench | at most 0 | 0 |  | tt | 0 | configured | CI, clean clone, ddc3ed3 |
+| logic_reset | at most 0 | 0 |  | tt | 0 | configured | CI, clean clone, ddc3ed3 |
+| flow_setup | at least 0 | 78.975 | ns | tt | 79 | configured | CI, clean clone, ddc3ed3 |
+| flow_hold | at least 0 | 0.168 | ns | tt | 0.168 | configured | CI, clean clone, ddc3ed3 |
+| flow_drc | at most 0 | 0 |  | tt | 0 | configured | CI, clean clone, ddc3ed3 |
+| core_settling_hg | at most 0.1 | 0.0017439 | % | ff_hot | 0.0983 | layout | CI, clean clone, ddc3ed3 |
+| row_noise | at most 20 | 89.8 | uV rms | ff_hot | -69.8 | schematic | CI, clean clone, ddc3ed3 |
+| banding | at most 20 | 6 | uV | sf_cold | 14 | schematic | CI, clean clone, ddc3ed3 |
 
 <!-- margins: end -->
 
 ## CPU time of the CI run
 
-The seconds of every bench run in the clean-clone CI run named above (commit 288fccf, 2026-12-24), as
+The seconds of every bench run in the clean-clone CI run named above (commit ddc3ed3, 2026-12-25), as
 `signoff run` prints them after each configuration (wall time of each run on one thread, with as many
 runs at once as cores; the flow runs OpenROAD on two threads), and the CPU time of the whole run.
 
-signoff/melcor.toml (the three planted faults' reruns, 135 s in all, are not in the table):
+signoff/melcor.toml (the three planted faults' reruns, 384 s in all, are not in the table):
 
 | bench | runs | seconds a run, mean | seconds a run, most | minutes in all |
 |---|---|---|---|---|
-| ratio | 155 | 7.3 | 10.0 | 18.8 |
-| ramp | 5 | 133.9 | 156.4 | 11.2 |
-| inject | 5 | 122.8 | 136.9 | 10.2 |
-| decide | 30 | 17.9 | 21.7 | 9.0 |
-| banding | 1 | 477.1 | 477.1 | 8.0 |
-| inl | 5 | 92.3 | 101.0 | 7.7 |
-| column | 11 | 41.5 | 45.9 | 7.6 |
-| model | 5 | 71.2 | 146.7 | 5.9 |
-| loop | 10 | 7.1 | 10.0 | 1.2 |
-| settle | 5 | 12.1 | 13.1 | 1.0 |
-| flow | 1 | 44.7 | 44.7 | 0.7 |
-| noise | 5 | 6.0 | 7.9 | 0.5 |
-| logic | 1 | 0.1 | 0.1 | 0.0 |
-| all | 239 | | | 81.8 |
+| ratio | 155 | 27.0 | 34.7 | 69.7 |
+| ramp | 5 | 357.5 | 401.9 | 29.8 |
+| inject | 5 | 289.4 | 310.0 | 24.1 |
+| inl | 5 | 276.0 | 296.0 | 23.0 |
+| decide | 30 | 41.6 | 50.5 | 20.8 |
+| banding | 1 | 1187.2 | 1187.2 | 19.8 |
+| column | 11 | 103.4 | 122.5 | 19.0 |
+| model | 5 | 154.0 | 297.8 | 12.8 |
+| loop | 10 | 19.1 | 26.4 | 3.2 |
+| settle | 5 | 31.6 | 33.2 | 2.6 |
+| flow | 1 | 97.4 | 97.4 | 1.6 |
+| noise | 5 | 13.7 | 19.4 | 1.1 |
+| logic | 1 | 0.3 | 0.3 | 0.0 |
+| all | 239 | | | 227.6 |
 
-signoff/core.toml (the planted layout fault's check, 2 s, is not in the table):
+signoff/core.toml (the planted layout fault's check, 4 s, is not in the table):
 
 | bench | runs | seconds a run, mean | seconds a run, most | minutes in all |
 |---|---|---|---|---|
-| core_settle | 4 | 4.1 | 4.6 | 0.3 |
-| all | 4 | | | 0.3 |
+| core_settle | 4 | 11.2 | 13.3 | 0.7 |
+| all | 4 | | | 0.7 |
 
-The whole `bash .ci/run` took 1,143 s of wall time and 86.1 CPU-minutes (user 5,093 s, sys 75 s, from
-/usr/bin/time around it) on 8 cores with nothing else running, against the budget of 60 CPU-minutes:
-the budget is missed by 26 minutes and stands in signoff/pending (ci:cpu_minutes). On a machine with
-2 cores that is about 43 minutes of wall time, about 68 on the slower machine. The clean-clone run of
-50e448c, with the same benches and figures, took 81.8 CPU-minutes (1,083 s): two runs of the same work
-differ by about 5 %. A run of c26d990 while another run shared the machine took 94.3; the run of
-fd1eab6, before this work, 97.3.
+The whole `bash .ci/run` took 3,082 s of wall time and 239.8 CPU-minutes (user 14,227 s, sys 163 s, from
+/usr/bin/time around it) on this machine's 8 cores, against the budget of 60
+CPU-minutes: the budget is missed and stands in signoff/pending (ci:cpu_minutes). On 2 cores of this
+machine that is about 120 minutes of wall time. The same machine took 212.6 CPU-minutes for 00e1ce4
+(user 12,605 s, sys 152 s; 2,894 s); the ratio bench's chgtol of 0.1 fC (docs/design-notes.md 2.10)
+takes its 155 runs from 18.5 to 27.0 s each, about 22 of the 27 minutes added. The run of 288fccf, with
+the figures of 00e1ce4, took 86.1 CPU-minutes (1,143 s) on a machine about 2.4 times faster (its
+ratio runs 7.3 s each, its banding run 477 s against 1,187 s here); 50e448c took 81.8 there.
 
 Where the minutes went, in the run of 50e448c against fd1eab6's run: the short core benches took the ratio from 37.8 to
 18.2 minutes and the decision from 16.0 to 7.8 (docs/design-notes.md 2.18); the split (2.19) made every
