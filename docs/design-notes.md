@@ -48,7 +48,7 @@ of device rows (input pair A B B A, sinks as a 9 + 8 cross quad, comparator pair
 | Extracted core: 13.8 mV step on OUT when the CDS reset opened (0.8 mV on the schematic) | the VG bars of the reset switch and the input pair ran 30 um across the channel beside the RST_H and OUT bars: 4.0 fF RST_H-VG, 4.1 fF OUT-VG | VG's track beside the stack (its bars 2 um long); VG crosses the channel on its own wire |
 | OUT-VG 1.66 fF against 1.12 fF a Cf7 unit: 0.4 fF across Cf1 that no other unit has (budget 0.3 fF) | top-plate bridges cover a unit's rim on every side that faces another unit, so the central Cf1 had more plate edge over its own bottom plate than edge units; and the reset switch's VG and OUT bars ran 0.41 um apart | a TopMetal1 stub on every side that faces the ring, so each unit has four; a VSS bar between the reset switch's VG and OUT bars: OUT-VG 1.36 fF against 1.23 fF a Cf7 unit |
 | VG coupled 0.07 fF to each comparator track (0.4 fF in all, a 1.3 fC kick at 3.3 V) | VG crossed the channel on Metal4, straight over the Metal3 tracks | VG crosses on Metal5 over a Metal4 VSS plate; under the dummy ring it runs on Metal4 between VSS lines under the dummies' plates: 0.012 fF a comparator net |
-| LU.b: part of the comparator pair's third row lay 20.5 um from the nearest substrate tie (a check of every part of N+Activ outside NWell; the kit's deck, which signoff runs, tests whole Activ polygons and passed it) | the comparator's NMOS group (pair A B B A, M3, M4) spanned 41 um between two tie rows | a VSS tie row between the pair and M3: every part of N+Activ within 13.5 um of a tie, the core 196.1 x 201.8 um (39,577 um2; `signoff run signoff/core.toml`, 2026-12-25: DRC 0, LVS match) |
+| LU.b: part of the comparator pair's third row lay 20.5 um from the nearest substrate tie (a check of every part of N+Activ outside NWell; the kit's deck, which signoff runs, tests whole Activ polygons and passed it) | the comparator's NMOS group (pair A B B A, M3, M4) spanned 41 um between two tie rows | a VSS tie row between the pair and M3: every part of N+Activ within 13.5 um of a tie (both distances from KLayout on build/gds/core.gds, N+Activ outside NWell less the ties grown by the distance, a script outside the project, 2026-12-25), the core 196.1 x 201.8 um (39,577 um2; `signoff run signoff/core.toml`, 2026-12-25: DRC 0, LVS match) |
 
 Figures of the run `signoff run signoff/core.toml` of 2026-12-23 (layout as committed): area
 38,632 um2 (194.5 x 198.6 um); extracted wiring capacitance 790 fF in all, of which VG 61 fF

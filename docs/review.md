@@ -70,7 +70,7 @@ The lower findings of the review of the specification built are answered as in t
 | the model's agreement covers FD to OUT, not charge to FD | docs/datasheet.md section 9 says so | answered |
 | the extraction has no junction for the input pair's well (438 um2 on the tail) | the core redrawn in the slice | next: the slice drawn at 12 um |
 | the datasheet omitted VTH's source, the procedure's VINJ levels and the VBOOST stress | docs/datasheet.md 1.2 and 1.4: VTH through 10 kOhm into 1 pF a column, VINJ 0.03 to 0.15 V, the RST path on VBOOST, the pull-downs' stress | answered |
-| part of the comparator pair's third row lay 20.5 um from a substrate tie (LU.b); the kit's deck tests whole Activ polygons and passed it | layout/core.py: a VSS tie row between the pair and M3, every part of N+Activ within 13.5 um of a tie (docs/design-notes.md 1.4) | answered |
+| part of the comparator pair's third row lay 20.5 um from a substrate tie (LU.b); the kit's deck tests whole Activ polygons and passed it | layout/core.py: a VSS tie row between the pair and M3, every part of N+Activ within 13.5 um of a tie (docs/design-notes.md 1.4 names the measure) | answered |
 
 ## Margins
 
